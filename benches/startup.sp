@@ -1,0 +1,47 @@
+* maycurv start-up from a supply ramp
+.include ../spice/maycurv.spice
+.include ../build/trimdec/maycurv_trimdec.spice
+
+* SUPPLY RAMP AND PINS
+vdd vdd 0 pwl(0 0 10u {vdd})
+vpd pd_source 0 0
+rpd pd_source pd 1k
+vtrim4 trim4_source 0 pwl(0 0 10u {vdd})
+rtrim4 trim4_source trim4 1k
+rtrim3 0 trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+cload vref 0 10p
+xdut vdd 0 vref pd trim4 trim3 trim2 trim1 trim0 maycurv
+
+.control
+set num_threads=1
+save v(vref) @m.xdut.xinner.xout.xmbranch_a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xbias.xmsense.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xstart.xminject.msky130_fd_pr__nfet_01v8[id]
+tran 20n 80u 0 50n
+
+* SETTLING
+let last = length(time) - 1
+let vfinal = v(vref)[last]
+let outside = abs(v(vref) - vfinal) gt 0.01*vfinal
+let settle_us = vecmax(outside*time)*1e6
+
+* FINAL STATE
+* A seed stuck at zero current, or with the injection still on, settles early at a wrong
+* level, so the settling time only counts when the final state is the working one.
+let ibranch_ua = @m.xdut.xinner.xout.xmbranch_a.msky130_fd_pr__pfet_01v8[id][last]*1e6
+let ibias_ua = @m.xdut.xinner.xbias.xmsense.msky130_fd_pr__pfet_01v8[id][last]*1e6
+let istart_ua = @m.xdut.xinner.xstart.xminject.msky130_fd_pr__nfet_01v8[id][last]*1e6
+let vfinal_dev_pct = (vfinal/0.9 - 1)*100
+echo "vfinal_v = $&vfinal"
+echo "ibranch_ua = $&ibranch_ua"
+echo "ibias_ua = $&ibias_ua"
+echo "istart_ua = $&istart_ua"
+let healthy = (abs(vfinal_dev_pct) le 4.5) and (ibranch_ua ge 2) and (ibranch_ua le 6) and (ibias_ua ge 0.5) and (ibias_ua le 3) and (abs(istart_ua) le 0.05)
+if healthy eq 0
+  echo "start-up failed: final state is not the working one"
+  let settle_us = 999
+end
+echo "settle_us = $&settle_us"
+.endc
+.end

@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Write the model header of one corner for design-time decks under benches/blocks.
+
+The lines follow the continuous model set of the kit's combined library, which loads
+several times faster than its .lib sections. Sign-off runs get their own header from
+signoff, so this file only serves block decks run by hand or by make.
+"""
+import argparse
+import os
+import sys
+
+CORNERS = {
+    "tt": ("tt", "nom", "nom", "typical", "typical", 1.8, 27),
+    "slow": ("ss", "high", "high", "high", "high", 1.62, 0),
+    "fast": ("ff", "low", "low", "low", "low", 1.98, 100),
+}
+
+
+def header(corner, pdk_root, mismatch):
+    process, res, cap, res_name, cap_name, vdd, temp = CORNERS[corner]
+    combined = os.path.join(pdk_root, "sky130A", "libs.tech", "combined")
+    lines = [
+        f".param MC_MM_SWITCH={1 if mismatch else 0}",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+        f".include {combined}/continuous/parameters_fet_{process}.spice",
+        f".include {combined}/continuous/parameters_res_{res}.spice",
+        f".include {combined}/continuous/parameters_cap_{cap}.spice",
+    ]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {combined}/continuous/models_{part}.spice")
+    lines += [
+        f".include {combined}/corners/{process}.spice",
+        f".include {combined}/corners/{process}/specialized_cells.spice",
+        f".include {combined}/rescap/res_{res_name}__cap_{cap_name}.spice",
+        f".include {combined}/rescap/res_{res_name}__cap_{cap_name}__lin.spice",
+        f".param vdd={vdd}",
+        f".temp {temp}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("corner", choices=sorted(CORNERS))
+    parser.add_argument("output")
+    parser.add_argument("--mismatch", action="store_true")
+    args = parser.parse_args()
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or not os.path.isdir(os.path.join(pdk_root, "sky130A")):
+        sys.exit("corner_header: PDK_ROOT does not hold sky130A")
+    with open(args.output, "w") as handle:
+        handle.write(header(args.corner, pdk_root, args.mismatch))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+"""Trim and TC benches of maycurv, run by signoff as command benches.
+
+`trim` finds the code-16 error and trims at 27 C; `tc` trims the same way, then sweeps the
+temperature from 0 to 100 C at the chosen code and takes the box-method TC. Every point is a
+whole-circuit operating point in its own ngspice run, built from signoff's header and netlist.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+NGSPICE_SECONDS = 300
+
+# Device currents that show the circuit left the zero-current state (uA, any corner).
+PROBES = {
+    "ibranch_ua": "@m.xdut.xinner.xout.xmbranch_a.msky130_fd_pr__pfet_01v8[id]",
+    "ibias_ua": "@m.xdut.xinner.xbias.xmsense.msky130_fd_pr__pfet_01v8[id]",
+    "istart_ua": "@m.xdut.xinner.xstart.xminject.msky130_fd_pr__nfet_01v8[id]",
+}
+
+
+def environment():
+    values = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        value = os.environ.get(name)
+        if not value:
+            sys.exit(f"trim_bench: {name} is not set; run this through signoff")
+        values[name] = value
+    return values
+
+
+def deck(env, code, analysis, saves):
+    vdd = float(env["SIGNOFF_VDD"])
+    pins = []
+    for bit in range(5):
+        level = vdd if (code >> bit) & 1 else 0.0
+        pins.append(f"vtrim{bit} trim{bit}_source 0 {level}\nrtrim{bit} trim{bit}_source trim{bit} 1k")
+    probes = " ".join(PROBES.values())
+    lets = "\n".join(f"let {name} = {probe}*1e6" for name, probe in PROBES.items())
+    return f"""* maycurv operating point at trim code {code}
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/maycurv.spice
+.include {ROOT}/build/trimdec/maycurv_trimdec.spice
+
+* SUPPLY AND PINS
+vdd vdd 0 {vdd}
+vpd pd_source 0 0
+rpd pd_source pd 1k
+{chr(10).join(pins)}
+cload vref 0 10p
+xdut vdd 0 vref pd trim4 trim3 trim2 trim1 trim0 maycurv
+
+.control
+set num_threads=1
+save v(vref) {probes} {saves}
+{analysis}
+.endc
+.end
+"""
+
+
+def run(env, name, text):
+    path = os.path.join(env["SIGNOFF_DIR"], name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", path], cwd=env["SIGNOFF_DIR"], capture_output=True,
+                                text=True, timeout=NGSPICE_SECONDS)
+    except subprocess.TimeoutExpired:
+        sys.exit(f"trim_bench: {name} ran past {NGSPICE_SECONDS} s")
+    with open(path[:-3] + ".log", "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", result.stdout + result.stderr, re.M):
+        sys.exit(f"trim_bench: ngspice failed on {name}; see {path[:-3]}.log")
+    return result.stdout
+
+
+def figures(output):
+    found = {}
+    for name, value in re.findall(r"^\s*RESULT (\w+) = (\S+)", output, re.M):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            sys.exit(f"trim_bench: unreadable {name} = {value}")
+    return found
+
+
+def operating_point(env, code):
+    lines = ["option temp=27", "op", "let vref_v = v(vref)", 'echo "RESULT vref_v = $&vref_v"']
+    for name, probe in PROBES.items():
+        lines += [f"let {name} = {probe}*1e6", f'echo "RESULT {name} = $&{name}"']
+    found = figures(run(env, f"op_code{code:02d}", deck(env, code, "\n".join(lines), "")))
+    missing = [name for name in ["vref_v", *PROBES] if name not in found]
+    if missing:
+        sys.exit(f"trim_bench: code {code} printed no {', '.join(missing)}")
+    return found
+
+
+def check_currents(found, code):
+    bad = measure.operating_faults(found)
+    if bad:
+        print(f"zero-current or wrong operating point at code {code}: {', '.join(bad)}")
+    return not bad
+
+
+def trim(env):
+    points = {}
+
+    def vref_at(code):
+        points[code] = operating_point(env, code)
+        return points[code]["vref_v"]
+
+    middle = operating_point(env, measure.TRIM_MID)
+    points[measure.TRIM_MID] = middle
+    code, vref, visited = measure.trim_search(vref_at)
+    healthy = all(check_currents(points[c], c) for c in sorted(points))
+    return middle, code, vref, healthy
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=["trim", "tc"])
+    args = parser.parse_args()
+    env = environment()
+
+    middle, code, vref, healthy = trim(env)
+    for name in PROBES:
+        print(f"{name} = {middle[name]:.4g}")
+    print(f"trim_code = {code}")
+    if args.bench == "trim":
+        deviation = (middle["vref_v"] / measure.VREF_TARGET - 1) * 100
+        error = abs(vref / measure.VREF_TARGET - 1) * 100
+        print(f"vref_code16_v = {middle['vref_v']:.6f}")
+        print(f"vref_dev_pct = {deviation if healthy else 100.0:.4f}")
+        print(f"trim_err_pct = {error if healthy else 100.0:.4f}")
+    else:
+        sweep = "\n".join([
+            "dc temp 0 100 5",
+            "wrdata tc_sweep.txt v(vref)",
+        ])
+        run(env, "tc_sweep", deck(env, code, sweep, ""))
+        temperatures, voltages = measure.read_columns(os.path.join(env["SIGNOFF_DIR"], "tc_sweep.txt"), 2)[:2]
+        try:
+            tc = measure.box_tc_ppm(temperatures, voltages)
+        except measure.MeasureError as error:
+            sys.exit(f"trim_bench: {error}")
+        print(f"vref_0c_v = {voltages[0]:.6f}")
+        print(f"vref_100c_v = {voltages[-1]:.6f}")
+        print(f"tc_ppm = {tc if healthy else 1000.0:.3f}")
+    if not healthy:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
