@@ -17,7 +17,7 @@ xdut vdd 0 vref pd trim4 trim3 trim2 trim1 trim0 maycurv
 
 .control
 set num_threads=1
-save v(vref) @m.xdut.xinner.xout.xmbranch_a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xbias.xmsense.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xstart.xminject.msky130_fd_pr__nfet_01v8[id]
+save v(vref) @m.xdut.xinner.xout.xma.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id]
 tran 20n 80u 0 50n
 
 * SETTLING
@@ -29,9 +29,9 @@ let settle_us = vecmax(outside*time)*1e6
 * FINAL STATE
 * A seed stuck at zero current, or with the injection still on, settles early at a wrong
 * level, so the settling time only counts when the final state is the working one.
-let ibranch_ua = @m.xdut.xinner.xout.xmbranch_a.msky130_fd_pr__pfet_01v8[id][last]*1e6
-let ibias_ua = @m.xdut.xinner.xbias.xmsense.msky130_fd_pr__pfet_01v8[id][last]*1e6
-let istart_ua = @m.xdut.xinner.xstart.xminject.msky130_fd_pr__nfet_01v8[id][last]*1e6
+let ibranch_ua = abs(@m.xdut.xinner.xout.xma.msky130_fd_pr__pfet_01v8[id][last])*1e6
+let ibias_ua = abs(@m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id][last])*1e6
+let istart_ua = abs(@m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id][last])*1e6
 let vfinal_dev_pct = (vfinal/0.9 - 1)*100
 echo "vfinal_v = $&vfinal"
 echo "ibranch_ua = $&ibranch_ua"

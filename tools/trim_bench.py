@@ -19,9 +19,9 @@ NGSPICE_SECONDS = 300
 
 # Device currents that show the circuit left the zero-current state (uA, any corner).
 PROBES = {
-    "ibranch_ua": "@m.xdut.xinner.xout.xmbranch_a.msky130_fd_pr__pfet_01v8[id]",
-    "ibias_ua": "@m.xdut.xinner.xbias.xmsense.msky130_fd_pr__pfet_01v8[id]",
-    "istart_ua": "@m.xdut.xinner.xstart.xminject.msky130_fd_pr__nfet_01v8[id]",
+    "ibranch_ua": "@m.xdut.xinner.xout.xma.msky130_fd_pr__pfet_01v8[id]",
+    "ibias_ua": "@m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id]",
+    "istart_ua": "@m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id]",
 }
 
 
@@ -42,7 +42,6 @@ def deck(env, code, analysis, saves):
         level = vdd if (code >> bit) & 1 else 0.0
         pins.append(f"vtrim{bit} trim{bit}_source 0 {level}\nrtrim{bit} trim{bit}_source trim{bit} 1k")
     probes = " ".join(PROBES.values())
-    lets = "\n".join(f"let {name} = {probe}*1e6" for name, probe in PROBES.items())
     return f"""* maycurv operating point at trim code {code}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -95,7 +94,7 @@ def figures(output):
 def operating_point(env, code):
     lines = ["option temp=27", "op", "let vref_v = v(vref)", 'echo "RESULT vref_v = $&vref_v"']
     for name, probe in PROBES.items():
-        lines += [f"let {name} = {probe}*1e6", f'echo "RESULT {name} = $&{name}"']
+        lines += [f"let {name} = abs({probe})*1e6", f'echo "RESULT {name} = $&{name}"']
     found = figures(run(env, f"op_code{code:02d}", deck(env, code, "\n".join(lines), "")))
     missing = [name for name in ["vref_v", *PROBES] if name not in found]
     if missing:

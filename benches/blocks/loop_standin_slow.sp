@@ -1,0 +1,6 @@
+maycurv loop gain on the stand-in circuit, slow
+.include ../../build/sim/slow.spice
+.include ../../build/xschem/maycurv_ota.spice
+.include loop_standin.sp
+.include loop_standin_common.sp
+.end

@@ -1,0 +1,10 @@
+# OTA: PMOS threshold and headroom
+
+The first cut used pfet_01v8 for the input pair and a low-voltage cascode mirror as the PMOS load of the folded stage. At tt the long-channel pfet_01v8 needs about 1.1 V of VSG at 1 uA, so the tail node sat at 1.55 V with the inputs at 0.45 V, and the tail had 60 mV over VDSAT. At 1.62 V, 0 C and ss the stage could not bias at all. The diode node of the PMOS mirror sat near 0.37 V, which left the diode-side NMOS cascode in triode.
+
+We made three changes:
+- The input pair is pfet_01v8_lvt (VSG about 0.55 V at tt). Its Pelgrom coefficient is about twice that of pfet_01v8, so the pair is 64/15 um (960 um2) to hold the offset.
+- The PMOS load is two fixed sources on VBP under VCP cascodes, and the current mirror that turns the stage single-ended moved to the NMOS fold devices (gates on the diode-side cascode drain, cascodes on VCN). VBN then biases only the second-stage load.
+- The second-stage PMOS is wide and short (24/0.5), so the first-stage output sits near VDD - 0.95 V, between the NMOS and PMOS cascodes.
+
+Every device now keeps at least 140 mV over VDSAT in the open-loop testbench at tt, slow and fast, from 0 C to 100 C.
