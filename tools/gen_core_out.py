@@ -2,10 +2,13 @@
 import argparse
 import os
 
-# UNIT RESISTOR (res_high_po_0p69, L=4, 2409.6 ohm at tt and 27 C)
-UNIT_MODEL = "res_high_po_0p69"
-UNIT_L = 4
-UNIT_OHM = 2409.6
+# UNIT RESISTOR (res_high_po_2p85, L=18.2, 2216.2 ohm at tt and 27 C)
+# The wide strip has about 0.33% mismatch per unit against 1.65% for 0.69 x 4, body and head together.
+UNIT_MODEL = "res_high_po_2p85"
+UNIT_L = 18.2
+UNIT_OHM_AT_ZERO_L = 143.23
+UNIT_OHM_PER_UM = 113.90
+UNIT_OHM = UNIT_OHM_AT_ZERO_L + UNIT_OHM_PER_UM * UNIT_L
 
 # CORE UNIT COUNTS
 Q2_UNITS = 24
@@ -16,6 +19,7 @@ R3_UNITS = 23           # same for R4
 
 # OUTPUT LADDER
 FIXED_UNITS = 101
+FIXED_TAIL_L = None     # shorter last strip of the fixed part, same width
 LADDER_STEPS = 31
 STEP_RATIO = 1.003
 STEP_HEAD_OHM = 72.757  # res_high_po_5p73 at L=0, tt, 27 C
@@ -25,7 +29,7 @@ SWITCH_W = 24
 SWITCH_NF = 4
 
 # MIRROR BANK
-MIRROR_W, MIRROR_L, MIRROR_NF = 64, 8, 8
+MIRROR_W, MIRROR_L, MIRROR_NF = 64, 20, 8
 CASCODE_W, CASCODE_L, CASCODE_NF = 16, 1, 2
 
 # WEAK PIN DEVICES
@@ -142,7 +146,8 @@ def core(folder):
 
     # RESISTOR STRINGS
     sheet.text(0, 20, f"every resistor is series units of {UNIT_MODEL} L={UNIT_L}, "
-               "because the contact heads have no TC and a shared head share keeps the ratios flat")
+               "because the contact heads have no TC and a shared head share keeps the ratios flat. "
+               "The wide unit holds the tap-ratio mismatch near 0.03% per tap.")
     y = 100
     for prefix, count, top, bottom, label in (
             ("R0", R0_UNITS, "B", "E2", "R0, PTAT current"),
@@ -158,8 +163,12 @@ def core(folder):
     symbol(os.path.join(folder, "maycurv_core.sym"), ports)
 
 
+def tail_ohm():
+    return 0 if FIXED_TAIL_L is None else UNIT_OHM_AT_ZERO_L + UNIT_OHM_PER_UM * FIXED_TAIL_L
+
+
 def step_lengths():
-    base = FIXED_UNITS * UNIT_OHM + SWITCH_OHM
+    base = FIXED_UNITS * UNIT_OHM + tail_ohm() + SWITCH_OHM
     lengths = []
     for step in range(1, LADDER_STEPS + 1):
         ohms = base * (STEP_RATIO ** step - STEP_RATIO ** (step - 1))
@@ -183,7 +192,8 @@ def out(folder):
                   MIRROR_W, MIRROR_L, MIRROR_NF)
         sheet.mos("pfet", f"MC{branch}", x, -100, drain, "VCP", f"mid_{branch.lower()}", "VDD",
                   CASCODE_W, CASCODE_L, CASCODE_NF)
-    sheet.text(0, -280, "mirror unit per 3.5 uA, long L for matching, two units for C")
+    sheet.text(0, -280, "mirror unit per 3.5 uA, two units for C. "
+               "L=20 is the longest bin and gives 0.24% ratio sigma for 6.3 pF of gate")
     sheet.text(0, -40, "short cascodes keep the output stack in saturation at 1.62 V")
 
     # WIRE LOADS

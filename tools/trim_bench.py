@@ -113,7 +113,8 @@ def trim(env):
     points = {}
 
     def vref_at(code):
-        points[code] = operating_point(env, code)
+        if code not in points:
+            points[code] = operating_point(env, code)
         return points[code]["vref_v"]
 
     middle = operating_point(env, measure.TRIM_MID)
@@ -123,11 +124,35 @@ def trim(env):
     return middle, code, vref, healthy
 
 
+def sweep_tc(env, code):
+    name = f"tc_sweep_code{code:02d}"
+    sweep = f"dc temp 0 100 5\nwrdata {name}.txt v(vref)"
+    run(env, name, deck(env, code, sweep, ""))
+    try:
+        temperatures, voltages = measure.read_columns(os.path.join(env["SIGNOFF_DIR"], name + ".txt"), 2)[:2]
+        tc = measure.box_tc_ppm(temperatures, voltages)
+    except measure.MeasureError as error:
+        sys.exit(f"trim_bench: {error}")
+    print(f"vref_0c_code{code}_v = {voltages[0]:.6f}")
+    print(f"vref_100c_code{code}_v = {voltages[-1]:.6f}")
+    return tc
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=["trim", "tc"])
+    parser.add_argument("--codes", type=int, nargs="+", help="TC at these codes, untrimmed")
     args = parser.parse_args()
     env = environment()
+
+    if args.codes:
+        healthy = True
+        for code in args.codes:
+            point = operating_point(env, code)
+            healthy = check_currents(point, code) and healthy
+            tc = sweep_tc(env, code)
+            print(f"tc_code{code}_ppm = {tc if healthy else 1000.0:.3f}")
+        sys.exit(0 if healthy else 1)
 
     middle, code, vref, healthy = trim(env)
     for name in PROBES:
@@ -140,18 +165,7 @@ def main():
         print(f"vref_dev_pct = {deviation if healthy else 100.0:.4f}")
         print(f"trim_err_pct = {error if healthy else 100.0:.4f}")
     else:
-        sweep = "\n".join([
-            "dc temp 0 100 5",
-            "wrdata tc_sweep.txt v(vref)",
-        ])
-        run(env, "tc_sweep", deck(env, code, sweep, ""))
-        temperatures, voltages = measure.read_columns(os.path.join(env["SIGNOFF_DIR"], "tc_sweep.txt"), 2)[:2]
-        try:
-            tc = measure.box_tc_ppm(temperatures, voltages)
-        except measure.MeasureError as error:
-            sys.exit(f"trim_bench: {error}")
-        print(f"vref_0c_v = {voltages[0]:.6f}")
-        print(f"vref_100c_v = {voltages[-1]:.6f}")
+        tc = sweep_tc(env, code)
         print(f"tc_ppm = {tc if healthy else 1000.0:.3f}")
     if not healthy:
         sys.exit(1)
