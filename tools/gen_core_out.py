@@ -18,8 +18,8 @@ R1B_UNITS = 83          # TA to VSS, same for R2b
 R3_UNITS = 23           # same for R4
 
 # OUTPUT LADDER
-FIXED_UNITS = 101
-FIXED_TAIL_L = None     # shorter last strip of the fixed part, same width
+FIXED_UNITS = 100
+FIXED_TAIL_L = 14.0     # shorter last strip of the fixed part, same width
 LADDER_STEPS = 31
 STEP_RATIO = 1.003
 STEP_HEAD_OHM = 72.757  # res_high_po_5p73 at L=0, tt, 27 C
@@ -88,12 +88,14 @@ class Sheet:
         self.label(x, y + 30, minus)
         self.label(x - 20, y, body)
 
-    def string(self, prefix, count, top, bottom, x, y, columns=20):
-        for index in range(count):
+    def string(self, prefix, count, top, bottom, x, y, columns=20, tail=None):
+        lengths = [UNIT_L] * count + ([] if tail is None else [tail])
+        count = len(lengths)
+        for index, length in enumerate(lengths):
             plus = top if index == 0 else f"{prefix}_{index}"
             minus = bottom if index == count - 1 else f"{prefix}_{index + 1}"
             self.res(UNIT_MODEL, f"{prefix}_{index + 1}", x + 80 * (index % columns),
-                     y + 100 * (index // columns), plus, minus, "VSS", UNIT_L)
+                     y + 100 * (index // columns), plus, minus, "VSS", length)
         return y + 100 * ((count - 1) // columns + 1)
 
     def cap(self, name, x, y, net, value):
@@ -147,7 +149,7 @@ def core(folder):
     # RESISTOR STRINGS
     sheet.text(0, 20, f"every resistor is series units of {UNIT_MODEL} L={UNIT_L}, "
                "because the contact heads have no TC and a shared head share keeps the ratios flat. "
-               "The wide unit holds the tap-ratio mismatch near 0.03% per tap.")
+               "The wide unit holds the tap-ratio mismatch near 0.02% per tap.")
     y = 100
     for prefix, count, top, bottom, label in (
             ("R0", R0_UNITS, "B", "E2", "R0, PTAT current"),
@@ -193,7 +195,7 @@ def out(folder):
         sheet.mos("pfet", f"MC{branch}", x, -100, drain, "VCP", f"mid_{branch.lower()}", "VDD",
                   CASCODE_W, CASCODE_L, CASCODE_NF)
     sheet.text(0, -280, "mirror unit per 3.5 uA, two units for C. "
-               "L=20 is the longest bin and gives 0.24% ratio sigma for 6.3 pF of gate")
+               "L=20 is the longest bin and gives 0.25% ratio sigma for 6.3 pF of gate")
     sheet.text(0, -40, "short cascodes keep the output stack in saturation at 1.62 V")
 
     # WIRE LOADS
@@ -202,8 +204,12 @@ def out(folder):
     sheet.text(1100, -220, "estimated wire loads")
 
     # OUTPUT RESISTOR AND LADDER
-    sheet.text(0, 20, f"fixed part, {FIXED_UNITS} core units")
-    y = sheet.string("RFIX", FIXED_UNITS, "VREF", "TAP0", 0, 60)
+    if FIXED_TAIL_L is None:
+        sheet.text(0, 20, f"fixed part, {FIXED_UNITS} core units")
+    else:
+        sheet.text(0, 20, f"fixed part, {FIXED_UNITS} core units and a last strip of L={FIXED_TAIL_L} "
+                   "that sets VREF at code 16")
+    y = sheet.string("RFIX", FIXED_UNITS, "VREF", "TAP0", 0, 60, tail=FIXED_TAIL_L)
     lengths = step_lengths()
     sheet.text(0, y + 20, "geometric steps of 0.3 percent, wide strips keep the head share low")
     for step, length in enumerate(lengths, start=1):

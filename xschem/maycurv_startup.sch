@@ -97,7 +97,7 @@ C {lab_pin.sym} 280 240 0 0 {name=l42 lab=PDI}
 C {lab_pin.sym} 320 270 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 320 240 0 0 {name=l44 lab=VSS}
 T {CORE PATH} 600 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -420 0 0 {name=M12 L=8 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 -420 0 0 {name=M12 L=20 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -105,8 +105,8 @@ C {lab_pin.sym} 620 -390 0 0 {name=l45 lab=COREOK}
 C {lab_pin.sym} 580 -420 0 0 {name=l46 lab=GP}
 C {lab_pin.sym} 620 -450 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 620 -420 0 0 {name=l48 lab=VDD}
-T {1/8 of a bank branch, 0.44 uA} 640 -430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -220 0 0 {name=M13 L=17 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {1/8 of a bank branch, 0.48 uA} 640 -430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -220 0 0 {name=M13 L=15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -19,7 +19,7 @@ IBIAS VBP 0 1u
 EVCP VCP 0 vol='V(VBP) - 0.25'
 
 * IDEAL OTA
-EOTA GPO 0 vol='V(VDD) - 1.13 + 1e4*(V(TB) - V(TA))'
+EOTA GPO 0 vol='V(VDD) - 1.22 + 1e4*(V(TB) - V(TA))'
 ROTA GPO GP 10k
 
 * PINS
@@ -69,7 +69,7 @@ VSEL30 SEL30 0 {(code == 30) ? vdd : 0}
 VSEL31 SEL31 0 {(code == 31) ? vdd : 0}
 
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
-.nodeset v(TA)=0.45 v(TB)=0.45 v(COREA)=0.69 v(COREB)=0.69 v(COREC)=0.7 v(GP)=0.67
+.nodeset v(TA)=0.45 v(TB)=0.45 v(COREA)=0.69 v(COREB)=0.69 v(COREC)=0.7 v(GP)=0.58
 
 .control
 set num_threads=1
@@ -92,6 +92,14 @@ foreach name xma xmca xmb xmcb xmc1 xmcc1 xmc2 xmcc2 xmout xmcout
   let margin = abs(@m.xout.{$name}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xout.{$name}.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_$name = $&margin"
 end
+
+* GATE LOAD ON GP
+let cgp = 0
+foreach name xma xmb xmc1 xmc2 xmout xmpull_pd_1 xmpull_pd_2 xmpull_pd_3 xmpull_pd_4 xmpull_trim4_1 xmpull_trim4_2 xmpull_trim4_3 xmpull_trim4_4 xmpull_bias_1 xmpull_bias_2 xmpull_bias_3 xmpull_bias_4
+  let cgp = cgp + abs(@m.xout.{$name}.msky130_fd_pr__pfet_01v8[cgg])
+end
+let cgp_pf = cgp*1e12
+echo "gp_gate_pf = $&cgp_pf"
 
 * TEMPERATURE SWEEP
 * A dc sweep of temp falls into the zero-current state of this bench, so each point is its own operating point.
@@ -121,5 +129,9 @@ reset
 op
 let ratio = (v(vref)/$vref16 - 1)*100
 echo "code31_pct = $&ratio"
+foreach name xmout xmcout
+  let margin = abs(@m.xout.{$name}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xout.{$name}.msky130_fd_pr__pfet_01v8[vdsat])
+  echo "code31_margin_$name = $&margin"
+end
 .endc
 .end

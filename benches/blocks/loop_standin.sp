@@ -42,6 +42,8 @@ xmo SO GPI VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=64 nf=8
 + ad={int((8+1)/2)*64/8*0.29} as={int((8+2)/2)*64/8*0.29} pd={2*int((8+1)/2)*(64/8+0.29)} ps={2*int((8+2)/2)*(64/8+0.29)}
 xmoc VREF VCP SO VDD sky130_fd_pr__pfet_01v8 L=1 W=16 nf=2
 + ad={int((2+1)/2)*16/2*0.29} as={int((2+2)/2)*16/2*0.29} pd={2*int((2+1)/2)*(16/2+0.29)} ps={2*int((2+2)/2)*(16/2+0.29)}
+* An enlarged bank for matching roughly doubles the gate load on GP.
+cbank GPI VDD 15p
 vsense VREF VOUTR 0
 rout VOUTR VSS 257k
 

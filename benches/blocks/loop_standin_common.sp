@@ -77,6 +77,16 @@ foreach tc 0 27 100
   echo "pm_deg = $&pm_deg"
   echo "ugf_khz = $&ugf_khz"
   echo "dc_gain_db = $&dc_gain_db"
+
+  * SUPPLY REJECTION
+  alter vdd acmag=1
+  ac dec 10 100 1meg
+  alter vdd acmag=0
+  let psrr_db = -db(v(vref))
+  meas ac psrr_1k_db find psrr_db at=1k
+  meas ac psrr_100k_db find psrr_db at=100k
+  echo "psrr_1k_db = $&psrr_1k_db"
+  echo "psrr_100k_db = $&psrr_100k_db"
   destroy all
 end
 .endc

@@ -34,7 +34,7 @@ foreach tc 0 27 100
   option temp=$tc
   op
   echo "temp_c = $tc"
-  print v(out) v(vdd)-v(out) v(x1.x) v(x1.tail) v(x1.fp) v(x1.y)
+  print v(out) v(vdd)-v(out) v(x1.x) v(x1.tail) v(x1.fp) v(x1.y) v(x1.sp) v(x1.px)
   let offset_uv = (v(inp)-v(inm))*1e6
   let idd_ua = -i(vdd)*1e6
   print offset_uv idd_ua
@@ -52,10 +52,10 @@ foreach tc 0 27 100
   let m6_sat_mv = (abs(@m.x1.xm6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xm6.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
   let m7_ua = @m.x1.xm7.msky130_fd_pr__nfet_01v8[id]*1e6
   let m7_sat_mv = (abs(@m.x1.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xm7.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
-  let m8_ua = @m.x1.xm8.msky130_fd_pr__pfet_01v8[id]*1e6
-  let m8_sat_mv = (abs(@m.x1.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xm8.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
-  let m9_ua = @m.x1.xm9.msky130_fd_pr__pfet_01v8[id]*1e6
-  let m9_sat_mv = (abs(@m.x1.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xm9.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+  let m8_ua = @m.x1.xm8c.msky130_fd_pr__pfet_01v8[id]*1e6
+  let m8_sat_mv = (abs(@m.x1.xm8c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xm8c.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+  let m9_ua = @m.x1.xm9c.msky130_fd_pr__pfet_01v8[id]*1e6
+  let m9_sat_mv = (abs(@m.x1.xm9c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xm9c.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
   let m10_ua = @m.x1.xm10.msky130_fd_pr__pfet_01v8[id]*1e6
   let m10_sat_mv = (abs(@m.x1.xm10.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xm10.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
   let m11_ua = @m.x1.xm11.msky130_fd_pr__pfet_01v8[id]*1e6

@@ -7,4 +7,6 @@ Cause:
 - The same offset left 48 uV between the taps when the loop was on, which moved VREF by about 0.14%.
 - With the default tolerances the solver stopped with up to 0.5 mV of noise on VREF between neighbouring temperatures.
 
-Fix: the ideal OTA is centred at VDD - 1.13 V, so it turns the bank on from any start. Every temperature is solved as its own operating point from the node set, and the deck sets reltol to 1e-6. The real OTA must reach GP near 0.67 V at tt and about 0.44 V at ss, 1.62 V, 0 C.
+Fix: the ideal OTA is centred at VDD - 1.13 V, so it turns the bank on from any start. Every temperature is solved as its own operating point from the node set, and the deck sets reltol to 1e-6.
+
+The bank later moved to L=20 for matching, with a VSG of 1.22 V at tt. A centre of 1.13 V then left 10 of 40 mismatch seeds in the off state, so every testbench now centres the OTA at VDD - 1.22 V. The real OTA must reach GP near 0.58 V at tt and about 0.37 V at ss, 1.62 V, 0 C.

@@ -27,7 +27,7 @@ With Q3 at one branch current the residue only falls slowly as R3 grows, because
 
 Every ratio that sets VREF or its TC is an integer number of units, so the slope can only move in steps. One unit of R0 (19 units) moves the slope by roughly 80 ppm/C and one unit of R1 by roughly 10 ppm/C, while one unit of the fixed part of R_OUT moves VREF by 1%. We therefore searched integer sets near the continuous optimum and kept the one that puts VREF within 0.1% of 0.900 V at code 16 with the slope closest to +1 ppm/C at a branch current near 3.5 uA.
 
-| Resistor | Units | Value at 27 C |
+| Resistor | Units | Value at 27 C (0.69 x 4 unit) |
 |---|---|---|
 | R0 | 19 | 45.8 kOhm |
 | R1a, R2a | 44 | 106.0 kOhm |
@@ -36,3 +36,5 @@ Every ratio that sets VREF or its TC is an integer number of units, so the slope
 | R_OUT fixed part | 101 | 243.4 kOhm |
 
 In the ideal testbench this set gives 0.9007 V, 3.53 uA, a slope of -3.3 ppm/C and a box TC of 3.7 ppm/C. With the real mirror bank, ladder and tap switch (`benches/blocks/core_out_ideal.sp`) it gives 0.9007 V at code 16, a slope of +0.14 ppm/C and a box TC of 1.3 ppm/C at tt. The shift comes mostly from the cascoded mirror, whose branches sit at different drain voltages.
+
+The unit later became res_high_po_2p85 L=18.2 (2216 ohm) for matching, with the same counts and a fixed part of R_OUT of 100 units plus a strip of L=14.0. The reasons and the new figures are in "Core and output: matching of the ratio resistors and the mirror bank".

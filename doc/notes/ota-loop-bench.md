@@ -12,14 +12,16 @@ The first stand-in start-up fed node A until VA passed 0.4 V. At ff, 0 C and 27 
 
 ## Results on the stand-in
 
+The stand-in carries 15 pF more on GP than the contract bank, which is the load expected once the bank is enlarged for matching (30 pF in all).
+
 | Corner | Temperature | pm_deg | ugf_khz | dc_gain_db | Branch current |
 |---|---|---|---|---|---|
-| tt | 0 C | 72.1 | 179 | 119 | 3.22 uA |
-| tt | 27 C | 71.9 | 160 | 118 | 3.24 uA |
-| tt | 100 C | 72.3 | 127 | 113 | 3.30 uA |
-| slow | 0 C | 79.2 | 174 | 117 | 3.23 uA |
-| slow | 100 C | 78.1 | 121 | 112 | 3.31 uA |
-| fast | 0 C | 64.3 | 186 | 119 | 3.20 uA |
-| fast | 100 C | 65.9 | 134 | 112 | 3.28 uA |
+| tt | 0 C | 71.1 | 150 | 129 | 3.22 uA |
+| tt | 27 C | 72.2 | 131 | 128 | 3.24 uA |
+| tt | 100 C | 73.3 | 99 | 121 | 3.30 uA |
+| slow | 0 C | 73.0 | 168 | 123 | 3.23 uA |
+| slow | 100 C | 78.0 | 107 | 120 | 3.31 uA |
+| fast | 0 C | 65.8 | 136 | 130 | 3.20 uA |
+| fast | 100 C | 66.2 | 90 | 112 | 3.28 uA |
 
-The nulling resistor sets most of the margin at the fast corner. With about 26 kOhm the fast corner fell to 52 degrees, and about 83 kOhm raised it to 71 degrees. We use about 62 kOhm.
+The nulling resistor sets most of the margin at the fast corner. With the larger input pair, about 104 kOhm gave 55 degrees there and about 135 kOhm gives 66 degrees. We use about 135 kOhm with a Miller capacitor of about 14.5 pF.

@@ -7,4 +7,4 @@ We made three changes:
 - The PMOS load is two fixed sources on VBP under VCP cascodes, and the current mirror that turns the stage single-ended moved to the NMOS fold devices (gates on the diode-side cascode drain, cascodes on VCN). VBN then biases only the second-stage load.
 - The second-stage PMOS is wide and short (24/0.5), so the first-stage output sits near VDD - 0.95 V, between the NMOS and PMOS cascodes.
 
-Every device now keeps at least 140 mV over VDSAT in the open-loop testbench at tt, slow and fast, from 0 C to 100 C.
+Every device then kept at least 140 mV over VDSAT in the open-loop testbench at tt, slow and fast, from 0 C to 100 C. The source degeneration added later for offset brings the fold sinks down to 75 mV at slow and 100 C, and every other device keeps at least 115 mV.
