@@ -21,7 +21,7 @@ R3_UNITS = 23           # same for R4
 FIXED_UNITS = 100
 FIXED_TAIL_L = 14.0     # shorter last strip of the fixed part, same width
 LADDER_STEPS = 31
-STEP_RATIO = 1.003
+STEP_RATIO = 1.00298     # a little under 0.3%, so the nearest code stays inside 0.15% with step spread
 STEP_HEAD_OHM = 72.757  # res_high_po_5p73 at L=0, tt, 27 C
 STEP_OHM_PER_UM = 56.642
 SWITCH_OHM = 31.5       # tap switch at tt, 27 C

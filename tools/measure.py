@@ -4,7 +4,7 @@ import math
 VREF_TARGET = 0.900  # V
 TRIM_CODES = 32
 TRIM_MID = 16
-TRIM_RATIO = 1.003  # ladder ratio between adjacent codes
+TRIM_RATIO = 1.00298  # ladder ratio between adjacent codes
 
 
 # Device currents of the working state (uA, any corner); the zero-current state fails them.
