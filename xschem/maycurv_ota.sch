@@ -84,7 +84,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 860 400 0 0 {name=RM4 L=160 model=res_high
 C {lab_pin.sym} 860 370 0 0 {name=l42 lab=DM3}
 C {lab_pin.sym} 860 430 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 840 400 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M6 L=1 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M6 L=8 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -92,8 +92,8 @@ C {lab_pin.sym} 120 -30 0 0 {name=l45 lab=X}
 C {lab_pin.sym} 120 30 0 0 {name=l46 lab=FP}
 C {lab_pin.sym} 80 0 0 0 {name=l47 lab=VCN}
 C {lab_pin.sym} 120 0 0 0 {name=l48 lab=VSS}
-T {wide cascode, lifts FP} 150 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M7 L=1 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {long cascode, holds X off the pair} 150 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M7 L=8 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

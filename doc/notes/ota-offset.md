@@ -20,7 +20,7 @@ The fold sinks carried 2.5 uA each at a gm/I of 8, against a pair gm/I of 13 at 
 
 - The PMOS sources now carry 0.27 uA each. Each is a stack of three 12/20 devices (the models stop at L = 20 um), which also keeps their gm low.
 - The fold sinks are 10/20 and each has 148 kOhm of res_high_po (four 1.41/160 segments) in its source. The drop is 0.19 V and the degeneration factor is about 3.4. The segments are wide so that their own mismatch stays near 0.07% per side.
-- The cascodes on VCN are 16/1, so FP sits near 0.43 V and leaves room for the degeneration drop.
+- The cascodes on VCN (now 32/8, see the note on supply rejection) keep FP high enough for the degeneration drop.
 - The input pair is 240/20 (nf = 24). A pfet_01v8 pair would match better but cannot bias at 1.62 V, 0 C and ss with the inputs at 0.45 V.
 - The second stage takes the current saved in the fold (about 5 uA), which keeps its pole clear of the crossover with 30 pF on GP.
 - The larger pair gate loads the taps, which cost 25 degrees of margin at tt. A larger Miller capacitor (85 x 85 um, about 14.5 pF) and nulling resistor (0.35 x 130 um, about 135 kOhm) restore it.
