@@ -22,16 +22,19 @@ Findings
      - Trim steps of equal ohms are 0.3% of the sample's own value, so a seed 2.9% high lands
        more than half a step from 0.900 V.
      - serious
-     - Geometric ladder, VREF(c) = 0.900 V x 1.003^(c - 16), span +4.75% and -4.54%.
+     - Geometric ladder, VREF(c) = 0.900 V x 1.00298^(c - 16), span +4.56% and -4.65%. The
+       ratio sits just under 1.003 so that the nearest code keeps inside half a step with the
+       step spread of a real sample.
      - Unit tests of the trim search on the ladder equation (sweep of +-4.5%, and a linear
-       ladder that misses); rows ``trim`` and ``trim_samples``. The code sweep of every corner
-       is still to come.
+       ladder that misses); rows ``trim`` and ``trim_samples``; the ``codes`` bench with rows
+       ``trim_step_min``, ``trim_step_max``, ``trim_low_end`` and ``trim_high_end`` at every
+       corner.
    * - R2
      - Small trim steps in the core's narrow unit resistor are mostly contact head, which has
        no TC, so the code moves the TC.
      - serious
      - Steps are 5.73 um res_high_po strips and the tap switch is at most 50 Ohm.
-     - ``tc`` at codes 0 and 31 at slow and fast is still to come.
+     - Rows ``tc_code0`` and ``tc_code31`` (bench ``tc_ends``) at slow and fast.
    * - R3
      - The taps multiply the OTA offset on its way to the summing nodes, and a tap-ratio
        mismatch acts as an offset of VBE times the mismatch.
@@ -77,7 +80,8 @@ Findings
      - A 15 us settling target cannot be met after a 10 us ramp.
      - moderate
      - Target 25 us, limit 30 us unchanged.
-     - Rows ``startup``, ``startup_corners`` and ``wake``.
+     - Rows ``startup``, ``startup_corners`` and ``wake``. The slow corner still misses 30 us;
+       the note on start-up settling keeps the analysis and the attempts.
    * - R10
      - The decoder's leakage exceeds its power-down line, and a fault on a sampled row would
        rerun 40 seeds at three corners.
@@ -88,9 +92,10 @@ Findings
      - Tap, mirror, resistor and pnp mismatch tilt the trimmed TC, and no row runs TC on
        mismatch seeds.
      - serious
-     - Mismatch terms to get a share of the TC budget and a row of TC on trimmed seeds at
-       slow and fast.
-     - Not built yet; listed in ``signoff/pending``.
+     - Row ``tc_samples``: TC after trim on 10 mismatch seeds at slow and fast, limit
+       25 ppm/C. The mismatch terms have no share of the TC budget yet.
+     - Row ``tc_samples``. It is still missed (3 of 20 seeds over 25 ppm/C) and stands in
+       ``signoff/pending``.
    * - S2
      - A seed stuck at zero current or with the injection still on settles early at a wrong
        level and passes the start-up row.
@@ -102,13 +107,14 @@ Findings
      - Off tap switches leak at 100 C and lower VREF at high codes, spoiling the TC of a
        sample trimmed there.
      - serious
-     - Switch leakage at ff and 100 C to be sized with the on-resistance, and a fast TC row at
-       code 31.
-     - Not built yet; listed in ``signoff/pending``.
+     - Rows of TC at codes 0 and 31 at slow and fast. With the 24 um tap switches the TC at
+       either end is at most 4.8 ppm/C in the full run, so the switches were not resized.
+     - Rows ``tc_code0`` and ``tc_code31`` (bench ``tc_ends``).
    * - S4
      - No bench sweeps the trim codes, so a swapped tap or a wrong step length outside the
        codes that the search visits passes every row.
      - serious
      - Sweep of all 32 codes at 27 C at each corner, with rows for the smallest and largest
-       step and for codes 0 and 31.
-     - Not built yet; listed in ``signoff/pending``.
+       step and for codes 0 and 31 against code 16.
+     - Bench ``codes``; rows ``trim_step_min``, ``trim_step_max``, ``trim_low_end`` and
+       ``trim_high_end``.

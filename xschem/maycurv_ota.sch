@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {FIRST STAGE} 0 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -600 0 0 {name=M1 L=4 W=4.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 -600 0 0 {name=M1 L=4 W=9.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -13,7 +13,7 @@ C {lab_pin.sym} 320 -570 0 0 {name=l1 lab=TAIL}
 C {lab_pin.sym} 320 -630 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 280 -600 0 0 {name=l3 lab=VBP}
 C {lab_pin.sym} 320 -600 0 0 {name=l4 lab=VDD}
-T {tail 2 uA} 350 -620 0 0 0.2 0.2 {}
+T {tail 4 uA, sets the slew at start-up} 350 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 0 {name=M2 L=20 W=240 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -50,37 +50,37 @@ C {lab_pin.sym} 520 230 0 0 {name=l18 lab=SM}
 C {lab_pin.sym} 480 200 0 0 {name=l19 lab=Y}
 C {lab_pin.sym} 520 200 0 0 {name=l20 lab=VSS}
 T {fold mirror} 550 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 100 400 0 0 {name=RP1 L=160 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 100 400 0 0 {name=RP1 L=50 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 370 0 0 {name=l21 lab=SP}
 C {lab_pin.sym} 100 430 0 0 {name=l22 lab=DP1}
 C {lab_pin.sym} 80 400 0 0 {name=l23 lab=VSS}
-T {degeneration, cuts the mirror share threefold} 150 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 220 400 0 0 {name=RP2 L=160 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {degeneration, halves the mirror share} 150 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 220 400 0 0 {name=RP2 L=50 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 220 370 0 0 {name=l24 lab=DP1}
 C {lab_pin.sym} 220 430 0 0 {name=l25 lab=DP2}
 C {lab_pin.sym} 200 400 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 340 400 0 0 {name=RP3 L=160 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 340 400 0 0 {name=RP3 L=50 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 340 370 0 0 {name=l27 lab=DP2}
 C {lab_pin.sym} 340 430 0 0 {name=l28 lab=DP3}
 C {lab_pin.sym} 320 400 0 0 {name=l29 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 460 400 0 0 {name=RP4 L=160 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 460 400 0 0 {name=RP4 L=50 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 460 370 0 0 {name=l30 lab=DP3}
 C {lab_pin.sym} 460 430 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 440 400 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 500 400 0 0 {name=RM1 L=160 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 500 400 0 0 {name=RM1 L=50 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 370 0 0 {name=l33 lab=SM}
 C {lab_pin.sym} 500 430 0 0 {name=l34 lab=DM1}
 C {lab_pin.sym} 480 400 0 0 {name=l35 lab=VSS}
 T {degeneration} 550 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 620 400 0 0 {name=RM2 L=160 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 620 400 0 0 {name=RM2 L=50 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 620 370 0 0 {name=l36 lab=DM1}
 C {lab_pin.sym} 620 430 0 0 {name=l37 lab=DM2}
 C {lab_pin.sym} 600 400 0 0 {name=l38 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 740 400 0 0 {name=RM3 L=160 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 740 400 0 0 {name=RM3 L=50 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 740 370 0 0 {name=l39 lab=DM2}
 C {lab_pin.sym} 740 430 0 0 {name=l40 lab=DM3}
 C {lab_pin.sym} 720 400 0 0 {name=l41 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 860 400 0 0 {name=RM4 L=160 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 860 400 0 0 {name=RM4 L=50 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 860 370 0 0 {name=l42 lab=DM3}
 C {lab_pin.sym} 860 430 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 840 400 0 0 {name=l44 lab=VSS}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 520 30 0 0 {name=l50 lab=FM}
 C {lab_pin.sym} 480 0 0 0 {name=l51 lab=VCN}
 C {lab_pin.sym} 520 0 0 0 {name=l52 lab=VSS}
 T {cascode, diode side} 550 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -600 0 0 {name=M8a L=20 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 900 -600 0 0 {name=M8a L=20 W=36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -110,8 +110,8 @@ C {lab_pin.sym} 920 -570 0 0 {name=l53 lab=SX1}
 C {lab_pin.sym} 920 -630 0 0 {name=l54 lab=VDD}
 C {lab_pin.sym} 880 -600 0 0 {name=l55 lab=VBP}
 C {lab_pin.sym} 920 -600 0 0 {name=l56 lab=VDD}
-T {stacked source, low current and low gm} 950 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 -600 0 0 {name=M8b L=20 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {stacked source, 0.8 uA at low gm} 950 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -600 0 0 {name=M8b L=20 W=36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 1040 -570 0 0 {name=l57 lab=SX2}
 C {lab_pin.sym} 1040 -630 0 0 {name=l58 lab=SX1}
 C {lab_pin.sym} 1000 -600 0 0 {name=l59 lab=VBP}
 C {lab_pin.sym} 1040 -600 0 0 {name=l60 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 -600 0 0 {name=M8c L=20 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1140 -600 0 0 {name=M8c L=20 W=36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 1160 -570 0 0 {name=l61 lab=PX}
 C {lab_pin.sym} 1160 -630 0 0 {name=l62 lab=SX2}
 C {lab_pin.sym} 1120 -600 0 0 {name=l63 lab=VBP}
 C {lab_pin.sym} 1160 -600 0 0 {name=l64 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -600 0 0 {name=M9a L=20 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -600 0 0 {name=M9a L=20 W=36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1320 -630 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 1280 -600 0 0 {name=l67 lab=VBP}
 C {lab_pin.sym} 1320 -600 0 0 {name=l68 lab=VDD}
 T {stacked source} 1350 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1420 -600 0 0 {name=M9b L=20 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1420 -600 0 0 {name=M9b L=20 W=36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 1440 -570 0 0 {name=l69 lab=SY2}
 C {lab_pin.sym} 1440 -630 0 0 {name=l70 lab=SY1}
 C {lab_pin.sym} 1400 -600 0 0 {name=l71 lab=VBP}
 C {lab_pin.sym} 1440 -600 0 0 {name=l72 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1540 -600 0 0 {name=M9c L=20 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1540 -600 0 0 {name=M9c L=20 W=36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -180,7 +180,7 @@ C {lab_pin.sym} 1820 -430 0 0 {name=l86 lab=VDD}
 C {lab_pin.sym} 1780 -400 0 0 {name=l87 lab=X}
 C {lab_pin.sym} 1820 -400 0 0 {name=l88 lab=VDD}
 T {wide for a low VSG} 1850 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M13 L=4 W=4.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M13 L=4 W=6.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -188,13 +188,13 @@ C {lab_pin.sym} 1820 170 0 0 {name=l89 lab=OUT}
 C {lab_pin.sym} 1820 230 0 0 {name=l90 lab=VSS}
 C {lab_pin.sym} 1780 200 0 0 {name=l91 lab=VBN}
 C {lab_pin.sym} 1820 200 0 0 {name=l92 lab=VSS}
-T {5 uA for the GP pole} 1850 180 0 0 0.2 0.2 {}
+T {8 uA, sets the GP pole and the GP slew} 1850 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 -200 0 0 {name=R1 L=130 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -230 0 0 {name=l93 lab=X}
 C {lab_pin.sym} 2100 -170 0 0 {name=l94 lab=Z}
 C {lab_pin.sym} 2080 -200 0 0 {name=l95 lab=VSS}
 T {nulling resistor} 2150 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 100 0 0 {name=C1 model=cap_mim_m3_1 W=85 L=85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 100 0 0 {name=C1 model=cap_mim_m3_1 W=75 L=75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 70 0 0 {name=l96 lab=Z}
 C {lab_pin.sym} 2100 130 0 0 {name=l97 lab=OUT}
 T {Miller capacitor} 2150 80 0 0 0.2 0.2 {}

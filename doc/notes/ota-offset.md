@@ -45,3 +45,5 @@ The stand-in loop now carries 15 pF more on GP (30 pF in all), the load expected
 With the old 15 pF the fast corner gives 73 degrees. PSRR here is VREF-referred on the stand-in with ideal bias, so it reads higher than the whole circuit. The old OTA gave 52.5 dB at fast and 100 C on the same testbench, so the low figure there does not come from this change.
 
 The offset has not yet been rerun on the whole circuit with mismatch.
+
+The OTA was later retuned for start-up speed (tail 4 uA, PMOS sources 0.8 uA, degeneration 4 x 1.41/50, second stage 8 uA, Miller capacitor 75 x 75 um), as told in the note on start-up settling. The same testbench then gives 0.296 mV sigma with a mean of -59 uV, a little over the 0.28 mV share, and the 40-seed spread of the whole circuit at slow is 3.11% against 3.85%. The fold sinks now have a degeneration factor of about 2.1 (2.6 uA, 24 uS, 47 kOhm) and the PMOS sources enter at 0.17 times their threshold mismatch.

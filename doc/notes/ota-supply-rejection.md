@@ -25,3 +25,13 @@ Whole circuit, schematic, `signoff sim signoff/maycurv.toml psrr|loop --corner X
 The tt and slow figures before the change were taken on the earlier core and mirror bank, and the fast one on the current ones. The input offset in `ota_offset.sp` (tt, seeds 1 to 40) is 0.262 mV sigma with a mean of -44 uV.
 
 The fast corner is still 0.4 dB short of 55 dB, and 100 kHz misses its 35 dB goal at every corner. The remaining margin at ff and 100 C is set by the temperature drift of VCN. A VCN generator that tracks the fold cascode's own VGS would let FP fall with temperature instead of rising. A first try with two stacked wide diodes overshot (VCN fell 1.8 mV/K and the sinks left saturation at 100 C), so the bias cell is unchanged for now.
+
+After the first stage and the compensation were retuned for start-up speed (see the note on start-up settling), the whole circuit gives the following in the full run `signoff run signoff/maycurv.toml` (schematic):
+
+| Corner | psrr_1k_db | psrr_100k_db | pm_deg |
+|---|---|---|---|
+| tt | 61.1 | 40.7 | 63.9 |
+| slow | 61.7 | 40.3 | 66.7 |
+| fast | 56.3 | 42.1 | 58.1 |
+
+The fast corner now clears 55 dB and every corner meets the 35 dB goal at 100 kHz.
