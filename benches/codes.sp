@@ -22,9 +22,12 @@ xdut vdd 0 vref pd trim4 trim3 trim2 trim1 trim0 maycurv
 .control
 set num_threads=1
 option temp=27
-save v(vref) v(vdd) @m.xdut.xinner.xout.xma.msky130_fd_pr__pfet_01v8[id]
+save v(vref) v(vdd) @m.xdut.xinner.xout.xma.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id]
 let vref_code = vector(32)
-let ibranch_low = 0
+let unhealthy = 0
+let ibranch_ua = 0
+let ibias_ua = 0
+let istart_ua = 0
 let code = 0
 let supply = 0
 op
@@ -45,8 +48,16 @@ while code < 32
   alter vtrim0 dc = $&level0
   op
   let vref_code[code] = v(vref)
-  if abs(@m.xdut.xinner.xout.xma.msky130_fd_pr__pfet_01v8[id]) lt 2u
-    let ibranch_low = ibranch_low + 1
+  let branch = abs(@m.xdut.xinner.xout.xma.msky130_fd_pr__pfet_01v8[id])*1e6
+  let bias = abs(@m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id])*1e6
+  let start = abs(@m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id])*1e6
+  if (branch lt 2) or (branch gt 6) or (bias lt 0.5) or (bias gt 3) or (start gt 0.05)
+    let unhealthy = unhealthy + 1
+  end
+  if code eq 16
+    let ibranch_ua = branch
+    let ibias_ua = bias
+    let istart_ua = start
   end
   destroy all
   let code = code + 1
@@ -58,11 +69,16 @@ let step_min_pct = vecmin(steps)
 let step_max_pct = vecmax(steps)
 let vref_c0_pct = (vref_code[0]/vref_code[16] - 1)*100
 let vref_c31_pct = (vref_code[31]/vref_code[16] - 1)*100
-if ibranch_low gt 0
-  echo "zero-current state at $&ibranch_low codes"
+if unhealthy gt 0
+  echo "currents out of the working range at $&unhealthy codes"
   let step_min_pct = -1
   let step_max_pct = 100
+  let vref_c0_pct = 0
+  let vref_c31_pct = 0
 end
+echo "ibranch_ua = $&ibranch_ua"
+echo "ibias_ua = $&ibias_ua"
+echo "istart_ua = $&istart_ua"
 echo "step_min_pct = $&step_min_pct"
 echo "step_max_pct = $&step_max_pct"
 echo "vref_c0_pct = $&vref_c0_pct"

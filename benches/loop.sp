@@ -44,7 +44,7 @@ echo "ibranch_ua = $&ibranch_ua"
 echo "ibias_ua = $&ibias_ua"
 echo "istart_ua = $&istart_ua"
 * The op plot is left behind by the AC runs, so its verdict is kept in a variable.
-let healthy = (ibranch_ua ge 2) and (ibias_ua ge 0.5) and (istart_ua le 0.05)
+let healthy = (ibranch_ua ge 2) and (ibranch_ua le 6) and (ibias_ua ge 0.5) and (ibias_ua le 3) and (istart_ua le 0.05)
 if healthy eq 0
   set wrong_state
 end

@@ -2,6 +2,8 @@
 import argparse
 import os
 
+from measure import TRIM_RATIO
+
 # UNIT RESISTOR (res_high_po_2p85, L=18.2, 2216.2 ohm at tt and 27 C)
 # The wide strip has about 0.33% mismatch per unit against 1.65% for 0.69 x 4, body and head together.
 UNIT_MODEL = "res_high_po_2p85"
@@ -21,7 +23,7 @@ R3_UNITS = 23           # same for R4
 FIXED_UNITS = 100
 FIXED_TAIL_L = 14.0     # shorter last strip of the fixed part, same width
 LADDER_STEPS = 31
-STEP_RATIO = 1.00298     # a little under 0.3%, so the nearest code stays inside 0.15% with step spread
+STEP_RATIO = TRIM_RATIO  # a little under 0.3%, so the nearest code stays inside 0.15% with step spread
 STEP_HEAD_OHM = 72.757  # res_high_po_5p73 at L=0, tt, 27 C
 STEP_OHM_PER_UM = 56.642
 SWITCH_OHM = 31.5       # tap switch at tt, 27 C
