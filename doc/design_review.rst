@@ -95,7 +95,9 @@ Findings
      - Row ``tc_samples``: TC after trim on 10 mismatch seeds at slow and fast, limit
        25 ppm/C. The mismatch terms have no share of the TC budget yet.
      - Row ``tc_samples``. It is still missed (3 of 20 seeds over 25 ppm/C) and stands in
-       ``signoff/pending``.
+       ``signoff/pending``. The block testbench ``core_out_tc_mismatch.sp`` splits the slope
+       spread between the pnp draw and the rest, as kept in the note on TC of mismatch
+       samples.
    * - S2
      - A seed stuck at zero current or with the injection still on settles early at a wrong
        level and passes the start-up row.
