@@ -142,3 +142,7 @@ C {iopin.sym} -300 -380 0 0 {name=p5 lab=VCP}
 C {iopin.sym} -300 -360 0 0 {name=p6 lab=VCN}
 C {iopin.sym} -300 -340 0 0 {name=p7 lab=PDI}
 C {iopin.sym} -300 -320 0 0 {name=p8 lab=PDB}
+T {second long device of the VCN stack} 940 10 0 0 0.2 0.2 {}
+T {VCP to VDD, minimum size} 1440 -310 0 0 0.2 0.2 {}
+T {VBN to VSS, minimum size} 1240 -110 0 0 0.2 0.2 {}
+T {VCN to VSS, minimum size} 1440 -110 0 0 0.2 0.2 {}

@@ -40,7 +40,7 @@ C {lab_pin.sym} 120 170 0 0 {name=l13 lab=FP}
 C {lab_pin.sym} 120 230 0 0 {name=l14 lab=SP}
 C {lab_pin.sym} 80 200 0 0 {name=l15 lab=Y}
 C {lab_pin.sym} 120 200 0 0 {name=l16 lab=VSS}
-T {fold mirror} 150 180 0 0 0.2 0.2 {}
+T {fold mirror, L 20 for matching} 150 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M5 L=20 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -49,7 +49,7 @@ C {lab_pin.sym} 520 170 0 0 {name=l17 lab=FM}
 C {lab_pin.sym} 520 230 0 0 {name=l18 lab=SM}
 C {lab_pin.sym} 480 200 0 0 {name=l19 lab=Y}
 C {lab_pin.sym} 520 200 0 0 {name=l20 lab=VSS}
-T {fold mirror} 550 180 0 0 0.2 0.2 {}
+T {fold mirror, diode side} 550 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 100 400 0 0 {name=RP1 L=50 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 370 0 0 {name=l21 lab=SP}
 C {lab_pin.sym} 100 430 0 0 {name=l22 lab=DP1}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 920 -170 0 0 {name=l77 lab=X}
 C {lab_pin.sym} 920 -230 0 0 {name=l78 lab=PX}
 C {lab_pin.sym} 880 -200 0 0 {name=l79 lab=VCP}
 C {lab_pin.sym} 920 -200 0 0 {name=l80 lab=VDD}
-T {cascode} 950 -220 0 0 0.2 0.2 {}
+T {cascode, L 1 for headroom at X} 950 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=M11 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -193,11 +193,11 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2100 -200 0 0 {name=R1 L=130 model=res_hig
 C {lab_pin.sym} 2100 -230 0 0 {name=l93 lab=X}
 C {lab_pin.sym} 2100 -170 0 0 {name=l94 lab=Z}
 C {lab_pin.sym} 2080 -200 0 0 {name=l95 lab=VSS}
-T {nulling resistor} 2150 -220 0 0 0.2 0.2 {}
+T {nulling resistor, about 135 kOhm, zero near the crossover} 2150 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 100 0 0 {name=C1 model=cap_mim_m3_1 W=75 L=75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 70 0 0 {name=l96 lab=Z}
 C {lab_pin.sym} 2100 130 0 0 {name=l97 lab=OUT}
-T {Miller capacitor} 2150 80 0 0 0.2 0.2 {}
+T {Miller capacitor, about 11.3 pF, sets the margin at fast} 2150 80 0 0 0.2 0.2 {}
 T {POWER-DOWN} 2400 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -400 0 0 {name=M14 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

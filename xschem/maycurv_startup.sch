@@ -152,3 +152,6 @@ C {lab_pin.sym} 1220 -650 0 0 {name=l96 lab=VDD}
 C {lab_pin.sym} 1220 -620 0 0 {name=l97 lab=VDD}
 T {The injection lifts A, so the OTA drives GP down and the bank turns on. Pulling GP down directly would fight the second stage.} 1240 -700 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -420 0 0 {name=p8 lab=A}
+T {eight 0.5/20 in series set the 80 nA} 40 -350 0 0 0.2 0.2 {}
+T {clears BIASOK in power-down, minimum size} 340 230 0 0 0.2 0.2 {}
+T {holds COREOK high in power-down, minimum size} 1540 -430 0 0 0.2 0.2 {}

@@ -45,7 +45,7 @@ All figures come from the schematic (every analog block as transistors, the deco
 | Phase margin of the OTA loop, every corner | at least 50 degrees | 58.1 degrees (fast) | met |
 | Model against transistors, trim decoder bench, reset test and flow |  | not built | pending |
 
-The run takes 10.4 minutes of wall time on 8 cores. Rows that are not met are listed, with their reasons, in `signoff/pending`, and the design notes in `doc/notes/` record each failure and the attempts made on it.
+The whole run took between 10.4 and 17.3 minutes of wall time on 8 cores in the runs made for this table, the longer one inside `.ci/run`. Rows that are not met are listed, with their reasons, in `signoff/pending`, and the design notes in `doc/notes/` record each failure and the attempts made on it.
 
 ## Pins
 
