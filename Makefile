@@ -1,13 +1,16 @@
 # maycurv build
+SHELL := /bin/bash
 PYTHON ?= python3
+TEST_PYTHON := build/venv/bin/python
 BUILD := build
 CELLS := maycurv_core maycurv_ota maycurv_bias maycurv_startup maycurv_out
-BENCHES := trim tc startup func psrr loop
+BENCHES := trim codes tc tc_ends startup func pins psrr loop
 CONFIG := signoff/maycurv.toml
+CONFIGS := signoff/maycurv.toml
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all views netlist decoder headers typical test offset clean
+.PHONY: all views netlist decoder headers typical test offset crossings clean
 all: typical
 
 views: netlist decoder headers
@@ -41,16 +44,27 @@ $(BUILD)/sim/%.spice: tools/corner_header.py
 
 # TYPICAL RESULTS
 typical: views
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	bash scripts/typical.sh $(CONFIG) $(BENCHES)
 
 # OFFSET SENSITIVITY (1 mV in series with the OTA's INP, tt)
 offset: views
 	$(PYTHON) tools/offset_run.py
 
+# CROSSINGS
+# Outside sign-off; the results, misses too, are kept in the crossings note.
+CROSSINGS := ss_hot,ff_cold,ss_res_low,ff_res_high
+CROSSING_BENCHES := loop psrr startup func pins tc
+crossings: views
+	mkdir -p $(BUILD)/crossings
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	    --out $(BUILD)/crossings/signoff 2>&1 | tee $(BUILD)/crossings/run.log; \
+	test $${PIPESTATUS[0]} -le 1
+
 # TESTS AND SIGN-OFF
 test: views
-	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	$(TEST_PYTHON) -m pytest -q tests
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -24,6 +24,11 @@ tran 20n 100u 0 50n
 * POWER-DOWN CURRENT
 meas tran ipd_avg avg i(vdd) from=25u to=30u
 let ipd_ua = -ipd_avg*1e6
+* The row is a lone maximum, so a supply current of the wrong sign must not pass it.
+if ipd_ua lt 0
+  echo "power-down: supply current flows back into VDD"
+  let ipd_ua = 1000
+end
 echo "ipd_ua = $&ipd_ua"
 
 * WAKE
@@ -43,6 +48,10 @@ echo "wake_us = $&wake_us"
 * SUPPLY CURRENT AND SETTLED VALUE
 meas tran iq_avg avg i(vdd) from=80u to=89.9u
 let iq_ua = -iq_avg*1e6
+if iq_ua lt 0
+  echo "supply current flows back into VDD"
+  let iq_ua = 1000
+end
 echo "iq_ua = $&iq_ua"
 let vref_dev_pct = (vwake/0.9 - 1)*100
 echo "vref_dev_pct = $&vref_dev_pct"

@@ -1,19 +1,37 @@
 #!/usr/bin/env bash
 # Packages that the build and tests use and a fresh machine may lack.
 set -euo pipefail
+cd "$(dirname "$0")/.."
 
+# DEBIAN PACKAGES
 missing=()
-command -v make >/dev/null || missing+=(make)
-command -v patch >/dev/null || missing+=(patch)
-command -v rsync >/dev/null || missing+=(rsync)
+for tool in make patch rsync; do
+    command -v "$tool" >/dev/null || missing+=("$tool")
+done
+python3 -c 'import ensurepip, venv' 2>/dev/null || missing+=(python3-venv)
 if [ ${#missing[@]} -gt 0 ]; then
     apt-get update -q
     DEBIAN_FRONTEND=noninteractive apt-get install -y -q "${missing[@]}"
 fi
 
-python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q pytest
+# TEST INTERPRETER
+# The distribution's python3 is externally managed, so pytest goes into a virtual environment.
+if ! build/venv/bin/python -c 'import pytest' 2>/dev/null; then
+    rm -rf build/venv
+    python3 -m venv build/venv
+    build/venv/bin/python -m pip install -q --disable-pip-version-check pytest
+fi
+build/venv/bin/python -c 'import pytest'
 
-for tool in ngspice xschem yosys signoff; do
-    command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
+# DESIGN TOOLS AND KIT
+for tool in ngspice xschem yosys magic netgen signoff; do
+    if ! command -v "$tool" >/dev/null; then
+        echo "setup: $tool is not on PATH" >&2
+        exit 1
+    fi
 done
-[ -d "${PDK_ROOT:-}/sky130A" ] || { echo "setup: PDK_ROOT does not hold sky130A" >&2; exit 1; }
+if [ ! -d "${PDK_ROOT:-}/sky130A" ]; then
+    echo "setup: PDK_ROOT does not hold sky130A" >&2
+    exit 1
+fi
+echo "setup: tools, kit and test interpreter are in place"
