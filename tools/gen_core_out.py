@@ -12,13 +12,6 @@ UNIT_OHM_AT_ZERO_L = 143.23
 UNIT_OHM_PER_UM = 113.90
 UNIT_OHM = UNIT_OHM_AT_ZERO_L + UNIT_OHM_PER_UM * UNIT_L
 
-# CORE UNIT COUNTS
-Q2_UNITS = 24
-R0_UNITS = 19
-R1A_UNITS = 44          # A to TA, same for R2a
-R1B_UNITS = 83          # TA to VSS, same for R2b
-R3_UNITS = 23           # same for R4
-
 # OUTPUT LADDER
 FIXED_UNITS = 100
 FIXED_TAIL_L = 14.0     # shorter last strip of the fixed part, same width
@@ -132,41 +125,6 @@ def symbol(path, ports):
         handle.write("\n".join(lines) + "\n")
 
 
-def core(folder):
-    sheet = Sheet()
-    ports = ["A", "B", "C", "TA", "TB", "VSS"]
-    sheet.text(0, -300, GENERATED, 0.3)
-    sheet.ports(ports, -300, -200)
-
-    # PNP UNITS
-    sheet.pnp("Q1", 0, -100, "A", "VSS", "VSS")
-    sheet.text(40, -140, "one unit, PTAT branch")
-    sheet.pnp("Q3", 200, -100, "C", "VSS", "VSS")
-    sheet.text(240, -140, "one unit, twice the branch current")
-    for index in range(Q2_UNITS):
-        sheet.pnp(f"Q2_{index + 1}", 400 + 80 * (index % 12), -200 + 100 * (index // 12),
-                  "E2", "VSS", "VSS")
-    sheet.text(400, -260, "24 units repeated, no m")
-
-    # RESISTOR STRINGS
-    sheet.text(0, 20, f"every resistor is series units of {UNIT_MODEL} L={UNIT_L}, "
-               "because the contact heads have no TC and a shared head share keeps the ratios flat. "
-               "The wide unit holds the tap-ratio mismatch near 0.02% per tap.")
-    y = 100
-    for prefix, count, top, bottom, label in (
-            ("R0", R0_UNITS, "B", "E2", "R0, PTAT current"),
-            ("R1A", R1A_UNITS, "A", "TA", "R1a, tap near 0.65 of VBE"),
-            ("R1B", R1B_UNITS, "TA", "VSS", "R1b"),
-            ("R2A", R1A_UNITS, "B", "TB", "R2a, same as R1a"),
-            ("R2B", R1B_UNITS, "TB", "VSS", "R2b, same as R1b"),
-            ("R3", R3_UNITS, "A", "C", "R3, R1/R3 = 5.5 from the curvature sweep"),
-            ("R4", R3_UNITS, "B", "C", "R4, same as R3")):
-        sheet.text(-200, y, label)
-        y = sheet.string(prefix, count, top, bottom, 0, y + 40) + 20
-    sheet.write(os.path.join(folder, "maycurv_core.sch"))
-    symbol(os.path.join(folder, "maycurv_core.sym"), ports)
-
-
 def tail_ohm():
     return 0 if FIXED_TAIL_L is None else UNIT_OHM_AT_ZERO_L + UNIT_OHM_PER_UM * FIXED_TAIL_L
 
@@ -267,10 +225,10 @@ def out(folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="write the maycurv_core and maycurv_out schematics")
+    parser = argparse.ArgumentParser(
+        description="write the maycurv_out schematic (maycurv_core is drawn by hand and not written here)")
     parser.add_argument("--folder", default=os.path.join(os.path.dirname(__file__), "..", "xschem"))
     args = parser.parse_args()
-    core(args.folder)
     out(args.folder)
 
 

@@ -77,7 +77,7 @@ Tests (unit tests, then the whole `signoff run`, then the pending list):
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells (schematics and symbols); `maycurv_core` and `maycurv_out` are written by `tools/gen_core_out.py` |
+| `xschem/` | leaf cells (schematics and symbols); `maycurv_out` is written by `tools/gen_core_out.py`, the others are drawn by hand |
 | `spice/` | hand-written top cell |
 | `rtl/`, `scripts/` | trim decoder and its synthesis script |
 | `benches/` | whole-circuit testbenches; `benches/blocks/` holds the block testbenches used during design |
