@@ -7,7 +7,7 @@ CONFIG := signoff/maycurv.toml
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all views netlist decoder headers typical test offset clean
+.PHONY: all views netlist decoder headers typical test offset layout layout-png clean
 all: typical
 
 views: netlist decoder headers
@@ -38,6 +38,23 @@ headers: $(BUILD)/sim/tt.spice $(BUILD)/sim/slow.spice $(BUILD)/sim/fast.spice
 $(BUILD)/sim/%.spice: tools/corner_header.py
 	mkdir -p $(BUILD)/sim
 	$(PYTHON) tools/corner_header.py $* $@
+
+# CORE LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= $(PYTHON)
+
+layout: $(BUILD)/layout/maycurv_core.gds
+
+$(BUILD)/layout/maycurv_core.gds: layout/maycurv_core.tcl
+	mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/*.gds $(BUILD)/layout/*.mag
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/maycurv_core.tcl \
+		< /dev/null > magic.log 2>&1
+	test -s $@
+
+layout-png: $(BUILD)/layout/maycurv_core.gds tools/layout_png.py
+	mkdir -p doc/img
+	$(PYTHON_EXE) tools/layout_png.py $< doc/img/maycurv_core_layout.png
 
 # TYPICAL RESULTS
 typical: views

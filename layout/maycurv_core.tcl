@@ -1,0 +1,372 @@
+# UNIT COUNTS
+set q1_units 12
+set q2_units 96
+set q3_units 12
+set r0_units 12
+set r1a_units 16         ;# same for R2a
+set r1b_units 111        ;# same for R2b
+set r3_units 23          ;# same for R4
+
+# FLOORPLAN
+set array_columns 12     ;# active pnp columns, a dummy ring goes around them
+set row_strips 64        ;# resistor strips a row, dummies aside
+set unit_length 18.2
+
+# KIT GENCELL GEOMETRY
+# Read from the kit's cells: the pnp unit is 6.7 um drawn at a 6.44 um pitch, so neighbours share
+# their collector ring, and the 2.85 um strips sit 3.33 um apart with their head pads 2.02 um past
+# the body.
+set pnp_pitch 6.44
+set strip_pitch 3.33
+set head_outer [expr {$unit_length / 2 + 2.02}]
+set cell_half_height [expr {$unit_length / 2 + 2.855}]
+
+# WIRING PITCHES
+set track_pitch 1.0
+set lane_pitch 1.6
+set lanes {A B C e2 TA TB VSS}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc via {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc instance_box {name} {
+    select cell $name
+    return [lmap value [box values] {magic::i2u $value}]
+}
+
+proc interleave {counts} {
+    set total [tcl::mathop::+ {*}[dict values $counts]]
+    set placed [dict map {label count} $counts {set count 0}]
+    set sequence {}
+    for {set step 1} {$step <= $total} {incr step} {
+        set best ""
+        foreach {label count} $counts {
+            set lag [expr {double($count) * $step / $total - [dict get $placed $label]}]
+            if {$best eq "" || $lag > $best_lag} {set best $label; set best_lag $lag}
+        }
+        dict incr placed $best
+        lappend sequence $best
+    }
+    return $sequence
+}
+
+load maycurv_core
+
+# RESISTOR ROWS
+# R1 and R2 are one interleaved sequence split over rows, so the two tap dividers sit strip by strip
+# side by side. R0, R3 and R4 share the last row. Rows alternate direction, so a chain that leaves a
+# row at one side enters the next row at the same side.
+set r1_units [expr {$r1a_units + $r1b_units}]
+set chains [dict create \
+    R1 [dict create units $r1_units nodes [list 0 A $r1a_units TA $r1_units VSS]] \
+    R2 [dict create units $r1_units nodes [list 0 B $r1a_units TB $r1_units VSS]] \
+    R0 [dict create units $r0_units nodes [list 0 B $r0_units e2]] \
+    R3 [dict create units $r3_units nodes [list 0 A $r3_units C]] \
+    R4 [dict create units $r3_units nodes [list 0 B $r3_units C]]]
+set rows {}
+foreach group [list [list R1 $r1_units R2 $r1_units] [list R0 $r0_units R3 $r3_units R4 $r3_units]] {
+    set sequence [interleave $group]
+    set count [expr {int(ceil(double([llength $sequence]) / $row_strips))}]
+    set size [expr {int(ceil(double([llength $sequence]) / $count))}]
+    for {set start 0} {$start < [llength $sequence]} {incr start $size} {
+        lappend rows [lrange $sequence $start [expr {$start + $size - 1}]]
+    }
+}
+
+# UNIT ENDS
+# Each unit is entered at one head and left at the other. A chain that changes rows enters the next
+# row at its upper head, which faces the row above.
+set requests [dict create]
+set units [dict create]
+set links 0
+proc request {row end key column} {
+    global requests
+    dict lappend requests [list $row $end] [list $key $column]
+}
+set row_index 0
+foreach row $rows {
+    set strips [expr {[llength $row] + 2}]
+    for {set position 0} {$position < [llength $row]} {incr position} {
+        set label [lindex $row $position]
+        set column [expr {$row_index % 2 == 0 ? $position + 1 : [llength $row] - $position}]
+        set previous [expr {[dict exists $units $label] ? [lindex [dict get $units $label] end] : ""}]
+        if {$previous eq "" || [lindex $previous 0] != $row_index} {
+            set entry upper
+        } else {
+            set entry [lindex $previous 3]
+        }
+        set exit [expr {$entry eq "upper" ? "lower" : "upper"}]
+        dict lappend units $label [list $row_index $column $entry $exit]
+    }
+    foreach end {upper lower} {
+        request $row_index $end [list net VSS] 0
+        request $row_index $end [list net VSS] [expr {$strips - 1}]
+    }
+    incr row_index
+}
+set link_sides {}
+dict for {label chain} $chains {
+    set placed [dict get $units $label]
+    set nodes [dict get $chain nodes]
+    for {set node 0} {$node <= [dict get $chain units]} {incr node} {
+        set ends {}
+        if {$node > 0} {
+            lassign [lindex $placed [expr {$node - 1}]] row column entry exit
+            lappend ends [list $row $exit $column]
+        }
+        if {$node < [dict get $chain units]} {
+            lassign [lindex $placed $node] row column entry exit
+            lappend ends [list $row $entry $column]
+        }
+        if {[dict exists $nodes $node]} {
+            foreach end $ends {
+                lassign $end row side column
+                request $row $side [list net [dict get $nodes $node]] $column
+            }
+        } elseif {[lindex $ends 0 0] == [lindex $ends 1 0]} {
+            foreach end $ends {
+                lassign $end row side column
+                request $row $side [list jump $label] $column
+            }
+        } else {
+            incr links
+            lappend link_sides [expr {[lindex $ends 0 0] % 2 == 0 ? "right" : "left"}]
+            foreach end $ends {
+                lassign $end row side column
+                request $row $side [list link $links] $column
+            }
+        }
+    }
+}
+
+# TRACK ORDER
+set tracks [dict create]
+dict for {place list} $requests {
+    set keys {}
+    foreach item $list {
+        if {[lindex $item 0] ni $keys} {lappend keys [lindex $item 0]}
+    }
+    dict set tracks $place $keys
+}
+
+# LANE POSITIONS
+set lane_x [dict create]
+set x 1.0
+foreach lane $lanes {
+    dict set lane_x $lane $x
+    set x [expr {$x + $lane_pitch}]
+}
+set link_x [dict create]
+set left_links 0
+for {set link 1} {$link <= $links} {incr link} {
+    if {[lindex $link_sides [expr {$link - 1}]] eq "left"} {
+        dict set link_x $link [expr {$x + $lane_pitch * $left_links}]
+        incr left_links
+    }
+}
+set body_left [expr {$x + $lane_pitch * $left_links + 2.0}]
+
+# DRAW ROWS
+set y 0.0
+set row_centres {}
+set widest 0
+for {set row_index 0} {$row_index < [llength $rows]} {incr row_index} {
+    set upper [expr {[llength [dict get $tracks [list $row_index upper]]] * $track_pitch + 1.0}]
+    set lower [expr {[llength [dict get $tracks [list $row_index lower]]] * $track_pitch + 1.0}]
+    set top [expr {$y - $upper - $cell_half_height}]
+    set strips [expr {[llength [lindex $rows $row_index]] + 2}]
+    box [format %.3fum $body_left] [format %.3fum [expr {$top - $cell_half_height}]] \
+        [format %.3fum $body_left] [format %.3fum [expr {$top - $cell_half_height}]]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 row$row_index \
+        w 2.85 l $unit_length nx $strips guard 1
+    lassign [instance_box row$row_index] x1 y1 x2 y2
+    lappend row_centres [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] $strips]
+    set widest [expr {max($widest, $x2)}]
+    set y [expr {$y1 - $lower - 2.0}]
+}
+set right_links 0
+for {set link 1} {$link <= $links} {incr link} {
+    if {[lindex $link_sides [expr {$link - 1}]] eq "right"} {
+        dict set link_x $link [expr {$widest + 2.0 + $lane_pitch * $right_links}]
+        incr right_links
+    }
+}
+set bottom $y
+
+# ROW WIRING
+# Every head has a metal1 stub out to its own track. Named nets run on metal2 to the lanes at the
+# left, links run to their own lane, and a jump track joins two units of one chain in the row.
+set lane_spans [dict create]
+proc span {key y} {
+    global lane_spans
+    if {[dict exists $lane_spans $key]} {
+        lassign [dict get $lane_spans $key] low high
+        dict set lane_spans $key [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        dict set lane_spans $key [list $y $y]
+    }
+}
+dict for {place list} $requests {
+    lassign $place row_index end
+    lassign [lindex $row_centres $row_index] centre_x centre_y strips
+    set sign [expr {$end eq "upper" ? 1 : -1}]
+    set keys [dict get $tracks $place]
+    set jumps [dict create]
+    set track_ys [dict create]
+    foreach item $list {
+        lassign $item key column
+        set track [lsearch -exact $keys $key]
+        set strip_x [expr {$centre_x + ($column - ($strips - 1) / 2.0) * $strip_pitch}]
+        set track_y [expr {$centre_y + $sign * ($cell_half_height + 1.0 + $track * $track_pitch)}]
+        set pad_y [expr {$centre_y + $sign * ($head_outer - 1.0)}]
+        rect metal1 [expr {$strip_x - 0.3}] [expr {min($pad_y, $track_y - 0.25)}] \
+            [expr {$strip_x + 0.3}] [expr {max($pad_y, $track_y + 0.25)}]
+        via via1 $strip_x $track_y 0.25
+        dict lappend jumps $key $strip_x
+        dict set track_ys $key $track_y
+    }
+    dict for {key xs} $jumps {
+        set track_y [dict get $track_ys $key]
+        lassign $key kind name
+        if {$kind eq "jump"} {
+            set xs [lsort -real $xs]
+            foreach {from to} $xs {rect metal2 $from [expr {$track_y - 0.25}] $to [expr {$track_y + 0.25}]}
+            continue
+        }
+        set lane [expr {$kind eq "net" ? [dict get $lane_x $name] : [dict get $link_x $name]}]
+        set xs [lsort -real [concat $xs $lane]]
+        rect metal2 [lindex $xs 0] [expr {$track_y - 0.25}] [lindex $xs end] [expr {$track_y + 0.25}]
+        via via2 $lane $track_y 0.3
+        span $key $track_y
+    }
+}
+
+# PNP ARRAY
+# Q1 and Q3 take point-symmetric pairs of cells nearest the centre, Q1 on one colour of a
+# checkerboard and Q3 on the other, so both share the centroid of Q2 around them.
+set active [expr {$q1_units + $q2_units + $q3_units}]
+set array_rows [expr {int(ceil(double($active) / $array_columns))}]
+set cells {}
+for {set row 0} {$row < $array_rows} {incr row} {
+    for {set column 0} {$column < $array_columns} {incr column} {
+        set distance [expr {hypot($column - ($array_columns - 1) / 2.0, $row - ($array_rows - 1) / 2.0)}]
+        lappend cells [list $distance $row $column]
+    }
+}
+set owner [dict create]
+set needed [dict create Q1 $q1_units Q3 $q3_units Q2 $q2_units]
+foreach cell [lsort -real -index 0 $cells] {
+    lassign $cell distance row column
+    if {[dict exists $owner [list $row $column]]} continue
+    set mirror [list [expr {$array_rows - 1 - $row}] [expr {$array_columns - 1 - $column}]]
+    set pair [expr {$mirror eq [list $row $column] ? 1 : 2}]
+    set device [expr {($row + $column) % 2 == 0 ? "Q1" : "Q3"}]
+    if {[dict get $needed $device] < $pair} {set device Q2}
+    if {[dict get $needed $device] < $pair} {set device dummy}
+    if {$device ne "dummy"} {dict incr needed $device -$pair}
+    dict set owner [list $row $column] $device
+    dict set owner $mirror $device
+}
+
+set array_bottom [expr {2.0 + 3.0}]
+box [format %.3fum $body_left] [format %.3fum $array_bottom] \
+    [format %.3fum $body_left] [format %.3fum $array_bottom]
+magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 pnp \
+    nx [expr {$array_columns + 2}] ny [expr {$array_rows + 2}]
+# The selection box of an arrayed instance is its first element only
+lassign [instance_box pnp] array_x1 array_y1 unit_x2 unit_y2
+set array_x2 [expr {$unit_x2 + ($array_columns + 1) * $pnp_pitch}]
+set array_y2 [expr {$unit_y2 + ($array_rows + 1) * $pnp_pitch}]
+
+# Base to collector in every unit, emitter to base in every dummy, all on local interconnect
+set emitter_track [dict create Q1 {A 2.275} Q3 {C 3.35} Q2 {e2 4.425}]
+for {set row -1} {$row <= $array_rows} {incr row} {
+    set row_nets [dict create]
+    for {set column -1} {$column <= $array_columns} {incr column} {
+        set x [expr {$array_x1 + ($column + 1) * $pnp_pitch}]
+        set y [expr {$array_y1 + ($row + 1) * $pnp_pitch}]
+        rect locali [expr {$x + 3.0}] [expr {$y + 5.45}] [expr {$x + 3.7}] [expr {$y + 6.25}]
+        set device [expr {[dict exists $owner [list $row $column]] ? [dict get $owner [list $row $column]] : "dummy"}]
+        if {$device eq "dummy"} {
+            rect locali [expr {$x + 3.0}] [expr {$y + 1.1}] [expr {$x + 3.7}] [expr {$y + 1.8}]
+            continue
+        }
+        lassign [dict get $emitter_track $device] net offset
+        via via1 [expr {$x + 3.35}] [expr {$y + $offset}] 0.25
+        dict lappend row_nets $net [expr {$x + 3.35}] [expr {$y + $offset}]
+    }
+    dict for {net points} $row_nets {
+        set track_y [lindex $points 1]
+        set last [tcl::mathfunc::max {*}[lmap {px py} $points {set px}]]
+        set lane [dict get $lane_x $net]
+        rect metal2 $lane [expr {$track_y - 0.25}] $last [expr {$track_y + 0.25}]
+        via via2 $lane $track_y 0.3
+        span [list net $net] $track_y
+    }
+}
+
+# GUARD RING AROUND THE ARRAY
+set ring_x1 [expr {$array_x1 - 2.0}]
+set ring_y1 [expr {$array_y1 - 2.0}]
+set ring_x2 [expr {$array_x2 + 2.0}]
+set ring_y2 [expr {$array_y2 + 2.0}]
+foreach {layer inset} {psd 0.0 locali 0.1 psc 0.33 viali 0.33 metal1 0.1} {
+    set x1 [expr {$ring_x1 + $inset}]
+    set y1 [expr {$ring_y1 + $inset}]
+    set x2 [expr {$ring_x2 - $inset}]
+    set y2 [expr {$ring_y2 - $inset}]
+    set width [expr {1.0 - 2 * $inset}]
+    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
+    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
+    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
+}
+set tie_y [expr {$ring_y1 + 0.5}]
+rect metal2 [dict get $lane_x VSS] [expr {$tie_y - 0.25}] [expr {$ring_x1 + 0.5}] [expr {$tie_y + 0.25}]
+via via1 [expr {$ring_x1 + 0.5}] $tie_y 0.25
+via via2 [dict get $lane_x VSS] $tie_y 0.3
+span [list net VSS] $tie_y
+
+# LANES AND PORTS
+set top [expr {$ring_y2 + 2.0}]
+foreach lane $lanes {
+    set x [dict get $lane_x $lane]
+    lassign [dict get $lane_spans [list net $lane]] low high
+    rect metal3 [expr {$x - 0.3}] [expr {$low - 0.3}] [expr {$x + 0.3}] $top
+}
+dict for {link x} $link_x {
+    lassign [dict get $lane_spans [list link $link]] low high
+    rect metal3 [expr {$x - 0.3}] [expr {$low - 0.3}] [expr {$x + 0.3}] [expr {$high + 0.3}]
+}
+set index 1
+foreach port {A B C TA TB VSS} {
+    set x [dict get $lane_x $port]
+    box [format %.3fum [expr {$x - 0.3}]] [format %.3fum [expr {$top - 1.0}]] \
+        [format %.3fum [expr {$x + 0.3}]] [format %.3fum $top]
+    label $port center metal3
+    port make $index
+    incr index
+}
+
+# Q2's emitter node is labelled too, so a bench can probe it in the extracted netlist
+set x [dict get $lane_x e2]
+box [format %.3fum [expr {$x - 0.3}]] [format %.3fum [expr {$top - 1.0}]] \
+    [format %.3fum [expr {$x + 0.3}]] [format %.3fum $top]
+label e2 center metal3
+
+# OUTPUT
+select top cell
+puts "maycurv_core: [lmap value [box values] {format %.2f [magic::i2u $value]}] um"
+foreach {label count} {R1 0 R2 0 R0 0 R3 0 R4 0} {
+    puts "$label units placed: [llength [dict get $units $label]]"
+}
+puts "pnp cells: [lmap device {Q1 Q2 Q3} {llength [lsearch -all [dict values $owner] $device]}]"
+gds write maycurv_core.gds
+
+quit -noprompt
