@@ -197,7 +197,6 @@ for {set link 1} {$link <= $links} {incr link} {
         incr right_links
     }
 }
-set bottom $y
 
 # ROW WIRING
 # Every head has a metal1 stub out to its own track. Named nets run on metal2 to the lanes at the
@@ -274,7 +273,7 @@ foreach cell [lsort -real -index 0 $cells] {
     dict set owner $mirror $device
 }
 
-set array_bottom [expr {2.0 + 3.0}]
+set array_bottom 5.0      ;# above the tracks of the first row
 box [format %.3fum $body_left] [format %.3fum $array_bottom] \
     [format %.3fum $body_left] [format %.3fum $array_bottom]
 magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 pnp \
@@ -285,7 +284,7 @@ set array_x2 [expr {$unit_x2 + ($array_columns + 1) * $pnp_pitch}]
 set array_y2 [expr {$unit_y2 + ($array_rows + 1) * $pnp_pitch}]
 
 # Base to collector in every unit, emitter to base in every dummy, all on local interconnect
-set emitter_track [dict create Q1 {A 2.275} Q3 {C 3.35} Q2 {e2 4.425}]
+set emitter_track [dict create Q1 {A 2.275} Q3 {C 3.35} Q2 {e2 4.425}]   ;# inside the 3.05 um emitter pad
 for {set row -1} {$row <= $array_rows} {incr row} {
     set row_nets [dict create]
     for {set column -1} {$column <= $array_columns} {incr column} {
@@ -363,10 +362,19 @@ label e2 center metal3
 # OUTPUT
 select top cell
 puts "maycurv_core: [lmap value [box values] {format %.2f [magic::i2u $value]}] um"
-foreach {label count} {R1 0 R2 0 R0 0 R3 0 R4 0} {
+foreach label {R1 R2 R0 R3 R4} {
     puts "$label units placed: [llength [dict get $units $label]]"
 }
-puts "pnp cells: [lmap device {Q1 Q2 Q3} {llength [lsearch -all [dict values $owner] $device]}]"
+for {set row [expr {$array_rows - 1}]} {$row >= 0} {incr row -1} {
+    puts "pnp row $row: [lmap column [lsort -integer [lmap key [dict keys $owner] {
+        expr {[lindex $key 0] == $row ? [lindex $key 1] : [continue]}}]] {
+        string map {Q1 1 Q2 2 Q3 3 dummy d} [dict get $owner [list $row $column]]}]"
+}
+set row_index 0
+foreach row $rows {
+    puts "resistor row $row_index, wiring order: [string map {R1 1 R2 2 R0 0 R3 3 R4 4} [join $row {}]]"
+    incr row_index
+}
 gds write maycurv_core.gds
 
 quit -noprompt
