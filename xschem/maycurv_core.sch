@@ -33,7 +33,7 @@ C {lab_pin.sym} 420 -260 0 0 {name=l4 lab=e2}
 C {lab_pin.sym} 340 -200 0 0 {name=l5 lab=VSS}
 C {lab_pin.sym} 420 -140 0 0 {name=l6 lab=VSS}
 T {96 units, 8 times Q1, so R0 sees
-VT ln 8 (53.7 mV at 27 C)} 450 -330 0 0 0.2 0.2 {}
+VT ln 8 (53.8 mV at 27 C)} 450 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 800 -200 0 0 {name=Q3[11:0] model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 N 820 -230 820 -260 {lab=C}
 N 780 -200 740 -200 {lab=VSS}

@@ -73,14 +73,17 @@ Tests (unit tests, then the whole `signoff run`, then the pending list):
 
 `make offset` runs the offset sensitivity case (1 mV in series with the OTA input at tt).
 
+`make layout` draws the core in Magic (`build/layout/maycurv_core.gds`), and `signoff run signoff/maycurv_core.toml` checks it (DRC, LVS, extraction and its own row). `make layout-png` redraws the picture in `doc/img/`.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells (schematics and symbols); `maycurv_out` is written by `tools/gen_core_out.py`, the others are drawn by hand |
 | `spice/` | hand-written top cell |
+| `layout/` | Magic script of the drawn core |
 | `rtl/`, `scripts/` | trim decoder and its synthesis script |
 | `benches/` | whole-circuit testbenches; `benches/blocks/` holds the block testbenches used during design |
 | `tools/` | measurements (box-method TC, PSRR, trim search), corner headers, netlist conversion |
-| `signoff/` | configuration, the locked limits and the pending list |
+| `signoff/` | configurations (whole circuit and drawn core), the locked limits and the pending list |
 | `doc/` | design review and design notes |
