@@ -59,9 +59,9 @@ The analog configuration holds one row, VBE1 − VBE2 at the emitters of Q1 and 
 | slow | 55.42 | 55.42 |
 | fast | 51.03 | 51.03 |
 
-The script was also run once with R0 = 13, R1a = R2a = 21, R1b = R2b = 104 and R3 = R4 = 26 units, with the schematic's instance names and bus labels changed to match, and the same `signoff run` passed DRC, LVS and the row. New counts therefore need only the variables at the top of the script and the widths in the schematic.
-
 The schematic figures come from `signoff sim signoff/maycurv_core.toml core_dvbe --corner CORNER --schematic`. The extraction holds capacitance only, so the DC figures agree. Mismatch was not simulated.
+
+The script was also run once with R0 = 13, R1a = R2a = 21, R1b = R2b = 104 and R3 = R4 = 26 units, with the schematic's instance names and bus labels changed to match, and the same `signoff run` passed DRC, LVS and the row. New counts therefore need only the variables at the top of the script and the widths in the schematic.
 
 ## Failures met
 
