@@ -1,14 +1,18 @@
 #!/usr/bin/env bash
 # Typical figures of every bench, without mismatch samples. A missed row is reported and the
 # next bench still runs; only a bench that could not run fails the job.
+# Arguments are configurations and bench names; each bench runs in the configuration before it.
 set -uo pipefail
-config=$1
-shift
 mkdir -p build/typical
+config=""
 
 missed=()
 broken=()
 for bench in "$@"; do
+    if [[ "$bench" == *.toml ]]; then
+        config=$bench
+        continue
+    fi
     log="build/typical/$bench.log"
     signoff sim "$config" "$bench" --corner tt --samples 0 2>&1 | tee "$log"
     status=${PIPESTATUS[0]}
