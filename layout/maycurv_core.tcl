@@ -3,13 +3,14 @@ set q1_units 12
 set q2_units 96
 set q3_units 12
 set r0_units 12
-set r1a_units 16         ;# same for R2a
-set r1b_units 111        ;# same for R2b
-set r3_units 23          ;# same for R4
+set r1a_strings 3        ;# parallel strings of R1a, same for R2a
+set r1a_units 42         ;# units a string
+set r1b_units 122        ;# same for R2b
+set r3_units 27          ;# same for R4
 
 # FLOORPLAN
 set array_columns 12     ;# active pnp columns, a dummy ring goes around them
-set row_strips 64        ;# resistor strips a row, dummies aside
+set row_strips 84        ;# resistor strips a row, dummies aside
 set unit_length 18.2
 
 # KIT GENCELL GEOMETRY
@@ -60,15 +61,25 @@ load maycurv_core
 
 # RESISTOR ROWS
 # R1 and R2 are one interleaved sequence split over rows, so the two tap dividers sit strip by strip
-# side by side. R0, R3 and R4 share the last row. Rows alternate direction, so a chain that leaves a
+# side by side. R0, R3 and R4 share the last rows. Rows alternate direction, so a chain that leaves a
 # row at one side enters the next row at the same side.
-set r1_units [expr {$r1a_units + $r1b_units}]
+# A chain is wired in order as segments of {from to units}. The strings of R1a and R2a come first,
+# each between the same two nets, so they end up in parallel.
+proc divider {top tap strings string_units tail_units} {
+    set segments [lrepeat $strings [list $top $tap $string_units]]
+    lappend segments [list $tap VSS $tail_units]
+    return $segments
+}
 set chains [dict create \
-    R1 [dict create units $r1_units nodes [list 0 A $r1a_units TA $r1_units VSS]] \
-    R2 [dict create units $r1_units nodes [list 0 B $r1a_units TB $r1_units VSS]] \
-    R0 [dict create units $r0_units nodes [list 0 B $r0_units e2]] \
-    R3 [dict create units $r3_units nodes [list 0 A $r3_units C]] \
-    R4 [dict create units $r3_units nodes [list 0 B $r3_units C]]]
+    R1 [divider A TA $r1a_strings $r1a_units $r1b_units] \
+    R2 [divider B TB $r1a_strings $r1a_units $r1b_units] \
+    R0 [list [list B e2 $r0_units]] \
+    R3 [list [list A C $r3_units]] \
+    R4 [list [list B C $r3_units]]]
+set chain_units [dict map {label segments} $chains {
+    tcl::mathop::+ {*}[lmap segment $segments {lindex $segment 2}]
+}]
+set r1_units [dict get $chain_units R1]
 set rows {}
 foreach group [list [list R1 $r1_units R2 $r1_units] [list R0 $r0_units R3 $r3_units R4 $r3_units]] {
     set sequence [interleave $group]
@@ -111,23 +122,32 @@ foreach row $rows {
     incr row_index
 }
 set link_sides {}
-dict for {label chain} $chains {
+dict for {label segments} $chains {
     set placed [dict get $units $label]
-    set nodes [dict get $chain nodes]
-    for {set node 0} {$node <= [dict get $chain units]} {incr node} {
+    set count [dict get $chain_units $label]
+    set entry_nets [dict create]
+    set exit_nets [dict create]
+    set node 0
+    foreach segment $segments {
+        lassign $segment from to length
+        dict set entry_nets $node $from
+        incr node $length
+        dict set exit_nets $node $to
+    }
+    for {set node 0} {$node <= $count} {incr node} {
         set ends {}
         if {$node > 0} {
             lassign [lindex $placed [expr {$node - 1}]] row column entry exit
-            lappend ends [list $row $exit $column]
+            lappend ends [list $row $exit $column [expr {[dict exists $exit_nets $node] ? [dict get $exit_nets $node] : ""}]]
         }
-        if {$node < [dict get $chain units]} {
+        if {$node < $count} {
             lassign [lindex $placed $node] row column entry exit
-            lappend ends [list $row $entry $column]
+            lappend ends [list $row $entry $column [expr {[dict exists $entry_nets $node] ? [dict get $entry_nets $node] : ""}]]
         }
-        if {[dict exists $nodes $node]} {
+        if {[dict exists $entry_nets $node] || [dict exists $exit_nets $node]} {
             foreach end $ends {
-                lassign $end row side column
-                request $row $side [list net [dict get $nodes $node]] $column
+                lassign $end row side column net
+                request $row $side [list net $net] $column
             }
         } elseif {[lindex $ends 0 0] == [lindex $ends 1 0]} {
             foreach end $ends {

@@ -53,56 +53,87 @@ C {lab_pin.sym} 0 260 0 0 {name=l11 lab=r0[10:0],e2}
 C {lab_pin.sym} -50 200 0 0 {name=l12 lab=VSS}
 T {12 units (26.6 kOhm), PTAT
 share of the branch current} 20 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 300 200 0 0 {name=R1A[15:0] L=18.2 model=res_high_po_2p85 spiceprefix=X mult=1}
-N 300 170 300 140 {lab=A,r1a[14:0]}
-N 300 230 300 260 {lab=r1a[14:0],TA}
+C {sky130_fd_pr/res_high_po_2p85.sym} 300 200 0 0 {name=R1A_S1[41:0] L=18.2 model=res_high_po_2p85 spiceprefix=X mult=1}
+N 300 170 300 140 {lab=A,r1a_s1[40:0]}
+N 300 230 300 260 {lab=r1a_s1[40:0],TA}
 N 280 200 250 200 {lab=VSS}
-C {lab_pin.sym} 300 140 0 0 {name=l13 lab=A,r1a[14:0]}
-C {lab_pin.sym} 300 260 0 0 {name=l14 lab=r1a[14:0],TA}
+C {lab_pin.sym} 300 140 0 0 {name=l13 lab=A,r1a_s1[40:0]}
+C {lab_pin.sym} 300 260 0 0 {name=l14 lab=r1a_s1[40:0],TA}
 C {lab_pin.sym} 250 200 0 0 {name=l15 lab=VSS}
-C {sky130_fd_pr/res_high_po_2p85.sym} 300 400 0 0 {name=R1B[110:0] L=18.2 model=res_high_po_2p85 spiceprefix=X mult=1}
-N 300 370 300 340 {lab=TA,r1b[109:0]}
-N 300 430 300 460 {lab=r1b[109:0],VSS}
-N 280 400 250 400 {lab=VSS}
-C {lab_pin.sym} 300 340 0 0 {name=l16 lab=TA,r1b[109:0]}
-C {lab_pin.sym} 300 460 0 0 {name=l17 lab=r1b[109:0],VSS}
-C {lab_pin.sym} 250 400 0 0 {name=l18 lab=VSS}
-T {R1 = 127 units (281 kOhm) carries VBE1 / R1.
-The tap TA sits at 111/127 = 0.874 of VBE1,
-as high as the input pair's headroom at
-slow, 0 C and 1.62 V allows, because a tap
-mismatch puts its share of VBE into VREF} 330 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 700 200 0 0 {name=R2A[15:0] L=18.2 model=res_high_po_2p85 spiceprefix=X mult=1}
-N 700 170 700 140 {lab=B,r2a[14:0]}
-N 700 230 700 260 {lab=r2a[14:0],TB}
+C {sky130_fd_pr/res_high_po_2p85.sym} 500 200 0 0 {name=R1A_S2[41:0] L=18.2 model=res_high_po_2p85 spiceprefix=X mult=1}
+N 500 170 500 140 {lab=A,r1a_s2[40:0]}
+N 500 230 500 260 {lab=r1a_s2[40:0],TA}
+N 480 200 450 200 {lab=VSS}
+C {lab_pin.sym} 500 140 0 0 {name=l16 lab=A,r1a_s2[40:0]}
+C {lab_pin.sym} 500 260 0 0 {name=l17 lab=r1a_s2[40:0],TA}
+C {lab_pin.sym} 450 200 0 0 {name=l18 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 700 200 0 0 {name=R1A_S3[41:0] L=18.2 model=res_high_po_2p85 spiceprefix=X mult=1}
+N 700 170 700 140 {lab=A,r1a_s3[40:0]}
+N 700 230 700 260 {lab=r1a_s3[40:0],TA}
 N 680 200 650 200 {lab=VSS}
-C {lab_pin.sym} 700 140 0 0 {name=l19 lab=B,r2a[14:0]}
-C {lab_pin.sym} 700 260 0 0 {name=l20 lab=r2a[14:0],TB}
+C {lab_pin.sym} 700 140 0 0 {name=l19 lab=A,r1a_s3[40:0]}
+C {lab_pin.sym} 700 260 0 0 {name=l20 lab=r1a_s3[40:0],TA}
 C {lab_pin.sym} 650 200 0 0 {name=l21 lab=VSS}
-C {sky130_fd_pr/res_high_po_2p85.sym} 700 400 0 0 {name=R2B[110:0] L=18.2 model=res_high_po_2p85 spiceprefix=X mult=1}
-N 700 370 700 340 {lab=TB,r2b[109:0]}
-N 700 430 700 460 {lab=r2b[109:0],VSS}
-N 680 400 650 400 {lab=VSS}
-C {lab_pin.sym} 700 340 0 0 {name=l22 lab=TB,r2b[109:0]}
-C {lab_pin.sym} 700 460 0 0 {name=l23 lab=r2b[109:0],VSS}
-C {lab_pin.sym} 650 400 0 0 {name=l24 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 500 420 0 0 {name=R1B[121:0] L=18.2 model=res_high_po_2p85 spiceprefix=X mult=1}
+N 500 390 500 360 {lab=TA,r1b[120:0]}
+N 500 450 500 480 {lab=r1b[120:0],VSS}
+N 480 420 450 420 {lab=VSS}
+C {lab_pin.sym} 500 360 0 0 {name=l22 lab=TA,r1b[120:0]}
+C {lab_pin.sym} 500 480 0 0 {name=l23 lab=r1b[120:0],VSS}
+C {lab_pin.sym} 450 420 0 0 {name=l24 lab=VSS}
+T {Three strings of 42 in parallel (14 units, 31.0 kOhm).
+The short segment's mismatch sets the tap ratio,
+and three strings cut it for the same ohms} 330 280 0 0 0.2 0.2 {}
+T {R1 = 136 units in ohms (301 kOhm) carries VBE1 / R1,
+and R1/R0 = 11.3 zeroes the slope. The tap TA sits at
+122/136 = 0.897 of VBE1 (0.617 V at slow, 0 C and 1.62 V,
+inside the input pair's headroom), because a tap
+mismatch puts its share of VBE into VREF} 530 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1000 200 0 0 {name=R2A_S1[41:0] L=18.2 model=res_high_po_2p85 spiceprefix=X mult=1}
+N 1000 170 1000 140 {lab=B,r2a_s1[40:0]}
+N 1000 230 1000 260 {lab=r2a_s1[40:0],TB}
+N 980 200 950 200 {lab=VSS}
+C {lab_pin.sym} 1000 140 0 0 {name=l25 lab=B,r2a_s1[40:0]}
+C {lab_pin.sym} 1000 260 0 0 {name=l26 lab=r2a_s1[40:0],TB}
+C {lab_pin.sym} 950 200 0 0 {name=l27 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1200 200 0 0 {name=R2A_S2[41:0] L=18.2 model=res_high_po_2p85 spiceprefix=X mult=1}
+N 1200 170 1200 140 {lab=B,r2a_s2[40:0]}
+N 1200 230 1200 260 {lab=r2a_s2[40:0],TB}
+N 1180 200 1150 200 {lab=VSS}
+C {lab_pin.sym} 1200 140 0 0 {name=l28 lab=B,r2a_s2[40:0]}
+C {lab_pin.sym} 1200 260 0 0 {name=l29 lab=r2a_s2[40:0],TB}
+C {lab_pin.sym} 1150 200 0 0 {name=l30 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1400 200 0 0 {name=R2A_S3[41:0] L=18.2 model=res_high_po_2p85 spiceprefix=X mult=1}
+N 1400 170 1400 140 {lab=B,r2a_s3[40:0]}
+N 1400 230 1400 260 {lab=r2a_s3[40:0],TB}
+N 1380 200 1350 200 {lab=VSS}
+C {lab_pin.sym} 1400 140 0 0 {name=l31 lab=B,r2a_s3[40:0]}
+C {lab_pin.sym} 1400 260 0 0 {name=l32 lab=r2a_s3[40:0],TB}
+C {lab_pin.sym} 1350 200 0 0 {name=l33 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1200 420 0 0 {name=R2B[121:0] L=18.2 model=res_high_po_2p85 spiceprefix=X mult=1}
+N 1200 390 1200 360 {lab=TB,r2b[120:0]}
+N 1200 450 1200 480 {lab=r2b[120:0],VSS}
+N 1180 420 1150 420 {lab=VSS}
+C {lab_pin.sym} 1200 360 0 0 {name=l34 lab=TB,r2b[120:0]}
+C {lab_pin.sym} 1200 480 0 0 {name=l35 lab=r2b[120:0],VSS}
+C {lab_pin.sym} 1150 420 0 0 {name=l36 lab=VSS}
 T {same as R1a and R1b, so the
-two tap ratios match} 730 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1100 200 0 0 {name=R3[22:0] L=18.2 model=res_high_po_2p85 spiceprefix=X mult=1}
-N 1100 170 1100 140 {lab=A,r3[21:0]}
-N 1100 230 1100 260 {lab=r3[21:0],C}
-N 1080 200 1050 200 {lab=VSS}
-C {lab_pin.sym} 1100 140 0 0 {name=l25 lab=A,r3[21:0]}
-C {lab_pin.sym} 1100 260 0 0 {name=l26 lab=r3[21:0],C}
-C {lab_pin.sym} 1050 200 0 0 {name=l27 lab=VSS}
-T {23 units, R1/R3 = 5.5 near the
-curvature minimum with Q3 at
-twice the branch current} 1120 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1500 200 0 0 {name=R4[22:0] L=18.2 model=res_high_po_2p85 spiceprefix=X mult=1}
-N 1500 170 1500 140 {lab=B,r4[21:0]}
-N 1500 230 1500 260 {lab=r4[21:0],C}
-N 1480 200 1450 200 {lab=VSS}
-C {lab_pin.sym} 1500 140 0 0 {name=l28 lab=B,r4[21:0]}
-C {lab_pin.sym} 1500 260 0 0 {name=l29 lab=r4[21:0],C}
-C {lab_pin.sym} 1450 200 0 0 {name=l30 lab=VSS}
-T {same as R3} 1520 280 0 0 0.2 0.2 {}
+two tap ratios match} 1230 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1800 200 0 0 {name=R3[26:0] L=18.2 model=res_high_po_2p85 spiceprefix=X mult=1}
+N 1800 170 1800 140 {lab=A,r3[25:0]}
+N 1800 230 1800 260 {lab=r3[25:0],C}
+N 1780 200 1750 200 {lab=VSS}
+C {lab_pin.sym} 1800 140 0 0 {name=l37 lab=A,r3[25:0]}
+C {lab_pin.sym} 1800 260 0 0 {name=l38 lab=r3[25:0],C}
+C {lab_pin.sym} 1750 200 0 0 {name=l39 lab=VSS}
+T {27 units, R1/R3 = 5.04 in the flat curvature
+minimum, below 5.25 because the cascoded
+mirror bank moves the slope up about 3 ppm/C} 1820 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2200 200 0 0 {name=R4[26:0] L=18.2 model=res_high_po_2p85 spiceprefix=X mult=1}
+N 2200 170 2200 140 {lab=B,r4[25:0]}
+N 2200 230 2200 260 {lab=r4[25:0],C}
+N 2180 200 2150 200 {lab=VSS}
+C {lab_pin.sym} 2200 140 0 0 {name=l40 lab=B,r4[25:0]}
+C {lab_pin.sym} 2200 260 0 0 {name=l41 lab=r4[25:0],C}
+C {lab_pin.sym} 2150 200 0 0 {name=l42 lab=VSS}
+T {same as R3} 2220 280 0 0 0.2 0.2 {}
