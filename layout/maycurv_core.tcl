@@ -61,8 +61,8 @@ load maycurv_core
 
 # RESISTOR ROWS
 # R1 and R2 are one interleaved sequence split over rows, so the two tap dividers sit strip by strip
-# side by side. R0, R3 and R4 share the last rows. Rows alternate direction, so a chain that leaves a
-# row at one side enters the next row at the same side.
+# side by side. R0, R3 and R4 share the rows after them. Rows alternate direction, so a chain that
+# leaves a row at one side enters the next row at the same side.
 # A chain is wired in order as segments of {from to units}. The strings of R1a and R2a come first,
 # each between the same two nets, so they end up in parallel.
 proc divider {top tap strings string_units tail_units} {
@@ -121,6 +121,9 @@ foreach row $rows {
     }
     incr row_index
 }
+proc lookup {table key} {
+    return [expr {[dict exists $table $key] ? [dict get $table $key] : ""}]
+}
 set link_sides {}
 dict for {label segments} $chains {
     set placed [dict get $units $label]
@@ -138,11 +141,11 @@ dict for {label segments} $chains {
         set ends {}
         if {$node > 0} {
             lassign [lindex $placed [expr {$node - 1}]] row column entry exit
-            lappend ends [list $row $exit $column [expr {[dict exists $exit_nets $node] ? [dict get $exit_nets $node] : ""}]]
+            lappend ends [list $row $exit $column [lookup $exit_nets $node]]
         }
         if {$node < $count} {
             lassign [lindex $placed $node] row column entry exit
-            lappend ends [list $row $entry $column [expr {[dict exists $entry_nets $node] ? [dict get $entry_nets $node] : ""}]]
+            lappend ends [list $row $entry $column [lookup $entry_nets $node]]
         }
         if {[dict exists $entry_nets $node] || [dict exists $exit_nets $node]} {
             foreach end $ends {

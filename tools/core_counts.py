@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+import argparse
+import collections
+
+NAMED = {"a", "b", "c", "ta", "tb", "vss", "e2"}
+
+
+def named(net):
+    return net.lower().split(".")[-1] in NAMED
+
+
+def read_devices(path):
+    resistors, pnps = [], []
+    for line in open(path):
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X"):
+            continue
+        if "res_high_po" in line:
+            resistors.append((fields[1], fields[2]))
+        elif "pnp_05v5" in line:
+            pnps.append(fields[3])
+    return resistors, pnps
+
+
+def strings(resistors):
+    touching = collections.defaultdict(list)
+    for index, (first, second) in enumerate(resistors):
+        touching[first].append(index)
+        touching[second].append(index)
+
+    # Walk each series run out to the named nets at its two ends
+    seen = set()
+    found = collections.Counter()
+    for index, pair in enumerate(resistors):
+        if index in seen:
+            continue
+        seen.add(index)
+        units = 1
+        ends = []
+        for net in pair:
+            edge = index
+            while not named(net):
+                onward = [other for other in touching[net] if other != edge]
+                if len(onward) != 1:
+                    raise SystemExit(f"net {net} is not inside a series run")
+                edge = onward[0]
+                seen.add(edge)
+                units += 1
+                first, second = resistors[edge]
+                net = second if first == net else first
+            ends.append(net.split(".")[-1])
+        found[(*sorted(ends), units)] += 1
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description="count the core's unit strings and pnp units in a netlist")
+    parser.add_argument("netlist")
+    args = parser.parse_args()
+
+    resistors, pnps = read_devices(args.netlist)
+    print("| Ends | Units a string | Strings |")
+    print("|---|---|---|")
+    for (first, second, units), count in sorted(strings(resistors).items()):
+        print(f"| {first} {second} | {units} | {count} |")
+    print()
+    print("| PNP emitter | Units |")
+    print("|---|---|")
+    for emitter, count in sorted(collections.Counter(net.split(".")[-1] for net in pnps).items()):
+        print(f"| {emitter} | {count} |")
+
+
+if __name__ == "__main__":
+    main()
