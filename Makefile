@@ -11,7 +11,7 @@ CONFIGS := signoff/maycurv.toml signoff/maycurv_core.toml
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all views netlist decoder headers typical test offset crossings layout layout-png clean
+.PHONY: all views netlist decoder headers typical test offset crossings layout layout-png counts clean
 all: typical
 
 views: netlist decoder headers layout
@@ -56,6 +56,16 @@ $(BUILD)/layout/maycurv_core.gds: layout/maycurv_core.tcl
 		< /dev/null > magic.log 2>&1
 	test -s $@
 
+# UNIT COUNTS, LAYOUT AGAINST SCHEMATIC
+# LVS merges series units and allows 1% on the merged length, so one unit of a long string can
+# go missing unseen. The count of every string must agree exactly.
+counts: netlist layout
+	signoff extract signoff/maycurv_core.toml
+	$(PYTHON) tools/core_counts.py $(BUILD)/xschem/maycurv_core.spice > $(BUILD)/layout/counts_schematic.md
+	$(PYTHON) tools/core_counts.py $(BUILD)/extracted/maycurv_core.spice > $(BUILD)/layout/counts_layout.md
+	diff $(BUILD)/layout/counts_schematic.md $(BUILD)/layout/counts_layout.md
+	cat $(BUILD)/layout/counts_layout.md
+
 layout-png: $(BUILD)/layout/maycurv_core.gds tools/layout_png.py
 	mkdir -p doc/img
 	$(PYTHON_EXE) tools/layout_png.py $< doc/img/maycurv_core_layout.png
@@ -79,7 +89,7 @@ crossings: views
 	test $${PIPESTATUS[0]} -le 1
 
 # TESTS AND SIGN-OFF
-test: views
+test: views counts
 	$(TEST_PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

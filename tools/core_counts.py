@@ -61,12 +61,17 @@ def main():
     resistors, pnps = read_devices(args.netlist)
     print("| Ends | Units a string | Strings |")
     print("|---|---|---|")
+    # Dummies, shorted to VSS, are left out so that layout and schematic compare line by line
     for (first, second, units), count in sorted(strings(resistors).items()):
+        if first.lower() == second.lower() == "vss":
+            continue
         print(f"| {first} {second} | {units} | {count} |")
     print()
     print("| PNP emitter | Units |")
     print("|---|---|")
     for emitter, count in sorted(collections.Counter(net.split(".")[-1] for net in pnps).items()):
+        if emitter.lower() == "vss":
+            continue
         print(f"| {emitter} | {count} |")
 
 
