@@ -37,6 +37,20 @@ echo "vfinal_v = $&vfinal"
 echo "ibranch_ua = $&ibranch_ua"
 echo "ibias_ua = $&ibias_ua"
 echo "istart_ua = $&istart_ua"
+
+* RELEASE OF THE CORE DETECTOR
+* The injection stops when its current falls through half its peak. The branch current at
+* that moment, against the final one, is the release point of the detector.
+let inject = abs(@m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id])
+let branch = abs(@m.xdut.xinner.xout.xma.msky130_fd_pr__pfet_01v8[id])
+let inject_half = 0.5*vecmax(inject)
+let release_pct = -1
+if inject_half gt 0.1e-6
+  meas tran release_s when inject=inject_half fall=last
+  meas tran branch_release find branch at=release_s
+  let release_pct = 100*branch_release/branch[last]
+end
+echo "release_pct = $&release_pct"
 let healthy = (abs(vfinal_dev_pct) le 4.5) and (ibranch_ua ge 2) and (ibranch_ua le 6) and (ibias_ua ge 0.5) and (ibias_ua le 3) and (abs(istart_ua) le 0.05)
 if healthy eq 0
   echo "start-up failed: final state is not the working one"

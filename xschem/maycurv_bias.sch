@@ -146,3 +146,34 @@ T {second long device of the VCN stack} 940 10 0 0 0.2 0.2 {}
 T {VCP to VDD, minimum size} 1440 -310 0 0 0.2 0.2 {}
 T {VBN to VSS, minimum size} 1240 -110 0 0 0.2 0.2 {}
 T {VCN to VSS, minimum size} 1440 -110 0 0 0.2 0.2 {}
+T {OTA RAIL} 1800 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=M14 L=4 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 -130 0 0 {name=l1001 lab=VBPO}
+C {lab_pin.sym} 1820 -70 0 0 {name=l1002 lab=VSS}
+C {lab_pin.sym} 1780 -100 0 0 {name=l1003 lab=VBN}
+C {lab_pin.sym} 1820 -100 0 0 {name=l1004 lab=VSS}
+T {two units from VBN, outside the beta loop} 1840 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=M15 L=4 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 -270 0 0 {name=l1005 lab=VBPO}
+C {lab_pin.sym} 1820 -330 0 0 {name=l1006 lab=VDD}
+C {lab_pin.sym} 1780 -300 0 0 {name=l1007 lab=VBPO}
+C {lab_pin.sym} 1820 -300 0 0 {name=l1008 lab=VDD}
+T {two VBP units as a diode, so VBPO sits at VBP} 1840 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=M16 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 -270 0 0 {name=l1009 lab=VBPO}
+C {lab_pin.sym} 2120 -330 0 0 {name=l1010 lab=VDD}
+C {lab_pin.sym} 2080 -300 0 0 {name=l1011 lab=PDB}
+C {lab_pin.sym} 2120 -300 0 0 {name=l1012 lab=VDD}
+T {VBPO to VDD, minimum size} 2140 -310 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 1680 140 0 0 {name=C5 gnd=VDD value=50f m=1}
+C {lab_pin.sym} 1680 130 0 0 {name=l1013 lab=VBPO}
+C {iopin.sym} -300 -300 0 0 {name=p9 lab=VBPO}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 160 60 160 {}
-L 4 -60 -20 -60 160 {}
-L 4 60 -20 60 160 {}
+L 4 -60 180 60 180 {}
+L 4 -60 -20 -60 180 {}
+L 4 60 -20 60 180 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
 T {VDD} -55 -6 0 0 0.15 0.15 {}
@@ -35,5 +35,8 @@ T {PDI} -55 114 0 0 0.15 0.15 {}
 L 4 -80 140 -60 140 {}
 B 5 -82.5 137.5 -77.5 142.5 {name=PDB dir=inout}
 T {PDB} -55 134 0 0 0.15 0.15 {}
-T {@symname} -40 165 0 0 0.2 0.2 {}
+L 4 -80 160 -60 160 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=VBPO dir=inout}
+T {VBPO} -55 154 0 0 0.15 0.15 {}
+T {@symname} -40 185 0 0 0.2 0.2 {}
 T {@name} -40 -40 0 0 0.2 0.2 {}

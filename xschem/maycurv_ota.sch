@@ -244,3 +244,23 @@ C {iopin.sym} -300 -460 0 0 {name=p107 lab=VCP}
 C {iopin.sym} -300 -440 0 0 {name=p108 lab=VCN}
 C {iopin.sym} -300 -420 0 0 {name=p109 lab=PDI}
 C {iopin.sym} -300 -400 0 0 {name=p110 lab=PDB}
+T {START-UP SLEW BOOST} 3200 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -600 0 0 {name=M17 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3320 -570 0 0 {name=l1014 lab=SLEW}
+C {lab_pin.sym} 3320 -630 0 0 {name=l1015 lab=VDD}
+C {lab_pin.sym} 3280 -600 0 0 {name=l1016 lab=BOOSTB}
+C {lab_pin.sym} 3320 -600 0 0 {name=l1017 lab=VDD}
+T {on while the core detector is active} 3340 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -400 0 0 {name=M18 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3320 -370 0 0 {name=l1018 lab=PX}
+C {lab_pin.sym} 3320 -430 0 0 {name=l1019 lab=SLEW}
+C {lab_pin.sym} 3280 -400 0 0 {name=l1020 lab=VBP}
+C {lab_pin.sym} 3320 -400 0 0 {name=l1021 lab=VDD}
+T {about 2 uA into PX only, so X rises and GP falls at about 0.3 V/us} 3340 -410 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -380 0 0 {name=p111 lab=BOOSTB}

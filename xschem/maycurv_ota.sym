@@ -22,6 +22,7 @@ B 5 -62.5 17.5 -57.5 22.5 {name=VCP dir=inout}
 B 5 -62.5 37.5 -57.5 42.5 {name=VCN dir=inout}
 B 5 -62.5 77.5 -57.5 82.5 {name=PDI dir=inout}
 B 5 -62.5 97.5 -57.5 102.5 {name=PDB dir=inout}
+B 5 57.5 57.5 62.5 62.5 {name=BOOSTB dir=inout}
 T {@symname} -40 -110 0 0 0.2 0.2 {}
 T {@name} -40 -130 0 0 0.2 0.2 {}
 T {VDD} -10 -110 0 0 0.15 0.15 {}
@@ -35,3 +36,4 @@ T {VCP} -52 13 0 0 0.15 0.15 {}
 T {VCN} -52 33 0 0 0.15 0.15 {}
 T {PDI} -52 73 0 0 0.15 0.15 {}
 T {PDB} -52 93 0 0 0.15 0.15 {}
+T {BOOSTB} 10 53 0 0 0.15 0.15 {}

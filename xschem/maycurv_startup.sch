@@ -9,131 +9,290 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -420 0 0 {name=M1 L=20 W=0.5 nf=1 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -390 0 0 {name=l1 lab=PULL1}
-C {lab_pin.sym} -20 -420 0 0 {name=l2 lab=PDI}
-C {lab_pin.sym} 20 -450 0 0 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 -420 0 0 {name=l4 lab=VDD}
+C {lab_pin.sym} 20 -390 0 0 {name=l1001 lab=PULL1}
+C {lab_pin.sym} 20 -450 0 0 {name=l1002 lab=VDD}
+C {lab_pin.sym} -20 -420 0 0 {name=l1003 lab=PDI}
+C {lab_pin.sym} 20 -420 0 0 {name=l1004 lab=VDD}
 T {weak pull-up, about 80 nA} 40 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -340 0 0 {name=M2 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -310 0 0 {name=l5 lab=PULL2}
-C {lab_pin.sym} -20 -340 0 0 {name=l6 lab=PDI}
-C {lab_pin.sym} 20 -370 0 0 {name=l7 lab=PULL1}
-C {lab_pin.sym} 20 -340 0 0 {name=l8 lab=VDD}
+C {lab_pin.sym} 20 -310 0 0 {name=l1005 lab=PULL2}
+C {lab_pin.sym} 20 -370 0 0 {name=l1006 lab=PULL1}
+C {lab_pin.sym} -20 -340 0 0 {name=l1007 lab=PDI}
+C {lab_pin.sym} 20 -340 0 0 {name=l1008 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=M3 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -230 0 0 {name=l9 lab=PULL3}
-C {lab_pin.sym} -20 -260 0 0 {name=l10 lab=PDI}
-C {lab_pin.sym} 20 -290 0 0 {name=l11 lab=PULL2}
-C {lab_pin.sym} 20 -260 0 0 {name=l12 lab=VDD}
+C {lab_pin.sym} 20 -230 0 0 {name=l1009 lab=PULL3}
+C {lab_pin.sym} 20 -290 0 0 {name=l1010 lab=PULL2}
+C {lab_pin.sym} -20 -260 0 0 {name=l1011 lab=PDI}
+C {lab_pin.sym} 20 -260 0 0 {name=l1012 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -180 0 0 {name=M4 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -150 0 0 {name=l13 lab=PULL4}
-C {lab_pin.sym} -20 -180 0 0 {name=l14 lab=PDI}
-C {lab_pin.sym} 20 -210 0 0 {name=l15 lab=PULL3}
-C {lab_pin.sym} 20 -180 0 0 {name=l16 lab=VDD}
+C {lab_pin.sym} 20 -150 0 0 {name=l1013 lab=PULL4}
+C {lab_pin.sym} 20 -210 0 0 {name=l1014 lab=PULL3}
+C {lab_pin.sym} -20 -180 0 0 {name=l1015 lab=PDI}
+C {lab_pin.sym} 20 -180 0 0 {name=l1016 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M5 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -70 0 0 {name=l17 lab=PULL5}
-C {lab_pin.sym} -20 -100 0 0 {name=l18 lab=PDI}
-C {lab_pin.sym} 20 -130 0 0 {name=l19 lab=PULL4}
-C {lab_pin.sym} 20 -100 0 0 {name=l20 lab=VDD}
+C {lab_pin.sym} 20 -70 0 0 {name=l1017 lab=PULL5}
+C {lab_pin.sym} 20 -130 0 0 {name=l1018 lab=PULL4}
+C {lab_pin.sym} -20 -100 0 0 {name=l1019 lab=PDI}
+C {lab_pin.sym} 20 -100 0 0 {name=l1020 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -20 0 0 {name=M6 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 10 0 0 {name=l21 lab=PULL6}
-C {lab_pin.sym} -20 -20 0 0 {name=l22 lab=PDI}
-C {lab_pin.sym} 20 -50 0 0 {name=l23 lab=PULL5}
-C {lab_pin.sym} 20 -20 0 0 {name=l24 lab=VDD}
+C {lab_pin.sym} 20 10 0 0 {name=l1021 lab=PULL6}
+C {lab_pin.sym} 20 -50 0 0 {name=l1022 lab=PULL5}
+C {lab_pin.sym} -20 -20 0 0 {name=l1023 lab=PDI}
+C {lab_pin.sym} 20 -20 0 0 {name=l1024 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 60 0 0 {name=M7 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 90 0 0 {name=l25 lab=PULL7}
-C {lab_pin.sym} -20 60 0 0 {name=l26 lab=PDI}
-C {lab_pin.sym} 20 30 0 0 {name=l27 lab=PULL6}
-C {lab_pin.sym} 20 60 0 0 {name=l28 lab=VDD}
+C {lab_pin.sym} 20 90 0 0 {name=l1025 lab=PULL7}
+C {lab_pin.sym} 20 30 0 0 {name=l1026 lab=PULL6}
+C {lab_pin.sym} -20 60 0 0 {name=l1027 lab=PDI}
+C {lab_pin.sym} 20 60 0 0 {name=l1028 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 140 0 0 {name=M8 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 170 0 0 {name=l29 lab=BIASOK}
-C {lab_pin.sym} -20 140 0 0 {name=l30 lab=PDI}
-C {lab_pin.sym} 20 110 0 0 {name=l31 lab=PULL7}
-C {lab_pin.sym} 20 140 0 0 {name=l32 lab=VDD}
+C {lab_pin.sym} 20 170 0 0 {name=l1029 lab=BIASOK}
+C {lab_pin.sym} 20 110 0 0 {name=l1030 lab=PULL7}
+C {lab_pin.sym} -20 140 0 0 {name=l1031 lab=PDI}
+C {lab_pin.sym} 20 140 0 0 {name=l1032 lab=VDD}
+T {eight 0.5/20 in series set the 80 nA} 40 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=M9 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 210 0 0 {name=l33 lab=BIASOK}
-C {lab_pin.sym} -20 240 0 0 {name=l34 lab=VBN}
-C {lab_pin.sym} 20 270 0 0 {name=l35 lab=VSS}
-C {lab_pin.sym} 20 240 0 0 {name=l36 lab=VSS}
+C {lab_pin.sym} 20 210 0 0 {name=l1033 lab=BIASOK}
+C {lab_pin.sym} 20 270 0 0 {name=l1034 lab=VSS}
+C {lab_pin.sym} -20 240 0 0 {name=l1035 lab=VBN}
+C {lab_pin.sym} 20 240 0 0 {name=l1036 lab=VSS}
 T {unit copy of bias current} 40 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -420 0 0 {name=M10 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 -450 0 0 {name=l37 lab=VBP}
-C {lab_pin.sym} 280 -420 0 0 {name=l38 lab=BIASOK}
-C {lab_pin.sym} 320 -390 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 320 -420 0 0 {name=l40 lab=VSS}
+C {lab_pin.sym} 320 -450 0 0 {name=l1037 lab=VBP}
+C {lab_pin.sym} 320 -390 0 0 {name=l1038 lab=VSS}
+C {lab_pin.sym} 280 -420 0 0 {name=l1039 lab=BIASOK}
+C {lab_pin.sym} 320 -420 0 0 {name=l1040 lab=VSS}
 T {bias injection} 340 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 240 0 0 {name=M11 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 210 0 0 {name=l41 lab=BIASOK}
-C {lab_pin.sym} 280 240 0 0 {name=l42 lab=PDI}
-C {lab_pin.sym} 320 270 0 0 {name=l43 lab=VSS}
-C {lab_pin.sym} 320 240 0 0 {name=l44 lab=VSS}
+C {lab_pin.sym} 320 210 0 0 {name=l1041 lab=BIASOK}
+C {lab_pin.sym} 320 270 0 0 {name=l1042 lab=VSS}
+C {lab_pin.sym} 280 240 0 0 {name=l1043 lab=PDI}
+C {lab_pin.sym} 320 240 0 0 {name=l1044 lab=VSS}
+T {clears BIASOK in power-down, minimum size} 340 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 -230 0 0 {name=l1045 lab=VDD}
+C {lab_pin.sym} 300 -170 0 0 {name=l1046 lab=BIASOK}
+T {about 0.5 pF, lifts BIASOK while the supply ramps} 350 -220 0 0 0.2 0.2 {}
+T {The supply ramp charges C1, so the kick fires near 1.1 V of the ramp. The chain alone reaches the threshold only near the end of a 10 us ramp.} 340 -120 0 0 0.2 0.2 {}
+T {OTA RAIL PATH} 600 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=M19 L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 530 0 0 {name=l1047 lab=SENSE}
+C {lab_pin.sym} 620 470 0 0 {name=l1048 lab=VDD}
+C {lab_pin.sym} 580 500 0 0 {name=l1049 lab=VBPO}
+C {lab_pin.sym} 620 500 0 0 {name=l1050 lab=VDD}
+T {one rail finger} 640 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 580 0 0 {name=M20 L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 610 0 0 {name=l1051 lab=RAILOK}
+C {lab_pin.sym} 620 550 0 0 {name=l1052 lab=SENSE}
+C {lab_pin.sym} 580 580 0 0 {name=l1053 lab=VBPO}
+C {lab_pin.sym} 620 580 0 0 {name=l1054 lab=VDD}
+T {second finger in series, half a finger of current} 640 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 760 0 0 {name=M21 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 730 0 0 {name=l1055 lab=RAILOK}
+C {lab_pin.sym} 620 790 0 0 {name=l1056 lab=VSS}
+C {lab_pin.sym} 580 760 0 0 {name=l1057 lab=VBN}
+C {lab_pin.sym} 620 760 0 0 {name=l1058 lab=VSS}
+T {threshold once released, about half the sensed current} 640 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=M22 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 670 0 0 {name=l1059 lab=RAILOK}
+C {lab_pin.sym} 920 730 0 0 {name=l1060 lab=HOLDR}
+C {lab_pin.sym} 880 700 0 0 {name=l1061 lab=VBN}
+C {lab_pin.sym} 920 700 0 0 {name=l1062 lab=VSS}
+T {raises the threshold while the rail is pulled} 940 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=M23 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 770 0 0 {name=l1063 lab=HOLDR}
+C {lab_pin.sym} 920 830 0 0 {name=l1064 lab=VSS}
+C {lab_pin.sym} 880 800 0 0 {name=l1065 lab=RAILBAD}
+C {lab_pin.sym} 920 800 0 0 {name=l1066 lab=VSS}
+T {hysteresis switch, minimum size} 940 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=M24 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 530 0 0 {name=l1067 lab=RAILOK}
+C {lab_pin.sym} 1220 470 0 0 {name=l1068 lab=VDD}
+C {lab_pin.sym} 1180 500 0 0 {name=l1069 lab=PDB}
+C {lab_pin.sym} 1220 500 0 0 {name=l1070 lab=VDD}
+T {holds RAILOK high in power-down, minimum size} 1240 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 640 0 0 {name=M25 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 670 0 0 {name=l1071 lab=RAILBAD}
+C {lab_pin.sym} 1220 610 0 0 {name=l1072 lab=VDD}
+C {lab_pin.sym} 1180 640 0 0 {name=l1073 lab=RAILOK}
+C {lab_pin.sym} 1220 640 0 0 {name=l1074 lab=VDD}
+T {inverter, minimum size} 1240 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 760 0 0 {name=M26 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 730 0 0 {name=l1075 lab=RAILBAD}
+C {lab_pin.sym} 1220 790 0 0 {name=l1076 lab=VSS}
+C {lab_pin.sym} 1180 760 0 0 {name=l1077 lab=RAILOK}
+C {lab_pin.sym} 1220 760 0 0 {name=l1078 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=M27 L=4 W=10 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 770 0 0 {name=l1079 lab=PULLR}
+C {lab_pin.sym} 1520 830 0 0 {name=l1080 lab=VSS}
+C {lab_pin.sym} 1480 800 0 0 {name=l1081 lab=VBN}
+C {lab_pin.sym} 1520 800 0 0 {name=l1082 lab=VSS}
+T {ten units, slews VBPO at about 1 V/us} 1540 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 680 0 0 {name=M28 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 650 0 0 {name=l1083 lab=VBPO}
+C {lab_pin.sym} 1520 710 0 0 {name=l1084 lab=PULLR}
+C {lab_pin.sym} 1480 680 0 0 {name=l1085 lab=RAILBAD}
+C {lab_pin.sym} 1520 680 0 0 {name=l1086 lab=VSS}
+T {rail pull-down switch} 1540 670 0 0 0.2 0.2 {}
 T {CORE PATH} 600 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -420 0 0 {name=M12 L=20 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 -390 0 0 {name=l45 lab=COREOK}
-C {lab_pin.sym} 580 -420 0 0 {name=l46 lab=GP}
-C {lab_pin.sym} 620 -450 0 0 {name=l47 lab=VDD}
-C {lab_pin.sym} 620 -420 0 0 {name=l48 lab=VDD}
-T {1/8 of a bank branch, 0.48 uA} 640 -430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -220 0 0 {name=M13 L=15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 620 -390 0 0 {name=l1087 lab=COREOK}
+C {lab_pin.sym} 620 -450 0 0 {name=l1088 lab=VDD}
+C {lab_pin.sym} 580 -420 0 0 {name=l1089 lab=GP}
+C {lab_pin.sym} 620 -420 0 0 {name=l1090 lab=VDD}
+T {1/8 of a bank branch, 0.43 uA} 640 -430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -220 0 0 {name=M13 L=20 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 -250 0 0 {name=l49 lab=COREOK}
-C {lab_pin.sym} 580 -220 0 0 {name=l50 lab=VBN}
-C {lab_pin.sym} 620 -190 0 0 {name=l51 lab=VSS}
-C {lab_pin.sym} 620 -220 0 0 {name=l52 lab=VSS}
-T {release at 70% of the copy} 640 -230 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 -250 0 0 {name=l1091 lab=COREOK}
+C {lab_pin.sym} 620 -190 0 0 {name=l1092 lab=VSS}
+C {lab_pin.sym} 580 -220 0 0 {name=l1093 lab=VBN}
+C {lab_pin.sym} 620 -220 0 0 {name=l1094 lab=VSS}
+T {threshold once released, about 45% of the copy} 640 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -220 0 0 {name=M29 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 -250 0 0 {name=l1095 lab=COREOK}
+C {lab_pin.sym} 920 -190 0 0 {name=l1096 lab=HOLDC}
+C {lab_pin.sym} 880 -220 0 0 {name=l1097 lab=VBN}
+C {lab_pin.sym} 920 -220 0 0 {name=l1098 lab=VSS}
+T {adds about 25% while the detector is active} 940 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=M30 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 -130 0 0 {name=l1099 lab=HOLDC}
+C {lab_pin.sym} 920 -70 0 0 {name=l1100 lab=VSS}
+C {lab_pin.sym} 880 -100 0 0 {name=l1101 lab=BOOST}
+C {lab_pin.sym} 920 -100 0 0 {name=l1102 lab=VSS}
+T {hysteresis switch, minimum size} 940 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -420 0 0 {name=M18 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 -390 0 0 {name=l1103 lab=COREOK}
+C {lab_pin.sym} 1520 -450 0 0 {name=l1104 lab=VDD}
+C {lab_pin.sym} 1480 -420 0 0 {name=l1105 lab=PDB}
+C {lab_pin.sym} 1520 -420 0 0 {name=l1106 lab=VDD}
+T {holds COREOK high in power-down, minimum size} 1540 -430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -260 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 -230 0 0 {name=l1107 lab=BOOST}
+C {lab_pin.sym} 1520 -290 0 0 {name=l1108 lab=VDD}
+C {lab_pin.sym} 1480 -260 0 0 {name=l1109 lab=COREOK}
+C {lab_pin.sym} 1520 -260 0 0 {name=l1110 lab=VDD}
+T {inverter, minimum size} 1540 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -140 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 -170 0 0 {name=l1111 lab=BOOST}
+C {lab_pin.sym} 1520 -110 0 0 {name=l1112 lab=VSS}
+C {lab_pin.sym} 1480 -140 0 0 {name=l1113 lab=COREOK}
+C {lab_pin.sym} 1520 -140 0 0 {name=l1114 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -140 0 0 {name=M33 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 -170 0 0 {name=l1115 lab=PULLO}
+C {lab_pin.sym} 1820 -110 0 0 {name=l1116 lab=VSS}
+C {lab_pin.sym} 1780 -140 0 0 {name=l1117 lab=VBN}
+C {lab_pin.sym} 1820 -140 0 0 {name=l1118 lab=VSS}
+T {one more unit on VBPO while the core detector is active} 1840 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -260 0 0 {name=M34 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 -290 0 0 {name=l1119 lab=VBPO}
+C {lab_pin.sym} 1820 -230 0 0 {name=l1120 lab=PULLO}
+C {lab_pin.sym} 1780 -260 0 0 {name=l1121 lab=BOOST}
+C {lab_pin.sym} 1820 -260 0 0 {name=l1122 lab=VSS}
+T {OTA boost switch} 1840 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -420 0 0 {name=M16 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 -390 0 0 {name=l1123 lab=A}
+C {lab_pin.sym} 1220 -450 0 0 {name=l1124 lab=LIMIT}
+C {lab_pin.sym} 1180 -420 0 0 {name=l1125 lab=COREOK}
+C {lab_pin.sym} 1220 -420 0 0 {name=l1126 lab=VDD}
 T {core injection into A, its drain current is the start-up current} 1240 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -620 0 0 {name=M17 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 -590 0 0 {name=l1127 lab=LIMIT}
+C {lab_pin.sym} 1220 -650 0 0 {name=l1128 lab=VDD}
+C {lab_pin.sym} 1180 -620 0 0 {name=l1129 lab=VBP}
+C {lab_pin.sym} 1220 -620 0 0 {name=l1130 lab=VDD}
 T {two VBP units, limits injection to 2 uA} 1240 -630 0 0 0.2 0.2 {}
-T {POWER-DOWN} 1500 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -420 0 0 {name=M18 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 -390 0 0 {name=l69 lab=COREOK}
-C {lab_pin.sym} 1480 -420 0 0 {name=l70 lab=PDB}
-C {lab_pin.sym} 1520 -450 0 0 {name=l71 lab=VDD}
-C {lab_pin.sym} 1520 -420 0 0 {name=l72 lab=VDD}
+T {The injection lifts A, so the OTA drives GP down and the bank turns on. Pulling GP down directly would fight the second stage.} 1240 -700 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -560 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -540 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -520 0 0 {name=p3 lab=GP}
@@ -141,17 +300,6 @@ C {iopin.sym} -300 -500 0 0 {name=p4 lab=VBP}
 C {iopin.sym} -300 -480 0 0 {name=p5 lab=VBN}
 C {iopin.sym} -300 -460 0 0 {name=p6 lab=PDI}
 C {iopin.sym} -300 -440 0 0 {name=p7 lab=PDB}
-
-C {lab_pin.sym} 1220 -390 0 0 {name=l90 lab=A}
-C {lab_pin.sym} 1180 -420 0 0 {name=l91 lab=COREOK}
-C {lab_pin.sym} 1220 -450 0 0 {name=l92 lab=LIMIT}
-C {lab_pin.sym} 1220 -420 0 0 {name=l93 lab=VDD}
-C {lab_pin.sym} 1220 -590 0 0 {name=l94 lab=LIMIT}
-C {lab_pin.sym} 1180 -620 0 0 {name=l95 lab=VBP}
-C {lab_pin.sym} 1220 -650 0 0 {name=l96 lab=VDD}
-C {lab_pin.sym} 1220 -620 0 0 {name=l97 lab=VDD}
-T {The injection lifts A, so the OTA drives GP down and the bank turns on. Pulling GP down directly would fight the second stage.} 1240 -700 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -420 0 0 {name=p8 lab=A}
-T {eight 0.5/20 in series set the 80 nA} 40 -350 0 0 0.2 0.2 {}
-T {clears BIASOK in power-down, minimum size} 340 230 0 0 0.2 0.2 {}
-T {holds COREOK high in power-down, minimum size} 1540 -430 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -400 0 0 {name=p9 lab=VBPO}
+C {iopin.sym} -300 -380 0 0 {name=p10 lab=COREOK}
