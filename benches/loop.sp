@@ -5,17 +5,17 @@ maycurv loop gain at the OTA output
 * SUPPLY AND PINS
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vpd PDSRC 0 pulse(0 0 0 1n 1n 1 2)
+vpd PDSRC 0 0
 rpd PDSRC PD 1k
-vtrim4 TRIM4SRC 0 pulse(0 {vdd} 0 1n 1n 1 2)
+vtrim4 TRIM4SRC 0 {vdd}
 rtrim4 TRIM4SRC TRIM4 1k
-vtrim3 TRIM3SRC 0 pulse(0 0 0 1n 1n 1 2)
+vtrim3 TRIM3SRC 0 0
 rtrim3 TRIM3SRC TRIM3 1k
-vtrim2 TRIM2SRC 0 pulse(0 0 0 1n 1n 1 2)
+vtrim2 TRIM2SRC 0 0
 rtrim2 TRIM2SRC TRIM2 1k
-vtrim1 TRIM1SRC 0 pulse(0 0 0 1n 1n 1 2)
+vtrim1 TRIM1SRC 0 0
 rtrim1 TRIM1SRC TRIM1 1k
-vtrim0 TRIM0SRC 0 pulse(0 0 0 1n 1n 1 2)
+vtrim0 TRIM0SRC 0 0
 rtrim0 TRIM0SRC TRIM0 1k
 cvref VREF VSS 10p
 

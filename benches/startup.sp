@@ -39,14 +39,14 @@ echo "ibias_ua = $&ibias_ua"
 echo "istart_ua = $&istart_ua"
 
 * RELEASE OF THE CORE DETECTOR
-* The injection stops when its current falls through half its peak. The branch current at
-* that moment, against the final one, is the release point of the detector.
+* The injection has stopped when its current last falls through 0.5 uA, against 1 to 2.5 uA
+* while it is on. The branch current at that moment, against the final one, is the release
+* point of the detector. A start-up without injection prints -1.
 let inject = abs(@m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id])
 let branch = abs(@m.xdut.xinner.xout.xma.msky130_fd_pr__pfet_01v8[id])
-let inject_half = 0.5*vecmax(inject)
 let release_pct = -1
-if inject_half gt 0.1e-6
-  meas tran release_s when inject=inject_half fall=last
+if vecmax(inject) gt 0.5e-6
+  meas tran release_s when inject=0.5e-6 fall=last
   meas tran branch_release find branch at=release_s
   let release_pct = 100*branch_release/branch[last]
 end

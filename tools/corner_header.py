@@ -13,6 +13,7 @@ CORNERS = {
     "tt": ("tt", "nom", "nom", "typical", "typical", 1.8, 27),
     "slow": ("ss", "high", "high", "high", "high", 1.62, 0),
     "fast": ("ff", "low", "low", "low", "low", 1.98, 100),
+    "ss_hot": ("ss", "low", "low", "low", "low", 1.98, 100),
 }
 
 

@@ -127,170 +127,179 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 730 0 0 {name=l1055 lab=RAILOK}
-C {lab_pin.sym} 620 790 0 0 {name=l1056 lab=VSS}
+C {lab_pin.sym} 620 790 0 0 {name=l1056 lab=STACKR}
 C {lab_pin.sym} 580 760 0 0 {name=l1057 lab=VBN}
 C {lab_pin.sym} 620 760 0 0 {name=l1058 lab=VSS}
-T {threshold once released, about half the sensed current} 640 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=M22 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {threshold once released, about 30% of the sensed current} 640 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 860 0 0 {name=M35 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 670 0 0 {name=l1059 lab=RAILOK}
-C {lab_pin.sym} 920 730 0 0 {name=l1060 lab=HOLDR}
-C {lab_pin.sym} 880 700 0 0 {name=l1061 lab=VBN}
-C {lab_pin.sym} 920 700 0 0 {name=l1062 lab=VSS}
-T {raises the threshold while the rail is pulled} 940 690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 830 0 0 {name=l1059 lab=STACKR}
+C {lab_pin.sym} 620 890 0 0 {name=l1060 lab=VSS}
+C {lab_pin.sym} 580 860 0 0 {name=l1061 lab=VBN}
+C {lab_pin.sym} 620 860 0 0 {name=l1062 lab=VSS}
+T {second device of the stack, 0.13 uA after release} 640 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=M22 L=16 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 670 0 0 {name=l1063 lab=RAILOK}
+C {lab_pin.sym} 920 730 0 0 {name=l1064 lab=HOLDR}
+C {lab_pin.sym} 880 700 0 0 {name=l1065 lab=VBN}
+C {lab_pin.sym} 920 700 0 0 {name=l1066 lab=VSS}
+T {raises the threshold to about 85% while the rail is pulled} 940 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=M23 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 770 0 0 {name=l1063 lab=HOLDR}
-C {lab_pin.sym} 920 830 0 0 {name=l1064 lab=VSS}
-C {lab_pin.sym} 880 800 0 0 {name=l1065 lab=RAILBAD}
-C {lab_pin.sym} 920 800 0 0 {name=l1066 lab=VSS}
+C {lab_pin.sym} 920 770 0 0 {name=l1067 lab=HOLDR}
+C {lab_pin.sym} 920 830 0 0 {name=l1068 lab=VSS}
+C {lab_pin.sym} 880 800 0 0 {name=l1069 lab=RAILBAD}
+C {lab_pin.sym} 920 800 0 0 {name=l1070 lab=VSS}
 T {hysteresis switch, minimum size} 940 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=M24 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 530 0 0 {name=l1067 lab=RAILOK}
-C {lab_pin.sym} 1220 470 0 0 {name=l1068 lab=VDD}
-C {lab_pin.sym} 1180 500 0 0 {name=l1069 lab=PDB}
-C {lab_pin.sym} 1220 500 0 0 {name=l1070 lab=VDD}
+C {lab_pin.sym} 1220 530 0 0 {name=l1071 lab=RAILOK}
+C {lab_pin.sym} 1220 470 0 0 {name=l1072 lab=VDD}
+C {lab_pin.sym} 1180 500 0 0 {name=l1073 lab=PDB}
+C {lab_pin.sym} 1220 500 0 0 {name=l1074 lab=VDD}
 T {holds RAILOK high in power-down, minimum size} 1240 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 640 0 0 {name=M25 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 670 0 0 {name=l1071 lab=RAILBAD}
-C {lab_pin.sym} 1220 610 0 0 {name=l1072 lab=VDD}
-C {lab_pin.sym} 1180 640 0 0 {name=l1073 lab=RAILOK}
-C {lab_pin.sym} 1220 640 0 0 {name=l1074 lab=VDD}
+C {lab_pin.sym} 1220 670 0 0 {name=l1075 lab=RAILBAD}
+C {lab_pin.sym} 1220 610 0 0 {name=l1076 lab=VDD}
+C {lab_pin.sym} 1180 640 0 0 {name=l1077 lab=RAILOK}
+C {lab_pin.sym} 1220 640 0 0 {name=l1078 lab=VDD}
 T {inverter, minimum size} 1240 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 760 0 0 {name=M26 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 730 0 0 {name=l1075 lab=RAILBAD}
-C {lab_pin.sym} 1220 790 0 0 {name=l1076 lab=VSS}
-C {lab_pin.sym} 1180 760 0 0 {name=l1077 lab=RAILOK}
-C {lab_pin.sym} 1220 760 0 0 {name=l1078 lab=VSS}
+C {lab_pin.sym} 1220 730 0 0 {name=l1079 lab=RAILBAD}
+C {lab_pin.sym} 1220 790 0 0 {name=l1080 lab=VSS}
+C {lab_pin.sym} 1180 760 0 0 {name=l1081 lab=RAILOK}
+C {lab_pin.sym} 1220 760 0 0 {name=l1082 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=M27 L=4 W=10 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 770 0 0 {name=l1079 lab=PULLR}
-C {lab_pin.sym} 1520 830 0 0 {name=l1080 lab=VSS}
-C {lab_pin.sym} 1480 800 0 0 {name=l1081 lab=VBN}
-C {lab_pin.sym} 1520 800 0 0 {name=l1082 lab=VSS}
+C {lab_pin.sym} 1520 770 0 0 {name=l1083 lab=PULLR}
+C {lab_pin.sym} 1520 830 0 0 {name=l1084 lab=VSS}
+C {lab_pin.sym} 1480 800 0 0 {name=l1085 lab=VBN}
+C {lab_pin.sym} 1520 800 0 0 {name=l1086 lab=VSS}
 T {ten units, slews VBPO at about 1 V/us} 1540 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 680 0 0 {name=M28 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 650 0 0 {name=l1083 lab=VBPO}
-C {lab_pin.sym} 1520 710 0 0 {name=l1084 lab=PULLR}
-C {lab_pin.sym} 1480 680 0 0 {name=l1085 lab=RAILBAD}
-C {lab_pin.sym} 1520 680 0 0 {name=l1086 lab=VSS}
+C {lab_pin.sym} 1520 650 0 0 {name=l1087 lab=VBPO}
+C {lab_pin.sym} 1520 710 0 0 {name=l1088 lab=PULLR}
+C {lab_pin.sym} 1480 680 0 0 {name=l1089 lab=RAILBAD}
+C {lab_pin.sym} 1520 680 0 0 {name=l1090 lab=VSS}
 T {rail pull-down switch} 1540 670 0 0 0.2 0.2 {}
 T {CORE PATH} 600 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -420 0 0 {name=M12 L=20 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 -390 0 0 {name=l1087 lab=COREOK}
-C {lab_pin.sym} 620 -450 0 0 {name=l1088 lab=VDD}
-C {lab_pin.sym} 580 -420 0 0 {name=l1089 lab=GP}
-C {lab_pin.sym} 620 -420 0 0 {name=l1090 lab=VDD}
+C {lab_pin.sym} 620 -390 0 0 {name=l1091 lab=COREOK}
+C {lab_pin.sym} 620 -450 0 0 {name=l1092 lab=VDD}
+C {lab_pin.sym} 580 -420 0 0 {name=l1093 lab=GP}
+C {lab_pin.sym} 620 -420 0 0 {name=l1094 lab=VDD}
 T {1/8 of a bank branch, 0.43 uA} 640 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -220 0 0 {name=M13 L=20 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 -250 0 0 {name=l1091 lab=COREOK}
-C {lab_pin.sym} 620 -190 0 0 {name=l1092 lab=VSS}
-C {lab_pin.sym} 580 -220 0 0 {name=l1093 lab=VBN}
-C {lab_pin.sym} 620 -220 0 0 {name=l1094 lab=VSS}
+C {lab_pin.sym} 620 -250 0 0 {name=l1095 lab=COREOK}
+C {lab_pin.sym} 620 -190 0 0 {name=l1096 lab=VSS}
+C {lab_pin.sym} 580 -220 0 0 {name=l1097 lab=VBN}
+C {lab_pin.sym} 620 -220 0 0 {name=l1098 lab=VSS}
 T {threshold once released, about 45% of the copy} 640 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -220 0 0 {name=M29 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 -250 0 0 {name=l1095 lab=COREOK}
-C {lab_pin.sym} 920 -190 0 0 {name=l1096 lab=HOLDC}
-C {lab_pin.sym} 880 -220 0 0 {name=l1097 lab=VBN}
-C {lab_pin.sym} 920 -220 0 0 {name=l1098 lab=VSS}
+C {lab_pin.sym} 920 -250 0 0 {name=l1099 lab=COREOK}
+C {lab_pin.sym} 920 -190 0 0 {name=l1100 lab=HOLDC}
+C {lab_pin.sym} 880 -220 0 0 {name=l1101 lab=VBN}
+C {lab_pin.sym} 920 -220 0 0 {name=l1102 lab=VSS}
 T {adds about 25% while the detector is active} 940 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=M30 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 -130 0 0 {name=l1099 lab=HOLDC}
-C {lab_pin.sym} 920 -70 0 0 {name=l1100 lab=VSS}
-C {lab_pin.sym} 880 -100 0 0 {name=l1101 lab=BOOST}
-C {lab_pin.sym} 920 -100 0 0 {name=l1102 lab=VSS}
+C {lab_pin.sym} 920 -130 0 0 {name=l1103 lab=HOLDC}
+C {lab_pin.sym} 920 -70 0 0 {name=l1104 lab=VSS}
+C {lab_pin.sym} 880 -100 0 0 {name=l1105 lab=BOOST}
+C {lab_pin.sym} 920 -100 0 0 {name=l1106 lab=VSS}
 T {hysteresis switch, minimum size} 940 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -420 0 0 {name=M18 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 -390 0 0 {name=l1103 lab=COREOK}
-C {lab_pin.sym} 1520 -450 0 0 {name=l1104 lab=VDD}
-C {lab_pin.sym} 1480 -420 0 0 {name=l1105 lab=PDB}
-C {lab_pin.sym} 1520 -420 0 0 {name=l1106 lab=VDD}
+C {lab_pin.sym} 1520 -390 0 0 {name=l1107 lab=COREOK}
+C {lab_pin.sym} 1520 -450 0 0 {name=l1108 lab=VDD}
+C {lab_pin.sym} 1480 -420 0 0 {name=l1109 lab=PDB}
+C {lab_pin.sym} 1520 -420 0 0 {name=l1110 lab=VDD}
 T {holds COREOK high in power-down, minimum size} 1540 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -260 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 -230 0 0 {name=l1107 lab=BOOST}
-C {lab_pin.sym} 1520 -290 0 0 {name=l1108 lab=VDD}
-C {lab_pin.sym} 1480 -260 0 0 {name=l1109 lab=COREOK}
-C {lab_pin.sym} 1520 -260 0 0 {name=l1110 lab=VDD}
+C {lab_pin.sym} 1520 -230 0 0 {name=l1111 lab=BOOST}
+C {lab_pin.sym} 1520 -290 0 0 {name=l1112 lab=VDD}
+C {lab_pin.sym} 1480 -260 0 0 {name=l1113 lab=COREOK}
+C {lab_pin.sym} 1520 -260 0 0 {name=l1114 lab=VDD}
 T {inverter, minimum size} 1540 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -140 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 -170 0 0 {name=l1111 lab=BOOST}
-C {lab_pin.sym} 1520 -110 0 0 {name=l1112 lab=VSS}
-C {lab_pin.sym} 1480 -140 0 0 {name=l1113 lab=COREOK}
-C {lab_pin.sym} 1520 -140 0 0 {name=l1114 lab=VSS}
+C {lab_pin.sym} 1520 -170 0 0 {name=l1115 lab=BOOST}
+C {lab_pin.sym} 1520 -110 0 0 {name=l1116 lab=VSS}
+C {lab_pin.sym} 1480 -140 0 0 {name=l1117 lab=COREOK}
+C {lab_pin.sym} 1520 -140 0 0 {name=l1118 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -140 0 0 {name=M33 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1820 -170 0 0 {name=l1115 lab=PULLO}
-C {lab_pin.sym} 1820 -110 0 0 {name=l1116 lab=VSS}
-C {lab_pin.sym} 1780 -140 0 0 {name=l1117 lab=VBN}
-C {lab_pin.sym} 1820 -140 0 0 {name=l1118 lab=VSS}
+C {lab_pin.sym} 1820 -170 0 0 {name=l1119 lab=PULLO}
+C {lab_pin.sym} 1820 -110 0 0 {name=l1120 lab=VSS}
+C {lab_pin.sym} 1780 -140 0 0 {name=l1121 lab=VBN}
+C {lab_pin.sym} 1820 -140 0 0 {name=l1122 lab=VSS}
 T {one more unit on VBPO while the core detector is active} 1840 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -260 0 0 {name=M34 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1820 -290 0 0 {name=l1119 lab=VBPO}
-C {lab_pin.sym} 1820 -230 0 0 {name=l1120 lab=PULLO}
-C {lab_pin.sym} 1780 -260 0 0 {name=l1121 lab=BOOST}
-C {lab_pin.sym} 1820 -260 0 0 {name=l1122 lab=VSS}
+C {lab_pin.sym} 1820 -290 0 0 {name=l1123 lab=VBPO}
+C {lab_pin.sym} 1820 -230 0 0 {name=l1124 lab=PULLO}
+C {lab_pin.sym} 1780 -260 0 0 {name=l1125 lab=BOOST}
+C {lab_pin.sym} 1820 -260 0 0 {name=l1126 lab=VSS}
 T {OTA boost switch} 1840 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -420 0 0 {name=M16 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 -390 0 0 {name=l1123 lab=A}
-C {lab_pin.sym} 1220 -450 0 0 {name=l1124 lab=LIMIT}
-C {lab_pin.sym} 1180 -420 0 0 {name=l1125 lab=COREOK}
-C {lab_pin.sym} 1220 -420 0 0 {name=l1126 lab=VDD}
+C {lab_pin.sym} 1220 -390 0 0 {name=l1127 lab=A}
+C {lab_pin.sym} 1220 -450 0 0 {name=l1128 lab=LIMIT}
+C {lab_pin.sym} 1180 -420 0 0 {name=l1129 lab=COREOK}
+C {lab_pin.sym} 1220 -420 0 0 {name=l1130 lab=VDD}
 T {core injection into A, its drain current is the start-up current} 1240 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -620 0 0 {name=M17 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 -590 0 0 {name=l1127 lab=LIMIT}
-C {lab_pin.sym} 1220 -650 0 0 {name=l1128 lab=VDD}
-C {lab_pin.sym} 1180 -620 0 0 {name=l1129 lab=VBP}
-C {lab_pin.sym} 1220 -620 0 0 {name=l1130 lab=VDD}
+C {lab_pin.sym} 1220 -590 0 0 {name=l1131 lab=LIMIT}
+C {lab_pin.sym} 1220 -650 0 0 {name=l1132 lab=VDD}
+C {lab_pin.sym} 1180 -620 0 0 {name=l1133 lab=VBP}
+C {lab_pin.sym} 1220 -620 0 0 {name=l1134 lab=VDD}
 T {two VBP units, limits injection to 2 uA} 1240 -630 0 0 0.2 0.2 {}
 T {The injection lifts A, so the OTA drives GP down and the bank turns on. Pulling GP down directly would fight the second stage.} 1240 -700 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -560 0 0 {name=p1 lab=VDD}

@@ -1,0 +1,65 @@
+* maycurv start-up from a 1 us supply ramp
+.include ../spice/maycurv.spice
+.include ../build/trimdec/maycurv_trimdec.spice
+
+* SUPPLY RAMP AND PINS
+vdd vdd 0 pwl(0 0 1u {vdd})
+vpd pd_source 0 0
+rpd pd_source pd 1k
+vtrim4 trim4_source 0 pwl(0 0 1u {vdd})
+rtrim4 trim4_source trim4 1k
+rtrim3 0 trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+cload vref 0 10p
+xdut vdd 0 vref pd trim4 trim3 trim2 trim1 trim0 maycurv
+
+.control
+set num_threads=1
+save v(vref) @m.xdut.xinner.xout.xma.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id]
+tran 20n 71u 0 50n
+
+* SETTLING
+let last = length(time) - 1
+let vfinal = v(vref)[last]
+let outside = abs(v(vref) - vfinal) gt 0.01*vfinal
+* Counted from the end of the ramp.
+let settle_us = vecmax(outside*time)*1e6 - 1
+if settle_us lt 0
+  let settle_us = 0
+end
+
+* FINAL STATE
+* A seed stuck at zero current, or with the injection still on, settles early at a wrong
+* level, so the settling time only counts when the final state is the working one.
+let ibranch_ua = abs(@m.xdut.xinner.xout.xma.msky130_fd_pr__pfet_01v8[id][last])*1e6
+let ibias_ua = abs(@m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id][last])*1e6
+let istart_ua = abs(@m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id][last])*1e6
+let vfinal_dev_pct = (vfinal/0.9 - 1)*100
+echo "vfinal_v = $&vfinal"
+echo "ibranch_ua = $&ibranch_ua"
+echo "ibias_ua = $&ibias_ua"
+echo "istart_ua = $&istart_ua"
+
+* RELEASE OF THE CORE DETECTOR
+* The injection has stopped when its current last falls through 0.5 uA, against 1 to 2.5 uA
+* while it is on. The branch current at that moment, against the final one, is the release
+* point of the detector. A start-up without injection prints -1.
+let inject = abs(@m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id])
+let branch = abs(@m.xdut.xinner.xout.xma.msky130_fd_pr__pfet_01v8[id])
+let release_pct = -1
+if vecmax(inject) gt 0.5e-6
+  meas tran release_s when inject=0.5e-6 fall=last
+  meas tran branch_release find branch at=release_s
+  let release_pct = 100*branch_release/branch[last]
+end
+echo "release_pct = $&release_pct"
+let healthy = (abs(vfinal_dev_pct) le 4.5) and (ibranch_ua ge 2) and (ibranch_ua le 6) and (ibias_ua ge 0.5) and (ibias_ua le 3) and (abs(istart_ua) le 0.05)
+if healthy eq 0
+  echo "start-up failed: final state is not the working one"
+  let settle_us = 999
+end
+echo "settle_us = $&settle_us"
+.endc
+.end
