@@ -80,8 +80,9 @@ Findings
      - A 15 us settling target cannot be met after a 10 us ramp.
      - moderate
      - Target 25 us, limit 30 us unchanged.
-     - Rows ``startup``, ``startup_corners`` and ``wake``. The slow corner still misses 30 us;
-       the note on start-up settling keeps the analysis and the attempts.
+     - Rows ``startup``, ``startup_corners``, ``wake``, ``startup_ramp_1us``,
+       ``startup_ramp_1ms`` and ``startup_crossing``; the note on start-up settling keeps the
+       analysis and the attempts.
    * - R10
      - The decoder's leakage exceeds its power-down line, and a fault on a sampled row would
        rerun 40 seeds at three corners.

@@ -35,14 +35,16 @@ All figures come from the schematic (every analog block as transistors, the deco
 | Trimmed error, every seed and corner, 27 C | at most 0.15% | 0.144% (slow, seed 7) | met |
 | Trim step, every code, every corner | 0.27% to 0.31% | 0.2975% to 0.2985% | met |
 | Trim range against code 16 | beyond -4.5% and +4.5% | -4.64% and +4.56% (fast) | met |
-| Start-up, 40 seeds, slow, 0 C, 10 us ramp | at most 30 us | 35.4 us | missed, pending |
-| Start-up, every corner | at most 30 us | 33.5 us (slow), 27.0 us (tt) | missed at slow, pending |
-| Start-up on release of power-down | at most 30 us | 24.5 us (slow) | met |
-| Supply current, tt, 1.8 V | at most 40 uA | 34.8 uA | met |
+| Start-up, 40 seeds, slow, 0 C, 10 us ramp | at most 30 us | 20.8 us | met |
+| Start-up, every corner | at most 30 us | 19.3 us (tt) | met |
+| Start-up on release of power-down | at most 30 us | 22.7 us (slow) | met |
+| Start-up after a 1 us and a 1 ms supply ramp, every corner, from the end of the ramp | at most 20 us | 10.6 us (1 us ramp, slow) | met |
+| Start-up at ss, 1.98 V, 100 C, resistors and capacitors low | at most 30 us | 15.7 us | met |
+| Supply current, tt, 1.8 V | at most 40 uA | 36.8 uA | met |
 | Power-down current, fast, 1.98 V, 100 C | at most 1 uA | 0.18 uA | met |
-| PSRR at 1 kHz, 1.62 V, every corner | at least 50 dB | 56.3 dB (fast) | met |
-| PSRR at 100 kHz, 1.62 V (stretch) | at least 35 dB | 40.3 dB (slow) | met |
-| Phase margin of the OTA loop, every corner | at least 50 degrees | 58.1 degrees (fast) | met |
+| PSRR at 1 kHz, 1.62 V, every corner | at least 50 dB | 57.3 dB (fast) | met |
+| PSRR at 100 kHz, 1.62 V (stretch) | at least 35 dB | 31.3 dB (fast) | missed |
+| Phase margin of the OTA loop, every corner | at least 50 degrees | 58.4 degrees (fast) | met |
 | Model against transistors, trim decoder bench, reset test and flow |  | not built | pending |
 
 The whole run took between 10.4 and 17.3 minutes of wall time on 8 cores in the runs made for this table, the longer one inside `.ci/run`. Rows that are not met are listed, with their reasons, in `signoff/pending`, and the design notes in `doc/notes/` record each failure and the attempts made on it.

@@ -25,3 +25,17 @@ The stand-in carries 15 pF more on GP than the contract bank, which is the load 
 | fast | 100 C | 66.2 | 90 | 112 | 3.28 uA |
 
 The nulling resistor sets most of the margin at the fast corner. With the larger input pair, about 104 kOhm gave 55 degrees there and about 135 kOhm gives 66 degrees. We use about 135 kOhm with a Miller capacitor of about 14.5 pF.
+
+## Whole circuit at 0 C and 100 C
+
+The loop bench drives PD and TRIM at DC levels of code 16, so its operating point and AC runs are at mid-code. Its first version drove TRIM4 with a pulse that starts at 0 V, which put both at code 0. Run with `signoff sim signoff/maycurv.toml loop --corner CORNER --samples 0 --at temp=0,100` on the schematic, with the OTA rail on VBPO and the start-up boosts in place:
+
+| Corner | Temperature | pm_deg | ugf_khz | Branch current |
+|---|---|---|---|---|
+| tt | 0 C | 64.7 | 171 | 3.89 uA |
+| tt | 27 C | 64.2 | 163 | 3.84 uA |
+| tt | 100 C | 62.3 | 147 | 3.69 uA |
+| slow | 0 C | 66.9 | 171 | 3.44 uA |
+| slow | 100 C | 65.2 | 146 | 3.26 uA |
+| fast | 0 C | 61.3 | 175 | 4.53 uA |
+| fast | 100 C | 58.4 | 152 | 4.30 uA |

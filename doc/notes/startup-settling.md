@@ -1,20 +1,36 @@
 # Start-up settling time
 
-The specification asks every seed to settle within 1% inside 30 us of the start of a 10 us supply ramp to 1.62 V, at the slow corner and 0 C. The first whole-circuit run gave 42 to 51 us over the 40 seeds at slow and 33.6 us at tt. The row is still missed, and this note keeps the analysis and the attempts.
+The specification asks every seed to settle within 1% inside 30 us of the start of a 10 us supply ramp to 1.62 V, at the slow corner and 0 C. The design target is 26 us over the 40 seeds. The row is now met with 16.9 to 20.8 us over the 40 seeds (schematic).
 
-## Where the time goes
+## Design
 
-A copy of the startup bench that also writes out the node voltages was run at the slow corner (nominal devices, the current design, schematic). Read every 2 us:
+The OTA's PMOS gates (the tail and the six stacked fold sources, about 35 pF) no longer hang on VBP inside the beta multiplier's loop. They sit on VBPO, a rail of their own in maycurv_bias: two unit nfets from VBN feed a two-finger pfet diode, so VBPO sits at VBP. The beta loop then carries only its own devices and the injection limiter, and settles well inside 1 us once kicked.
+
+The start-up cell has three current-sensed paths. The thresholds below are set by device ratios. Only the released threshold of the core detector was read from a simulation (43% at tt and slow, 47% at fast, at the end of the start-up run).
+
+| Path | Sense | Fires | Releases | Action |
+|---|---|---|---|---|
+| Bias loop | unit nfet copy of the bias current against an 80 nA pull-up and a 0.5 pF MIM capacitor from VDD | when VDD passes about 1.1 V during the ramp | above about 8% of the bias current | pulls VBP down |
+| OTA rail | pfet copy of the VBPO rail against a VBN reference, with hysteresis | when the bias is up and the rail is below about 30% | above about 110% of the rail | pulls VBPO down with 10 units |
+| Core | 1/8 copy of a bank branch against a VBN reference, with hysteresis | below about 45% of the working current | above about 70% | injects up to 2 VBP units into A, adds one unit to VBPO, and feeds about 2 uA into the OTA's PX node |
+
+The capacitor charges BIASOK from the ramp itself, so the kick no longer waits for the weak pull-up, which conducts only near the end of a 10 us ramp at slow. The core detector's output (COREOK) is a port of the start-up cell and of the OTA.
+
+The PX current is the part that sets the time. In the folded-cascode first stage the fold sources cancel, so GP can only fall as fast as the current into X (the PX source, 0.8 uA) charges the 11.3 pF Miller capacitor, about 0.07 V/us. An extra 2 uA into PX while the core detector is active lets GP fall at about 0.3 V/us. A boost of the tail alone helps only GP's rise, and was dropped (attempt 19).
+
+## Where the time goes now
+
+Read from the waveforms at slow, 0 C (nominal devices, schematic):
 
 | Time | What happens |
 |---|---|
-| 0 to 10 us | supply ramp, GP follows VDD, every mirror is off |
-| 12 to 13 us | the bias loop is up (VBN at 0.7 V), the start-up detector starts to inject into node A |
-| 13 to 18 us | GP falls from 1.6 V to 0.49 V |
-| 18 to 24 us | GP creeps to its working point of 0.364 V while the core current is still low |
-| 24 to 34 us | VREF follows the bank current with a time constant of about 2.9 us |
+| 0 to 7 us | supply ramp below about 1.1 V, nothing conducts |
+| 7 to 8 us | the capacitor kick fires, the bias loop is up at 8 us |
+| 8 to 9 us | the rail detector pulls VBPO down, the core detector injects into A |
+| 9 to 11 us | GP falls with the PX boost, the core detector releases near 11 us |
+| 11 to 19 us | the branch current settles by 13 us, VREF follows the 10 pF output pole |
 
-Two parts are fixed by the specification. At slow and 0 C the mirrors need 1.25 V of VSG, so GP must travel 1.25 V after the bias is up. VREF sees the 10 pF load in parallel with the ladder and R_OUT below the selected tap, about 260 kOhm, so the output pole alone needs 4.6 time constants, 12 to 13 us, to come within 1%. With 10 us of ramp and about 2.5 us for the bias, this leaves about 5 us for GP to fall and for the loop to settle. The loop crosses over at 100 to 150 kHz, and near zero current the core gives the OTA almost no error signal, so its last approach to the working point is slow.
+The output pole (about 2.6 us, 12 us to 1%) is now most of what is left, so halving the output RC is not needed.
 
 ## Attempts
 
@@ -26,14 +42,33 @@ Two parts are fixed by the specification. At slow and 0 C the mirrors need 1.25 
 6. Pair body tied to VDD, so that the tail node no longer charges the 35 pF of well under the 240/20 pair. Settling 37.4 us, but PSRR at 1 kHz fell to 43 dB through the gate-to-well capacitance. Dropped.
 7. Kept: a 4 uA tail (M1 9.6/4), PMOS sources of 0.8 uA (36/20 stacks) and degeneration cut to 4 x 1.41/50 (47 kOhm). The well charges twice as fast and the first stage slews three times faster. At slow the nominal settling time goes from 45.6 to 37.2 us and at tt from 33.6 to about 30 us. The shorter degeneration also raised PSRR at 1 kHz at fast from 54.6 to 56.5 dB, because the fold sinks and the input pair regain headroom. The OTA input offset in `ota_offset.sp` (tt, seeds 1 to 40) rises from 0.265 to 0.296 mV sigma, just over its 0.28 mV share, and the 40-seed spread at slow in the full run is 3.11% against 2.97% before (limit 3.85%). The phase margin at fast is 63 degrees.
 8. Kept: the Miller capacitor down from 85 x 85 to 75 x 75 um (about 11.3 pF) and the second-stage sink M13 up from 5 to 8 uA. GP now falls at about 0.25 V/us instead of 0.15 V/us, and the larger sink moves the GP pole out, which pays for the smaller capacitor (phase margin at fast 58 degrees). A 65 x 65 um capacitor with 10 uA gave 30.7 us at slow but only 47.6 degrees at fast, and 70 x 70 um with 10 uA gave 31.6 us and 54.3 degrees. A longer nulling resistor (L = 170 um) bought under 1 degree and slowed the settling. The nominal settling time is now 33.5 us at slow and 27.0 us at tt, and the supply current at tt rises from 31.6 to 34.8 uA.
+9. OTA gates on their own diode rail (VBPO, two units from VBN) with the old start-up. The bias loop settled at once after the kick, but the kick still came after the ramp (11.5 us) and VBPO then slewed down at 2 uA, about 0.2 V/us, for 5 us. Kept as the base of what follows. The first cut of the rail ran the tail 45% high (note on the OTA rail finger width).
+10. A 0.5 pF MIM capacitor from VDD to BIASOK. The kick fires at 7 us, during the ramp. Kept.
+11. One, two, three and eight extra units on VBPO while the core detector is active, without a rail detector: 28.5 us (1.5 units), 27.5 us (2 units), and no settling in 60 us for 3 and 8 units (limit cycle, note on start-up detectors). Dropped in this form.
+12. A rail detector (pfet sense 0.42/8, reference of three 0.42/4 nfets, 10-unit pull-down) without the core boost: 27.2 us at slow. With sense L = 12: 28.1 us. With sense L = 16: limit cycle. Kept with hysteresis (attempt 14).
+13. Rail detector with 1, 2 and 3 units of core boost: 27.0, 26.3 and 26.5 us at slow, but a limit cycle at fast (59.3 us).
+14. Hysteresis on both detectors: 26.7 to 27.2 us at slow, 22.6 to 23.9 us at tt, 18.9 to 19.7 us at fast. Kept.
+15. Injection limiter of 2 and 8 units instead of 4: 27.0 and 26.6 us at slow. No gain, dropped.
+16. Four units of core boost on VBPO: 35.8 us at slow. Dropped.
+17. About 2 uA into PX while the core detector is active (pfet 4/4 on VBPO behind a switch on COREOK), with 2, 4 and 8 um: 23.7, 20.2 and 25.5 us at slow. Kept at 4 um (20.2 us at slow, 23.4 us at tt, 20.8 us at fast).
+18. Doubled core detector (copy W = 16, references W = 2): 19.9 to 20.6 us, release point unchanged. Dropped.
+19. Tail boost of 4 um on VBPO behind a switch on COREOK, beside the PX boost: 21.7 us at slow against 20.2 us without. The 0.42 um version cost about 1 us at slow as well. Dropped.
+20. Core boost on VBPO cut from two units to one: 18.2 us at slow, 19.3 us at tt, 16.6 us at fast. Kept.
+21. The rail reference as two devices in series, which brings the start-up cell from 0.54 to 0.40 uA at tt after release. The rail detector then released at about 85% and slow took 22.3 us. A hysteresis device of 1.5 um brings the active threshold back to about 110%: 18.7 us at slow. Kept.
 
-## Next steps
+## Release point of the core detector
 
-The output pole and the loop's last approach now set the time, so the remaining choices are structural:
-
-- twice the bank current into half of R_OUT and the ladder halves the output time constant, for about 3.8 uA more supply current and 7 pF more on GP;
-- a detector that releases near 90% of the working current, with both sides made of the same device type, would let a GP pull-down carry the loop close to the working point before the OTA takes over.
+The start-up bench prints release_pct, the branch current at the moment the injection last falls through 0.5 uA, against the final branch current. The thresholds of the detector are 43 to 47% once released (simulated) and about 70% while active (device ratio). The measured release point lies at 99 to 107% at the three corners, 86 to 121% over the 40 seeds at slow and 148% at ss, 1.98 V, 100 C, res low. The detector trips on time, but COREOK needs 0.2 to 0.4 us to reach the injection switch's threshold while the PX boost drives the branch current up at about 5 uA/us. The start-up is not harmed by this (the injection ends as the loop reaches its working point), but the release is later than the planned 70%.
 
 ## Status
 
-In the full run `signoff run signoff/maycurv.toml` (schematic) the 40 seeds at slow and 0 C settle in 32.3 to 35.4 us, and the corners give 27.0 us at tt, 33.5 us at slow and 29.8 us at fast. Start-up on release of power-down takes at most 24.5 us. The rows startup and startup_corners stay on the pending list with these figures.
+| Row | Figure | Run |
+|---|---|---|
+| startup, 40 seeds, slow, 0 C | 16.9 to 20.8 us | `signoff sim signoff/maycurv.toml startup --corner slow -j 2` |
+| startup_corners | tt 19.3 us, slow 18.7 us, fast 17.2 us | `signoff sim ... startup --corner CORNER --samples 0` |
+| startup_ramp_1us (after the ramp) | tt 10.5 us, slow 10.6 us, fast 9.1 us | `signoff sim ... startup_1us --corner CORNER --samples 0` |
+| startup_ramp_1ms (after the ramp) | 0 us at tt, slow and fast | `signoff sim ... startup_1ms --corner CORNER --samples 0` |
+| startup_crossing (ss, 1.98 V, 100 C, res and cap low) | 15.7 us | `signoff sim ... startup_cross --corner tt --samples 0` |
+| wake | tt 19.1 us, slow 22.7 us, fast 15.7 us | `signoff sim ... func --corner CORNER --samples 0` |
+
+Every figure is from the schematic. The rows startup and startup_corners can leave the pending list.
