@@ -19,7 +19,7 @@ xst GPI VSS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1
 + ad={int((1+1)/2)*1/1*0.29} as={int((1+2)/2)*1/1*0.29} pd={2*int((1+1)/2)*(1/1+0.29)} ps={2*int((1+2)/2)*(1/1+0.29)}
 
 * OTA
-xota VDD VSS TB TA GPO VBP VBN VCP VCN PDI PDB maycurv_ota
+xota VDD VSS TB TA GPO VBP VBN VCP VCN PDI PDB VDD maycurv_ota
 
 * MIRROR BANK
 xma SA GPI VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=64 nf=8

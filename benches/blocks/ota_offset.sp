@@ -26,7 +26,7 @@ vcm INP VSS 0.45
 vlevel OUTREF VDD -1.0
 einm INM INP OUT OUTREF 1
 
-x1 VDD VSS INP INM OUT VBP VBN VCP VCN PDI PDB maycurv_ota
+x1 VDD VSS INP INM OUT VBP VBN VCP VCN PDI PDB VDD maycurv_ota
 
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ cservo SLOW VSS 1
 einm INM CM SLOW VSS 1
 
 * DEVICE UNDER TEST
-x1 VDD VSS INP INM OUT VBP VBN VCP VCN PDI PDB maycurv_ota
+x1 VDD VSS INP INM OUT VBP VBN VCP VCN PDI PDB VDD maycurv_ota
 cload OUT VSS 15p
 
 .control

@@ -11,8 +11,8 @@ vstart vdd vdd_start 0
 vpdi pdi 0 0
 epdb pdb 0 vdd 0 1
 
-xbias vdd_bias 0 vbp vbn vcp vcn pdi pdb maycurv_bias
-xstart vdd_start 0 gp_start vbp vbn pdi pdb maycurv_startup
+xbias vdd_bias 0 vbp vbn vcp vcn pdi pdb vbpo maycurv_bias
+xstart vdd_start 0 gp_start vbp vbn pdi pdb a vbpo coreok maycurv_startup
 
 * Opened by alter to show that the stand-in core holds its zero state without the core path.
 rgp_join gp_start gp 1
