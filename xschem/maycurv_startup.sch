@@ -220,86 +220,68 @@ C {lab_pin.sym} 620 -250 0 0 {name=l1095 lab=COREOK}
 C {lab_pin.sym} 620 -190 0 0 {name=l1096 lab=VSS}
 C {lab_pin.sym} 580 -220 0 0 {name=l1097 lab=VBN}
 C {lab_pin.sym} 620 -220 0 0 {name=l1098 lab=VSS}
-T {threshold once released, about 45% of the copy} 640 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -220 0 0 {name=M29 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 -250 0 0 {name=l1099 lab=COREOK}
-C {lab_pin.sym} 920 -190 0 0 {name=l1100 lab=HOLDC}
-C {lab_pin.sym} 880 -220 0 0 {name=l1101 lab=VBN}
-C {lab_pin.sym} 920 -220 0 0 {name=l1102 lab=VSS}
-T {adds about 25% while the detector is active} 940 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=M30 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 -130 0 0 {name=l1103 lab=HOLDC}
-C {lab_pin.sym} 920 -70 0 0 {name=l1104 lab=VSS}
-C {lab_pin.sym} 880 -100 0 0 {name=l1105 lab=BOOST}
-C {lab_pin.sym} 920 -100 0 0 {name=l1106 lab=VSS}
-T {hysteresis switch, minimum size} 940 -110 0 0 0.2 0.2 {}
+T {trips at about 45% of the copy, the release lands near 75% of the working current} 640 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -420 0 0 {name=M18 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 -390 0 0 {name=l1107 lab=COREOK}
-C {lab_pin.sym} 1520 -450 0 0 {name=l1108 lab=VDD}
-C {lab_pin.sym} 1480 -420 0 0 {name=l1109 lab=PDB}
-C {lab_pin.sym} 1520 -420 0 0 {name=l1110 lab=VDD}
+C {lab_pin.sym} 1520 -390 0 0 {name=l1099 lab=COREOK}
+C {lab_pin.sym} 1520 -450 0 0 {name=l1100 lab=VDD}
+C {lab_pin.sym} 1480 -420 0 0 {name=l1101 lab=PDB}
+C {lab_pin.sym} 1520 -420 0 0 {name=l1102 lab=VDD}
 T {holds COREOK high in power-down, minimum size} 1540 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -260 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 -230 0 0 {name=l1111 lab=BOOST}
-C {lab_pin.sym} 1520 -290 0 0 {name=l1112 lab=VDD}
-C {lab_pin.sym} 1480 -260 0 0 {name=l1113 lab=COREOK}
-C {lab_pin.sym} 1520 -260 0 0 {name=l1114 lab=VDD}
+C {lab_pin.sym} 1520 -230 0 0 {name=l1103 lab=BOOST}
+C {lab_pin.sym} 1520 -290 0 0 {name=l1104 lab=VDD}
+C {lab_pin.sym} 1480 -260 0 0 {name=l1105 lab=COREOK}
+C {lab_pin.sym} 1520 -260 0 0 {name=l1106 lab=VDD}
 T {inverter, minimum size} 1540 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -140 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 -170 0 0 {name=l1115 lab=BOOST}
-C {lab_pin.sym} 1520 -110 0 0 {name=l1116 lab=VSS}
-C {lab_pin.sym} 1480 -140 0 0 {name=l1117 lab=COREOK}
-C {lab_pin.sym} 1520 -140 0 0 {name=l1118 lab=VSS}
+C {lab_pin.sym} 1520 -170 0 0 {name=l1107 lab=BOOST}
+C {lab_pin.sym} 1520 -110 0 0 {name=l1108 lab=VSS}
+C {lab_pin.sym} 1480 -140 0 0 {name=l1109 lab=COREOK}
+C {lab_pin.sym} 1520 -140 0 0 {name=l1110 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -140 0 0 {name=M33 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1820 -170 0 0 {name=l1119 lab=PULLO}
-C {lab_pin.sym} 1820 -110 0 0 {name=l1120 lab=VSS}
-C {lab_pin.sym} 1780 -140 0 0 {name=l1121 lab=VBN}
-C {lab_pin.sym} 1820 -140 0 0 {name=l1122 lab=VSS}
+C {lab_pin.sym} 1820 -170 0 0 {name=l1111 lab=PULLO}
+C {lab_pin.sym} 1820 -110 0 0 {name=l1112 lab=VSS}
+C {lab_pin.sym} 1780 -140 0 0 {name=l1113 lab=VBN}
+C {lab_pin.sym} 1820 -140 0 0 {name=l1114 lab=VSS}
 T {one more unit on VBPO while the core detector is active} 1840 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -260 0 0 {name=M34 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1820 -290 0 0 {name=l1123 lab=VBPO}
-C {lab_pin.sym} 1820 -230 0 0 {name=l1124 lab=PULLO}
-C {lab_pin.sym} 1780 -260 0 0 {name=l1125 lab=BOOST}
-C {lab_pin.sym} 1820 -260 0 0 {name=l1126 lab=VSS}
+C {lab_pin.sym} 1820 -290 0 0 {name=l1115 lab=VBPO}
+C {lab_pin.sym} 1820 -230 0 0 {name=l1116 lab=PULLO}
+C {lab_pin.sym} 1780 -260 0 0 {name=l1117 lab=BOOST}
+C {lab_pin.sym} 1820 -260 0 0 {name=l1118 lab=VSS}
 T {OTA boost switch} 1840 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -420 0 0 {name=M16 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 -390 0 0 {name=l1127 lab=A}
-C {lab_pin.sym} 1220 -450 0 0 {name=l1128 lab=LIMIT}
-C {lab_pin.sym} 1180 -420 0 0 {name=l1129 lab=COREOK}
-C {lab_pin.sym} 1220 -420 0 0 {name=l1130 lab=VDD}
+C {lab_pin.sym} 1220 -390 0 0 {name=l1119 lab=A}
+C {lab_pin.sym} 1220 -450 0 0 {name=l1120 lab=LIMIT}
+C {lab_pin.sym} 1180 -420 0 0 {name=l1121 lab=COREOK}
+C {lab_pin.sym} 1220 -420 0 0 {name=l1122 lab=VDD}
 T {core injection into A, its drain current is the start-up current} 1240 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -620 0 0 {name=M17 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 -590 0 0 {name=l1131 lab=LIMIT}
-C {lab_pin.sym} 1220 -650 0 0 {name=l1132 lab=VDD}
-C {lab_pin.sym} 1180 -620 0 0 {name=l1133 lab=VBP}
-C {lab_pin.sym} 1220 -620 0 0 {name=l1134 lab=VDD}
+C {lab_pin.sym} 1220 -590 0 0 {name=l1123 lab=LIMIT}
+C {lab_pin.sym} 1220 -650 0 0 {name=l1124 lab=VDD}
+C {lab_pin.sym} 1180 -620 0 0 {name=l1125 lab=VBP}
+C {lab_pin.sym} 1220 -620 0 0 {name=l1126 lab=VDD}
 T {two VBP units, limits injection to 2 uA} 1240 -630 0 0 0.2 0.2 {}
 T {The injection lifts A, so the OTA drives GP down and the bank turns on. Pulling GP down directly would fight the second stage.} 1240 -700 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -560 0 0 {name=p1 lab=VDD}
