@@ -1,18 +1,18 @@
 # Start-up settling time
 
-The specification asks every seed to settle within 1% inside 30 us of the start of a 10 us supply ramp to 1.62 V, at the slow corner and 0 C. The design target is 26 us over the 40 seeds. The row is now met with 16.9 to 20.8 us over the 40 seeds (schematic).
+The specification asks every seed to settle within 1% inside 30 us of the start of a 10 us supply ramp to 1.62 V, at the slow corner and 0 C. The design target is 26 us over the 40 seeds. The row is now met with 19.4 to 22.9 us over the 40 seeds (schematic).
 
 ## Design
 
 The OTA's PMOS gates (the tail and the six stacked fold sources, about 35 pF) no longer hang on VBP inside the beta multiplier's loop. They sit on VBPO, a rail of their own in maycurv_bias: two unit nfets from VBN feed a two-finger pfet diode, so VBPO sits at VBP. The beta loop then carries only its own devices and the injection limiter, and settles well inside 1 us once kicked.
 
-The start-up cell has three current-sensed paths. The thresholds below are set by device ratios. Only the released threshold of the core detector was read from a simulation (43% at tt and slow, 47% at fast, at the end of the start-up run).
+The start-up cell has three current-sensed paths. The thresholds below are set by device ratios. Only the threshold of the core detector was read from a simulation (43% at tt and slow, 47% at fast, at the end of the start-up run).
 
 | Path | Sense | Fires | Releases | Action |
 |---|---|---|---|---|
 | Bias loop | unit nfet copy of the bias current against an 80 nA pull-up and a 0.5 pF MIM capacitor from VDD | when VDD passes about 1.1 V during the ramp | above about 8% of the bias current | pulls VBP down |
 | OTA rail | pfet copy of the VBPO rail against a VBN reference, with hysteresis | when the bias is up and the rail is below about 30% | above about 110% of the rail | pulls VBPO down with 10 units |
-| Core | 1/8 copy of a bank branch against a VBN reference, with hysteresis | below about 45% of the working current | above about 70% | injects up to 2 VBP units into A, adds one unit to VBPO, and feeds about 2 uA into the OTA's PX node |
+| Core | 1/8 copy of a bank branch against a VBN reference | below about 45% of the working current | above about 45%, and the injection stops near 75% | injects up to 2 VBP units into A, adds one unit to VBPO, and feeds about 2 uA into the OTA's PX node |
 
 The capacitor charges BIASOK from the ramp itself, so the kick no longer waits for the weak pull-up, which conducts only near the end of a 10 us ramp at slow. The core detector's output (COREOK) is a port of the start-up cell and of the OTA.
 
@@ -27,8 +27,8 @@ Read from the waveforms at slow, 0 C (nominal devices, schematic):
 | 0 to 7 us | supply ramp below about 1.1 V, nothing conducts |
 | 7 to 8 us | the capacitor kick fires, the bias loop is up at 8 us |
 | 8 to 9 us | the rail detector pulls VBPO down, the core detector injects into A |
-| 9 to 11 us | GP falls with the PX boost, the core detector releases near 11 us |
-| 11 to 19 us | the branch current settles by 13 us, VREF follows the 10 pF output pole |
+| 9 to 11 us | GP falls with the PX boost, the injection stops near 10.9 us at 75% of the working current |
+| 11 to 21 us | the branch current settles near 14 us, VREF follows the 10 pF output pole |
 
 The output pole (about 2.6 us, 12 us to 1%) is now most of what is left, so halving the output RC is not needed.
 
@@ -47,7 +47,7 @@ The output pole (about 2.6 us, 12 us to 1%) is now most of what is left, so halv
 11. One, two, three and eight extra units on VBPO while the core detector is active, without a rail detector: 28.5 us (1.5 units), 27.5 us (2 units), and no settling in 60 us for 3 and 8 units (limit cycle, note on start-up detectors). Dropped in this form.
 12. A rail detector (pfet sense 0.42/8, reference of three 0.42/4 nfets, 10-unit pull-down) without the core boost: 27.2 us at slow. With sense L = 12: 28.1 us. With sense L = 16: limit cycle. Kept with hysteresis (attempt 14).
 13. Rail detector with 1, 2 and 3 units of core boost: 27.0, 26.3 and 26.5 us at slow, but a limit cycle at fast (59.3 us).
-14. Hysteresis on both detectors: 26.7 to 27.2 us at slow, 22.6 to 23.9 us at tt, 18.9 to 19.7 us at fast. Kept.
+14. Hysteresis on both detectors: 26.7 to 27.2 us at slow, 22.6 to 23.9 us at tt, 18.9 to 19.7 us at fast. Kept, and removed again from the core detector in attempt 22.
 15. Injection limiter of 2 and 8 units instead of 4: 27.0 and 26.6 us at slow. No gain, dropped.
 16. Four units of core boost on VBPO: 35.8 us at slow. Dropped.
 17. About 2 uA into PX while the core detector is active (pfet 4/4 on VBPO behind a switch on COREOK), with 2, 4 and 8 um: 23.7, 20.2 and 25.5 us at slow. Kept at 4 um (20.2 us at slow, 23.4 us at tt, 20.8 us at fast).
@@ -55,20 +55,35 @@ The output pole (about 2.6 us, 12 us to 1%) is now most of what is left, so halv
 19. Tail boost of 4 um on VBPO behind a switch on COREOK, beside the PX boost: 21.7 us at slow against 20.2 us without. The 0.42 um version cost about 1 us at slow as well. Dropped.
 20. Core boost on VBPO cut from two units to one: 18.2 us at slow, 19.3 us at tt, 16.6 us at fast. Kept.
 21. The rail reference as two devices in series, which brings the start-up cell from 0.54 to 0.40 uA at tt after release. The rail detector then released at about 85% and slow took 22.3 us. A hysteresis device of 1.5 um brings the active threshold back to about 110%: 18.7 us at slow. Kept.
+22. The core detector without its hysteresis. The injection then stops near 75% of the working current instead of near 100%, at the cost of about 2.5 us at slow: 21.4 us at slow (40 seeds 19.4 to 22.9 us), 19.9 us at tt, 16.7 us at fast, 14.5 us at the crossing. Kept, because it releases where the plan puts it and keeps 4 us under the 27 us aim.
+23. Half the hysteresis (two 0.42/16 devices in series): release near 90%, 19.4 us at slow and 20.0 us at tt (copy of the start-up deck run by hand, release read at half the injection peak). Dropped.
 
 ## Release point of the core detector
 
-The start-up bench prints release_pct, the branch current at the moment the injection last falls through 0.5 uA, against the final branch current. The thresholds of the detector are 43 to 47% once released (simulated) and about 70% while active (device ratio). The measured release point lies at 99 to 107% at the three corners, 86 to 121% over the 40 seeds at slow and 148% at ss, 1.98 V, 100 C, res low. The detector trips on time, but COREOK needs 0.2 to 0.4 us to reach the injection switch's threshold while the PX boost drives the branch current up at about 5 uA/us. The start-up is not harmed by this (the injection ends as the loop reaches its working point), but the release is later than the planned 70%.
+The start-up bench prints release_pct, the branch current at the moment the injection last falls through 0.5 uA, against the final branch current. The detector trips at 43 to 47% of its copy, and COREOK then needs 0.2 to 0.4 us to reach the threshold of the injection switch while the PX boost drives the branch current up at about 5 uA/us, so the injection stops later than the trip.
+
+| Case | release_pct |
+|---|---|
+| tt | 76.3% |
+| slow | 75.1% |
+| fast | 79.4% |
+| 40 seeds at slow | 65.0 to 92.4% |
+| 1 us ramp, tt, slow, fast | 76.6%, 76.2%, 83.1% |
+| ss, 1.98 V, 100 C, res and cap low | 110.2% |
+| 1 ms ramp | no injection above 0.5 uA (prints -1) |
+
+At the crossing the release is still late. The bias current there is 1.5 uA against 0.8 uA at slow, so the reference sits at a larger share of the branch current. The start-up there settles in 14.5 us.
 
 ## Status
 
 | Row | Figure | Run |
 |---|---|---|
-| startup, 40 seeds, slow, 0 C | 16.9 to 20.8 us | `signoff sim signoff/maycurv.toml startup --corner slow -j 2` |
-| startup_corners | tt 19.3 us, slow 18.7 us, fast 17.2 us | `signoff sim ... startup --corner CORNER --samples 0` |
-| startup_ramp_1us (after the ramp) | tt 10.5 us, slow 10.6 us, fast 9.1 us | `signoff sim ... startup_1us --corner CORNER --samples 0` |
+| startup, 40 seeds, slow, 0 C | 19.4 to 22.9 us | `signoff sim signoff/maycurv.toml startup --corner slow -j 2` |
+| startup_corners | tt 19.9 us, slow 21.4 us, fast 16.7 us | `signoff sim ... startup --corner CORNER --samples 0` |
+| startup_ramp_1us (after the ramp) | tt 11.0 us, slow 11.7 us, fast 8.6 us | `signoff sim ... startup_1us --corner CORNER --samples 0` |
 | startup_ramp_1ms (after the ramp) | 0 us at tt, slow and fast | `signoff sim ... startup_1ms --corner CORNER --samples 0` |
-| startup_crossing (ss, 1.98 V, 100 C, res and cap low) | 15.7 us | `signoff sim ... startup_cross --corner tt --samples 0` |
-| wake | tt 19.1 us, slow 22.7 us, fast 15.7 us | `signoff sim ... func --corner CORNER --samples 0` |
+| startup_crossing (ss, 1.98 V, 100 C, res and cap low) | 14.5 us | `signoff sim ... startup_cross --corner tt --samples 0` |
+| wake | tt 19.8 us, slow 25.8 us, fast 14.9 us | `signoff sim ... func --corner CORNER --samples 0` |
+| iq, tt | 36.7 uA | `signoff sim ... func --corner tt --samples 0` |
 
-Every figure is from the schematic. The rows startup and startup_corners can leave the pending list.
+Every figure is from the schematic. The supply current rose by 1.9 uA (the OTA rail branch, 1.8 uA at tt). The start-up cell draws 0.40 uA at tt after release (0.33 uA at slow, 0.52 uA at fast, 1.98 V, 100 C), read from the device currents at the end of a start-up run.
