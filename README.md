@@ -35,12 +35,12 @@ All figures come from the schematic (every analog block as transistors, the deco
 | Trimmed error, every seed and corner, 27 C | at most 0.15% | 0.144% (slow, seed 7) | met |
 | Trim step, every code, every corner | 0.27% to 0.31% | 0.2975% to 0.2985% | met |
 | Trim range against code 16 | beyond -4.5% and +4.5% | -4.64% and +4.56% (fast) | met |
-| Start-up, 40 seeds, slow, 0 C, 10 us ramp | at most 30 us | 20.8 us | met |
-| Start-up, every corner | at most 30 us | 19.3 us (tt) | met |
-| Start-up on release of power-down | at most 30 us | 22.7 us (slow) | met |
-| Start-up after a 1 us and a 1 ms supply ramp, every corner, from the end of the ramp | at most 20 us | 10.6 us (1 us ramp, slow) | met |
-| Start-up at ss, 1.98 V, 100 C, resistors and capacitors low | at most 30 us | 15.7 us | met |
-| Supply current, tt, 1.8 V | at most 40 uA | 36.8 uA | met |
+| Start-up, 40 seeds, slow, 0 C, 10 us ramp | at most 30 us | 22.9 us | met |
+| Start-up, every corner | at most 30 us | 21.4 us (slow) | met |
+| Start-up on release of power-down | at most 30 us | 25.8 us (slow) | met |
+| Start-up after a 1 us and a 1 ms supply ramp, every corner, from the end of the ramp | at most 20 us | 11.7 us (1 us ramp, slow) | met |
+| Start-up at ss, 1.98 V, 100 C, resistors and capacitors low | at most 30 us | 14.5 us | met |
+| Supply current, tt, 1.8 V | at most 40 uA | 36.7 uA | met |
 | Power-down current, fast, 1.98 V, 100 C | at most 1 uA | 0.18 uA | met |
 | PSRR at 1 kHz, 1.62 V, every corner | at least 50 dB | 57.3 dB (fast) | met |
 | PSRR at 100 kHz, 1.62 V (stretch) | at least 35 dB | 31.3 dB (fast) | missed |
