@@ -7,10 +7,10 @@ CONFIG := signoff/maycurv.toml
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all views netlist decoder headers typical test offset clean
+.PHONY: all views netlist decoder headers split typical test offset clean
 all: typical
 
-views: netlist decoder headers
+views: netlist decoder headers split
 
 # LEAF CELLS
 netlist: $(CELLS:%=$(BUILD)/xschem/%.spice)
@@ -38,6 +38,18 @@ headers: $(BUILD)/sim/tt.spice $(BUILD)/sim/slow.spice $(BUILD)/sim/fast.spice
 $(BUILD)/sim/%.spice: tools/corner_header.py
 	mkdir -p $(BUILD)/sim
 	$(PYTHON) tools/corner_header.py $* $@
+
+# MISMATCH SPLIT
+# Copies of the leaf netlists whose mismatch groups a block testbench switches on and off.
+split: $(BUILD)/sim/tt_mm.spice $(BUILD)/sim/split/maycurv_core.spice $(BUILD)/sim/split/maycurv_out.spice
+
+$(BUILD)/sim/tt_mm.spice: tools/corner_header.py
+	mkdir -p $(BUILD)/sim
+	$(PYTHON) tools/corner_header.py tt $@ --mismatch
+
+$(BUILD)/sim/split/%.spice: $(BUILD)/xschem/%.spice tools/split_netlist.py
+	mkdir -p $(BUILD)/sim/split
+	$(PYTHON) tools/split_netlist.py $< $@
 
 # TYPICAL RESULTS
 typical: views

@@ -2,45 +2,46 @@ maycurv core with ideal mirrors, curvature sweep and offset sensitivity
 .include ../../build/sim/tt.spice
 
 * UNIT RESISTOR MODEL
-* res_high_po_0p69 L=4 is 409.3 ohm of head without TC and 2003.4 ohm of body at 30 C.
-.param unit=2409.6 headfrac={409.3/2409.6} stephead=58.77
+* res_high_po_2p85 L=18.2 is 115.1 ohm of head without TC and 2101.1 ohm of body at 30 C.
+.param unit=2216.2 headfrac={115.1/2216.2} stephead=58.77
 .model rbody R tc1=0.514e-3 tc2=0.122e-5 tnom=30
 .subckt polyres a b value=1k head=headfrac
 Rhead a m {value*head}
 Rbody m b rbody r={value*(1 - head)}
 .ends
 
-.param rzero=46k rone=314k ratio13=5 kq3=2 tapfrac=0.65 vos=0
+.param rzero=30k rone={120*unit} ratio13=5 kq3=2 tapfrac=0.87 vos=0
 .param rout=257k rladder={rout*(1.003**16 - 1)} rswitch=31.5
 .param rthree={rone/ratio13}
 
+* PNP ARRAY
+* Twelve units a group, repeated instead of m.
+.subckt pnp12 e
+X1 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40
+X2 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40
+X3 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40
+X4 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40
+X5 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40
+X6 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40
+X7 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40
+X8 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40
+X9 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40
+X10 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40
+X11 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40
+X12 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40
+.ends
+
 * CORE
-XQ1 0 0 A sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_1 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_2 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_3 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_4 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_5 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_6 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_7 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_8 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_9 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_10 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_11 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_12 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_13 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_14 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_15 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_16 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_17 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_18 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_19 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_20 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_21 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_22 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_23 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_24 0 0 E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ3 0 0 C sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ1 A pnp12
+XQ2_1 E2 pnp12
+XQ2_2 E2 pnp12
+XQ2_3 E2 pnp12
+XQ2_4 E2 pnp12
+XQ2_5 E2 pnp12
+XQ2_6 E2 pnp12
+XQ2_7 E2 pnp12
+XQ2_8 E2 pnp12
+XQ3 C pnp12
 XR0 B E2 polyres value={rzero}
 XR1a A TA polyres value={rone*(1 - tapfrac)}
 XR1b TA 0 polyres value={rone*tapfrac}
@@ -63,20 +64,20 @@ XRlad LAD SW polyres value={rladder} head={16*stephead/rladder}
 Rsw SW 0 {rswitch}
 
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
-.nodeset v(ctl)=3.5 v(A)=0.69 v(B)=0.69 v(E2)=0.6 v(C)=0.72 v(TA)=0.45 v(TB)=0.45
+.nodeset v(ctl)=3.5 v(A)=0.62 v(B)=0.62 v(E2)=0.57 v(C)=0.65 v(TA)=0.54 v(TB)=0.54
 
 .control
 set num_threads=1
 
 * CURVATURE SWEEP
-* For each Q3 ratio and R1/R3, R0 is moved by the secant method until the fitted slope is +1 ppm/C.
+* For each R1/R3, R0 is moved by the secant method until the fitted slope is +1 ppm/C.
 echo "kq3 ratio13 rzero rfix_for_0.9V ibranch27_uA slope_ppm box_ppm"
-foreach k 1 2
-  foreach q 3 4 4.5 5 5.25 5.5 6 7
+foreach k 2
+  foreach q 4 4.5 5 5.25 5.5 6 7
     alterparam kq3=$k
     alterparam ratio13=$q
-    set rlo = 44e3
-    set rhi = 50e3
+    set rlo = 28e3
+    set rhi = 33e3
     alterparam rzero=$rlo
     reset
     dc temp 0 100 5
@@ -106,36 +107,5 @@ foreach k 1 2
     echo "$k $q $rlo $&routnew $&i27 $&sl $&box"
   end
 end
-
-* CHOSEN UNIT COUNTS
-* R0 19 units, R1 44 + 83 units, R3 23 units, fixed part of R_OUT 101 units, Q3 at twice the branch current.
-alterparam kq3=2
-alterparam rzero=45782.4
-alterparam rone=306019.2
-alterparam tapfrac=0.65354
-alterparam ratio13=5.52174
-alterparam rout=243369.6
-reset
-dc temp 0 100 5
-let t = vector(21)*5
-let sl = mean((t - 50)*(v(vref) - mean(v(vref))))/mean((t - 50)*(t - 50))/0.9*1e6
-let box = (vecmax(v(vref)) - vecmin(v(vref)))/0.9/100*1e6
-let v27 = v(vref)[5]*0.4 + v(vref)[6]*0.6
-let i27 = v(ctl)[5]*0.4 + v(ctl)[6]*0.6
-echo "chosen_vref27 = $&v27"
-echo "chosen_branch_ua = $&i27"
-echo "chosen_slope_ppm = $&sl"
-echo "chosen_box_ppm = $&box"
-
-* OFFSET SENSITIVITY
-op
-set vref0 = "$&v(vref)"
-alterparam vos=1m
-reset
-op
-let shift = (v(vref) - $vref0)*1e3
-let shiftpct = shift/$vref0/10
-echo "offset_1mV_vref_shift_mV = $&shift"
-echo "offset_1mV_vref_shift_pct = $&shiftpct"
 .endc
 .end

@@ -1,5 +1,3 @@
-.include ../../build/xschem/maycurv_core.spice
-.include ../../build/xschem/maycurv_out.spice
 .param code=16
 
 VDD VDD 0 {vdd}
@@ -12,9 +10,15 @@ CLOAD VREF 0 10p
 
 * BIAS CONTRACT EMULATION
 VDDB VDDB 0 {vdd}
-XBIAS VBP VBP VDDB VDDB sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The kit's mult only scales the mismatch draw, so the emulated bias has none.
+XBIAS VBP VBP VDDB VDDB sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1e12
 IBIAS VBP 0 1u
 EVCP VCP 0 vol='V(VBP) - 0.25'
+
+* START-UP EMULATION
+* The ideal OTA also balances near 0.5 uA, where the taps meet at low current. This source
+* pushes node A while VREF is below about 0.6 V and gives a few fA at the working point.
+BKICK 0 A I='2e-6*ln(1 + exp(80*(0.6 - V(VREF))))'
 
 * IDEAL OTA
 EOTA GPO 0 vol='V(VDD) - 1.22 + 1e4*(V(TB) - V(TA))'
@@ -67,4 +71,4 @@ VSEL30 SEL30 0 {(code == 30) ? vdd : 0}
 VSEL31 SEL31 0 {(code == 31) ? vdd : 0}
 
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
-.nodeset v(TA)=0.45 v(TB)=0.45 v(COREA)=0.69 v(COREB)=0.69 v(COREC)=0.7 v(GP)=0.58
+.nodeset v(TA)=0.54 v(TB)=0.54 v(COREA)=0.62 v(COREB)=0.62 v(COREC)=0.65 v(GP)=0.58

@@ -1,5 +1,7 @@
 maycurv_core and maycurv_out with an ideal OTA and ideal bias, fast corner
 .include ../../build/sim/fast.spice
+.include ../../build/xschem/maycurv_core.spice
+.include ../../build/xschem/maycurv_out.spice
 .include core_out_circuit.sp
 * The control stays in each deck, because ngspice drops unquoted $ words in an included control block.
 .control
@@ -26,7 +28,7 @@ end
 
 * GATE LOAD ON GP
 let cgp = 0
-foreach name xma xmb xmc1 xmc2 xmout xmpull_pd_1 xmpull_pd_2 xmpull_pd_3 xmpull_pd_4 xmpull_trim4_1 xmpull_trim4_2 xmpull_trim4_3 xmpull_trim4_4 xmpull_bias_1 xmpull_bias_2 xmpull_bias_3 xmpull_bias_4
+foreach name xma_upper xma xmb_upper xmb xmc1_upper xmc1 xmc2_upper xmc2 xmout_upper xmout
   let cgp = cgp + abs(@m.xout.{$name}.msky130_fd_pr__pfet_01v8[cgg])
 end
 let cgp_pf = cgp*1e12

@@ -1,6 +1,8 @@
 maycurv_core and maycurv_out, 40 mismatch seeds at tt with an ideal OTA and ideal bias
 * The header comes from tools/corner_header.py tt build/sim/tt_mm.spice --mismatch.
 .include ../../build/sim/tt_mm.spice
+.include ../../build/xschem/maycurv_core.spice
+.include ../../build/xschem/maycurv_out.spice
 .include core_out_circuit.sp
 
 * MISMATCH GROUPS

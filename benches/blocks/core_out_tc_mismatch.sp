@@ -1,18 +1,14 @@
-maycurv_core and maycurv_out, end-point slope of 20 mismatch seeds at tt with an ideal OTA and ideal bias
-* The header comes from tools/corner_header.py tt build/sim/tt_mm.spice --mismatch.
+maycurv_core and maycurv_out, end-point slope of 20 mismatch seeds at tt by mismatch group, ideal OTA and ideal bias
+* The header comes from tools/corner_header.py tt build/sim/tt_mm.spice --mismatch, and the
+* netlists from tools/split_netlist.py (make split).
 .include ../../build/sim/tt_mm.spice
+.include ../../build/sim/split/maycurv_core.spice
+.include ../../build/sim/split/maycurv_out.spice
 .include core_out_circuit.sp
 
 * MISMATCH GROUPS
-* Redefining the kit's coefficient of the pnp IS switches that draw on or off while the others keep theirs.
-.param mmis=1 mmrest=1
-.param sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is={1.662e-02*mmis}
-.param sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_bf={5.537e-02*mmrest}
-.param sw_mm_sky130_fd_pr__res_high_po={2.060e-2*mmrest}
-.param sw_mm_sky130_fd_pr__res_generic_po_head={6.300e-2*mmrest}
-.param sw_mm_vth0_sky130_fd_pr__pfet_01v8={5.856e-3*mmrest}
-.param sw_mm_vth0_sky130_fd_pr__nfet_01v8={3.356e-03*mmrest}
-.param sw_mm_tox_lv={3.443e-03*sw_tox_lv_nom*mmrest}
+* The kit scales each draw by 1/sqrt(mult), so a mult of 1e12 turns a group off and leaves its values.
+.param mm_pnp=1 mm_tap=1 mm_res=1 mm_mos=1
 
 .control
 set num_threads=1
@@ -20,12 +16,18 @@ set num_threads=1
 * SEEDS
 * Each temperature is its own operating point, because a dc sweep of temp falls into the
 * zero-current state of this bench. A seed that still falls there is counted and left out.
-set groups = ( all pnp_is_only pnp_is_off )
-foreach mode 1 2 3
-  let is_on = ($mode ne 3)
-  let rest_on = ($mode ne 2)
-  alterparam mmis=$&is_on
-  alterparam mmrest=$&rest_on
+* Every group draws the same numbers for a seed, so the group slopes add up to the whole.
+set groups = ( all pnp tap_resistors other_resistors mosfets )
+foreach mode 1 2 3 4 5
+  let off = 1e12
+  let pnp_mult = (($mode eq 1) or ($mode eq 2)) ? 1 : off
+  let tap_mult = (($mode eq 1) or ($mode eq 3)) ? 1 : off
+  let res_mult = (($mode eq 1) or ($mode eq 4)) ? 1 : off
+  let mos_mult = (($mode eq 1) or ($mode eq 5)) ? 1 : off
+  alterparam mm_pnp=$&pnp_mult
+  alterparam mm_tap=$&tap_mult
+  alterparam mm_res=$&res_mult
+  alterparam mm_mos=$&mos_mult
   set group = $groups[$mode]
   set slopes = ( )
   let lost = 0
