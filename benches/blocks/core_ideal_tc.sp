@@ -10,7 +10,7 @@ Rhead a m {value*head}
 Rbody m b rbody r={value*(1 - head)}
 .ends
 
-.param rzero=30k rone={120*unit} ratio13=5 kq3=2 tapfrac=0.87 vos=0
+.param rzero=30k rone={120*unit} ratio13=5 kq3=2 tapfrac=0.897 vos=0
 .param rout=257k rladder={rout*(1.003**16 - 1)} rswitch=31.5
 .param rthree={rone/ratio13}
 
@@ -51,8 +51,10 @@ XR3 A C polyres value={rthree}
 XR4 B C polyres value={rthree}
 
 * IDEAL MIRRORS AND AMPLIFIER
-* The 3.5 V offset keeps the solver away from the zero-current state, and the gain of 1e6 makes its error negligible.
-Ectl ctl 0 vol='3.5 + 1e6*(V(TA) + vos - V(TB))'
+* The 3.5 V offset keeps the solver away from the zero-current state, and the gain of 1e5 leaves
+* about 2 uV between the taps. A gain of 1e6 fails to converge with the taps at 0.9 of VBE.
+* The floor stops the solver from landing on negative currents after a large step of a resistor.
+Bctl ctl 0 V=max(0.5, 3.5 + 1e5*(V(TA) + vos - V(TB)))
 BA 0 A I=1e-6*V(ctl)
 BB 0 B I=1e-6*V(ctl)
 BC 0 C I=kq3*1e-6*V(ctl)
@@ -107,5 +109,36 @@ foreach k 2
     echo "$k $q $rlo $&routnew $&i27 $&sl $&box"
   end
 end
+
+* CHOSEN UNIT COUNTS
+* R0 12 units, R1 14 + 122 units, R3 27 units, Q3 at twice the branch current, R_OUT for 0.900 V.
+alterparam kq3=2
+alterparam rout=234500
+alterparam rzero=26594.4
+alterparam rone=301403.2
+alterparam tapfrac=0.897059
+alterparam ratio13=5.037037
+reset
+dc temp 0 100 5
+let t = vector(21)*5
+let sl = mean((t - 50)*(v(vref) - mean(v(vref))))/mean((t - 50)*(t - 50))/mean(v(vref))*1e6
+let box = (vecmax(v(vref)) - vecmin(v(vref)))/mean(v(vref))/100*1e6
+let v27 = v(vref)[5]*0.4 + v(vref)[6]*0.6
+let i27 = v(ctl)[5]*0.4 + v(ctl)[6]*0.6
+echo "chosen_vref27 = $&v27"
+echo "chosen_branch_ua = $&i27"
+echo "chosen_slope_ppm = $&sl"
+echo "chosen_box_ppm = $&box"
+
+* OFFSET SENSITIVITY
+op
+set vref0 = "$&v(vref)"
+alterparam vos=1m
+reset
+op
+let shift = (v(vref) - $vref0)*1e3
+let shiftpct = shift/$vref0/10
+echo "offset_1mV_vref_shift_mV = $&shift"
+echo "offset_1mV_vref_shift_pct = $&shiftpct"
 .endc
 .end

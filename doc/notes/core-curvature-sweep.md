@@ -1,40 +1,58 @@
 # Core: curvature ratio and unit counts
 
-The core ratios come from the ideal-mirror testbench `benches/blocks/core_ideal_tc.sp` at tt. It has three equal ideal currents into A, B and k times into C, set by a VCVS of gain 1e6 on TB - TA, and an ideal copy of the same current into R_OUT. Every resistor in it is modelled as the unit strip (res_high_po_0p69, L=4, 2409.6 ohm at 27 C), with the head share of that strip and the kit's body coefficients. The R_OUT ladder to code 16 carries the head share of the 5.73 um steps.
+The core ratios come from the ideal-mirror testbench `benches/blocks/core_ideal_tc.sp` at tt. It has three equal ideal currents into A, B and twice that into C, set by an ideal amplifier on TB - TA, and an ideal copy of the same current into R_OUT. Every resistor in it is modelled as the unit strip (res_high_po_2p85, L=18.2, 2216.2 ohm at 27 C) with the head share of that strip (115.1 ohm without TC) and the kit's body coefficients. The R_OUT ladder to code 16 carries the head share of the 5.73 um steps. Q1 and Q3 are 12 units each and Q2 is 96 units (N = 8), repeated instances as in the schematic.
 
-For each Q3 ratio k and R1/R3, R0 is moved by the secant method until the slope of a straight-line fit over 0 to 100 C is +1 ppm/C. R1 is 314 kOhm, with taps at 0.65 of R1.
+## Sweep
 
-| k | R1/R3 | R0 (kOhm) | branch at 27 C (uA) | box TC (ppm/C) |
+R1 was held at 120 units (266 kOhm) and, for each R1/R3, R0 was moved by the secant method until the slope of a straight-line fit over 0 to 100 C was +1 ppm/C. Q3 runs at twice the branch current, the choice kept from the first sweep with one-unit devices, where Q3 at one branch current gave a residue of 3.2 ppm/C at best.
+
+| R1/R3 | R0 (kOhm) | R_OUT for 0.900 V (kOhm) | Branch at 27 C (uA) | Box TC (ppm/C) |
 |---|---|---|---|---|
-| 1 | 3 | 50.17 | 3.69 | 7.11 |
-| 1 | 4 | 51.04 | 3.62 | 5.48 |
-| 1 | 5 | 51.93 | 3.54 | 4.34 |
-| 1 | 5.5 | 52.38 | 3.51 | 3.92 |
-| 1 | 6 | 52.83 | 3.48 | 3.59 |
-| 1 | 7 | 53.73 | 3.42 | 3.16 |
-| 2 | 3 | 46.49 | 3.67 | 5.41 |
-| 2 | 4 | 46.49 | 3.58 | 2.69 |
-| 2 | 4.5 | 46.55 | 3.54 | 1.51 |
-| 2 | 5 | 46.66 | 3.49 | 0.88 |
-| 2 | 5.25 | 46.72 | 3.47 | 1.22 |
-| 2 | 5.5 | 46.80 | 3.45 | 1.64 |
-| 2 | 6 | 46.97 | 3.40 | 2.46 |
-| 2 | 7 | 47.42 | 3.32 | 3.89 |
+| 4 | 23.43 | 201.6 | 4.26 | 3.97 |
+| 4.5 | 23.48 | 204.1 | 4.21 | 2.58 |
+| 5 | 23.55 | 206.7 | 4.15 | 1.40 |
+| 5.25 | 23.59 | 208.0 | 4.13 | 1.03 |
+| 5.5 | 23.63 | 209.3 | 4.10 | 1.16 |
+| 6 | 23.73 | 211.9 | 4.05 | 2.00 |
+| 7 | 23.95 | 217.2 | 3.95 | 3.61 |
 
-With Q3 at one branch current the residue only falls slowly as R3 grows, because the subtracted current loses its second-order part. Q3 at twice the branch current has a clear minimum near R1/R3 = 5, as expected from the hand analysis, so we use k = 2 and spend the extra 3.5 uA.
+The minimum sits near R1/R3 = 5.25 and is flat between 5 and 5.5. The ratio R1/R0 that zeroes the slope is 11.3.
 
 ## Unit counts
 
-Every ratio that sets VREF or its TC is an integer number of units, so the slope can only move in steps. One unit of R0 (19 units) moves the slope by roughly 80 ppm/C and one unit of R1 by roughly 10 ppm/C, while one unit of the fixed part of R_OUT moves VREF by 1%. We therefore searched integer sets near the continuous optimum and kept the one that puts VREF within 0.1% of 0.900 V at code 16 with the slope closest to +1 ppm/C at a branch current near 3.5 uA.
+With N = 8 the PTAT drop across R0 is only 54 mV, so R0 is about 11 units and one unit of R0 moves the slope by well over 100 ppm/C. One unit of R1 moves it by about 13 ppm/C and one unit of R3 by about 2.5 ppm/C. We therefore took R0 = 12 units, which puts the branch near 3.65 uA, and searched R1 and R3 near R1/R0 = 11.3 in the ideal testbench:
 
-| Resistor | Units | Value at 27 C (0.69 x 4 unit) |
+| R0 | R1 | R3 | Slope (ppm/C) | Branch at 27 C (uA) |
+|---|---|---|---|---|
+| 12 | 135 | 26 | -12.0 | 3.66 |
+| 12 | 136 | 26 | +1.1 | 3.65 |
+| 12 | 137 | 26 | +14.1 | 3.63 |
+| 12 | 135 | 25 | -9.4 | 3.65 |
+| 11 | 124 | 24 | -2.9 | 4.00 |
+| 13 | 146 | 28 | -20.2 | 3.38 |
+
+The cascoded bank moves the slope up by about 3 ppm/C against the ideal mirrors, because its branches sit at different drain voltages. We therefore keep R1 = 136 and raise R3 to 27 units. The taps are set by the tap-ratio mismatch (see the note on TC of mismatch samples).
+
+| Resistor | Units | Value at 27 C |
 |---|---|---|
-| R0 | 19 | 45.8 kOhm |
-| R1a, R2a | 44 | 106.0 kOhm |
-| R1b, R2b | 83 | 200.0 kOhm |
-| R3, R4 | 23 | 55.4 kOhm (R1/R3 = 5.52) |
-| R_OUT fixed part | 101 | 243.4 kOhm |
+| R0 | 12 | 26.6 kOhm |
+| R1a, R2a | 14 in ohms, three parallel strings of 42 | 31.0 kOhm |
+| R1b, R2b | 122 | 270.4 kOhm |
+| R3, R4 | 27 | 59.8 kOhm (R1/R3 = 5.04) |
+| R_OUT fixed part | 105 and a last strip of L=14.35 | 234.5 kOhm |
 
-In the ideal testbench this set gives 0.9007 V, 3.53 uA, a slope of -3.3 ppm/C and a box TC of 3.7 ppm/C. With the real mirror bank, ladder and tap switch (`benches/blocks/core_out_ideal.sp`) it gives 0.9007 V at code 16, a slope of +0.14 ppm/C and a box TC of 1.3 ppm/C at tt. The shift comes mostly from the cascoded mirror, whose branches sit at different drain voltages.
+The tap fraction is 122/136 = 0.897. In the ideal testbench this set gives a slope of -1.0 ppm/C, a box TC of 1.3 ppm/C and 3.66 uA, and 1 mV in series with the amplifier input moves VREF by 2.20% (2.35% with the old core).
 
-The unit later became res_high_po_2p85 L=18.2 (2216 ohm) for matching, with the same counts and a fixed part of R_OUT of 100 units plus a strip of L=14.0. The reasons and the new figures are in "Core and output: matching of the ratio resistors and the mirror bank".
+## With the real bank
+
+`benches/blocks/core_out_ideal.sp` (ideal OTA and bias, real bank, ladder and switch, tt):
+
+| Figure | Value |
+|---|---|
+| VREF at code 16 | 0.89988 V |
+| Slope, 0 to 100 C | +1.56 ppm/C |
+| Box TC | 1.51 ppm/C |
+| Branch current | 3.66 uA |
+| Code 0 and code 31 | -4.65%, +4.56% |
+| Bank margin over VDSAT (drain-side device) | 0.171 V |
+| Gate load on GP | 52.8 pF |
