@@ -92,12 +92,12 @@ Findings
      - Tap, mirror, resistor and pnp mismatch tilt the trimmed TC, and no row runs TC on
        mismatch seeds.
      - serious
-     - Row ``tc_samples``: TC after trim on 10 mismatch seeds at slow and fast, limit
-       25 ppm/C. The mismatch terms have no share of the TC budget yet.
-     - Row ``tc_samples``. It is still missed (3 of 20 seeds over 25 ppm/C) and stands in
-       ``signoff/pending``. The block testbench ``core_out_tc_mismatch.sp`` splits the slope
-       spread between the pnp draw and the rest, as kept in the note on TC of mismatch
-       samples.
+     - Row ``tc_samples``: TC after trim on 10 mismatch seeds at every corner, limit
+       25 ppm/C. Q1 and Q3 of 12 units and Q2 of 96, taps at 0.897 of VBE with R1a and R2a
+       in three parallel strings, and a mirror bank at 1.5 times the area of the 64/20 unit.
+     - Row ``tc_samples``. The block testbench ``core_out_tc_mismatch.sp`` splits the slope
+       spread by mismatch group (pnp, tap resistors, other resistors, MOSFETs), as kept in
+       the note on TC of mismatch samples.
    * - S2
      - A seed stuck at zero current or with the injection still on settles early at a wrong
        level and passes the start-up row.

@@ -15,7 +15,7 @@ vpdb PDB VSS {vdd}
 * INPUTS
 * INM is held by a servo through a 1 GOhm, 1 F filter, so OUT sits at VDD - 1.0 V at DC
 * while the AC response is open loop from well below 1 Hz.
-vcm CM VSS 0.45
+vcm CM VSS {vcm}
 vinp INP CM 0 ac 1
 eservo ERR VSS OUT VDD 100
 vtarget ERR ERRS -100

@@ -1,6 +1,6 @@
 # maycurv
 
-maycurv is a 0.900 V curvature-compensated bandgap reference for the SkyWater SKY130 process. It runs from one supply of 1.62 to 1.98 V, drives a 10 pF load and is trimmed at 27 C by a 5-bit code in 0.3% steps. The core is current-mode: an OTA holds two pnp branches (1 and 24 units) at the same voltage through a cascoded PMOS mirror, and a mirror copy of the branch current flows through R_OUT and a 32-tap ladder. A third pnp, fed by a flat current, draws a correction current through R3 and R4 that cancels the bow of VBE (the subtracting-current technique).
+maycurv is a 0.900 V curvature-compensated bandgap reference for the SkyWater SKY130 process. It runs from one supply of 1.62 to 1.98 V, drives a 10 pF load and is trimmed at 27 C by a 5-bit code in 0.3% steps. The core is current-mode: an OTA holds two pnp branches (12 and 96 units) at the same voltage through a cascoded PMOS mirror, and a mirror copy of the branch current flows through R_OUT and a 32-tap ladder. A third pnp, fed by a flat current, draws a correction current through R3 and R4 that cancels the bow of VBE (the subtracting-current technique).
 
 ```
                          VDD
@@ -14,7 +14,7 @@ maycurv is a 0.900 V curvature-compensated bandgap reference for the SkyWater SK
                  TA,TB|    +----------------)------------> maycurv_out
                       |                     v  A           cascoded PMOS bank
                   maycurv_core <--- A, B, C (branch currents)  |
-                  Q1 1 unit, Q2 24 units,                      +---> VREF
+                  Q1 12 units, Q2 96 units,                    +---> VREF
                   Q3 with R3, R4 (curvature)          R_OUT + 32-tap ladder
                                                                ^ SEL0..31
                                  TRIM4..0, PD ---> maycurv_trimdec

@@ -45,3 +45,5 @@ These come from `core_out_ideal.sp`, `core_out_slow.sp` and `core_out_fast.sp`.
 - The gate load of the bank on GP is 32.7 pF at tt (sum of cgg, pin-default devices included), against 12.3 pF before. The bank's VSG is 1.22 V at tt, so GP sits at 0.58 V at tt and 0.37 V at slow, 1.62 V, 0 C.
 - The drawn resistor body area grows from 1160 um^2 to 21800 um^2 (419 units and the last strip).
 - The strips add poly-to-substrate capacitance of 6.1 fF per unit. Each of R1 and R2 carries 0.78 pF spread along 281 kOhm, R3 and R4 0.14 pF each, R0 0.12 pF and the fixed part of R_OUT 0.62 pF. The taps see this as a pole near 6 MHz, which the loop must still clear.
+
+The core later moved to Q1 and Q3 of 12 units, Q2 of 96 and new resistor counts, and the bank to stacks of two 78/12.2 devices. The figures above are those of the earlier design. The notes on the curvature sweep and on TC of mismatch samples have the current ones.

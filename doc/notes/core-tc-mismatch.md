@@ -1,24 +1,45 @@
 # TC of mismatch samples
 
-The row tc_samples (TC after trim on 10 mismatch seeds at slow and fast) misses its 25 ppm/C. In the full run `signoff run signoff/maycurv.toml` (schematic) 3 of the 20 seeds are over the limit, the worst at 31.3 ppm/C, while the corners without mismatch stay under 4 ppm/C. The trim scales VREF by a ratio, so it leaves the tilt that a seed's mismatch puts on VREF.
+The row tc_samples holds the TC after trim of 10 mismatch seeds to 25 ppm/C at every corner. The trim scales VREF by a ratio at 27 C, so whatever tilt a seed's mismatch puts on VREF stays. The budget gives the slope sigma 7.5 ppm/C, added as squares: pnp 4.5, tap ratios 4, mirror bank 4, OTA offset drift 1, other resistors 2.
 
-## Cause
+## Split testbench
 
-The block testbench `benches/blocks/core_out_tc_mismatch.sp` runs 20 seeds at tt and code 16 with the ideal OTA and ideal bias, and takes the end-point slope of VREF between 0 C and 100 C. It repeats the seeds with only the pnp IS draw on and with every draw but that one. Seeds that fall into the zero-current state of this testbench at one of the temperatures are counted and left out (3 of 20 in the runs with the resistor and MOSFET draws on).
+`benches/blocks/core_out_tc_mismatch.sp` runs 20 seeds at tt and code 16 with the ideal OTA and ideal bias, and takes the end-point slope of VREF between 0 C and 100 C. It runs the seeds once with every draw on and once per group with only that group on:
 
-| Mismatch on | Seeds used | Mean slope | Sigma of the slope |
+| Group | Instances |
+|---|---|
+| pnp | Q1, Q2, Q3 (IS with XTI, and BF) |
+| tap resistors | R1a, R1b, R2a, R2b |
+| other resistors | R0, R3, R4, the fixed part of R_OUT and the ladder steps |
+| MOSFETs | every device of maycurv_out, of which only the bank matters (see below) |
+
+The groups share kit models, so they are split through the kit's `mult` parameter. The pnp, res_high_po and pfet/nfet subcircuits use `mult` only to divide their mismatch draw, so `tools/split_netlist.py` (`make split`) writes copies of the two leaf netlists in which each instance takes `mult` from its group's parameter. A value of 1e12 turns a group off and leaves every value unchanged. Every group draws the same numbers for a seed, so the group sigmas add up, as squares, to about the whole.
+
+The OTA share is an estimate from `benches/blocks/ota_offset.sp`, run for seeds 1 to 20 at 0 C and 100 C (tt, ideal 1 uA bias). The input offset moves by 12.6 uV sigma (mean -12.3 uV, range -38 to +7 uV) from 0 C to 100 C. With 2.20% of VREF per mV at the taps (ideal testbench of the new core) this is 2.8 ppm/C sigma. The real bias current grows with temperature, which this estimate does not include.
+
+## Split
+
+| Group | Sigma, old core | Sigma, new core |
+|---|---|---|
+| all (ideal OTA) | 17.0 ppm/C | 7.2 ppm/C |
+| pnp | 12.2 ppm/C | 4.5 ppm/C |
+| tap resistors | 8.5 ppm/C | 2.6 ppm/C |
+| other resistors | 1.5 ppm/C | 1.6 ppm/C |
+| MOSFETs | 5.3 ppm/C | 4.6 ppm/C |
+| OTA offset drift (estimate) | 3.0 ppm/C | 2.8 ppm/C |
+
+No seed fell into the low-current state in these runs. The old core is Q1 and Q3 of one unit, Q2 of 24, taps at 0.654 with 44 and 83 units and a bank of 64/20 devices. The new core is described in the note on the curvature sweep, with Q1 and Q3 of 12 units, Q2 of 96 and taps at 0.897.
+
+## Sizing from the split
+
+- **pnp.** Q1 = Q3 = 12 units and Q2 = 96 units bring the share to 4.5 ppm/C, as the hand figure (4.4) gave. The counts stay.
+- **Taps.** A tap ratio error ε puts ε VBE(T) into VREF. The first try kept one string per segment with 18 and 118 units (tap at 0.868). Its share stayed at 8.6 ppm/C because the smaller R0 (N = 8) raises the gain from the taps to VREF by about 1.7 against the old core, which ate the gain of the higher tap. R1a is the short segment, and its mismatch sets the ratio. We moved the tap to 14 and 122 units (0.897) and built R1a and R2a from three parallel strings of 42 units each, which cuts their mismatch by three for the same ohms. The share fell to 2.6 ppm/C. The tap sits at 0.617 V at slow, 1.62 V, 0 C, and the OTA tail keeps about 180 mV over VDSAT there (see the note on OTA PMOS headroom).
+- **Mirror bank (D7 confirmed).** A second split of the MOSFETs, with the old 64/20 bank area doubled (128/20), gave 4.7 ppm/C for the A and B devices, 2.6 ppm/C for OUT, 0.08 for the two Q3 devices and 0.23 for the cascodes, switches and pin devices. An A to B ratio error acts like an offset on the PTAT current, divided by ln N, so N = 8 makes it about 1.5 times worse than N = 24. Doubling every bank device to two 90/14 in series (W/L of 64/20) gave 4.0 ppm/C, but 70 pF on GP cost the loop 8 degrees and left 49.6 degrees at fast. We kept 1.5 times the area (two 78/12.2 in series), 4.6 ppm/C and 53 pF on GP. The stack keeps the VSG and W/L of the 64/20 unit, because the start-up senses the branch through a 8/20 copy on GP. A bank of plain 128/20 devices lowered the VSG, and the start-up then kept injecting 0.87 uA at tt.
+
+The mirror bank and the OTA drift stay over their lines, and the pnp, taps and resistors are under theirs. The sum is 7.2 ppm/C with the ideal OTA and about 7.7 ppm/C with the OTA estimate, against the 7.5 ppm/C budget.
+
+## Attempts on tc_samples
+
+| Attempt | Design | Run | Figure |
 |---|---|---|---|
-| all | 17 | -0.7 ppm/C | 17.9 ppm/C |
-| pnp IS only | 20 | +0.2 ppm/C | 12.1 ppm/C |
-| all but the pnp IS | 17 | -1.1 ppm/C | 11.5 ppm/C |
-
-The two halves add in quadrature to the whole, so the OTA is not needed to explain the miss. With a sigma near 18 ppm/C and the corner tilt on top, about one seed in six is expected over 25 ppm/C, as seen.
-
-The kit's IS draw for pnp_05v5 is 0.22% per unit, which would move VBE by a PTAT 56 uV and tilt VREF by under 2 ppm/C. In a scratch run of a single unit at a fixed 1.8 uA (not kept as a testbench), the difference between two seeds was instead +99 uV at 0 C and -141 uV at 100 C, crossing zero near 45 C. The draw therefore changes the slope of VBE, not just its level, and the core carries that slope difference between Q1 (one unit) and Q2 (24 units) into VREF with the PTAT gain R_OUT/R0 of about 5.6. Q3 (one unit) adds a smaller share through R3 and R4.
-
-## Fix, not yet made
-
-- Q1 and Q3 of four units each and Q2 of 96 would cut the pnp share by two, to about 6 ppm/C. The lower current density moves VBE by about 36 mV, so R0, R1 and R3 must be taken again from the curvature sweep.
-- The resistor and mirror share needs its own split before the areas are chosen. The resistor units and the bank are already large (see the note on core matching), so the remaining term must be found first.
-
-The row stays in signoff/pending until one of these lands.
+| 1 | old core | whole `signoff run`, schematic | 31.3 ppm/C at slow, seed 1, 3 of 20 seeds over 25 ppm/C |
