@@ -11,10 +11,10 @@ CONFIGS := signoff/maycurv.toml signoff/maycurv_core.toml
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all views netlist decoder headers typical test offset crossings layout layout-png counts clean
+.PHONY: all views netlist decoder headers split typical test offset crossings layout layout-png counts clean
 all: typical
 
-views: netlist decoder headers layout
+views: netlist decoder headers layout split
 
 # LEAF CELLS
 netlist: $(CELLS:%=$(BUILD)/xschem/%.spice)
@@ -69,6 +69,18 @@ counts: netlist layout
 layout-png: $(BUILD)/layout/maycurv_core.gds tools/layout_png.py
 	mkdir -p doc/img
 	$(PYTHON_EXE) tools/layout_png.py $< doc/img/maycurv_core_layout.png
+
+# MISMATCH SPLIT
+# Copies of the leaf netlists whose mismatch groups a block testbench switches on and off.
+split: $(BUILD)/sim/tt_mm.spice $(BUILD)/sim/split/maycurv_core.spice $(BUILD)/sim/split/maycurv_out.spice
+
+$(BUILD)/sim/tt_mm.spice: tools/corner_header.py
+	mkdir -p $(BUILD)/sim
+	$(PYTHON) tools/corner_header.py tt $@ --mismatch
+
+$(BUILD)/sim/split/%.spice: $(BUILD)/xschem/%.spice tools/split_netlist.py
+	mkdir -p $(BUILD)/sim/split
+	$(PYTHON) tools/split_netlist.py $< $@
 
 # TYPICAL RESULTS
 typical: views
