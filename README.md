@@ -81,7 +81,7 @@ Tests (unit tests, then the whole `signoff run`, then the pending list):
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells (schematics and symbols); `maycurv_out` is written by `tools/gen_core_out.py`, the others are drawn by hand |
+| `xschem/` | leaf cells (schematics and symbols); `maycurv_out` is written by `tools/gen_out.py`, the others are drawn by hand |
 | `spice/` | hand-written top cell |
 | `layout/` | Magic script of the drawn core |
 | `rtl/`, `scripts/` | trim decoder and its synthesis script |
