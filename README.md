@@ -22,27 +22,27 @@ maycurv is a 0.900 V curvature-compensated bandgap reference for the SkyWater SK
 
 ## Results
 
-All figures come from the schematic (every analog block as transistors, the decoder as sky130_fd_sc_hd cells) in `signoff run signoff/maycurv.toml`. The core is not drawn yet, so no figure comes from an extracted layout.
+All figures come from the schematic (every analog block as transistors, the decoder as sky130_fd_sc_hd cells). The rows of the core and output stage were last measured one bench and one corner at a time with `signoff sim signoff/maycurv.toml BENCH --corner CORNER`, after the core moved to 12, 96 and 12 pnp units. The start-up rows come from the earlier whole `signoff run` and were not rerun. The core is not drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
-| TC after trim, box method, 0 to 100 C, every corner | at most 25 ppm/C | 3.94 ppm/C (slow) | met |
-| TC after trim, typical (stretch) | at most 10 ppm/C | 3.49 ppm/C | met |
-| TC after trim, 10 mismatch seeds, slow and fast | at most 25 ppm/C | 31.3 ppm/C (slow, seed 1) | missed, pending |
-| TC at codes 0 and 31, slow and fast | at most 25 ppm/C | 4.76 ppm/C (code 31, slow) | met |
-| VREF at code 16 against 0.900 V, typical | within 0.15% | +0.007% | met |
-| Untrimmed spread, 40 seeds, slow, 1.62 V, 27 C | at most 3.85% (4% less the 0.15% of the typical row) | 3.11% | met |
-| Trimmed error, every seed and corner, 27 C | at most 0.15% | 0.144% (slow, seed 7) | met |
+| TC after trim, box method, 0 to 100 C, every corner | at most 25 ppm/C | 3.36 ppm/C (slow) | met |
+| TC after trim, typical (stretch) | at most 10 ppm/C | 2.57 ppm/C | met |
+| TC after trim, 10 mismatch seeds, every corner | at most 25 ppm/C | 20.9 ppm/C (slow, seed 4) | met |
+| TC at codes 0 and 31, slow and fast | at most 25 ppm/C | 4.11 ppm/C (code 31, slow) | met |
+| VREF at code 16 against 0.900 V, typical | within 0.15% | -0.010% | met |
+| Untrimmed spread, 40 seeds, slow, 1.62 V, 27 C | at most 3.85% (4% less the 0.15% of the typical row) | 2.23% | met |
+| Trimmed error, every seed and corner, 27 C | at most 0.15% | 0.141% (slow, seed 25) | met |
 | Trim step, every code, every corner | 0.27% to 0.31% | 0.2975% to 0.2985% | met |
 | Trim range against code 16 | beyond -4.5% and +4.5% | -4.64% and +4.56% (fast) | met |
 | Start-up, 40 seeds, slow, 0 C, 10 us ramp | at most 30 us | 35.4 us | missed, pending |
 | Start-up, every corner | at most 30 us | 33.5 us (slow), 27.0 us (tt) | missed at slow, pending |
 | Start-up on release of power-down | at most 30 us | 24.5 us (slow) | met |
-| Supply current, tt, 1.8 V | at most 40 uA | 34.8 uA | met |
-| Power-down current, fast, 1.98 V, 100 C | at most 1 uA | 0.18 uA | met |
-| PSRR at 1 kHz, 1.62 V, every corner | at least 50 dB | 56.3 dB (fast) | met |
-| PSRR at 100 kHz, 1.62 V (stretch) | at least 35 dB | 40.3 dB (slow) | met |
-| Phase margin of the OTA loop, every corner | at least 50 degrees | 58.1 degrees (fast) | met |
+| Supply current, tt, 1.8 V | at most 40 uA | 34.0 uA | met |
+| Power-down current, fast, 1.98 V, 100 C | at most 1 uA | 0.24 uA | met |
+| PSRR at 1 kHz, 1.62 V, every corner | at least 50 dB | 57.9 dB (fast) | met |
+| PSRR at 100 kHz, 1.62 V (stretch) | at least 35 dB | 43.1 dB (slow) | met |
+| Phase margin of the OTA loop, every corner | at least 50 degrees | 54.3 degrees (fast) | met |
 | Model against transistors, trim decoder bench, reset test and flow |  | not built | pending |
 
 The whole run took between 10.4 and 17.3 minutes of wall time on 8 cores in the runs made for this table, the longer one inside `.ci/run`. Rows that are not met are listed, with their reasons, in `signoff/pending`, and the design notes in `doc/notes/` record each failure and the attempts made on it.

@@ -8,3 +8,15 @@ We made three changes:
 - The second-stage PMOS is wide and short (24/0.5), so the first-stage output sits near VDD - 0.95 V, between the NMOS and PMOS cascodes.
 
 Every device then kept at least 140 mV over VDSAT in the open-loop testbench at tt, slow and fast, from 0 C to 100 C. The source degeneration added later for offset brings the fold sinks down to 75 mV at slow and 100 C, and every other device keeps at least 115 mV.
+
+## Taps at 0.9 of VBE
+
+The taps moved from 0.654 to 0.897 of VBE (see the note on TC of mismatch samples). The open-loop testbenches now hold the inputs at the tap voltage of the core at each corner, taken from the ideal-OTA testbenches of the core: 0.57 V at tt and 27 C, 0.62 V at slow, 1.62 V, 0 C, and 0.43 V at fast, 1.98 V, 100 C. At slow the tail keeps less room as the inputs rise:
+
+| Device at slow, 1.62 V | Inputs at 0.45 V, 0 C | Inputs at 0.62 V, 0 C | Inputs at 0.62 V, 100 C |
+|---|---|---|---|
+| Tail (M1) | 349 mV | 179 mV | 316 mV |
+| Input pair (M2, M3) | 641 mV | 810 mV | 580 mV |
+| Fold sinks (M4, M5) | 71 mV | 71 mV | 20 mV |
+
+The tail and the pair keep more than 100 mV over VDSAT. The fold sinks do not move with the inputs. They sit at 71 mV at 0 C and 20 mV at 100 C at slow, below the 100 mV target of the plan but in saturation, as they did before the taps moved.
