@@ -32,11 +32,11 @@ All figures come from the schematic (every analog block as transistors, the deco
 | TC at codes 0 and 31, slow and fast | at most 25 ppm/C | 4.11 ppm/C (code 31, slow) | met |
 | VREF at code 16 against 0.900 V, typical | within 0.15% | -0.010% | met |
 | Untrimmed spread, 40 seeds, slow, 1.62 V, 27 C | at most 3.85% (4% less the 0.15% of the typical row) | 2.23% | met |
-| Trimmed error, every seed and corner, 27 C | at most 0.15% | 0.141% (slow, seed 25) | met |
+| Trimmed error, every seed and corner, 27 C | at most 0.15% | 0.145% (fast, nominal) | met |
 | Trim step, every code, every corner | 0.27% to 0.31% | 0.2975% to 0.2985% | met |
 | Trim range against code 16 | beyond -4.5% and +4.5% | -4.64% and +4.56% (fast) | met |
 | Start-up, 40 seeds, slow, 0 C, 10 us ramp | at most 30 us | 35.4 us | missed, pending |
-| Start-up, every corner | at most 30 us | 33.5 us (slow), 27.0 us (tt) | missed at slow, pending |
+| Start-up, every corner | at most 30 us | 33.9 us (slow, rerun after the core change), 27.0 us (tt) | missed at slow, pending |
 | Start-up on release of power-down | at most 30 us | 24.5 us (slow) | met |
 | Supply current, tt, 1.8 V | at most 40 uA | 34.0 uA | met |
 | Power-down current, fast, 1.98 V, 100 C | at most 1 uA | 0.24 uA | met |
