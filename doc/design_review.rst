@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had no part in it and worked from the
 specification, the plan, the locked limits and the kit's model cards. Their findings are kept
 below with the fix taken and the test or run that covers each. A second reading of the plan
-added cases S1 to S4. No limit was eased for any of them.
+added cases S1 to S4, and a review of the first whole circuit added D1 to D8. No limit was eased
+for any of them.
 
 Findings
 --------
@@ -49,8 +50,7 @@ Findings
      - serious
      - Folded-cascode first stage and a PMOS common-source second stage under the Miller
        capacitor, so the mirror gate rail follows VDD.
-     - Rows ``psrr`` and ``pm`` at every corner. The loop bench at 0 C and 100 C at each
-       corner is still to come.
+     - Rows ``psrr``, ``pm`` and ``pm_temps`` (0 C and 100 C) at every corner.
    * - R5
      - A start-up released on the level of VA cannot sit between the separatrix and the
        working point at every corner.
@@ -58,13 +58,13 @@ Findings
      - Release on current, when a copy of the branch current passes about 70% of a
        bias-derived current; the bias loop has its own current-sensed path.
      - Rows ``startup`` (40 seeds, slow) and ``startup_corners``; the bench fails unless the
-       final state is the working one. Runs at the crossings and with 1 us and 1 ms ramps
-       are still to come.
+       final state is the working one; rows ``startup_release``, ``startup_ramp_1us``,
+       ``startup_ramp_1ms`` and ``startup_crossing``; the crossings note.
    * - R6
      - The pnp IS follows the res corner, which tilts VREF by about +-12 ppm/C after trim.
      - serious
      - Typical slope set near +1 ppm/C, every other TC term held to about 8 ppm/C.
-     - Row ``tc`` at slow and fast. Crossed res and FET corners are still to come.
+     - Row ``tc`` at slow and fast; the crossings note (ss with low resistors, ff with high).
    * - R7
      - R1/R3 = XTI - 1 ignores Q3's real emitter current and the resistor TC.
      - moderate
@@ -74,8 +74,8 @@ Findings
      - An open PD or TRIM pin drifts to mid-rail and the input stages draw tens of uA.
      - moderate
      - Weak pull-up on PD and weak pulls of TRIM to code 16.
-     - Row ``ipd``. The run with pins through 1 GOhm and the Icarus reset test with PD and
-       TRIM at z are still to come.
+     - Rows ``ipd``, ``ipd_open``, ``vref_off_open`` and ``open_code`` (pins through 1 GOhm).
+       The Icarus reset test with PD and TRIM at z is still to come.
    * - R9
      - A 15 us settling target cannot be met after a 10 us ramp.
      - moderate
@@ -121,3 +121,70 @@ Findings
        step and for codes 0 and 31 against code 16.
      - Bench ``codes``; rows ``trim_step_min``, ``trim_step_max``, ``trim_low_end`` and
        ``trim_high_end``.
+   * - D1
+     - ``.ci/run`` ran set-up and tests joined by ``&&`` under ``set -e``, so a failed
+       ``pip install`` or a missing ngspice still ended the script with status 0.
+     - serious
+     - Every step on its own line; pytest goes into a virtual environment under ``build/``,
+       which works with an externally managed Python; the tests run with that interpreter.
+     - ``.ci/run`` on a clean clone with an empty HOME; the same script with ngspice taken off
+       the PATH exits 1 at set-up.
+   * - D2
+     - ``make`` stopped at the first bench with a missed row and ran the 40-seed rows, so most
+       typical figures were never printed.
+     - serious
+     - ``scripts/typical.sh`` runs every bench at tt with ``--samples 0``, reports a bench with a
+       missed row and goes on; only a bench that could not run fails the job.
+     - ``make`` on a clean clone.
+   * - D3
+     - The OTA's source gates sat inside the beta loop, so the bias settled slowly after the
+       ramp and the core detector let go near 45% (33% at ss, 1.98 V, 100 C, res low).
+       Start-up at slow took 33.5 us.
+     - serious
+     - The OTA's PMOS gates hang on their own rail (VBPO) fed from VBN; the bias kick fires
+       during the ramp through a small capacitor; a rail detector and a boost of the OTA's
+       first stage act while the core detector is active. The detector lets go at 59 to 79%
+       on the corners.
+     - Rows ``startup`` (40 seeds at slow), ``startup_corners``, ``startup_release``,
+       ``startup_ramp_1us``, ``startup_ramp_1ms`` and ``startup_crossing``; the crossings note.
+   * - D4
+     - The kit ties XTI to the pnp IS draw, so single-unit Q1 and Q3 put 12 ppm/C sigma of
+       slope into the trimmed VREF.
+     - serious
+     - Q1 and Q3 of 12 units each and Q2 of 96 (N = 8) in one common-centroid array with a
+       ring of dummies. The pnp share is 4.5 ppm/C sigma.
+     - ``benches/blocks/core_out_tc_mismatch.sp`` (split by group, in the note on TC of
+       mismatch samples); row ``tc_samples`` at every corner.
+   * - D5
+     - A tap-ratio mismatch puts a CTAT tilt into VREF that the trim keeps (8.5 ppm/C sigma
+       with taps at 0.654).
+     - serious
+     - Taps at 0.897 of VBE; R1a and R2a, whose mismatch sets the ratio, are three parallel
+       strings of 42 units each. The tap share is 2.6 ppm/C sigma, and the OTA tail keeps
+       about 180 mV over VDSAT at slow.
+     - The split testbench; row ``tc_samples``; the open-loop OTA testbench at slow.
+   * - D6
+     - The pin defaults took their gates from GP, so in power-down and before start-up an open
+       TRIM pin floated.
+     - serious
+     - Pulls biased from the rails alone: PD and TRIM4 pulled up through long pfet stacks with
+       their gates at VSS, TRIM3 to TRIM0 pulled down by nfet stacks mirrored from a
+       rail-fed reference, 25 to 68 nA each.
+     - Bench ``pins`` with rows ``ipd_open``, ``vref_off_open`` and ``open_code`` (every pin
+       through 1 GOhm to mid-rail).
+   * - D7
+     - The bank's ratio error scales with gm/Id, which drifts with temperature, so the part
+       trimmed out at 27 C returns as slope.
+     - moderate
+     - Confirmed by the split (4.7 ppm/C from A and B at 1.5 times the old area). Each branch
+       is two 78/12.2 pfets in series, 1.5 times the area of the 64/20 unit at its W/L; twice
+       the area cost the loop 8 degrees at fast. The share is 4.6 ppm/C against its 4 ppm/C
+       line, and the sum stays inside the row.
+     - The split testbench; row ``tc_samples``.
+   * - D8
+     - ``loop.sp`` ran its operating point at code 0; ``func`` passed a negative supply
+       current; no bench had 1 us or 1 ms ramps.
+     - moderate
+     - The loop bench drives its pins at DC code-16 levels; ``func`` and ``pins`` report a
+       supply current that flows back into VDD as a failing value; ramp benches added.
+     - Rows ``pm``, ``pm_temps``, ``ipd``, ``startup_ramp_1us`` and ``startup_ramp_1ms``.

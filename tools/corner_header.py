@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Write the model header of one corner for design-time decks under benches/blocks.
+"""Write the model header of one corner for block decks and for the crossing benches.
 
 The lines follow the continuous model set of the kit's combined library, which loads
 several times faster than its .lib sections. Sign-off runs get their own header from
-signoff, so this file only serves block decks run by hand or by make.
+signoff at the locked corners; the crossings outside them take theirs from here.
 """
 import argparse
 import os
@@ -14,6 +14,9 @@ CORNERS = {
     "slow": ("ss", "high", "high", "high", "high", 1.62, 0),
     "fast": ("ff", "low", "low", "low", "low", 1.98, 100),
     "ss_hot": ("ss", "low", "low", "low", "low", 1.98, 100),
+    "ff_cold": ("ff", "high", "high", "high", "high", 1.62, 0),
+    "ss_res_low": ("ss", "low", "low", "low", "low", 1.62, 0),
+    "ff_res_high": ("ff", "high", "high", "high", "high", 1.98, 100),
 }
 
 

@@ -156,7 +156,7 @@ C {lab_pin.sym} 1820 -70 0 0 {name=l1002 lab=VSS}
 C {lab_pin.sym} 1780 -100 0 0 {name=l1003 lab=VBN}
 C {lab_pin.sym} 1820 -100 0 0 {name=l1004 lab=VSS}
 T {two units from VBN, outside the beta loop} 1840 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=M15 L=4 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=M15 L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 1820 -270 0 0 {name=l1005 lab=VBPO}
 C {lab_pin.sym} 1820 -330 0 0 {name=l1006 lab=VDD}
 C {lab_pin.sym} 1780 -300 0 0 {name=l1007 lab=VBPO}
 C {lab_pin.sym} 1820 -300 0 0 {name=l1008 lab=VDD}
-T {two VBP units as a diode, so VBPO sits at VBP} 1840 -310 0 0 0.2 0.2 {}
+T {two VBP units as a diode, so VBPO sits at VBP. Single fingers of W=2 like M3, because the kit's bin for W=4 with two fingers has a negative VSAT at ss and 100 C, which stops a temperature sweep} 1840 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=M16 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -177,3 +177,12 @@ T {VBPO to VDD, minimum size} 2140 -310 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 1680 140 0 0 {name=C5 gnd=VDD value=50f m=1}
 C {lab_pin.sym} 1680 130 0 0 {name=l1013 lab=VBPO}
 C {iopin.sym} -300 -300 0 0 {name=p9 lab=VBPO}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=M15B L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2420 -270 0 0 {name=l1105 lab=VBPO}
+C {lab_pin.sym} 2420 -330 0 0 {name=l1106 lab=VDD}
+C {lab_pin.sym} 2380 -300 0 0 {name=l1107 lab=VBPO}
+C {lab_pin.sym} 2420 -300 0 0 {name=l1108 lab=VDD}
+T {second unit of M15} 2440 -310 0 0 0.2 0.2 {}

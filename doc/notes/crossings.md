@@ -1,0 +1,39 @@
+# Crossings
+
+The locked corners pair slow transistors with high resistors, cold and at low supply, and fast transistors with low resistors, hot and at high supply. We also ran each block's shortest whole-circuit bench at the crossings that the specification's ranges allow. They are defined in `benches/crossings.toml` and run by `make crossings`, outside sign-off.
+
+| Crossing | Transistors | Resistors and capacitors | Supply | Temperature |
+|---|---|---|---|---|
+| ss_hot | ss | low | 1.98 V | 100 C |
+| ff_cold | ff | high | 1.62 V | 0 C |
+| ss_res_low | ss | low | 1.62 V | 0 C |
+| ff_res_high | ff | high | 1.98 V | 100 C |
+
+The benches are loop (OTA and bias), psrr, startup and func (start-up, bias and power-down), pins (pin defaults) and tc (core and output, trimmed at 27 C). Every figure below comes from the schematic of every block but the core, which is its extracted layout, without mismatch.
+
+## First run
+
+The first run was made on the integrated circuit with the bank of two 78/12.2 pfets in series, the new bias and start-up and the drawn core, with the command of `make crossings` at four cores (`signoff sim benches/crossings.toml loop psrr startup func pins tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4`).
+
+| Figure | ss_hot | ff_cold | ss_res_low | ff_res_high | Row |
+|---|---|---|---|---|---|
+| Phase margin, at the crossing's temperature | 45.2 deg | 68.4 deg | 45.3 deg | 63.0 deg | at least 50 |
+| Phase margin, at the other end of 0 to 100 C | 43.2 deg | 64.6 deg | 46.5 deg | 65.9 deg | at least 50 |
+| Start-up, 10 us ramp | 20.9 us | 34.8 us | 18.9 us | 30.5 us | at most 30 |
+| Release point of the core start-up path | 90.2% | 46.1% | 64.3% | 64.0% | 50 to 95% |
+| Wake from power-down | 21.3 us | 37.9 us | 23.4 us | 30.9 us | at most 30 |
+| Supply current | 50.6 uA | 27.6 uA | 45.8 uA | 30.3 uA | at most 40 at tt only |
+| Power-down current | 0.058 uA | 0.032 uA | 0.025 uA | 0.242 uA | at most 1 |
+| PSRR at 1 kHz, 1.62 V | 54.2 dB | 60.7 dB | 55.7 dB | 59.5 dB | at least 50 |
+| PSRR at 100 kHz, 1.62 V | 39.1 dB | 34.2 dB | 36.1 dB | 36.1 dB | stretch, at least 35 |
+| Open pins, power-down current | 0.060 uA | 0.034 uA | 0.027 uA | 0.258 uA | at most 1 |
+| Open TRIM pins, code | 16 | 16 | 16 | 16 | 16 |
+| TC after trim | no figure | no figure | no figure | no figure | at most 25 |
+
+Three faults showed up.
+
+- The loop's phase margin falls to 43 to 47 degrees with slow transistors and low resistors. The branch current is highest there (4.1 to 4.4 uA), and the loop crosses over at 260 to 330 kHz against 137 kHz at the ff crossings.
+- Start-up and wake take 30.5 to 37.9 us with fast transistors and high resistors, where the branch current is lowest (3.1 to 3.2 uA), and at ff_cold the core start-up path lets go at 46% of the working current.
+- No TC came out at any crossing. The temperature sweep stopped at once with a fatal model check (a negative VSAT) in the diode of the OTA rail in maycurv_bias, a pfet of W = 4 um in two fingers, whose kit bin fails at ss and 100 C. The same stop hit the tc bench at the locked slow corner. The diode and its feed are now two single-finger devices each, the geometry of the beta multiplier's own units.
+
+The supply current at ss_hot and ss_res_low is over 40 uA. The specification sets that limit at the typical corner and 1.8 V only, so this is recorded and gates nothing.
