@@ -189,15 +189,15 @@ C {lab_pin.sym} 1820 230 0 0 {name=l90 lab=VSS}
 C {lab_pin.sym} 1780 200 0 0 {name=l91 lab=VBN}
 C {lab_pin.sym} 1820 200 0 0 {name=l92 lab=VSS}
 T {8 uA, sets the GP pole and the GP slew} 1850 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 -200 0 0 {name=R1 L=130 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 -200 0 0 {name=R1 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -230 0 0 {name=l93 lab=X}
 C {lab_pin.sym} 2100 -170 0 0 {name=l94 lab=Z}
 C {lab_pin.sym} 2080 -200 0 0 {name=l95 lab=VSS}
-T {nulling resistor, about 135 kOhm, zero near the crossover} 2150 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 100 0 0 {name=C1 model=cap_mim_m3_1 W=75 L=75 MF=1 spiceprefix=X}
+T {nulling resistor, about 104 kOhm. Longer puts the zero under the crossover and lifts the crossover at ss with resistors low.} 2150 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 100 0 0 {name=C1 model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 70 0 0 {name=l96 lab=Z}
 C {lab_pin.sym} 2100 130 0 0 {name=l97 lab=OUT}
-T {Miller capacitor, about 11.3 pF, sets the margin at fast} 2150 80 0 0 0.2 0.2 {}
+T {Miller capacitor, about 12.9 pF, sets the margin at ss with resistors low} 2150 80 0 0 0.2 0.2 {}
 T {POWER-DOWN} 2400 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -400 0 0 {name=M14 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -294,3 +294,21 @@ C {iopin.sym} -300 -440 0 0 {name=p7 lab=PDB}
 C {iopin.sym} -300 -420 0 0 {name=p8 lab=A}
 C {iopin.sym} -300 -400 0 0 {name=p9 lab=VBPO}
 C {iopin.sym} -300 -380 0 0 {name=p10 lab=COREOK}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -260 0 0 {name=M36 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2220 -290 0 0 {name=l1140 lab=GP}
+C {lab_pin.sym} 2220 -230 0 0 {name=l1141 lab=PULLG}
+C {lab_pin.sym} 2180 -260 0 0 {name=l1142 lab=BOOST}
+C {lab_pin.sym} 2220 -260 0 0 {name=l1143 lab=VSS}
+T {GP pull-down switch} 2240 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -140 0 0 {name=M37 L=4 W=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2220 -170 0 0 {name=l1144 lab=PULLG}
+C {lab_pin.sym} 2220 -110 0 0 {name=l1145 lab=VSS}
+C {lab_pin.sym} 2180 -140 0 0 {name=l1146 lab=VBN}
+C {lab_pin.sym} 2220 -140 0 0 {name=l1147 lab=VSS}
+T {four units. The OTA's second-stage sink alone slews the 53 pF of GP too slowly when the bias current is low.} 2240 -150 0 0 0.2 0.2 {}
