@@ -103,6 +103,10 @@ C {lab_pin.sym} 300 -230 0 0 {name=l1045 lab=VDD}
 C {lab_pin.sym} 300 -170 0 0 {name=l1046 lab=BIASOK}
 T {about 0.5 pF, lifts BIASOK while the supply ramps} 350 -220 0 0 0.2 0.2 {}
 T {The supply ramp charges C1, so the kick fires near 1.1 V of the ramp. The chain alone reaches the threshold only near the end of a 10 us ramp.} 340 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -20 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 -50 0 0 {name=l1148 lab=PDB}
+C {lab_pin.sym} 300 10 0 0 {name=l1149 lab=BIASOK}
+T {about 0.5 pF, lifts BIASOK when power-down is released. The supply is already up then, so C1 gives no kick and the chain alone took 11 us at slow.} 340 -10 0 0 0.2 0.2 {}
 T {OTA RAIL PATH} 600 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=M19 L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
