@@ -39,3 +39,5 @@ The loop bench drives PD and TRIM at DC levels of code 16, so its operating poin
 | slow | 100 C | 65.2 | 146 | 3.26 uA |
 | fast | 0 C | 61.3 | 175 | 4.53 uA |
 | fast | 100 C | 58.4 | 152 | 4.30 uA |
+
+The table above is from the 75 x 75 um Miller capacitor and the 130 um nulling resistor. The compensation was later changed to 80 x 80 um and 100 um for the crossings of the specification's ranges, and its figures are in the note on the OTA loop at the crossings.

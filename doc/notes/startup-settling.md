@@ -10,11 +10,11 @@ The start-up cell has three current-sensed paths. The thresholds below are set b
 
 | Path | Sense | Fires | Releases | Action |
 |---|---|---|---|---|
-| Bias loop | unit nfet copy of the bias current against an 80 nA pull-up and a 0.5 pF MIM capacitor from VDD | when VDD passes about 1.1 V during the ramp | above about 8% of the bias current | pulls VBP down |
+| Bias loop | unit nfet copy of the bias current against an 80 nA pull-up and a 0.5 pF MIM capacitor from VDD | when VDD passes about 1.1 V during the ramp, or when power-down is released | above about 8% of the bias current | pulls VBP down |
 | OTA rail | pfet copy of the VBPO rail against a VBN reference, with hysteresis | when the bias is up and the rail is below about 30% | above about 110% of the rail | pulls VBPO down with 10 units |
-| Core | 1/8 copy of a bank branch against a VBN reference | below about 45% of the working current | above about 45%, and the injection stops near 75% | injects up to 2 VBP units into A, adds one unit to VBPO, and feeds about 2 uA into the OTA's PX node |
+| Core | 1/8 copy of a bank branch against a VBN reference | below about 45% of the working current | above about 45%, and the injection stops near 75% | injects up to 2 VBP units into A, adds one unit to VBPO, feeds about 2 uA into the OTA's PX node and pulls GP down with 4 VBN units |
 
-The capacitor charges BIASOK from the ramp itself, so the kick no longer waits for the weak pull-up, which conducts only near the end of a 10 us ramp at slow. The core detector's output (COREOK) is a port of the start-up cell and of the OTA.
+The capacitor charges BIASOK from the ramp itself, so the kick no longer waits for the weak pull-up, which conducts only near the end of a 10 us ramp at slow. A second 0.5 pF capacitor from PDB does the same when power-down is released. The core detector's output (COREOK) is a port of the start-up cell and of the OTA.
 
 The PX current is the part that sets the time. In the folded-cascode first stage the fold sources cancel, so GP can only fall as fast as the current into X (the PX source, 0.8 uA) charges the 11.3 pF Miller capacitor, about 0.07 V/us. An extra 2 uA into PX while the core detector is active lets GP fall at about 0.3 V/us. A boost of the tail alone helps only GP's rise, and was dropped (attempt 19).
 
@@ -57,6 +57,22 @@ The output pole (about 2.6 us, 12 us to 1%) is now most of what is left, so halv
 21. The rail reference as two devices in series, which brings the start-up cell from 0.54 to 0.40 uA at tt after release. The rail detector then released at about 85% and slow took 22.3 us. A hysteresis device of 1.5 um brings the active threshold back to about 110%: 18.7 us at slow. Kept.
 22. The core detector without its hysteresis. The injection then stops near 75% of the working current instead of near 100%, at the cost of about 2.5 us at slow: 21.4 us at slow (40 seeds 19.4 to 22.9 us), 19.9 us at tt, 16.7 us at fast, 14.5 us at the crossing. Kept, because it releases where the plan puts it and keeps 4 us under the 27 us aim.
 23. Half the hysteresis (two 0.42/16 devices in series): release near 90%, 19.4 us at slow and 20.0 us at tt (copy of the start-up deck run by hand, release read at half the injection peak). Dropped.
+24. The compensation of the note on the OTA loop at the crossings (80 x 80 um, nulling resistor L = 100 um) alone: 33.8 us at ff_cold with the release at 46.1% (34.8 us and 46.1% before). Kept for the loop, not enough for start-up.
+25. A GP pull-down of four VBN units behind a switch on the inverted core detector output, with the new compensation: 25.8 us at ff_cold (release 50.3%) and 24.3 us at slow. With eight units: 28.5 us at ff_cold (release 51.7%) and 26.4 us at slow, because GP then overshoots further. Kept at four units.
+26. A 0.5 pF MIM capacitor from PDB to BIASOK, so that the release of power-down kicks the bias loop as the supply ramp does. Wake at slow went from 29.6 to 17.8 us and at ff_cold from 29.0 to 18.8 us, and start-up at slow from 24.2 to 23.7 us. Kept.
+
+Attempts 24 and 25 were run on copies of the start-up decks of `signoff sim benches/crossings.toml startup --corner ff_cold --samples 0` and `signoff sim signoff/maycurv.toml startup --corner slow --samples 0` with the cell netlists edited, and attempt 26 on copies of the func decks at slow and ff_cold.
+
+## Fast transistors with resistors high
+
+At ff, 1.62 V, 0 C with resistors and capacitors high (ff_cold) start-up took 34.8 us and wake 37.9 us.
+
+- The bias current there is 0.64 uA against 0.80 uA at slow, because the beta multiplier's current falls with the mobility and the resistor squared. Every slew current is a copy of it.
+- The PX boost holds X high, so GP can only fall as fast as the second-stage sink (about 5 uA there) discharges the 53 pF of mirror gates, about 0.1 V/us. GP has to fall from 1.25 V to 0.39 V, and the branch current appears only below about 0.55 V, at 12 us.
+- The PX boost then overshoots GP to 0.27 V, the branch current peaks at 8 uA and VREF at 1.38 V, and VREF returns through the 10 pF output pole. The detector trips near 44% of its copy while the branch current rises slowly, so the release point fell to 46%.
+- Wake has no supply ramp to charge the 0.5 pF kick capacitor, so the bias loop waited for the 80 nA pull-up, 11 us at slow.
+
+The GP pull-down (attempt 25) takes GP past the mirror threshold by 11 us and without the overshoot, so the branch current settles by 18 us and only the output pole is left. The wake capacitor (attempt 26) fires the bias kick within a few nanoseconds of the release of power-down. PDB rises one inverter delay before PDI falls, so the power-down clear of BIASOK takes a small part of the kick.
 
 ## Release point of the core detector
 
