@@ -1,6 +1,6 @@
 # Start-up settling time
 
-The specification asks every seed to settle within 1% inside 30 us of the start of a 10 us supply ramp to 1.62 V, at the slow corner and 0 C. The design target is 26 us over the 40 seeds. The row is now met with 19.4 to 22.9 us over the 40 seeds (schematic).
+The specification asks every seed to settle within 1% inside 30 us of the start of a 10 us supply ramp to 1.62 V, at the slow corner and 0 C. The design target is 26 us over the 40 seeds. The row is now met with 22.7 to 25.1 us over the 40 seeds (schematic).
 
 ## Design
 
@@ -92,14 +92,22 @@ At the crossing the release is still late. The bias current there is 1.5 uA agai
 
 ## Status
 
+After attempts 24 to 26. Corners and crossings come from `signoff sim benches/crossings.toml BENCH --corner tt,slow,fast,ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4`, the 40 seeds from `signoff sim signoff/maycurv.toml startup --corner slow -j 4`.
+
+| Row | tt | slow | fast | ss_hot | ff_cold | ss_res_low | ff_res_high |
+|---|---|---|---|---|---|---|---|
+| startup (us) | 20.8 | 23.7 | 18.2 | 18.5 | 24.3 | 18.4 | 24.2 |
+| startup_release (%) | 64.6 | 62.2 | 71.7 | 87.6 | 50.4 | 70.1 | 66.7 |
+| wake (us) | 14.2 | 17.8 | 11.4 | 10.6 | 18.8 | 11.6 | 17.8 |
+| startup_ramp_1us, after the ramp (us) | 12.0 | 14.3 | 10.7 | 7.0 | 10.3 | 10.1 | 12.2 |
+| startup_ramp_1ms, after the ramp (us) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| psrr_1k_db at 1.62 V | 61.6 | 61.7 | 58.9 | 54.2 | 59.9 | 55.7 | 59.1 |
+| psrr_100k_db at 1.62 V | 33.1 | 34.3 | 33.3 | 42.5 | 32.7 | 40.3 | 34.7 |
+
 | Row | Figure | Run |
 |---|---|---|
-| startup, 40 seeds, slow, 0 C | 19.4 to 22.9 us | `signoff sim signoff/maycurv.toml startup --corner slow -j 2` |
-| startup_corners | tt 19.9 us, slow 21.4 us, fast 16.7 us | `signoff sim ... startup --corner CORNER --samples 0` |
-| startup_ramp_1us (after the ramp) | tt 11.0 us, slow 11.7 us, fast 8.6 us | `signoff sim ... startup_1us --corner CORNER --samples 0` |
-| startup_ramp_1ms (after the ramp) | 0 us at tt, slow and fast | `signoff sim ... startup_1ms --corner CORNER --samples 0` |
-| startup_crossing (ss, 1.98 V, 100 C, res and cap low) | 14.5 us | `signoff sim ... startup_cross --corner tt --samples 0` |
-| wake | tt 19.8 us, slow 25.8 us, fast 14.9 us | `signoff sim ... func --corner CORNER --samples 0` |
-| iq, tt | 36.7 uA | `signoff sim ... func --corner tt --samples 0` |
+| startup, 40 seeds, slow, 0 C | 22.7 to 25.1 us, release 53.0 to 74.4% | `signoff sim signoff/maycurv.toml startup --corner slow -j 4` |
+| startup_crossing | 18.5 us | `signoff sim signoff/maycurv.toml startup_cross --corner tt --samples 0` |
+| iq, tt | 35.8 uA | `signoff sim benches/crossings.toml func --corner tt --samples 0` |
 
-Every figure is from the schematic. The supply current rose by 1.9 uA (the OTA rail branch, 1.8 uA at tt). The start-up cell draws 0.40 uA at tt after release (0.33 uA at slow, 0.52 uA at fast, 1.98 V, 100 C), read from the device currents at the end of a start-up run.
+Every figure is from the schematic. The release point at ff_cold is only 0.4% inside its range, and the ss_hot one 7.4%. The detector's reference is a copy of the bias current, whose share of the branch current moves from 0.20 at ff_cold to 0.29 at ss_hot, so a shift of the threshold alone cannot widen both margins. The GP pull-down draws nothing after release, so the supply current is unchanged. The 100 kHz rejection, a stretch goal of 35 dB, is still missed at five of the seven corners.
