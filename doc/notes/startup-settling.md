@@ -20,7 +20,7 @@ The PX current is the part that sets the time. In the folded-cascode first stage
 
 ## Where the time goes now
 
-Read from the waveforms at slow, 0 C (nominal devices, schematic):
+Read from the waveforms at slow, 0 C (nominal devices, schematic), before attempts 24 to 26, which took the nominal time at slow from 27.0 to 23.7 us.
 
 | Time | What happens |
 |---|---|
