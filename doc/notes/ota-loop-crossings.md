@@ -23,11 +23,11 @@ All figures are from the schematic. The first four were run on copies of the loo
 | L = 90 um, 80 x 80 um | 55.2 deg, 235 kHz | 56.7 deg, 220 kHz | 61.0 deg | no |
 | L = 100 um, 80 x 80 um | 54.8 deg, 254 kHz | 56.6 deg, 237 kHz | 62.1 deg | yes |
 
-The larger sink costs 2 uA of supply current at tt for under 8 degrees, and the 85 x 85 um capacitor slows the GP slew by 28%, so we kept the 80 x 80 um capacitor (about 12.9 pF) with the 100 um resistor (about 104 kOhm). The start-up time it costs is paid for by the GP pull-down in the start-up cell (note on start-up settling).
+The larger sink costs 2 uA of supply current at tt for under 8 degrees, and the 85 x 85 um capacitor is 28% larger than the old one, which slows the first stage by as much, so we kept the 80 x 80 um capacitor (about 12.9 pF) with the 100 um resistor (about 104 kOhm). The start-up time it costs is paid for by the GP pull-down in the start-up cell (note on start-up settling).
 
 ## Results
 
-`signoff sim benches/crossings.toml loop --corner tt,slow,fast,ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4` (schematic, the pm row at each corner's own temperature and the pm_temps row at 0 C and 100 C):
+`signoff sim benches/crossings.toml loop --corner tt,slow,fast,ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4` (schematic, with every change of the note on start-up settling in place, the pm row at each corner's own temperature and the pm_temps row at 0 C and 100 C):
 
 | Corner | pm_deg, 0 C | ugf_khz, 0 C | pm_deg, 100 C | ugf_khz, 100 C | Bias current, 0 C |
 |---|---|---|---|---|---|
