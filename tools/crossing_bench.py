@@ -7,12 +7,11 @@ prints as "name = number" is passed on, and the figures named with --figures mus
 """
 import argparse
 import os
-import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import corner_header  # noqa: E402
+import ngspice_run  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NGSPICE_SECONDS = 600
@@ -47,23 +46,8 @@ def main():
     path = os.path.join(os.environ["SIGNOFF_DIR"], f"{stem}_{args.crossing}.sp")
     with open(path, "w") as handle:
         handle.write(deck(os.environ["SIGNOFF_NETLIST"], args.crossing, os.path.join(ROOT, "benches", args.deck)))
-    try:
-        result = subprocess.run(["ngspice", "-b", path], cwd=os.environ["SIGNOFF_DIR"],
-                                capture_output=True, text=True, timeout=NGSPICE_SECONDS)
-    except subprocess.TimeoutExpired:
-        sys.exit(f"crossing_bench: ngspice ran past {NGSPICE_SECONDS} s")
-    output = result.stdout + result.stderr
-    with open(path[:-3] + ".log", "w") as handle:
-        handle.write(output)
-    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", output, re.M):
-        sys.exit(f"crossing_bench: ngspice failed; see {path[:-3]}.log")
-
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            sys.exit(f"crossing_bench: unreadable {name} = {value}")
+    output = ngspice_run.run(path, "crossing_bench", NGSPICE_SECONDS, os.environ["SIGNOFF_DIR"])
+    found = ngspice_run.figures(output, "crossing_bench")
     missing = [name for name in args.figures if name not in found]
     if missing:
         sys.exit(f"crossing_bench: no {', '.join(missing)} in the log")

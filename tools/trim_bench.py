@@ -13,6 +13,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import ngspice_run  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NGSPICE_SECONDS = 600
@@ -69,26 +70,11 @@ def run(env, name, text):
     path = os.path.join(env["SIGNOFF_DIR"], name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", path], cwd=env["SIGNOFF_DIR"], capture_output=True,
-                                text=True, timeout=NGSPICE_SECONDS)
-    except subprocess.TimeoutExpired:
-        sys.exit(f"trim_bench: {name} ran past {NGSPICE_SECONDS} s")
-    with open(path[:-3] + ".log", "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", result.stdout + result.stderr, re.M):
-        sys.exit(f"trim_bench: ngspice failed on {name}; see {path[:-3]}.log")
-    return result.stdout
+    return ngspice_run.run(path, "trim_bench", NGSPICE_SECONDS, env["SIGNOFF_DIR"])
 
 
 def figures(output):
-    found = {}
-    for name, value in re.findall(r"^\s*RESULT (\w+) = (\S+)", output, re.M):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            sys.exit(f"trim_bench: unreadable {name} = {value}")
-    return found
+    return ngspice_run.figures(output, "trim_bench", prefix="RESULT ")
 
 
 def operating_point(env, code):
