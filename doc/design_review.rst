@@ -143,10 +143,12 @@ Findings
      - serious
      - The OTA's PMOS gates hang on their own rail (VBPO) fed from VBN; the bias kick fires
        during the ramp through a small capacitor; a rail detector and a boost of the OTA's
-       first stage act while the core detector is active. The detector lets go at 59 to 79%
-       on the corners.
+       first stage and a GP pull-down act while the core detector is active. The detector
+       lets go at 62 to 72% of the working current on the corners and at 50 to 88% at the
+       crossings, where the margin is thin.
      - Rows ``startup`` (40 seeds at slow), ``startup_corners``, ``startup_release``,
-       ``startup_ramp_1us``, ``startup_ramp_1ms`` and ``startup_crossing``; the crossings note.
+       ``startup_ramp_1us``, ``startup_ramp_1ms``, ``startup_crossing``, ``startup_ff_cold``,
+       ``startup_release_ff_cold`` and ``wake_ff_cold``; the crossings note.
    * - D4
      - The kit ties XTI to the pnp IS draw, so single-unit Q1 and Q3 put 12 ppm/C sigma of
        slope into the trimmed VREF.

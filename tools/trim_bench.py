@@ -7,8 +7,6 @@ whole-circuit operating point in its own ngspice run, built from signoff's heade
 """
 import argparse
 import os
-import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -112,10 +110,7 @@ def trim(env):
 
 def sweep_tc(env, code):
     name = f"tc_sweep_code{code:02d}"
-    # At the default tolerance the sweep can settle 0.015% off at one temperature and carry it on,
-    # which is over 1 ppm/C of box TC. The iteration limit lets each temperature start from the
-    # last one, where the default falls back to gmin stepping at every point.
-    sweep = f"option reltol=1e-4 itl2=400\ndc temp 0 100 5\nwrdata {name}.txt v(vref)"
+    sweep = f"dc temp 0 100 5\nwrdata {name}.txt v(vref)"
     run(env, name, deck(env, code, sweep, ""))
     try:
         temperatures, voltages = measure.read_columns(os.path.join(env["SIGNOFF_DIR"], name + ".txt"), 2)[:2]

@@ -6,19 +6,23 @@ maycurv is a 0.900 V curvature-compensated bandgap reference for the SkyWater SK
                          VDD
                           |
   maycurv_bias --VBP,VBN--+-----------------+------------------+
-       |                  |                 |                  |
+       | VBPO (OTA rail)  |                 |                  |
        | VCP,VCN    maycurv_ota        maycurv_startup         | VCP
-       |            (folded cascode,   (current-sensed,        |
-       +----------> PMOS 2nd stage)     releases near 70%)     |
-                      ^    |  GP            |  inject          |
+       |            (folded cascode,   (kick on the ramp,      |
+       +----------> PMOS 2nd stage)     current-sensed core    |
+                      ^    |  GP        detector, boosts)      |
                  TA,TB|    +----------------)------------> maycurv_out
                       |                     v  A           cascoded PMOS bank
                   maycurv_core <--- A, B, C (branch currents)  |
                   Q1 12 units, Q2 96 units,                    +---> VREF
-                  Q3 with R3, R4 (curvature)          R_OUT + 32-tap ladder
-                                                               ^ SEL0..31
+                  Q3 12 units with R3, R4             R_OUT + 32-tap ladder
+                  (drawn, common centroid)                     ^ SEL0..31
                                  TRIM4..0, PD ---> maycurv_trimdec
 ```
+
+The core is the only drawn block. Its layout (`layout/maycurv_core.tcl`, 312.6 x 359.0 um) holds the pnp array of 120 units in a ring of dummies and the 682 resistor units in interleaved rows.
+
+![maycurv_core layout](doc/img/maycurv_core_layout.png)
 
 ## Results
 
@@ -63,19 +67,26 @@ VREF(c) = 0.900 V x 1.00298^(c - 16) at the typical corner. Each sample is trimm
 
 ## Build and test
 
-The project needs ngspice, xschem, Yosys (with its built-in `read_slang`), Python 3 with pytest, the SKY130 kit under `$PDK_ROOT` and `signoff`, the sign-off command that judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice, xschem, Yosys (with its built-in `read_slang`), Magic, Netgen, Python 3, the SKY130 kit under `$PDK_ROOT` and `signoff`, the sign-off command that judges every figure against the specification. `scripts/setup.sh` installs the Debian packages that a fresh machine lacks (make, patch, rsync, python3-venv) and puts pytest into a virtual environment under `build/`, because the distribution's Python is externally managed. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
-Main job (builds every view and prints the typical results):
+Main job (builds every view and prints the typical figure of every bench at tt, without mismatch samples; a missed row is reported and the next bench still runs):
 
     bash scripts/setup.sh && make
 
-Tests (unit tests, then the whole `signoff run`, then the pending list):
+Tests (unit tests, the unit counts of the drawn core against its schematic, then the whole `signoff run` of both configurations, then the pending list):
 
     bash scripts/setup.sh && make test
 
-`make offset` runs the offset sensitivity case (1 mV in series with the OTA input at tt).
+Other targets:
 
-`make layout` draws the core in Magic (`build/layout/maycurv_core.gds`), and `signoff run signoff/maycurv_core.toml` checks it (DRC, LVS, extraction and its own row). `make layout-png` redraws the picture in `doc/img/`.
+| Target | What it does |
+|---|---|
+| `make layout` | draws the core in Magic (`build/layout/maycurv_core.gds`) |
+| `make counts` | extracts the core and compares the unit count of every string with the schematic, because LVS merges series units and allows 1% on their length |
+| `make layout-png` | redraws the layout picture in `doc/img/` |
+| `make crossings` | runs the loop, PSRR, start-up, power-down, pin and TC benches at the crossings of `benches/crossings.toml`, outside sign-off (results in the crossings note) |
+| `make split` | writes the netlist copies that the mismatch-split testbench switches by group |
+| `make offset` | the offset sensitivity case (1 mV in series with the OTA input at tt) |
 
 ## Layout of the repository
 
@@ -86,6 +97,6 @@ Tests (unit tests, then the whole `signoff run`, then the pending list):
 | `layout/` | Magic script of the drawn core |
 | `rtl/`, `scripts/` | trim decoder and its synthesis script |
 | `benches/` | whole-circuit testbenches; `benches/blocks/` holds the block testbenches used during design |
-| `tools/` | measurements (box-method TC, PSRR, trim search), corner headers, netlist conversion |
+| `tools/` | measurements (box-method TC, PSRR, trim search), command benches, corner headers, netlist conversion, the output generator and the unit count of the core |
 | `signoff/` | configurations (whole circuit and drawn core), the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the layout picture |

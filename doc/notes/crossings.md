@@ -37,3 +37,24 @@ Three faults showed up.
 - No TC came out at any crossing. The temperature sweep stopped at once with a fatal model check (a negative VSAT) in the diode of the OTA rail in maycurv_bias, a pfet of W = 4 um in two fingers, whose kit bin fails at ss and 100 C. The same stop hit the tc bench at the locked slow corner. The diode and its feed are now two single-finger devices each, the geometry of the beta multiplier's own units.
 
 The supply current at ss_hot and ss_res_low is over 40 uA. The specification sets that limit at the typical corner and 1.8 V only, so this is recorded and gates nothing.
+
+## Fixes and second run
+
+- The loop got a larger Miller capacitor (80 x 80 um, about 12.9 pF) and a shorter nulling resistor (L = 100 um, about 104 kOhm). The attempts are in the note on the OTA loop at the crossings.
+- The start-up cell got a GP pull-down of four VBN units while the core detector is active, and a second kick capacitor from PDB, so that the release of power-down kicks the bias loop as the supply ramp does. The attempts are in the note on start-up settling.
+
+The loop, start-up and func benches were run again on the final cells (`signoff sim benches/crossings.toml loop startup func --corner tt,slow,fast,ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4`, schematic of every block but the core).
+
+| Corner | Phase margin, 0 C | Phase margin, 100 C | Start-up | Release point | Wake |
+|---|---|---|---|---|---|
+| tt | 65.9 deg | 63.6 deg | 20.8 us | 64.6% | 14.2 us |
+| slow | 68.3 deg | 66.5 deg | 23.7 us | 62.2% | 17.8 us |
+| fast | 62.1 deg | 59.5 deg | 18.2 us | 71.7% | 11.4 us |
+| ss_hot | 54.8 deg | 54.3 deg | 18.5 us | 87.6% | 10.6 us |
+| ff_cold | 75.1 deg | 71.6 deg | 24.3 us | 50.4% | 18.8 us |
+| ss_res_low | 56.6 deg | 55.4 deg | 18.4 us | 70.1% | 11.6 us |
+| ff_res_high | 74.1 deg | 70.9 deg | 24.2 us | 66.7% | 17.8 us |
+
+The cases that missed are kept as rows of the sign-off configuration, each on a command bench (`tools/crossing_bench.py`) that writes its own model header for the crossing: `pm_ss_hot`, `pm_ss_res_low`, `startup_ff_cold`, `startup_release_ff_cold` and `wake_ff_cold`, beside `startup_crossing` at ss_hot. The release point has little room at both ends (50.4% at ff_cold, 87.6% at ss_hot), because the detector's reference is a copy of the bias current, which is 0.20 of the branch current at ff_cold and 0.29 at ss_hot. A reference that follows the branch current would widen both margins.
+
+PSRR at 100 kHz, a stretch row, is 32.7 to 42.5 dB over these corners and misses 35 dB at five of them.
