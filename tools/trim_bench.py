@@ -110,9 +110,7 @@ def trim(env):
 
 def sweep_tc(env, code):
     name = f"tc_sweep_code{code:02d}"
-    # At the default tolerance the sweep can stop 0.02% short from one temperature on (at 15 C at
-    # slow, against separate operating points), which is about 2 ppm/C of box TC.
-    sweep = f"option reltol=1e-4\ndc temp 0 100 5\nwrdata {name}.txt v(vref)"
+    sweep = f"dc temp 0 100 5\nwrdata {name}.txt v(vref)"
     run(env, name, deck(env, code, sweep, ""))
     try:
         temperatures, voltages = measure.read_columns(os.path.join(env["SIGNOFF_DIR"], name + ".txt"), 2)[:2]
