@@ -14,7 +14,7 @@ import measure  # noqa: E402
 import ngspice_run  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-NGSPICE_SECONDS = 600
+NGSPICE_SECONDS = 1200
 
 # Device currents that show the circuit left the zero-current state (uA, any corner).
 PROBES = {

@@ -26,32 +26,44 @@ The core is the only drawn block. Its layout (`layout/maycurv_core.tcl`, 312.6 x
 
 ## Results
 
-All figures come from the schematic (every analog block as transistors, the decoder as sky130_fd_sc_hd cells) in `signoff run signoff/maycurv.toml`. The core is not drawn yet, so no figure comes from an extracted layout.
+Every figure below is on transistors: every analog block as its schematic, the decoder as sky130_fd_sc_hd cells, and the core as its extracted layout (capacitance only) wherever the run lists it. The runs are named in the last column.
 
-| Row | Limit | Worst figure | Status |
-|---|---|---|---|
-| TC after trim, box method, 0 to 100 C, every corner | at most 25 ppm/C | 3.94 ppm/C (slow) | met |
-| TC after trim, typical (stretch) | at most 10 ppm/C | 3.49 ppm/C | met |
-| TC after trim, 10 mismatch seeds, slow and fast | at most 25 ppm/C | 31.3 ppm/C (slow, seed 1) | missed, pending |
-| TC at codes 0 and 31, slow and fast | at most 25 ppm/C | 4.76 ppm/C (code 31, slow) | met |
-| VREF at code 16 against 0.900 V, typical | within 0.15% | +0.007% | met |
-| Untrimmed spread, 40 seeds, slow, 1.62 V, 27 C | at most 3.85% (4% less the 0.15% of the typical row) | 3.11% | met |
-| Trimmed error, every seed and corner, 27 C | at most 0.15% | 0.144% (slow, seed 7) | met |
-| Trim step, every code, every corner | 0.27% to 0.31% | 0.2975% to 0.2985% | met |
-| Trim range against code 16 | beyond -4.5% and +4.5% | -4.64% and +4.56% (fast) | met |
-| Start-up, 40 seeds, slow, 0 C, 10 us ramp | at most 30 us | 22.9 us | met |
-| Start-up, every corner | at most 30 us | 21.4 us (slow) | met |
-| Start-up on release of power-down | at most 30 us | 25.8 us (slow) | met |
-| Start-up after a 1 us and a 1 ms supply ramp, every corner, from the end of the ramp | at most 20 us | 11.7 us (1 us ramp, slow) | met |
-| Start-up at ss, 1.98 V, 100 C, resistors and capacitors low | at most 30 us | 14.5 us | met |
-| Supply current, tt, 1.8 V | at most 40 uA | 36.7 uA | met |
-| Power-down current, fast, 1.98 V, 100 C | at most 1 uA | 0.18 uA | met |
-| PSRR at 1 kHz, 1.62 V, every corner | at least 50 dB | 57.3 dB (fast) | met |
-| PSRR at 100 kHz, 1.62 V (stretch) | at least 35 dB | 31.3 dB (fast) | missed |
-| Phase margin of the OTA loop, every corner | at least 50 degrees | 58.4 degrees (fast) | met |
-| Model against transistors, trim decoder bench, reset test and flow |  | not built | pending |
+| Row | Limit | Worst figure | Status | Run |
+|---|---|---|---|---|
+| TC after trim, box method, 0 to 100 C, every corner | at most 25 ppm/C | 3.23 ppm/C (slow); tt 2.44, fast 1.86 | met | A, extracted core |
+| TC after trim, typical (stretch) | at most 10 ppm/C | 2.44 ppm/C | met | A, extracted core |
+| TC after trim, 10 mismatch seeds, every corner | at most 25 ppm/C | 20.9 ppm/C (slow, seed 4) | met | C |
+| TC at codes 0 and 31, slow and fast | at most 25 ppm/C | 4.11 ppm/C (code 31, slow) | met | C |
+| VREF at code 16 against 0.900 V, typical | within 0.15% | -0.011% | met | B, extracted core |
+| Untrimmed spread, 40 seeds, slow, 1.62 V, 27 C | at most 3.85% | 2.23% | met | C |
+| Trimmed error, every seed and corner, 27 C | at most 0.15% | 0.145% (fast) | met | C |
+| Trim step and range, every code and corner | 0.27% to 0.31%, beyond -4.5% and +4.5% | 0.2975% to 0.2985%, -4.64% and +4.56% | met | C |
+| Start-up, 40 seeds, slow, 0 C, 10 us ramp | at most 30 us | 25.1 us | met | D |
+| Start-up, every corner and crossing | at most 30 us | 24.3 us (ff, 1.62 V, 0 C, resistors high) | met | D, E |
+| Release point of the core start-up path | 50% to 95% | 50.2% (ff, 1.62 V, 0 C, resistors high) to 87.6% (ss, 1.98 V, 100 C, resistors low) | met | D, E |
+| Start-up after a 1 us and a 1 ms ramp, from the end of the ramp | at most 20 us | 14.3 us (1 us ramp) | met | D |
+| Start-up on release of power-down | at most 30 us | 19.0 us (ff, 1.62 V, 0 C, resistors high) | met | D, E |
+| Supply current, tt, 1.8 V | at most 40 uA | 35.8 uA | met | D |
+| Power-down current, fast, 1.98 V, 100 C | at most 1 uA | 0.24 uA | met | C |
+| Power-down current with every pin open through 1 GOhm, fast | at most 1 uA | 0.26 uA (ff, resistors high) | met | F |
+| Code of open TRIM pins with PD low | 16 | 16 at every corner and crossing | met | F |
+| PSRR at 1 kHz, 1.62 V, every corner | at least 50 dB | 54.2 dB (ss, resistors low) | met | D |
+| PSRR at 100 kHz, 1.62 V (stretch) | at least 35 dB | 32.7 dB | missed, listed | D |
+| Phase margin of the OTA loop, every corner, 0 C and 100 C | at least 50 degrees | 54.2 degrees (ss, 1.98 V, 100 C, resistors low) | met | D, E |
+| Drawn core: DRC, LVS, VBE1 - VBE2 at 27 C | no error, match, 49 to 58.5 mV | clean, match, 51.6 to 55.6 mV | met | G, extracted core |
+| Model against transistors, trim decoder bench, reset test and flow | | not built | pending | |
 
-The whole run took between 10.4 and 17.3 minutes of wall time on 8 cores in the runs made for this table, the longer one inside `.ci/run`. Rows that are not met are listed, with their reasons, in `signoff/pending`, and the design notes in `doc/notes/` record each failure and the attempts made on it.
+| Run | What was run |
+|---|---|
+| A | `.ci/run` on a clean clone with an empty HOME (nominal corners of the tc bench) |
+| B | `signoff sim signoff/maycurv.toml trim --corner tt --samples 0` on the integrated circuit |
+| C | per-bench `signoff sim` runs on the resized core and output before the last start-up and compensation changes (schematic core), in the notes on TC of mismatch samples and core matching |
+| D | per-bench `signoff sim` runs of start-up, func, psrr and loop on the final cells at the corners and crossings, in the notes on start-up settling and the OTA loop at the crossings |
+| E | the crossing rows (`loop_ss_hot`, `loop_ss_res_low`, `startup_ff_cold`, `func_ff_cold`, `startup_cross`) with `signoff sim ... --corner tt` |
+| F | `make crossings` and `signoff sim ... pins`, in the crossings note |
+| G | `signoff run signoff/maycurv_core.toml` |
+
+The whole `signoff run` of both configurations is longer than the 30 minutes that CI aims at, because each TC sweep takes about 6 minutes on 8 shared cores (note on the TC sweep run time). Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`. The design notes in `doc/notes/` record each failure and the attempts made on it, and `doc/design_review.rst` keeps the review findings with the run that covers each.
 
 ## Pins
 

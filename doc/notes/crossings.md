@@ -58,3 +58,7 @@ The loop, start-up and func benches were run again on the final cells (`signoff 
 The cases that missed are kept as rows of the sign-off configuration, each on a command bench (`tools/crossing_bench.py`) that writes its own model header for the crossing: `pm_ss_hot`, `pm_ss_res_low`, `startup_ff_cold`, `startup_release_ff_cold` and `wake_ff_cold`, beside `startup_crossing` at ss_hot. The release point has little room at both ends (50.4% at ff_cold, 87.6% at ss_hot), because the detector's reference is a copy of the bias current, which is 0.20 of the branch current at ff_cold and 0.29 at ss_hot. A reference that follows the branch current would widen both margins.
 
 PSRR at 100 kHz, a stretch row, is 32.7 to 42.5 dB over these corners and misses 35 dB at five of them.
+
+## TC at the crossings
+
+After the fix of the rail diode the tc bench was run again at the four crossings (`signoff sim benches/crossings.toml tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4`). The trim search ran at every crossing, but each temperature sweep ran past the bench's 600 s limit while `.ci/run` and the main job shared the machine, so there is still no TC figure at the crossings. The note on the TC sweep run time has the cause. The case stands on the pending list.
