@@ -20,7 +20,7 @@ maycurv is a 0.900 V curvature-compensated bandgap reference for the SkyWater SK
                                  TRIM4..0, PD ---> maycurv_trimdec
 ```
 
-The core is the only drawn block. Its layout (`layout/maycurv_core.tcl`, 312.6 x 359.0 um) holds the pnp array of 120 units in a ring of dummies and the 682 resistor units in interleaved rows.
+The core is the only drawn block. Its layout (`layout/maycurv_core.tcl`, 312.6 x 359.0 um) holds the pnp array of 120 units in a ring of 48 dummies and the 562 resistor units in interleaved rows with dummies at both ends.
 
 ![maycurv_core layout](doc/img/maycurv_core_layout.png)
 
