@@ -37,25 +37,25 @@ Every figure below is on transistors: every analog block as its schematic, the d
 | VREF at code 16 against 0.900 V, typical | within 0.15% | -0.011% | met | B, extracted core |
 | Untrimmed spread, 40 seeds, slow, 1.62 V, 27 C | at most 3.85% | 2.23% | met | C |
 | Trimmed error, every seed and corner, 27 C | at most 0.15% | 0.145% (fast) | met | C |
-| Trim step and range, every code and corner | 0.27% to 0.31%, beyond -4.5% and +4.5% | 0.2975% to 0.2985%, -4.64% and +4.56% | met | C |
-| Start-up, 40 seeds, slow, 0 C, 10 us ramp | at most 30 us | 25.1 us | met | D |
+| Trim step and range, every code and corner | 0.27% to 0.31%, beyond -4.5% and +4.5% | 0.2975% to 0.2985%, -4.64% and +4.56% | met | A, extracted core |
+| Start-up, 40 seeds, slow, 0 C, 10 us ramp | at most 30 us | 24.8 us | met | A, extracted core |
 | Start-up, every corner and crossing | at most 30 us | 24.3 us (ff, 1.62 V, 0 C, resistors high) | met | D, E |
 | Release point of the core start-up path | 50% to 95% | 50.2% (ff, 1.62 V, 0 C, resistors high) to 87.6% (ss, 1.98 V, 100 C, resistors low) | met | D, E |
-| Start-up after a 1 us and a 1 ms ramp, from the end of the ramp | at most 20 us | 14.3 us (1 us ramp) | met | D |
+| Start-up after a 1 us and a 1 ms ramp, from the end of the ramp | at most 20 us | 14.3 us (1 us ramp, slow) | met | A (1 us), D (1 ms) |
 | Start-up on release of power-down | at most 30 us | 19.0 us (ff, 1.62 V, 0 C, resistors high) | met | D, E |
-| Supply current, tt, 1.8 V | at most 40 uA | 35.8 uA | met | D |
-| Power-down current, fast, 1.98 V, 100 C | at most 1 uA | 0.24 uA | met | C |
-| Power-down current with every pin open through 1 GOhm, fast | at most 1 uA | 0.26 uA (ff, resistors high) | met | F |
+| Supply current, tt, 1.8 V | at most 40 uA | 35.8 uA | met | A, extracted core |
+| Power-down current, fast, 1.98 V, 100 C | at most 1 uA | 0.24 uA | met | A, extracted core |
+| Power-down current with every pin open through 1 GOhm, fast | at most 1 uA | 0.26 uA | met | A, extracted core |
 | Code of open TRIM pins with PD low | 16 | 16 at every corner and crossing | met | F |
 | PSRR at 1 kHz, 1.62 V, every corner | at least 50 dB | 54.2 dB (ss, resistors low) | met | D |
 | PSRR at 100 kHz, 1.62 V (stretch) | at least 35 dB | 32.7 dB | missed, listed | D |
-| Phase margin of the OTA loop, every corner, 0 C and 100 C | at least 50 degrees | 54.2 degrees (ss, 1.98 V, 100 C, resistors low) | met | D, E |
+| Phase margin of the OTA loop, every corner, 0 C and 100 C, and the two ss crossings | at least 50 degrees | 59.7 degrees (fast) on the corners, 54.2 degrees (ss, 1.98 V, 100 C, resistors low) | met | A, extracted core |
 | Drawn core: DRC, LVS, VBE1 - VBE2 at 27 C | no error, match, 49 to 58.5 mV | clean, match, 51.6 to 55.6 mV | met | G, extracted core |
 | Model against transistors, trim decoder bench, reset test and flow | | not built | pending | |
 
 | Run | What was run |
 |---|---|
-| A | `.ci/run` on a clean clone with an empty HOME (nominal corners of the tc bench) |
+| A | `.ci/run` on a clean clone with an empty HOME, figures read from its run folders while it went on (the run is longer than this record) |
 | B | `signoff sim signoff/maycurv.toml trim --corner tt --samples 0` on the integrated circuit |
 | C | per-bench `signoff sim` runs on the resized core and output before the last start-up and compensation changes (schematic core), in the notes on TC of mismatch samples and core matching |
 | D | per-bench `signoff sim` runs of start-up, func, psrr and loop on the final cells at the corners and crossings, in the notes on start-up settling and the OTA loop at the crossings |
