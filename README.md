@@ -32,7 +32,7 @@ Every figure below is on transistors: every analog block as its schematic, the d
 |---|---|---|---|---|
 | TC after trim, box method, 0 to 100 C, every corner | at most 25 ppm/C | 3.23 ppm/C (slow); tt 2.44, fast 1.86 | met | A, extracted core |
 | TC after trim, typical (stretch) | at most 10 ppm/C | 2.44 ppm/C | met | A, extracted core |
-| TC after trim, 10 mismatch seeds, every corner | at most 25 ppm/C | 20.9 ppm/C (slow, seed 4) | met | C |
+| TC after trim, 10 mismatch seeds, every corner | at most 25 ppm/C | 35.4 ppm/C (tt, seed 10) with the extracted core; 20.9 ppm/C (slow, seed 4) with the schematic core | missed, pending | A; C |
 | TC at codes 0 and 31, slow and fast | at most 25 ppm/C | 4.11 ppm/C (code 31, slow) | met | C |
 | VREF at code 16 against 0.900 V, typical | within 0.15% | -0.011% | met | B, extracted core |
 | Untrimmed spread, 40 seeds, slow, 1.62 V, 27 C | at most 3.85% | 2.23% | met | C |

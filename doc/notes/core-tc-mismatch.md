@@ -52,3 +52,7 @@ Sample 4 is the worst seed at every corner, followed by sample 7 (17.1, 18.1 and
 | tt | 2.57 ppm/C | 0.84 to 20.07 ppm/C | 6.61 ppm/C |
 | slow | 3.36 ppm/C | 1.68 to 20.86 ppm/C | 6.94 ppm/C |
 | fast | 2.01 ppm/C | 1.03 to 19.28 ppm/C | 6.18 ppm/C |
+
+## Clean-clone run with the extracted core
+
+In `.ci/run` on a clean clone, with the drawn core extracted and the final bias, start-up and compensation, the 10 seeds at tt gave 0.9 to 18.9 ppm/C for seeds 1 to 9 and 35.4 ppm/C for seed 10 (trim code 22, VREF 0.898612 V at 0 C and 0.901798 V at 100 C, a slope of +35 ppm/C). The extracted netlist lists its devices in another order than the schematic, so a seed draws other values than in the schematic runs above, and this set holds a seed far out in the tail of a 7.7 ppm/C sigma. The cause is not analysed yet: the split testbench has not been run on the extracted core, and the seed has not been split by group. The row stands in signoff/pending with this figure.
