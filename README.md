@@ -33,10 +33,10 @@ Every figure below is on transistors: every analog block as its schematic, the d
 | TC after trim, box method, 0 to 100 C, every corner | at most 25 ppm/C | 3.23 ppm/C (slow); tt 2.44, fast 1.86 | met | A, extracted core |
 | TC after trim, typical (stretch) | at most 10 ppm/C | 2.44 ppm/C | met | A, extracted core |
 | TC after trim, 10 mismatch seeds, every corner | at most 25 ppm/C | 35.4 ppm/C (tt, seed 10) with the extracted core; 20.9 ppm/C (slow, seed 4) with the schematic core | missed, pending | A; C |
-| TC at codes 0 and 31, slow and fast | at most 25 ppm/C | 4.11 ppm/C (code 31, slow) | met | C |
+| TC at codes 0 and 31, slow and fast | at most 25 ppm/C | 3.97 ppm/C (code 31) | met | A, extracted core |
 | VREF at code 16 against 0.900 V, typical | within 0.15% | -0.011% | met | B, extracted core |
-| Untrimmed spread, 40 seeds, slow, 1.62 V, 27 C | at most 3.85% | 2.23% | met | C |
-| Trimmed error, every seed and corner, 27 C | at most 0.15% | 0.145% (fast) | met | C |
+| Untrimmed spread, 40 seeds, slow, 1.62 V, 27 C | mean and 3 sigma within 3.85% | mean +0.10%, sigma 0.85%, so at most 2.64% | met | A, extracted core |
+| Trimmed error, every seed and corner, 27 C | at most 0.15% | 0.146% (fast), 0.140% over the 40 seeds | met | A, extracted core |
 | Trim step and range, every code and corner | 0.27% to 0.31%, beyond -4.5% and +4.5% | 0.2975% to 0.2985%, -4.64% and +4.56% | met | A, extracted core |
 | Start-up, 40 seeds, slow, 0 C, 10 us ramp | at most 30 us | 24.8 us | met | A, extracted core |
 | Start-up, every corner and crossing | at most 30 us | 24.3 us (ff, 1.62 V, 0 C, resistors high) | met | D, E |
