@@ -156,7 +156,9 @@ Findings
      - Q1 and Q3 of 12 units each and Q2 of 96 (N = 8) in one common-centroid array with a
        ring of dummies. The pnp share is 4.5 ppm/C sigma.
      - ``benches/blocks/core_out_tc_mismatch.sp`` (split by group, in the note on TC of
-       mismatch samples); row ``tc_samples`` at every corner.
+       mismatch samples); row ``tc_samples`` at every corner, met on the schematic core but
+       missed on the extracted core (35.4 ppm/C at tt, seed 10) and listed in
+       ``signoff/pending``.
    * - D5
      - A tap-ratio mismatch puts a CTAT tilt into VREF that the trim keeps (8.5 ppm/C sigma
        with taps at 0.654).
