@@ -40,7 +40,7 @@ $(BUILD)/trimdec/maycurv_trimdec.spice: $(BUILD)/trimdec/maycurv_trimdec.v tools
 # DESIGN-TIME CORNER HEADERS
 headers: $(BUILD)/sim/tt.spice $(BUILD)/sim/slow.spice $(BUILD)/sim/fast.spice
 
-$(BUILD)/sim/%.spice: tools/corner_header.py
+$(BUILD)/sim/%.spice: tools/corner_header.py signoff/maycurv.limits.toml benches/crossings.toml
 	mkdir -p $(BUILD)/sim
 	$(PYTHON) tools/corner_header.py $* $@
 
@@ -75,7 +75,7 @@ layout-png: $(BUILD)/layout/maycurv_core.gds tools/layout_png.py
 # Copies of the leaf netlists whose mismatch groups a block testbench switches on and off.
 split: $(BUILD)/sim/tt_mm.spice $(BUILD)/sim/split/maycurv_core.spice $(BUILD)/sim/split/maycurv_out.spice
 
-$(BUILD)/sim/tt_mm.spice: tools/corner_header.py
+$(BUILD)/sim/tt_mm.spice: tools/corner_header.py signoff/maycurv.limits.toml
 	mkdir -p $(BUILD)/sim
 	$(PYTHON) tools/corner_header.py tt $@ --mismatch
 

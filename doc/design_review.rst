@@ -96,10 +96,12 @@ Findings
      - Row ``tc_samples``: TC after trim on 10 mismatch seeds at every corner, limit
        25 ppm/C. Q1 and Q3 of 12 units and Q2 of 96, taps at 0.897 of VBE with R1a and R2a
        in three parallel strings, and a mirror bank at 1.5 times the area of the 64/20 unit.
-     - Row ``tc_samples``, still missed on the extracted core (35.4 ppm/C at tt, seed 10) and
-       listed in ``signoff/pending``. The block testbench ``core_out_tc_mismatch.sp`` splits
-       the slope spread by mismatch group (pnp, tap resistors, other resistors, MOSFETs), as
-       kept in the note on TC of mismatch samples.
+     - Row ``tc_samples`` at tt, slow and fast, still missed on the extracted core after three
+       recorded attempts (best 32.8 ppm/C at tt, seed 10) and listed in ``signoff/pending``.
+       The block testbench ``core_out_tc_mismatch.sp`` splits the slope spread by mismatch
+       group with an ideal OTA; a split of the whole circuit puts 12.7 ppm/C of slope sigma on
+       the OTA (7.1), the bank (6.2) and the core (6.3), as kept in the note on TC of mismatch
+       samples, with what a design that meets the row needs.
    * - S2
      - A seed stuck at zero current or with the injection still on settles early at a wrong
        level and passes the start-up row.

@@ -97,23 +97,44 @@ def ladder(untrimmed):
     return lambda code: untrimmed * measure.TRIM_RATIO ** (code - measure.TRIM_MID)
 
 
+def batch(vref_at, calls=None):
+    """vref_of for trim_search from a one-code function; calls counts the simulations."""
+    def vref_of(codes):
+        if calls is not None:
+            calls.append(list(codes))
+        return [vref_at(code) for code in codes]
+    return vref_of
+
+
 def test_trim_search_lands_within_half_a_step_over_the_range():
     steps = 901
     for index in range(steps):
         error = -0.045 + 0.09 * index / (steps - 1)
         untrimmed = measure.VREF_TARGET * (1 + error)
-        code, vref, visited = measure.trim_search(ladder(untrimmed))
+        calls = []
+        start = measure.predicted_code(untrimmed)
+        code, vref, visited = measure.trim_search(batch(ladder(untrimmed), calls), start)
         assert abs(vref / measure.VREF_TARGET - 1) * 100 <= 0.15, (error, code)
         best = min(range(32), key=lambda c: abs(ladder(untrimmed)(c) - measure.VREF_TARGET))
         assert code == best
-        assert len(visited) <= 8
+        assert len(calls) <= 2, calls
+
+
+def test_trim_search_walks_to_the_nearest_code_from_a_bad_guess():
+    untrimmed = measure.VREF_TARGET * 0.97
+    best = min(range(32), key=lambda c: abs(ladder(untrimmed)(c) - measure.VREF_TARGET))
+    for start in (0, 5, 16, 31):
+        code, _, visited = measure.trim_search(batch(ladder(untrimmed)), start)
+        assert code == best
+        assert len(visited) == len(set(visited))
 
 
 def test_trim_search_on_an_equal_ohm_ladder_misses_somewhere():
     worst = 0.0
     for index in range(901):
         untrimmed = measure.VREF_TARGET * (1 - 0.045 + 0.09 * index / 900)
-        _, vref, _ = measure.trim_search(lambda c: untrimmed * (1 + 0.003 * (c - 16)))
+        equal_ohm = lambda c: untrimmed * (1 + 0.003 * (c - 16))  # noqa: E731
+        _, vref, _ = measure.trim_search(batch(equal_ohm), measure.predicted_code(untrimmed))
         worst = max(worst, abs(vref / measure.VREF_TARGET - 1) * 100)
     assert worst > 0.15
 
@@ -122,19 +143,23 @@ def test_trim_search_picks_the_lower_neighbour_when_it_is_nearer():
     values = {code: 0.8 + 0.01 * code for code in range(32)}
     values[10] = 0.8995
     values[11] = 0.9010
-    code, vref, _ = measure.trim_search(values.__getitem__)
+    code, vref, _ = measure.trim_search(batch(values.__getitem__), 16)
     assert (code, vref) == (10, 0.8995)
     values[10], values[11] = 0.8990, 0.9004
-    assert measure.trim_search(values.__getitem__)[0] == 11
+    assert measure.trim_search(batch(values.__getitem__), 16)[0] == 11
 
 
 def test_trim_search_refuses_a_falling_ladder_and_bad_values():
     values = {code: 0.852 + 0.003 * code for code in range(32)}
     values[14], values[15], values[16] = 0.894, 0.902, 0.9012
     with pytest.raises(MeasureError):
-        measure.trim_search(values.__getitem__)
+        measure.trim_search(batch(values.__getitem__), 15)
     with pytest.raises(MeasureError):
-        measure.trim_search(lambda code: float("nan"))
+        measure.trim_search(batch(lambda code: float("nan")), 16)
+    with pytest.raises(MeasureError):
+        measure.trim_search(lambda codes: [0.9], 16)
+    with pytest.raises(MeasureError):
+        measure.predicted_code(0.0)
 
 
 # DATA FILES

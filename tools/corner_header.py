@@ -8,16 +8,29 @@ signoff at the locked corners; the crossings outside them take theirs from here.
 import argparse
 import os
 import sys
+import tomllib
 
-CORNERS = {
-    "tt": ("tt", "nom", "nom", "typical", "typical", 1.8, 27),
-    "slow": ("ss", "high", "high", "high", "high", 1.62, 0),
-    "fast": ("ff", "low", "low", "low", "low", 1.98, 100),
-    "ss_hot": ("ss", "low", "low", "low", "low", 1.98, 100),
-    "ff_cold": ("ff", "high", "high", "high", "high", 1.62, 0),
-    "ss_res_low": ("ss", "low", "low", "low", "low", 1.62, 0),
-    "ff_res_high": ("ff", "high", "high", "high", "high", 1.98, 100),
-}
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# The locked corners and the crossings outside them, each defined once, in sign-off's terms.
+CORNER_FILES = ("signoff/maycurv.limits.toml", "benches/crossings.toml")
+# Resistor and capacitor corner: (parameter set, name of the rescap file).
+RESCAP = {"typical": ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
+
+
+def read_corners(files=CORNER_FILES):
+    """Every [[corner]] of the files, as (process, res, cap, res_name, cap_name, vdd, temp)."""
+    corners = {}
+    for name in files:
+        with open(os.path.join(ROOT, name), "rb") as handle:
+            for corner in tomllib.load(handle).get("corner", []):
+                res, res_name = RESCAP[corner.get("res", "typical")]
+                cap, cap_name = RESCAP[corner.get("cap", "typical")]
+                corners[corner["name"]] = (corner["process"], res, cap, res_name, cap_name,
+                                           corner["vdd"], corner["temp"])
+    return corners
+
+
+CORNERS = read_corners()
 
 
 def header(corner, pdk_root, mismatch):

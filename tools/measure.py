@@ -66,35 +66,54 @@ def psrr_db_at(frequencies, gains, frequency):
     raise MeasureError("interpolation failed")
 
 
-def trim_search(vref_at, target=VREF_TARGET, codes=TRIM_CODES):
+def predicted_code(vref_mid, target=VREF_TARGET, ratio=TRIM_RATIO, codes=TRIM_CODES):
+    """Code that the ladder's design ratio gives from VREF at mid-code, as a tester's first guess."""
+    if not (math.isfinite(vref_mid) and vref_mid > 0):
+        raise MeasureError(f"VREF at mid-code is {vref_mid}")
+    code = TRIM_MID + round(math.log(target / vref_mid) / math.log(ratio))
+    return min(max(code, 0), codes - 1)
+
+
+def trim_search(vref_of, start, target=VREF_TARGET, codes=TRIM_CODES):
     """Code whose VREF is nearest the target, on a ladder that rises with the code.
 
-    A binary search finds the lowest code at or above the target; the codes on either side of
-    it are then compared. Returns (code, vref, visited codes in order).
+    vref_of takes a list of codes and returns their VREF in the same order, so that one
+    simulation can measure several codes. The search measures the start code and its two
+    neighbours, then walks one code at a time while the nearest code lies at an edge of what
+    was measured. On a rising ladder the distance to the target falls and then rises, so a
+    nearest code inside the measured run is the nearest of all. Returns (code, vref, visited
+    codes in order).
     """
     cache = {}
     visited = []
 
-    def measure(code):
-        if code not in cache:
-            value = float(vref_at(code))
+    def measure(wanted):
+        new = [code for code in wanted if 0 <= code < codes and code not in cache]
+        if not new:
+            return
+        values = [float(value) for value in vref_of(new)]
+        if len(values) != len(new):
+            raise MeasureError(f"asked for {len(new)} codes and got {len(values)} values")
+        for code, value in zip(new, values):
             if not math.isfinite(value):
                 raise MeasureError(f"VREF at code {code} is not finite")
             cache[code] = value
             visited.append(code)
-        return cache[code]
 
-    low, high = 0, codes - 1
-    while low < high:
-        middle = (low + high) // 2
-        if measure(middle) < target:
-            low = middle + 1
+    start = min(max(int(start), 0), codes - 1)
+    measure([start - 1, start, start + 1])
+    while True:
+        known = sorted(cache)
+        best = min(known, key=lambda code: (abs(cache[code] - target), code))
+        if best == known[0] and best > 0:
+            measure([best - 1])
+        elif best == known[-1] and best < codes - 1:
+            measure([best + 1])
         else:
-            high = middle
-    candidates = [code for code in (low - 1, low, low + 1) if 0 <= code < codes]
-    best = min(candidates, key=lambda code: (abs(measure(code) - target), code))
-    for lower, upper in zip(sorted(candidates), sorted(candidates)[1:]):
-        if measure(upper) < measure(lower):
+            break
+    known = sorted(cache)
+    for lower, upper in zip(known, known[1:]):
+        if cache[upper] < cache[lower]:
             raise MeasureError(f"VREF falls from code {lower} to {upper}; the ladder is not monotonic")
     return best, cache[best], visited
 

@@ -1,12 +1,20 @@
 #!/usr/bin/env python3
 """Trim and TC benches of maycurv, run by signoff as command benches.
 
-`trim` finds the code-16 error and trims at 27 C; `tc` trims the same way, then sweeps the
-temperature from 0 to 100 C at the chosen code and takes the box-method TC. Every point is a
-whole-circuit operating point in its own ngspice run, built from signoff's header and netlist.
+`trim` finds the code-16 error and trims at 27 C as a tester would: it measures VREF at
+mid-code, takes the code that the ladder's design ratio gives, measures that code and its
+neighbours, and walks on while the nearest code lies at an edge of what it measured. `tc` trims
+the same way, then takes VREF from 0 to 100 C in 10 C steps at the chosen code and the
+box-method TC. Every point is a whole-circuit operating point built from signoff's header and
+netlist, and the runs of one sample share its mismatch draws.
+
+The code-16 point is solved from nothing (ngspice's gmin stepping). Its bias, OTA, start-up and
+bank nets then seed every other point of the sample as a .nodeset, solved to a tolerance of
+1e-6; a point that does not converge from that guess falls back to gmin stepping by itself.
 """
 import argparse
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -34,11 +42,16 @@ def environment():
     return values
 
 
-def deck(env, code, analysis, saves):
+def levels(env, code):
+    """Pin level of each trim bit, TRIM0 first."""
+    vdd = float(env["SIGNOFF_VDD"])
+    return [vdd if (code >> bit) & 1 else 0.0 for bit in range(5)]
+
+
+def deck(env, code, analysis, saves, nodeset=""):
     vdd = float(env["SIGNOFF_VDD"])
     pins = []
-    for bit in range(5):
-        level = vdd if (code >> bit) & 1 else 0.0
+    for bit, level in enumerate(levels(env, code)):
         pins.append(f"vtrim{bit} trim{bit}_source 0 {level}\nrtrim{bit} trim{bit}_source trim{bit} 1k")
     probes = " ".join(PROBES.values())
     return f"""* maycurv operating point at trim code {code}
@@ -54,7 +67,7 @@ rpd pd_source pd 1k
 {chr(10).join(pins)}
 cload vref 0 10p
 xdut vdd 0 vref pd trim4 trim3 trim2 trim1 trim0 maycurv
-
+{nodeset}
 .control
 set num_threads=1
 save v(vref) {probes} {saves}
@@ -75,15 +88,75 @@ def figures(output):
     return ngspice_run.figures(output, "trim_bench", prefix="RESULT ")
 
 
-def operating_point(env, code):
-    lines = ["option temp=27", "op", "let vref_v = v(vref)", 'echo "RESULT vref_v = $&vref_v"']
-    for name, probe in PROBES.items():
-        lines += [f"let {name} = abs({probe})*1e6", f'echo "RESULT {name} = $&{name}"']
-    found = figures(run(env, f"op_code{code:02d}", deck(env, code, "\n".join(lines), "")))
-    missing = [name for name in ["vref_v", *PROBES] if name not in found]
-    if missing:
-        sys.exit(f"trim_bench: code {code} printed no {', '.join(missing)}")
-    return found
+# A guess may set the bias, OTA, start-up and bank nets and the top-level nets; the trim pins,
+# the decoder's selects and the ladder change with the code and are left free.
+GUESS_NETS = re.compile(r"^(?!.*(trim|\.sel|_source|#|@|\[))([^.]+|xdut\.[^.]+|xdut\.xinner\.[^.]+|"
+                        r"xdut\.xinner\.x(bias|ota|start)\.[^.]+|xdut\.xinner\.xout\.(mid|stack)_[^.]+)$")
+TIGHT = "option reltol=1e-6 vntol=1e-10 abstol=1e-15"
+
+
+def read_points(path, count):
+    """Rows that wrdata appended after each operating point: VREF and the probe currents."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+        values = [[float(row[2 * index + 1]) for index in range(1 + len(PROBES))] for row in rows]
+    except (OSError, ValueError, IndexError) as error:
+        sys.exit(f"trim_bench: cannot read {path}: {error}")
+    if len(values) != count:
+        sys.exit(f"trim_bench: {path} holds {len(values)} operating points, not {count}")
+    names = ["vref_v", *PROBES]
+    return [{name: (abs(value) * 1e6 if name in PROBES else value) for name, value in zip(names, row)}
+            for row in values]
+
+
+def session(env, name, code, steps, nodeset=""):
+    """Operating points in one ngspice run, one for each step's control lines, in order."""
+    table = name + ".txt"
+    path = os.path.join(env["SIGNOFF_DIR"], table)
+    if os.path.exists(path):
+        os.remove(path)
+    lines = ["set appendwrite"] + ([TIGHT] if nodeset else [])
+    for step in steps:
+        lines += [*step, "op", f"wrdata {table} v(vref) {' '.join(PROBES.values())}"]
+    run(env, name, deck(env, code, "\n".join(lines), "", nodeset))
+    return read_points(path, len(steps))
+
+
+def code_steps(env, code):
+    return [f"alter vtrim{bit} dc={level}" for bit, level in enumerate(levels(env, code))]
+
+
+def start_point(env):
+    """Code 16 at 27 C solved from nothing, and the .nodeset lines that its nets give."""
+    name = "op_code16"
+    dump = os.path.join(env["SIGNOFF_DIR"], name + "_nets.txt")
+    lines = ["option temp=27", "op", f"wrdata {name}.txt v(vref) {' '.join(PROBES.values())}",
+             f"print all > {name}_nets.txt"]
+    path = os.path.join(env["SIGNOFF_DIR"], name + ".txt")
+    if os.path.exists(path):
+        os.remove(path)
+    run(env, name, deck(env, measure.TRIM_MID, "\n".join(lines), "all"))
+    point = read_points(path, 1)[0]
+    guesses = []
+    try:
+        with open(dump) as handle:
+            for line in handle:
+                net, _, value = line.partition(" = ")
+                if GUESS_NETS.match(net.strip()):
+                    guesses.append(f".nodeset v({net.strip()})={float(value):.10g}")
+    except (OSError, ValueError) as error:
+        sys.exit(f"trim_bench: cannot read {dump}: {error}")
+    if len(guesses) < 20:
+        sys.exit(f"trim_bench: only {len(guesses)} nets of {dump} can seed the other points")
+    return point, "\n".join(guesses)
+
+
+def operating_points(env, codes, nodeset):
+    """VREF and the probe currents at 27 C for each code, in one ngspice run."""
+    name = "op_codes" + "_".join(f"{code:02d}" for code in codes)
+    steps = [["option temp=27", *code_steps(env, code)] for code in codes]
+    return dict(zip(codes, session(env, name, codes[0], steps, nodeset)))
 
 
 def check_currents(found, code):
@@ -94,32 +167,45 @@ def check_currents(found, code):
 
 
 def trim(env):
-    points = {}
+    middle, nodeset = start_point(env)
+    points = {measure.TRIM_MID: middle}
 
-    def vref_at(code):
-        if code not in points:
-            points[code] = operating_point(env, code)
-        return points[code]["vref_v"]
+    def vref_of(codes):
+        missing = [code for code in codes if code not in points]
+        if missing:
+            points.update(operating_points(env, missing, nodeset))
+        return [points[code]["vref_v"] for code in codes]
 
-    middle = operating_point(env, measure.TRIM_MID)
-    points[measure.TRIM_MID] = middle
-    code, vref, visited = measure.trim_search(vref_at)
-    healthy = all(check_currents(points[c], c) for c in sorted(points))
-    return middle, code, vref, healthy
-
-
-def sweep_tc(env, code):
-    name = f"tc_sweep_code{code:02d}"
-    sweep = f"dc temp 0 100 5\nwrdata {name}.txt v(vref)"
-    run(env, name, deck(env, code, sweep, ""))
     try:
-        temperatures, voltages = measure.read_columns(os.path.join(env["SIGNOFF_DIR"], name + ".txt"), 2)[:2]
-        tc = measure.box_tc_ppm(temperatures, voltages)
+        start = measure.predicted_code(middle["vref_v"])
+        code, vref, visited = measure.trim_search(vref_of, start)
     except measure.MeasureError as error:
         sys.exit(f"trim_bench: {error}")
-    print(f"vref_0c_code{code}_v = {voltages[0]:.6f}")
-    print(f"vref_100c_code{code}_v = {voltages[-1]:.6f}")
-    return tc
+    healthy = all(check_currents(points[c], c) for c in sorted(points))
+    return middle, code, vref, healthy, nodeset
+
+
+TEMPERATURES = list(range(0, 101, 10))
+
+
+def sweep_tc(env, code, nodeset):
+    """Box-method TC at one code from operating points at 0 to 100 C; True if every point is healthy."""
+    steps = [[f"option temp={temperature}", *code_steps(env, code)] for temperature in TEMPERATURES]
+    points = session(env, f"tc_code{code:02d}", code, steps, nodeset)
+    voltages = [point["vref_v"] for point in points]
+    try:
+        tc = measure.box_tc_ppm(TEMPERATURES, voltages)
+    except measure.MeasureError as error:
+        sys.exit(f"trim_bench: {error}")
+    for temperature, voltage in zip(TEMPERATURES, voltages):
+        print(f"vref_{temperature}c_code{code}_v = {voltage:.6f}")
+    healthy = True
+    for temperature, point in zip(TEMPERATURES, points):
+        bad = measure.operating_faults(point)
+        if bad:
+            print(f"zero-current or wrong operating point at code {code}, {temperature} C: {', '.join(bad)}")
+            healthy = False
+    return tc, healthy
 
 
 def main():
@@ -130,15 +216,15 @@ def main():
     env = environment()
 
     if args.codes:
-        healthy = True
+        middle, nodeset = start_point(env)
+        healthy = check_currents(middle, measure.TRIM_MID)
         for code in args.codes:
-            point = operating_point(env, code)
-            healthy = check_currents(point, code) and healthy
-            tc = sweep_tc(env, code)
-            print(f"tc_code{code}_ppm = {tc if healthy else 1000.0:.3f}")
+            tc, swept = sweep_tc(env, code, nodeset)
+            healthy = healthy and swept
+            print(f"tc_code{code}_ppm = {tc if swept else 1000.0:.3f}")
         sys.exit(0 if healthy else 1)
 
-    middle, code, vref, healthy = trim(env)
+    middle, code, vref, healthy, nodeset = trim(env)
     for name in PROBES:
         print(f"{name} = {middle[name]:.4g}")
     print(f"trim_code = {code}")
@@ -149,7 +235,8 @@ def main():
         print(f"vref_dev_pct = {deviation if healthy else 100.0:.4f}")
         print(f"trim_err_pct = {error if healthy else 100.0:.4f}")
     else:
-        tc = sweep_tc(env, code)
+        tc, swept = sweep_tc(env, code, nodeset)
+        healthy = healthy and swept
         print(f"tc_ppm = {tc if healthy else 1000.0:.3f}")
     if not healthy:
         sys.exit(1)

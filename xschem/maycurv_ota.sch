@@ -50,37 +50,37 @@ C {lab_pin.sym} 520 230 0 0 {name=l18 lab=SM}
 C {lab_pin.sym} 480 200 0 0 {name=l19 lab=Y}
 C {lab_pin.sym} 520 200 0 0 {name=l20 lab=VSS}
 T {fold mirror, diode side} 550 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 100 400 0 0 {name=RP1 L=50 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 100 400 0 0 {name=RP1 L=100 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 370 0 0 {name=l21 lab=SP}
 C {lab_pin.sym} 100 430 0 0 {name=l22 lab=DP1}
 C {lab_pin.sym} 80 400 0 0 {name=l23 lab=VSS}
-T {degeneration, halves the mirror share} 150 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 220 400 0 0 {name=RP2 L=50 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {degeneration, halves the mirror share; 2.85 x 100: four times the area of 1.41 x 50, same ohms, half the mismatch} 150 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 220 400 0 0 {name=RP2 L=100 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 220 370 0 0 {name=l24 lab=DP1}
 C {lab_pin.sym} 220 430 0 0 {name=l25 lab=DP2}
 C {lab_pin.sym} 200 400 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 340 400 0 0 {name=RP3 L=50 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 340 400 0 0 {name=RP3 L=100 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 340 370 0 0 {name=l27 lab=DP2}
 C {lab_pin.sym} 340 430 0 0 {name=l28 lab=DP3}
 C {lab_pin.sym} 320 400 0 0 {name=l29 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 460 400 0 0 {name=RP4 L=50 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 460 400 0 0 {name=RP4 L=100 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 460 370 0 0 {name=l30 lab=DP3}
 C {lab_pin.sym} 460 430 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 440 400 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 500 400 0 0 {name=RM1 L=50 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 500 400 0 0 {name=RM1 L=100 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 370 0 0 {name=l33 lab=SM}
 C {lab_pin.sym} 500 430 0 0 {name=l34 lab=DM1}
 C {lab_pin.sym} 480 400 0 0 {name=l35 lab=VSS}
 T {degeneration} 550 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 620 400 0 0 {name=RM2 L=50 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 620 400 0 0 {name=RM2 L=100 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 620 370 0 0 {name=l36 lab=DM1}
 C {lab_pin.sym} 620 430 0 0 {name=l37 lab=DM2}
 C {lab_pin.sym} 600 400 0 0 {name=l38 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 740 400 0 0 {name=RM3 L=50 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 740 400 0 0 {name=RM3 L=100 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 740 370 0 0 {name=l39 lab=DM2}
 C {lab_pin.sym} 740 430 0 0 {name=l40 lab=DM3}
 C {lab_pin.sym} 720 400 0 0 {name=l41 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 860 400 0 0 {name=RM4 L=50 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 860 400 0 0 {name=RM4 L=100 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 860 370 0 0 {name=l42 lab=DM3}
 C {lab_pin.sym} 860 430 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 840 400 0 0 {name=l44 lab=VSS}

@@ -1,0 +1,49 @@
+"""The trim and TC bench's choice of guess nets and its reading of operating-point tables."""
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
+import trim_bench  # noqa: E402
+
+
+@pytest.mark.parametrize("net", [
+    "vref", "pd", "xdut.gp", "xdut.xinner.vbn", "xdut.xinner.ta", "xdut.xinner.xota.fp",
+    "xdut.xinner.xbias.stack", "xdut.xinner.xstart.holdr", "xdut.xinner.xout.mid_a",
+    "xdut.xinner.xout.stack_out",
+])
+def test_bias_ota_start_and_bank_nets_seed_the_guess(net):
+    assert trim_bench.GUESS_NETS.match(net)
+
+
+@pytest.mark.parametrize("net", [
+    "trim3", "trim0_source", "pd_source", "xdut.xinner.sel16", "xdut.xinner.xout.tap4",
+    "xdut.xinner.xout.rfix_12", "xdut.xinner.xout.xrfix_1.x0.rb", "xdut.xinner.xcore.n1",
+    "xdut.xinner.xdec.net12", "m.xdut.xinner.xbias.xm1.msky130_fd_pr__pfet_01v8#body",
+    "@m.xdut.xinner.xout.xma.msky130_fd_pr__pfet_01v8[id]", "vdd#branch",
+])
+def test_code_dependent_and_inner_nets_stay_free(net):
+    assert not trim_bench.GUESS_NETS.match(net)
+
+
+def test_read_points_takes_every_second_column(tmp_path):
+    table = tmp_path / "points.txt"
+    row = " 9.0e-01  9.0e-01  9.0e-01  3.6e-06  9.0e-01  9.2e-07  9.0e-01  1.4e-17\n"
+    table.write_text(row + row.replace("3.6e-06", "3.7e-06"))
+    points = trim_bench.read_points(str(table), 2)
+    assert points[0]["vref_v"] == pytest.approx(0.9)
+    assert points[1]["ibranch_ua"] == pytest.approx(3.7)
+    assert points[0]["ibias_ua"] == pytest.approx(0.92)
+
+
+def test_read_points_stops_on_a_short_or_bad_table(tmp_path):
+    table = tmp_path / "points.txt"
+    table.write_text(" 9.0e-01  9.0e-01  9.0e-01  3.6e-06\n")
+    with pytest.raises(SystemExit):
+        trim_bench.read_points(str(table), 1)
+    table.write_text(" 9.0e-01  9.0e-01  9.0e-01  3.6e-06  9.0e-01  9.2e-07  9.0e-01  1.4e-17\n")
+    with pytest.raises(SystemExit):
+        trim_bench.read_points(str(table), 2)
+    with pytest.raises(SystemExit):
+        trim_bench.read_points(str(tmp_path / "missing.txt"), 1)

@@ -44,6 +44,8 @@ The mirror bank and the OTA drift stay over their lines, and the pnp, taps and r
 |---|---|---|---|
 | 1 | old core | whole `signoff run`, schematic | 31.3 ppm/C at slow, seed 1, 3 of 20 seeds over 25 ppm/C |
 | 2 | new core, taps at 0.897, bank at 1.5 times | `signoff sim signoff/maycurv.toml tc --corner tt`, `slow`, `fast` with `-j 1 --out build/signoff/core-tc`, `core-tc-slow`, `core-tc-fast`, schematic | met at every corner: 20.07 ppm/C at tt (sample 4), 20.86 ppm/C at slow (sample 4), 19.28 ppm/C at fast (sample 4) |
+| 2, whole run | the same, with the final bias, start-up and compensation | `.ci/run` on a clean clone, extracted core | 35.4 ppm/C at tt (sample 10); samples 1 to 9 at 0.9 to 18.9 ppm/C |
+| 3 | OTA degeneration resistors 2.85 x 100 (four times the area), see below | `signoff sim signoff/maycurv.toml tc --corner tt --samples 10 -j 6`, extracted core | 32.8 ppm/C at tt (sample 10); samples 1 to 9 at 0.87 to 17.0 ppm/C; best figure so far |
 
 Sample 4 is the worst seed at every corner, followed by sample 7 (17.1, 18.1 and 16.1 ppm/C). The tt run used pin-default stacks of twelve 0.42/20 devices, replaced by fifteen 0.42/16 before the slow and fast runs. The pin defaults sit on the pins only, and the same seeds lead at every corner, so we did not rerun tt. The margin to 25 ppm/C is about 4 ppm/C, so the row has little room for the drawn layout.
 
@@ -55,4 +57,51 @@ Sample 4 is the worst seed at every corner, followed by sample 7 (17.1, 18.1 and
 
 ## Clean-clone run with the extracted core
 
-In `.ci/run` on a clean clone, with the drawn core extracted and the final bias, start-up and compensation, the 10 seeds at tt gave 0.9 to 18.9 ppm/C for seeds 1 to 9 and 35.4 ppm/C for seed 10 (trim code 22, VREF 0.898612 V at 0 C and 0.901798 V at 100 C, a slope of +35 ppm/C). The extracted netlist lists its devices in another order than the schematic, so a seed draws other values than in the schematic runs above, and this set holds a seed far out in the tail of a 7.7 ppm/C sigma. The cause is not analysed yet: the split testbench has not been run on the extracted core, and the seed has not been split by group. The row stands in signoff/pending with this figure.
+In `.ci/run` on a clean clone, with the drawn core extracted and the final bias, start-up and compensation, the 10 seeds at tt gave 0.9 to 18.9 ppm/C for seeds 1 to 9 and 35.4 ppm/C for seed 10 (trim code 22, VREF 0.898612 V at 0 C and 0.901798 V at 100 C, a slope of +35 ppm/C). The extracted netlist lists its devices in another order than the schematic, so a seed draws other values than in the schematic runs above.
+
+## Whole-circuit split on the extracted core
+
+The split testbench above uses an ideal OTA and an ideal bias. To see what the real circuit adds, the operating points of that run's tt sample 10 were run again by hand from its run folder (its header and cells, code 22 and then code 16, at 0 C and 100 C, with sign-off's ngspice start-up file), keeping the draws of one group at a time and setting every other instance's `mult` to 1e12, as `tools/split_netlist.py` does for the block testbench. The groups add up: the single-group shifts sum to +38.6 ppm/C against +38.2 ppm/C with every draw on.
+
+Seed 10, shift of the slope from the nominal -2.8 ppm/C at code 22:
+
+| Group | Shift |
+|---|---|
+| core pnp | +6.6 ppm/C |
+| core resistors | +4.5 ppm/C |
+| OTA input pair | +3.9 ppm/C |
+| OTA fold mirror (M4, M5) | +6.4 ppm/C |
+| OTA degeneration resistors | +5.3 ppm/C |
+| OTA cascodes, sources and second stage | -0.3 ppm/C |
+| bank B | +8.3 ppm/C |
+| bank OUT | +5.4 ppm/C |
+| bank A | -1.0 ppm/C |
+| bank C1, C2 and cascodes | -0.4 ppm/C |
+| bias, start-up, switches and pins | +0.1 ppm/C |
+
+Seed 10 is no single fault: eight groups pull the same way. Over seeds 1 to 20 at tt and code 16 (same method), the slope sigma of the whole circuit is 12.7 ppm/C, with 7.1 ppm/C from the OTA, 6.2 ppm/C from the bank and 6.3 ppm/C from the core (pnp and resistors together). The budget of 7.5 ppm/C assumed 1 ppm/C for the OTA and 4 ppm/C for the bank.
+
+Both large shares come from current ratios that move with temperature. A threshold mismatch dVth in a mirror gives a current error of (gm/I) dVth, and gm/I changes over 0 to 100 C, so the error changes with it. The bank devices run at gm/I of about 12.6 per volt (VSG 1.22 V against a threshold of 1.06 to 1.07 V at tt), and the fold mirror of the OTA at 9.9 per volt with a degeneration of only gm R = 1.06 (47 kOhm, 107 mV). The OTA's offset is referred to the taps at 2.2% of VREF per mV, so 0.3 uV/C of offset drift is already 7 ppm/C; the estimate of 2.8 ppm/C from the OTA offset bench held the bias current constant.
+
+## Attempt 3: OTA degeneration
+
+Two OTA changes were tried in the same split (OTA draws alone, seeds 1 to 20, tt, code 16):
+
+| Change | OTA share |
+|---|---|
+| none | 7.1 ppm/C |
+| degeneration resistors 2.85 x 100 in place of 1.41 x 50 (same ohms, four times the area) | 6.0 ppm/C |
+| the same, and each fold-mirror device as two 10/20 in series | 5.1 ppm/C |
+
+The first was taken into maycurv_ota. The second was not: it halves the mirror's W/L, and the mirror would leave saturation at slow (its drain sits 250 mV over the degeneration at tt with 190 mV of overdrive); an L of 40 in one device has no model bin in the kit.
+
+With the change, `signoff sim signoff/maycurv.toml tc --corner tt --samples 10 -j 6` (extracted core, the trim and TC bench of the note on the TC sweep run time) gave 32.8 ppm/C for sample 10 (trim code 23, 0.899941 V at 0 C and 0.902900 V at 100 C), against 35.4 ppm/C before, and 0.87 to 17.0 ppm/C for samples 1 to 9 (2.43 ppm/C nominal). The row is still missed at tt; the slow and fast samples of this design are those of the whole run that the README names.
+
+## Out of reach in this design
+
+With 30 samples (10 at each corner), meeting 25 ppm/C with some margin needs a slope sigma near 8 ppm/C, so each of the three shares must be about halved:
+- a larger ratio N in the core: the slope errors of the pnp, the bank ratio and the OTA offset all scale with 1/ln N, and N = 8 gives ln N = 2.1 against 3.2 for N = 24;
+- a bank with twice the area or a lower gm/I: the loop lost 8 degrees with 70 pF on GP, and the bank has no VSG to spare at slow, 1.62 V, 0 C, so a lower gm/I needs lower-threshold devices and a new start-up sense;
+- an OTA fold mirror with a lower gm/I and more degeneration, which needs headroom that the folded cascode does not have at slow.
+
+That is a new core, drawn again, a new bank and a new compensation. The row stays in signoff/pending with its best figure and these three attempts.

@@ -61,4 +61,15 @@ PSRR at 100 kHz, a stretch row, is 32.7 to 42.5 dB over these corners and misses
 
 ## TC at the crossings
 
-After the fix of the rail diode the tc bench was run again at the four crossings (`signoff sim benches/crossings.toml tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4`). The trim search ran at every crossing, but each temperature sweep ran past the bench's 600 s limit while `.ci/run` and the main job shared the machine, so there is still no TC figure at the crossings. The note on the TC sweep run time has the cause. The case stands on the pending list.
+After the fix of the rail diode the tc bench was run again at the four crossings (`signoff sim benches/crossings.toml tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4`). The trim search ran at every crossing, but each temperature sweep ran past the bench's 600 s limit while `.ci/run` and the main job shared the machine, so that run gave no TC figure. The note on the TC sweep run time has the cause.
+
+With the faster trim and TC bench of that note, and the OTA degeneration of the third attempt in the note on TC of mismatch samples, the same command (`--out build/signoff/crosstc`, extracted core) gave:
+
+| Crossing | Trim code | VREF at 0 C | VREF at 100 C | TC after trim | Limit |
+|---|---|---|---|---|---|
+| ss, 1.98 V, 100 C, resistors and capacitors low | 16 | 0.89976 V | 0.89960 V | 1.80 ppm/C | at most 25 |
+| ff, 1.62 V, 0 C, resistors and capacitors high | 16 | 0.90016 V | 0.89996 V | 2.22 ppm/C | at most 25 |
+| ss, 1.62 V, 0 C, resistors and capacitors low | 16 | 0.89999 V | 0.89990 V | 0.99 ppm/C | at most 25 |
+| ff, 1.98 V, 100 C, resistors and capacitors high | 16 | 0.89992 V | 0.89962 V | 3.41 ppm/C | at most 25 |
+
+Every crossing trims to code 16 and meets the row, and the stretch bar of 10 ppm/C too.
