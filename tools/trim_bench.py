@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Trim and TC benches of maycurv, run by signoff as command benches.
 
-`trim` finds the code-16 error and trims at 27 C as a tester would: it measures VREF at
+`codes` measures VREF at every code at 27 C and prints the smallest and largest step and the
+two ends against code 16. `trim` finds the code-16 error and trims at 27 C as a tester would: it measures VREF at
 mid-code, takes the code that the ladder's design ratio gives, measures that code and its
 neighbours, and walks on while the nearest code lies at an edge of what it measured. `tc` trims
 the same way, then takes VREF from 0 to 100 C in 10 C steps at the chosen code and the
@@ -84,10 +85,6 @@ def run(env, name, text):
     return ngspice_run.run(path, "trim_bench", NGSPICE_SECONDS, env["SIGNOFF_DIR"])
 
 
-def figures(output):
-    return ngspice_run.figures(output, "trim_bench", prefix="RESULT ")
-
-
 # A guess may set the bias, OTA, start-up and bank nets and the top-level nets; the trim pins,
 # the decoder's selects and the ladder change with the code and are left free.
 GUESS_NETS = re.compile(r"^(?!.*(trim|\.sel|_source|#|@|\[))([^.]+|xdut\.[^.]+|xdut\.xinner\.[^.]+|"
@@ -155,6 +152,8 @@ def start_point(env):
 def operating_points(env, codes, nodeset):
     """VREF and the probe currents at 27 C for each code, in one ngspice run."""
     name = "op_codes" + "_".join(f"{code:02d}" for code in codes)
+    if len(codes) > 3:
+        name = f"op_codes{codes[0]:02d}_to_{codes[-1]:02d}"
     steps = [["option temp=27", *code_steps(env, code)] for code in codes]
     return dict(zip(codes, session(env, name, codes[0], steps, nodeset)))
 
@@ -208,12 +207,38 @@ def sweep_tc(env, code, nodeset):
     return tc, healthy
 
 
+def codes(env):
+    """Every code at 27 C: the steps between neighbours and the two ends against code 16."""
+    middle, nodeset = start_point(env)
+    others = [code for code in range(measure.TRIM_CODES) if code != measure.TRIM_MID]
+    points = operating_points(env, others, nodeset)
+    points[measure.TRIM_MID] = middle
+    healthy = all(check_currents(points[code], code) for code in sorted(points))
+    vref = [points[code]["vref_v"] for code in range(measure.TRIM_CODES)]
+    steps = [(upper / lower - 1) * 100 for lower, upper in zip(vref, vref[1:])]
+    for name in PROBES:
+        print(f"{name} = {middle[name]:.4g}")
+    values = {
+        "step_min_pct": min(steps), "step_max_pct": max(steps),
+        "vref_c0_pct": (vref[0] / vref[measure.TRIM_MID] - 1) * 100,
+        "vref_c31_pct": (vref[-1] / vref[measure.TRIM_MID] - 1) * 100,
+    }
+    if not healthy:
+        values = {"step_min_pct": -1.0, "step_max_pct": 100.0, "vref_c0_pct": 0.0, "vref_c31_pct": 0.0}
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+    return healthy
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["trim", "tc"])
+    parser.add_argument("bench", choices=["trim", "tc", "codes"])
     parser.add_argument("--codes", type=int, nargs="+", help="TC at these codes, untrimmed")
     args = parser.parse_args()
     env = environment()
+
+    if args.bench == "codes":
+        sys.exit(0 if codes(env) else 1)
 
     if args.codes:
         middle, nodeset = start_point(env)

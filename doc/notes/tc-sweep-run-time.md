@@ -25,4 +25,5 @@ Read from the tt run folder of the clean-clone `.ci/run` (extracted core, 5424 c
 - **A guess from the sample's own solution.** The trim and TC benches solve code 16 at 27 C from nothing, then pass the nets of the bias, OTA, start-up cell, bank and top level as a `.nodeset` to every other operating point of the same sample (other codes, other temperatures), with tolerance 1e-6. The trim pins, the decoder's selects and the ladder change with the code and are left free. A point that does not converge from the guess falls back to gmin stepping as before, so the guess saves time and changes no answer: at tt (after the OTA change of the TC note's third attempt) the 11 points differ from separate full operating points by at most 154 nV and the TC by 0.00003 ppm/C (2.42601 against 2.42598 ppm/C), run by hand from the deck of `signoff sim signoff/maycurv.toml tc --corner tt --samples 0`. In that run 8 of 11 temperatures converged from the guess.
 - **10 C steps.** The sweep has 11 points (0 to 100 C in 10 C steps) in place of 21. Taking every other point of the 17 sweeps of the clean-clone run (tc at three corners, ten tt samples, tc_ends at slow and fast) changes the box-method TC by at most 0.010 ppm/C (tt sample 3: 2.509 against 2.506 ppm/C; sample 9: 1.467 against 1.457); every other sweep is monotonic, or has its turning point on the grid, and reads the same. A 20 C grid would still be within 0.025 ppm/C.
 - **Trim from the ladder's ratio.** The trim measures VREF at code 16, takes the code that the ladder's design ratio (1.00298 a step) gives, and measures that code and both neighbours in a second ngspice run by changing the pin sources between operating points; it walks on only while the nearest code is at the edge of what it measured. The binary search before took six or seven runs. Both pick the nearest code on a rising ladder (unit test over 901 untrimmed values from -4.5% to +4.5%, at most two simulations each). The runs of one sample draw the same mismatch.
+- **The code sweep.** The codes bench was a deck with 32 operating points, each solved from nothing; it took 376 to 443 s a corner in the first clean-clone run and ran past its 10 minutes at every corner in the clean-clone run of commit 1ed3a12, with 30 tc samples sharing the machine. It is now a command of the same script: code 16 from nothing, then the other 31 codes from its guess in one ngspice run, with the same figures (smallest and largest step, both ends against code 16) and the same current checks. At tt it took 73 s on an idle core, every code converged from the guess, and it gave steps of 0.2979% to 0.2981% and ends of -4.649% and +4.565% (`signoff sim signoff/maycurv.toml codes --corner tt --samples 0`).
 - A tc run now takes 1.4 minutes on an idle core (was about 4.5) and 2.3 minutes of one core with six runs sharing the machine (11 tc runs at tt in 5.7 minutes with `-j 6`). The time limit of one ngspice run stays 1200 s, and the tc and tc_ends benches may take 25 minutes a run.
