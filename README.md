@@ -30,40 +30,38 @@ Every figure below is on transistors: every analog block as its schematic, the d
 
 | Row | Limit | Worst figure | Status | Run |
 |---|---|---|---|---|
-| TC after trim, box method, 0 to 100 C, every corner | at most 25 ppm/C | 3.23 ppm/C (slow); tt 2.44, fast 1.86 | met | A, extracted core |
-| TC after trim, typical (stretch) | at most 10 ppm/C | 2.44 ppm/C | met | A, extracted core |
-| TC after trim, 10 mismatch seeds, every corner | at most 25 ppm/C | 35.4 ppm/C (tt, seed 10) with the extracted core; 20.9 ppm/C (slow, seed 4) with the schematic core | missed, pending | A; C |
-| TC at codes 0 and 31, slow and fast | at most 25 ppm/C | 3.97 ppm/C (code 31) | met | A, extracted core |
-| VREF at code 16 against 0.900 V, typical | within 0.15% | -0.011% | met | B, extracted core |
-| Untrimmed spread, 40 seeds, slow, 1.62 V, 27 C | mean and 3 sigma within 3.85% | mean +0.10%, sigma 0.85%, so at most 2.64% | met | A, extracted core |
+| TC after trim, box method, 0 to 100 C, every corner | at most 25 ppm/C | 3.24 ppm/C (slow); tt 2.43, fast 1.81 | met | A, extracted core |
+| TC after trim, typical (stretch) | at most 10 ppm/C | 2.43 ppm/C | met | A, extracted core |
+| TC after trim at the four crossings | at most 25 ppm/C | 3.41 ppm/C (ff, 1.98 V, 100 C, resistors high); 0.99 to 3.41 | met | H, extracted core |
+| TC after trim, 10 mismatch seeds at each of tt, slow and fast | at most 25 ppm/C | 32.9 ppm/C (fast, seed 10); seed 10 at 32.8 (tt) and 32.7 (slow); the other 27 samples 0.87 to 19.0 | missed after three recorded attempts, pending | A, extracted core |
+| TC at codes 0 and 31, slow and fast | at most 25 ppm/C | 3.99 ppm/C (code 31, slow) | met | A, extracted core |
+| VREF at code 16 against 0.900 V, typical | within 0.15% | -0.011% | met | A, extracted core |
+| Untrimmed spread, 40 seeds, slow, 1.62 V, 27 C | mean and 3 sigma within 3.85% | mean +0.11%, 3 sigma 2.50%, so at most 2.61% | met | A, extracted core |
 | Trimmed error, every seed and corner, 27 C | at most 0.15% | 0.146% (fast), 0.140% over the 40 seeds | met | A, extracted core |
 | Trim step and range, every code and corner | 0.27% to 0.31%, beyond -4.5% and +4.5% | 0.2975% to 0.2985%, -4.64% and +4.56% | met | A, extracted core |
 | Start-up, 40 seeds, slow, 0 C, 10 us ramp | at most 30 us | 24.8 us | met | A, extracted core |
-| Start-up, every corner and crossing | at most 30 us | 24.3 us (ff, 1.62 V, 0 C, resistors high) | met | D, E |
-| Release point of the core start-up path | 50% to 95% | 50.2% (ff, 1.62 V, 0 C, resistors high) to 87.6% (ss, 1.98 V, 100 C, resistors low) | met | D, E |
-| Start-up after a 1 us and a 1 ms ramp, from the end of the ramp | at most 20 us | 14.3 us (1 us ramp, slow) | met | A (1 us), D (1 ms) |
-| Start-up on release of power-down | at most 30 us | 19.0 us (ff, 1.62 V, 0 C, resistors high) | met | D, E |
+| Start-up, every corner and crossing | at most 30 us | 24.3 us (ff, 1.62 V, 0 C, resistors high) | met | A, extracted core |
+| Release point of the core start-up path | 50% to 95% | 50.2% (ff, 1.62 V, 0 C, resistors high) to 72.1% | met | A, extracted core |
+| Start-up after a 1 us and a 1 ms ramp, from the end of the ramp | at most 20 us | 14.3 us (1 us ramp, slow) | met | A, extracted core |
+| Start-up on release of power-down | at most 30 us | 19.0 us (ff, 1.62 V, 0 C, resistors high) | met | A, extracted core |
 | Supply current, tt, 1.8 V | at most 40 uA | 35.8 uA | met | A, extracted core |
 | Power-down current, fast, 1.98 V, 100 C | at most 1 uA | 0.24 uA | met | A, extracted core |
 | Power-down current with every pin open through 1 GOhm, fast | at most 1 uA | 0.26 uA | met | A, extracted core |
-| Code of open TRIM pins with PD low | 16 | 16 at every corner and crossing | met | F |
-| PSRR at 1 kHz, 1.62 V, every corner | at least 50 dB | 54.2 dB (ss, resistors low) | met | D |
-| PSRR at 100 kHz, 1.62 V (stretch) | at least 35 dB | 32.7 dB | missed, listed | D |
-| Phase margin of the OTA loop, every corner, 0 C and 100 C, and the two ss crossings | at least 50 degrees | 59.7 degrees (fast) on the corners, 54.2 degrees (ss, 1.98 V, 100 C, resistors low) | met | A, extracted core |
-| Drawn core: DRC, LVS, VBE1 - VBE2 at 27 C | no error, match, 49 to 58.5 mV | clean, match, 51.6 to 55.6 mV | met | G, extracted core |
+| Code of open TRIM pins with PD low | 16 | 16 at every corner | met | A; F for the crossings |
+| PSRR at 1 kHz, 1.62 V, every corner | at least 50 dB | 59.3 dB (fast); 54.2 dB at the crossing ss, resistors low | met | A, extracted core; D |
+| PSRR at 100 kHz, 1.62 V (stretch) | at least 35 dB | 33.1 dB (tt); 32.7 dB at the crossings | missed, listed | A; D |
+| Phase margin of the OTA loop, every corner, 0 C and 100 C, and the two ss crossings | at least 50 degrees | 59.7 degrees (fast, 100 C) on the corners, 54.3 degrees (ss, 1.98 V, 100 C, resistors low) | met | A, extracted core |
+| Drawn core: DRC, LVS, VBE1 - VBE2 at 27 C | no error, match, 49 to 58.5 mV | clean, match, 51.6 to 55.6 mV | met | A (maycurv_core configuration), extracted core |
 | Model against transistors, trim decoder bench, reset test and flow | | not built | pending | |
 
 | Run | What was run |
 |---|---|
-| A | `.ci/run` on a clean clone with an empty HOME, figures read from its run folders while it went on (the run is longer than this record) |
-| B | `signoff sim signoff/maycurv.toml trim --corner tt --samples 0` on the integrated circuit |
-| C | per-bench `signoff sim` runs on the resized core and output before the last start-up and compensation changes (schematic core), in the notes on TC of mismatch samples and core matching |
-| D | per-bench `signoff sim` runs of start-up, func, psrr and loop on the final cells at the corners and crossings, in the notes on start-up settling and the OTA loop at the crossings |
-| E | the crossing rows (`loop_ss_hot`, `loop_ss_res_low`, `startup_ff_cold`, `func_ff_cold`, `startup_cross`) with `signoff sim ... --corner tt` |
+| A | `.ci/run` on a clean clone of commit c5c2677 with an empty HOME: exit 0, SIGNOFF OPEN on maycurv (open: the rows of the next parts and tc_samples), SIGNOFF PASS on maycurv_core, CI wall time 1563 s, of which the spec check of maycurv took 1526 s |
+| D | per-bench `signoff sim` runs of start-up, func, psrr and loop on the final cells at the corners and crossings, before the OTA degeneration change, in the notes on start-up settling and the OTA loop at the crossings |
 | F | `make crossings` and `signoff sim ... pins`, in the crossings note |
-| G | `signoff run signoff/maycurv_core.toml` |
+| H | `signoff sim benches/crossings.toml tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4`, in the crossings note |
 
-The whole `signoff run` of both configurations is longer than the 30 minutes that CI aims at, because each TC sweep takes about 6 minutes on 8 shared cores (note on the TC sweep run time). Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`. The design notes in `doc/notes/` record each failure and the attempts made on it, and `doc/design_review.rst` keeps the review findings with the run that covers each.
+The whole `signoff run` of both configurations takes about 26 minutes on 8 cores (run A). The trim, TC and code benches solve code 16 from nothing and seed every other point of the same sample from it, with a 10 C temperature grid; the note on the TC sweep run time shows that this changes no figure. Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`. The design notes in `doc/notes/` record each failure and the attempts made on it, and `doc/design_review.rst` keeps the review findings with the run that covers each.
 
 ## Pins
 

@@ -45,7 +45,7 @@ The mirror bank and the OTA drift stay over their lines, and the pnp, taps and r
 | 1 | old core | whole `signoff run`, schematic | 31.3 ppm/C at slow, seed 1, 3 of 20 seeds over 25 ppm/C |
 | 2 | new core, taps at 0.897, bank at 1.5 times | `signoff sim signoff/maycurv.toml tc --corner tt`, `slow`, `fast` with `-j 1 --out build/signoff/core-tc`, `core-tc-slow`, `core-tc-fast`, schematic | met at every corner: 20.07 ppm/C at tt (sample 4), 20.86 ppm/C at slow (sample 4), 19.28 ppm/C at fast (sample 4) |
 | 2, whole run | the same, with the final bias, start-up and compensation | `.ci/run` on a clean clone, extracted core | 35.4 ppm/C at tt (sample 10); samples 1 to 9 at 0.9 to 18.9 ppm/C |
-| 3 | OTA degeneration resistors 2.85 x 100 (four times the area), see below | `signoff sim signoff/maycurv.toml tc --corner tt --samples 10 -j 6`, extracted core | 32.8 ppm/C at tt (sample 10); samples 1 to 9 at 0.87 to 17.0 ppm/C; best figure so far |
+| 3 | OTA degeneration resistors 2.85 x 100 (four times the area), see below | `signoff sim signoff/maycurv.toml tc --corner tt --samples 10 -j 6`, extracted core | 32.8 ppm/C at tt (sample 10); samples 1 to 9 at 0.87 to 17.0 ppm/C; best figure so far; in the whole run 32.7 (slow) and 32.9 ppm/C (fast) for seed 10 |
 
 Sample 4 is the worst seed at every corner, followed by sample 7 (17.1, 18.1 and 16.1 ppm/C). The tt run used pin-default stacks of twelve 0.42/20 devices, replaced by fifteen 0.42/16 before the slow and fast runs. The pin defaults sit on the pins only, and the same seeds lead at every corner, so we did not rerun tt. The margin to 25 ppm/C is about 4 ppm/C, so the row has little room for the drawn layout.
 
@@ -95,7 +95,13 @@ Two OTA changes were tried in the same split (OTA draws alone, seeds 1 to 20, tt
 
 The first was taken into maycurv_ota. The second was not: it halves the mirror's W/L, and the mirror would leave saturation at slow (its drain sits 250 mV over the degeneration at tt with 190 mV of overdrive); an L of 40 in one device has no model bin in the kit.
 
-With the change, `signoff sim signoff/maycurv.toml tc --corner tt --samples 10 -j 6` (extracted core, the trim and TC bench of the note on the TC sweep run time) gave 32.8 ppm/C for sample 10 (trim code 23, 0.899941 V at 0 C and 0.902900 V at 100 C), against 35.4 ppm/C before, and 0.87 to 17.0 ppm/C for samples 1 to 9 (2.43 ppm/C nominal). The row is still missed at tt; the slow and fast samples of this design are those of the whole run that the README names.
+With the change, `signoff sim signoff/maycurv.toml tc --corner tt --samples 10 -j 6` (extracted core, the trim and TC bench of the note on the TC sweep run time) gave 32.8 ppm/C for sample 10 (trim code 23, 0.899941 V at 0 C and 0.902900 V at 100 C), against 35.4 ppm/C before, and 0.87 to 17.0 ppm/C for samples 1 to 9 (2.43 ppm/C nominal). The row is still missed at tt. In the clean-clone `.ci/run` of commit c5c2677 (extracted core, 10 seeds at each corner) it is missed by seed 10 alone at every corner:
+
+| Corner | Nominal | Samples, least to most |
+|---|---|---|
+| tt | 2.43 ppm/C | 0.87 to 17.0 ppm/C, and 32.8 ppm/C for seed 10 |
+| slow | 3.24 ppm/C | 0.99 to 19.0 ppm/C, and 32.7 ppm/C for seed 10 |
+| fast | 1.81 ppm/C | 1.48 to 16.1 ppm/C, and 32.9 ppm/C for seed 10 |
 
 ## Out of reach in this design
 
