@@ -93,21 +93,23 @@ TIGHT = "option reltol=1e-6 vntol=1e-10 abstol=1e-15"
 
 
 def read_points(path, count):
-    """Rows that wrdata appended after each operating point: VREF and the probe currents."""
-    try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
-        values = [[float(row[2 * index + 1]) for index in range(1 + len(PROBES))] for row in rows]
-    except (OSError, ValueError, IndexError) as error:
-        sys.exit(f"trim_bench: cannot read {path}: {error}")
-    if len(values) != count:
-        sys.exit(f"trim_bench: {path} holds {len(values)} operating points, not {count}")
+    """Rows that wrdata appended after each operating point: VREF and the probe currents.
+
+    wrdata writes each vector as a pair of columns (scale, value), so the values are the odd columns.
+    """
     names = ["vref_v", *PROBES]
+    try:
+        columns = measure.read_columns(path, 2 * len(names))
+    except measure.MeasureError as error:
+        sys.exit(f"trim_bench: {error}")
+    rows = list(zip(*columns[1:2 * len(names):2]))
+    if len(rows) != count:
+        sys.exit(f"trim_bench: {path} holds {len(rows)} operating points, not {count}")
     return [{name: (abs(value) * 1e6 if name in PROBES else value) for name, value in zip(names, row)}
-            for row in values]
+            for row in rows]
 
 
-def session(env, name, code, steps, nodeset=""):
+def session(env, name, code, steps, nodeset="", saves="", tail=()):
     """Operating points in one ngspice run, one for each step's control lines, in order."""
     table = name + ".txt"
     path = os.path.join(env["SIGNOFF_DIR"], table)
@@ -116,7 +118,7 @@ def session(env, name, code, steps, nodeset=""):
     lines = ["set appendwrite"] + ([TIGHT] if nodeset else [])
     for step in steps:
         lines += [*step, "op", f"wrdata {table} v(vref) {' '.join(PROBES.values())}"]
-    run(env, name, deck(env, code, "\n".join(lines), "", nodeset))
+    run(env, name, deck(env, code, "\n".join([*lines, *tail]), saves, nodeset))
     return read_points(path, len(steps))
 
 
@@ -128,13 +130,8 @@ def start_point(env):
     """Code 16 at 27 C solved from nothing, and the .nodeset lines that its nets give."""
     name = "op_code16"
     dump = os.path.join(env["SIGNOFF_DIR"], name + "_nets.txt")
-    lines = ["option temp=27", "op", f"wrdata {name}.txt v(vref) {' '.join(PROBES.values())}",
-             f"print all > {name}_nets.txt"]
-    path = os.path.join(env["SIGNOFF_DIR"], name + ".txt")
-    if os.path.exists(path):
-        os.remove(path)
-    run(env, name, deck(env, measure.TRIM_MID, "\n".join(lines), "all"))
-    point = read_points(path, 1)[0]
+    point = session(env, name, measure.TRIM_MID, [["option temp=27"]], saves="all",
+                    tail=[f"print all > {name}_nets.txt"])[0]
     guesses = []
     try:
         with open(dump) as handle:
@@ -158,10 +155,10 @@ def operating_points(env, codes, nodeset):
     return dict(zip(codes, session(env, name, codes[0], steps, nodeset)))
 
 
-def check_currents(found, code):
+def check_currents(found, where):
     bad = measure.operating_faults(found)
     if bad:
-        print(f"zero-current or wrong operating point at code {code}: {', '.join(bad)}")
+        print(f"zero-current or wrong operating point at {where}: {', '.join(bad)}")
     return not bad
 
 
@@ -180,7 +177,7 @@ def trim(env):
         code, vref, visited = measure.trim_search(vref_of, start)
     except measure.MeasureError as error:
         sys.exit(f"trim_bench: {error}")
-    healthy = all(check_currents(points[c], c) for c in sorted(points))
+    healthy = all(check_currents(points[c], f"code {c}") for c in sorted(points))
     return middle, code, vref, healthy, nodeset
 
 
@@ -198,12 +195,8 @@ def sweep_tc(env, code, nodeset):
         sys.exit(f"trim_bench: {error}")
     for temperature, voltage in zip(TEMPERATURES, voltages):
         print(f"vref_{temperature}c_code{code}_v = {voltage:.6f}")
-    healthy = True
-    for temperature, point in zip(TEMPERATURES, points):
-        bad = measure.operating_faults(point)
-        if bad:
-            print(f"zero-current or wrong operating point at code {code}, {temperature} C: {', '.join(bad)}")
-            healthy = False
+    healthy = all([check_currents(point, f"code {code}, {temperature} C")
+                   for temperature, point in zip(TEMPERATURES, points)])
     return tc, healthy
 
 
@@ -213,7 +206,7 @@ def codes(env):
     others = [code for code in range(measure.TRIM_CODES) if code != measure.TRIM_MID]
     points = operating_points(env, others, nodeset)
     points[measure.TRIM_MID] = middle
-    healthy = all(check_currents(points[code], code) for code in sorted(points))
+    healthy = all(check_currents(points[code], f"code {code}") for code in sorted(points))
     vref = [points[code]["vref_v"] for code in range(measure.TRIM_CODES)]
     steps = [(upper / lower - 1) * 100 for lower, upper in zip(vref, vref[1:])]
     for name in PROBES:
@@ -242,7 +235,7 @@ def main():
 
     if args.codes:
         middle, nodeset = start_point(env)
-        healthy = check_currents(middle, measure.TRIM_MID)
+        healthy = check_currents(middle, f"code {measure.TRIM_MID}")
         for code in args.codes:
             tc, swept = sweep_tc(env, code, nodeset)
             healthy = healthy and swept

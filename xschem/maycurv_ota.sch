@@ -71,7 +71,7 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 500 400 0 0 {name=RM1 L=100 model=res_high
 C {lab_pin.sym} 500 370 0 0 {name=l33 lab=SM}
 C {lab_pin.sym} 500 430 0 0 {name=l34 lab=DM1}
 C {lab_pin.sym} 480 400 0 0 {name=l35 lab=VSS}
-T {degeneration} 550 380 0 0 0.2 0.2 {}
+T {degeneration, sized as RP1 to RP4} 550 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 620 400 0 0 {name=RM2 L=100 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 620 370 0 0 {name=l36 lab=DM1}
 C {lab_pin.sym} 620 430 0 0 {name=l37 lab=DM2}

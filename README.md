@@ -47,9 +47,9 @@ Every figure below is on transistors: every analog block as its schematic, the d
 | Supply current, tt, 1.8 V | at most 40 uA | 35.8 uA | met | A, extracted core |
 | Power-down current, fast, 1.98 V, 100 C | at most 1 uA | 0.24 uA | met | A, extracted core |
 | Power-down current with every pin open through 1 GOhm, fast | at most 1 uA | 0.26 uA | met | A, extracted core |
-| Code of open TRIM pins with PD low | 16 | 16 at every corner | met | A; F for the crossings |
-| PSRR at 1 kHz, 1.62 V, every corner | at least 50 dB | 59.3 dB (fast); 54.2 dB at the crossing ss, resistors low | met | A, extracted core; D |
-| PSRR at 100 kHz, 1.62 V (stretch) | at least 35 dB | 33.1 dB (tt); 32.7 dB at the crossings | missed, listed | A; D |
+| Code of open TRIM pins with PD low | 16 | 16 at every corner and crossing | met | A and I, extracted core |
+| PSRR at 1 kHz, 1.62 V, every corner | at least 50 dB | 59.3 dB (fast); 54.3 dB at the crossing ss, resistors and capacitors low | met | A and I, extracted core |
+| PSRR at 100 kHz, 1.62 V (stretch) | at least 35 dB | 33.1 dB (tt); 32.7 dB at the crossing ff, resistors and capacitors high | missed, listed | A and I, extracted core |
 | Phase margin of the OTA loop, every corner, 0 C and 100 C, and the two ss crossings | at least 50 degrees | 59.7 degrees (fast, 100 C) on the corners, 54.3 degrees (ss, 1.98 V, 100 C, resistors low) | met | A, extracted core |
 | Drawn core: DRC, LVS, VBE1 - VBE2 at 27 C | no error, match, 49 to 58.5 mV | clean, match, 51.6 to 55.6 mV | met | A (maycurv_core configuration), extracted core |
 | Model against transistors, trim decoder bench, reset test and flow | | not built | pending | |
@@ -57,9 +57,8 @@ Every figure below is on transistors: every analog block as its schematic, the d
 | Run | What was run |
 |---|---|
 | A | `.ci/run` on a clean clone of commit c5c2677 with an empty HOME: exit 0, SIGNOFF OPEN on maycurv (open: the rows of the next parts and tc_samples), SIGNOFF PASS on maycurv_core, CI wall time 1563 s, of which the spec check of maycurv took 1526 s |
-| D | per-bench `signoff sim` runs of start-up, func, psrr and loop on the final cells at the corners and crossings, before the OTA degeneration change, in the notes on start-up settling and the OTA loop at the crossings |
-| F | `make crossings` and `signoff sim ... pins`, in the crossings note |
 | H | `signoff sim benches/crossings.toml tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4`, in the crossings note |
+| I | `signoff sim benches/crossings.toml psrr pins --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4` on commit 518d375 (power-down current with the pins open at most 0.26 uA, VREF off at most 0.0011 mV at the crossings) |
 
 The whole `signoff run` of both configurations takes about 26 minutes on 8 cores (run A). The trim, TC and code benches solve code 16 from nothing and seed every other point of the same sample from it, with a 10 C temperature grid; the note on the TC sweep run time shows that this changes no figure. Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`. The design notes in `doc/notes/` record each failure and the attempts made on it, and `doc/design_review.rst` keeps the review findings with the run that covers each.
 

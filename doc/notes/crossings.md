@@ -73,3 +73,7 @@ With the faster trim and TC bench of that note, and the OTA degeneration of the 
 | ff, 1.98 V, 100 C, resistors and capacitors high | 16 | 0.89992 V | 0.89962 V | 3.41 ppm/C | at most 25 |
 
 Every crossing trims to code 16 and meets the row, and the stretch bar of 10 ppm/C too.
+
+## PSRR and pins after the OTA degeneration change
+
+`signoff sim benches/crossings.toml psrr pins --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4` on commit 518d375 (extracted core): PSRR at 1 kHz and 1.62 V at least 54.3 dB (ss, resistors and capacitors low), met; PSRR at 100 kHz (stretch) 32.7 to 42.7 dB, missed at two crossings (32.7 dB at ff, resistors and capacitors high), as before the change; power-down current with every pin open at most 0.26 uA, VREF off at most 0.0011 mV, and open pins give code 16 at every crossing.
