@@ -5,9 +5,8 @@ module maycurv_trimdec (
     output logic [31:0] sel    // tap switch gates
 );
 
-    always_comb begin
-        if (pd) sel = '1;
-        else    sel = 32'd1 << trim;
-    end
+    // PD is ORed into every tap rather than tested by an if, which would take the running
+    // branch for an unknown PD and show a clean code in simulation where the gates give x.
+    always_comb sel = (32'd1 << trim) | {32{pd}};
 
 endmodule
