@@ -1,0 +1,13 @@
+// Trim decoder that tests PD with an if, for the tests of the reset bench.
+module maycurv_trimdec (
+    input  logic [4:0]  trim,
+    input  logic        pd,
+    output logic [31:0] sel
+);
+
+    always_comb begin
+        if (pd) sel = '1;
+        else    sel = 32'd1 << trim;
+    end
+
+endmodule
