@@ -12,7 +12,7 @@ CONFIGS := signoff/maycurv.toml signoff/maycurv_core.toml
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all views netlist decoder headers split typical test offset crossings layout layout-png counts clean
+.PHONY: all views netlist decoder headers split typical test offset crossings layout layout-png counts logic reset flow clean
 all: typical
 
 views: netlist decoder headers layout split
@@ -82,6 +82,18 @@ $(BUILD)/sim/tt_mm.spice: tools/corner_header.py signoff/maycurv.limits.toml
 $(BUILD)/sim/split/%.spice: $(BUILD)/xschem/%.spice tools/split_netlist.py
 	mkdir -p $(BUILD)/sim/split
 	$(PYTHON) tools/split_netlist.py $< $@
+
+# TRIM DECODER LOGIC
+# Each Icarus bench runs on the RTL and on the synthesised netlist. The flow keeps every output
+# under build/flow.
+logic: decoder
+	$(PYTHON) tools/logic_bench.py logic
+
+reset: decoder
+	$(PYTHON) tools/logic_bench.py reset
+
+flow:
+	bash scripts/flow_trimdec.sh
 
 # TYPICAL RESULTS
 typical: views

@@ -24,7 +24,7 @@ fi
 build/venv/bin/python -c 'import pytest'
 
 # DESIGN TOOLS AND KIT
-for tool in ngspice xschem yosys magic netgen signoff; do
+for tool in ngspice xschem yosys magic netgen signoff iverilog vvp openroad klayout; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: $tool is not on PATH" >&2
         exit 1
@@ -32,6 +32,10 @@ for tool in ngspice xschem yosys magic netgen signoff; do
 done
 if [ ! -d "${PDK_ROOT:-}/sky130A" ]; then
     echo "setup: PDK_ROOT does not hold sky130A" >&2
+    exit 1
+fi
+if [ ! -f "${FLOW_HOME:-}/Makefile" ]; then
+    echo "setup: FLOW_HOME does not hold the OpenROAD flow scripts" >&2
     exit 1
 fi
 echo "setup: tools, kit and test interpreter are in place"
