@@ -27,15 +27,20 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	test -s $@
 
 # TRIM DECODER
-decoder: $(BUILD)/trimdec/maycurv_trimdec.spice
+# The whole-circuit benches simulate the decoder as the flow routes it, port buffers included.
+# Yosys's own netlist serves the gate-level Icarus benches.
+decoder: $(BUILD)/trimdec/maycurv_trimdec.spice $(BUILD)/trimdec/maycurv_trimdec.v
 
 $(BUILD)/trimdec/maycurv_trimdec.v: rtl/maycurv_trimdec.sv scripts/synth_trimdec.ys
 	mkdir -p $(BUILD)/trimdec
 	cp $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(BUILD)/trimdec/tt.lib
 	TMPDIR=/tmp yosys -q -l $(BUILD)/trimdec/synth.log scripts/synth_trimdec.ys
 
-$(BUILD)/trimdec/maycurv_trimdec.spice: $(BUILD)/trimdec/maycurv_trimdec.v tools/verilog_to_spice.py
-	$(PYTHON) tools/verilog_to_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice $@
+$(BUILD)/trimdec/maycurv_trimdec.spice: rtl/maycurv_trimdec.sv flow/config.mk flow/maycurv_trimdec.sdc \
+		flow/sta.tcl flow/routed_netlist.tcl scripts/flow_trimdec.sh tools/logic_bench.py tools/verilog_to_spice.py
+	mkdir -p $(BUILD)/trimdec
+	bash scripts/flow_trimdec.sh $(BUILD)/trimdec/flow > $(BUILD)/trimdec/flow.log
+	cp $(BUILD)/trimdec/flow/maycurv_trimdec_routed.spice $@
 
 # DESIGN-TIME CORNER HEADERS
 headers: $(BUILD)/sim/tt.spice $(BUILD)/sim/slow.spice $(BUILD)/sim/fast.spice

@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
 # Trim decoder through the stock OpenROAD flow, then timing at the slow and fast corners.
+# The optional argument is the flow's work folder under the project (default build/flow).
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
-work=$root/build/flow
+work=$root/${1:-build/flow}
 results=$work/results/sky130hd/maycurv_trimdec/base
 flow=(make -C "${FLOW_HOME:?FLOW_HOME is not set}" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
 
@@ -23,7 +24,7 @@ rm -rf "$work"
 mkdir -p "$work"
 if ! "${flow[@]}" NUM_CORES=2 > "$work/flow.log" 2>&1; then
     tail -n 20 "$work/flow.log" >&2
-    echo "flow_trimdec: the flow failed; see build/flow/flow.log" >&2
+    echo "flow_trimdec: the flow failed; see $work/flow.log" >&2
     exit 1
 fi
 
@@ -38,7 +39,7 @@ for corner in slow fast; do
     fi
     if ! STA_LIB=$lib STA_RESULTS=$results STA_SDC=$root/flow/maycurv_trimdec.sdc \
             openroad -exit -no_init -threads 1 flow/sta.tcl > "$work/sta_$corner.log" 2>&1; then
-        echo "flow_trimdec: timing at $corner failed; see build/flow/sta_$corner.log" >&2
+        echo "flow_trimdec: timing at $corner failed; see $work/sta_$corner.log" >&2
         exit 1
     fi
 done
@@ -46,7 +47,7 @@ done
 # ROUTED NETLIST AS SPICE
 if ! ROUTED_RESULTS=$results ROUTED_VERILOG=$work/maycurv_trimdec_routed.v \
         openroad -exit -no_init -threads 1 flow/routed_netlist.tcl > "$work/routed_netlist.log" 2>&1; then
-    echo "flow_trimdec: the routed netlist was not written; see build/flow/routed_netlist.log" >&2
+    echo "flow_trimdec: the routed netlist was not written; see $work/routed_netlist.log" >&2
     exit 1
 fi
 python3 tools/logic_bench.py routed-spice "$work/maycurv_trimdec_routed.v" \
