@@ -12,10 +12,10 @@ CONFIGS := signoff/maycurv.toml signoff/maycurv_core.toml
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all views netlist decoder headers split typical test offset crossings layout layout-png counts clean
+.PHONY: all views netlist decoder headers split model model-records typical test offset crossings layout layout-png counts clean
 all: typical
 
-views: netlist decoder headers layout split
+views: netlist decoder headers layout split model
 
 # LEAF CELLS
 netlist: $(CELLS:%=$(BUILD)/xschem/%.spice)
@@ -36,6 +36,14 @@ $(BUILD)/trimdec/maycurv_trimdec.v: rtl/maycurv_trimdec.sv scripts/synth_trimdec
 
 $(BUILD)/trimdec/maycurv_trimdec.spice: $(BUILD)/trimdec/maycurv_trimdec.v tools/verilog_to_spice.py
 	$(PYTHON) tools/verilog_to_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice $@
+
+# VERILOG-A MODEL
+model: $(BUILD)/model/maycurv.osdi
+
+$(BUILD)/model/maycurv.osdi: model/maycurv.va
+	mkdir -p $(BUILD)/model
+	openvaf $< -o $@
+	test -s $@
 
 # DESIGN-TIME CORNER HEADERS
 headers: $(BUILD)/sim/tt.spice $(BUILD)/sim/slow.spice $(BUILD)/sim/fast.spice
@@ -82,6 +90,16 @@ $(BUILD)/sim/tt_mm.spice: tools/corner_header.py signoff/maycurv.limits.toml
 $(BUILD)/sim/split/%.spice: $(BUILD)/xschem/%.spice tools/split_netlist.py
 	mkdir -p $(BUILD)/sim/split
 	$(PYTHON) tools/split_netlist.py $< $@
+
+# MODEL RECORDS
+# Outside sign-off: the model bench at every corner, then the fitted model alone over every
+# code, temperature and supply. The results, misses too, are kept in the note on the model records.
+MODEL_CORNERS := tt,slow,fast
+model-records: views
+	mkdir -p $(BUILD)/model
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j 2 --out $(BUILD)/model/signoff \
+	    2>&1 | tee $(BUILD)/model/signoff.log; test $${PIPESTATUS[0]} -le 1
+	$(PYTHON) tools/model_records.py $(BUILD)/model/signoff/spec/model $(BUILD)/model/records
 
 # TYPICAL RESULTS
 typical: views
