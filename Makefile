@@ -5,17 +5,18 @@ TEST_PYTHON := build/venv/bin/python
 BUILD := build
 CELLS := maycurv_core maycurv_ota maycurv_bias maycurv_startup maycurv_out
 BENCHES := trim codes tc tc_ends startup startup_1us startup_1ms func pins psrr loop \
-    startup_cross loop_ss_hot loop_ss_res_low startup_ff_cold func_ff_cold logic reset flow
+    startup_cross loop_ss_hot loop_ss_res_low startup_ff_cold func_ff_cold model logic reset flow
 CONFIG := signoff/maycurv.toml
 CORE_BENCHES := core_dvbe
 CONFIGS := signoff/maycurv.toml signoff/maycurv_core.toml
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all views netlist decoder headers split typical test offset crossings layout layout-png counts logic reset flow clean
+.PHONY: all views netlist decoder headers split model model-records typical test offset crossings layout layout-png counts \
+    logic reset flow clean
 all: typical
 
-views: netlist decoder headers layout split
+views: netlist decoder headers layout split model
 
 # LEAF CELLS
 netlist: $(CELLS:%=$(BUILD)/xschem/%.spice)
@@ -41,6 +42,14 @@ $(BUILD)/trimdec/maycurv_trimdec.spice: rtl/maycurv_trimdec.sv flow/config.mk fl
 	mkdir -p $(BUILD)/trimdec
 	bash scripts/flow_trimdec.sh $(BUILD)/trimdec/flow > $(BUILD)/trimdec/flow.log
 	cp $(BUILD)/trimdec/flow/maycurv_trimdec_routed.spice $@
+
+# VERILOG-A MODEL
+model: $(BUILD)/model/maycurv.osdi
+
+$(BUILD)/model/maycurv.osdi: model/maycurv.va
+	mkdir -p $(BUILD)/model
+	openvaf $< -o $@
+	test -s $@
 
 # DESIGN-TIME CORNER HEADERS
 headers: $(BUILD)/sim/tt.spice $(BUILD)/sim/slow.spice $(BUILD)/sim/fast.spice
@@ -99,6 +108,16 @@ reset: decoder
 
 flow:
 	bash scripts/flow_trimdec.sh
+
+# MODEL RECORDS
+# Outside sign-off: the model bench at every corner, then the fitted model alone over every
+# code, temperature and supply. The results, misses too, are kept in the note on the model records.
+MODEL_CORNERS := tt,slow,fast
+model-records: views
+	mkdir -p $(BUILD)/model
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j 2 --out $(BUILD)/model/signoff \
+	    2>&1 | tee $(BUILD)/model/signoff.log; test $${PIPESTATUS[0]} -le 1
+	$(PYTHON) tools/model_records.py $(BUILD)/model/signoff/spec/model $(BUILD)/model/records
 
 # TYPICAL RESULTS
 typical: views

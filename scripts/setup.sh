@@ -24,7 +24,7 @@ fi
 build/venv/bin/python -c 'import pytest'
 
 # DESIGN TOOLS AND KIT
-for tool in ngspice xschem yosys magic netgen signoff iverilog vvp openroad klayout; do
+for tool in ngspice xschem yosys magic netgen signoff iverilog vvp openroad klayout openvaf; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: $tool is not on PATH" >&2
         exit 1
