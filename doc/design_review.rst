@@ -69,13 +69,19 @@ Findings
      - R1/R3 = XTI - 1 ignores Q3's real emitter current and the resistor TC.
      - moderate
      - Q3's ratio and R1/R3 taken from a recorded TC sweep at tt.
-     - The curvature sweep note; rows ``tc_typ`` and ``model`` (the model is still to come).
+     - The curvature sweep note; row ``tc_typ``; row ``model`` (bench ``model``), in which the
+       Verilog-A model takes Q3's real emitter current and the resistors' body and head
+       from block benches and must follow the whole circuit within 0.5 mV at every corner;
+       the planted fault ``curvature_stack_open`` (one curvature stack off Q3) fails it.
    * - R8
      - An open PD or TRIM pin drifts to mid-rail and the input stages draw tens of uA.
      - moderate
      - Weak pull-up on PD and weak pulls of TRIM to code 16.
-     - Rows ``ipd``, ``ipd_open``, ``vref_off_open`` and ``open_code`` (pins through 1 GOhm).
-       The Icarus reset test with PD and TRIM at z is still to come.
+     - Rows ``ipd``, ``ipd_open``, ``vref_off_open`` and ``open_code`` (pins through 1 GOhm);
+       row ``reset`` (bench ``reset``), the Icarus reset test behind a model of the pin
+       defaults with PD and TRIM open, driven unknown, and PD asserted over an unknown
+       TRIM, on the RTL and the gate netlist. It found the RTL optimistic for an unknown
+       PD (note on the decoder with an unknown PD).
    * - R9
      - A 15 us settling target cannot be met after a 10 us ramp.
      - moderate
@@ -88,7 +94,10 @@ Findings
        rerun 40 seeds at three corners.
      - moderate
      - Budget split updated; faults are aimed at rows without samples.
-     - Row ``ipd``; CI wall time printed by ``.ci/run``.
+     - Row ``ipd`` with the decoder as the flow routes it (85 cells, 38 of them port
+       buffers); the four planted faults name rows without samples (``model``,
+       ``startup_release``, ``logic`` and the core's LVS); CI wall time printed by
+       ``.ci/run``.
    * - S1
      - Tap, mirror, resistor and pnp mismatch tilt the trimmed TC, and no row runs TC on
        mismatch seeds.

@@ -76,7 +76,7 @@ VREF(c) = 0.900 V x 1.00298^(c - 16) at the typical corner. Each sample is trimm
 
 ## Build and test
 
-The project needs ngspice, xschem, Yosys (with its built-in `read_slang`), Magic, Netgen, Python 3, the SKY130 kit under `$PDK_ROOT` and `signoff`, the sign-off command that judges every figure against the specification. `scripts/setup.sh` installs the Debian packages that a fresh machine lacks (make, patch, rsync, python3-venv) and puts pytest into a virtual environment under `build/`, because the distribution's Python is externally managed. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+The project needs ngspice, xschem, Yosys (with its built-in `read_slang`), Magic, Netgen, Icarus Verilog, OpenVAF, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Python 3, the SKY130 kit under `$PDK_ROOT` and `signoff`, the sign-off command that judges every figure against the specification. `scripts/setup.sh` installs the Debian packages that a fresh machine lacks (make, patch, rsync, python3-venv), puts pytest and matplotlib into a virtual environment under `build/`, because the distribution's Python is externally managed, and stops if a tool or the kit is missing. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 Main job (builds every view and prints the typical figure of every bench at tt, without mismatch samples; a missed row is reported and the next bench still runs):
 
@@ -96,6 +96,11 @@ Other targets:
 | `make crossings` | runs the loop, PSRR, start-up, power-down, pin and TC benches at the crossings of `benches/crossings.toml`, outside sign-off (results in the crossings note) |
 | `make split` | writes the netlist copies that the mismatch-split testbench switches by group |
 | `make offset` | the offset sensitivity case (1 mV in series with the OTA input at tt) |
+| `make model` | compiles the Verilog-A model `model/maycurv.va` with OpenVAF (`build/model/maycurv.osdi`) |
+| `make model-records` | runs the model bench at tt, slow and fast, then the fitted model over every code, temperature and supply (results in the note on the model records) |
+| `make decoder` | synthesises the trim decoder for the Icarus benches and runs it through the OpenROAD flow for the whole-circuit benches, which simulate the routed netlist |
+| `make logic`, `make reset`, `make flow` | the decoder's self-checking bench, its reset test and its flow with timing at slow and fast |
+| `make plots` | runs the benches behind the datasheet's plots and redraws them in `doc/img/` (`JOBS=N` sets the parallel runs) |
 
 ## Layout of the repository
 
@@ -104,8 +109,11 @@ Other targets:
 | `xschem/` | leaf cells (schematics and symbols); `maycurv_out` is written by `tools/gen_out.py`, the others are drawn by hand |
 | `spice/` | hand-written top cell |
 | `layout/` | Magic script of the drawn core |
-| `rtl/`, `scripts/` | trim decoder and its synthesis script |
-| `benches/` | whole-circuit testbenches; `benches/blocks/` holds the block testbenches used during design |
-| `tools/` | measurements (box-method TC, PSRR, trim search), command benches, corner headers, netlist conversion, the output generator and the unit count of the core |
+| `rtl/`, `scripts/` | trim decoder, its synthesis script and the flow script |
+| `flow/` | the decoder's flow configuration, constraints and timing script |
+| `model/` | Verilog-A model of the whole reference |
+| `benches/` | whole-circuit testbenches; `benches/logic/` holds the decoder's Icarus benches and the pin-default model, `benches/blocks/` the block testbenches used during design |
+| `tools/` | measurements (box-method TC, PSRR, trim search), command benches (trim, TC, model, logic), corner headers, netlist conversion, the output generator, the unit count of the core and the plots |
 | `signoff/` | configurations (whole circuit and drawn core), the locked limits and the pending list |
-| `doc/` | design review, design notes and the layout picture |
+| `tests/` | unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, design notes, plots and the layout picture |
