@@ -12,7 +12,7 @@ CONFIGS := signoff/maycurv.toml signoff/maycurv_core.toml
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all views netlist decoder headers split typical test offset crossings layout layout-png counts clean
+.PHONY: all views netlist decoder headers split typical test offset crossings layout layout-png counts plots clean
 all: typical
 
 views: netlist decoder headers layout split
@@ -100,6 +100,32 @@ crossings: views
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	    --out $(BUILD)/crossings/signoff 2>&1 | tee $(BUILD)/crossings/run.log; \
 	test $${PIPESTATUS[0]} -le 1
+
+# DATASHEET PLOTS
+# signoff exits 1 for a missed row as well as for a run that gave no figure, and tc_samples is
+# a missed row, so only a status above 1 or an unmeasured figure stops the plots. plots.py then
+# checks every curve that it reads.
+JOBS ?= 2
+PLOTS := $(BUILD)/plots
+TC_SAMPLES := 10
+PLOT_CORNERS := tt,slow,fast
+
+define plot_sim
+signoff sim $(CONFIG) $(1) --corner $(2) --samples $(3) -j $(JOBS) --out $(PLOTS)/$(1) 2>&1 \
+    | tee $(PLOTS)/$(1).log; status=$${PIPESTATUS[0]}; \
+    if [ $$status -gt 1 ] || grep -q 'not measured' $(PLOTS)/$(1).log; then \
+        echo "plots: the $(1) runs in $(PLOTS)/$(1) did not all give their figures" >&2; exit 1; fi
+endef
+
+plots: views layout-png
+	rm -rf $(PLOTS)
+	mkdir -p $(PLOTS)
+	$(call plot_sim,tc,$(PLOT_CORNERS),$(TC_SAMPLES))
+	$(call plot_sim,codes,tt,0)
+	$(call plot_sim,psrr,$(PLOT_CORNERS),0)
+	$(call plot_sim,startup,slow,0)
+	$(call plot_sim,loop,tt,0)
+	$(TEST_PYTHON) tools/plots.py $(PLOTS) doc/img --samples $(TC_SAMPLES)
 
 # TESTS AND SIGN-OFF
 test: views counts

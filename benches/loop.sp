@@ -60,6 +60,7 @@ let ti = i(vinj)/(1 - i(vinj))
 let loop = ({ac1.tv}*ti - 1)/({ac1.tv} + ti + 2)
 let loop_db = db(loop)
 let loop_deg = cph(loop)*180/pi
+wrdata loop_ac.txt loop_db loop_deg
 
 let ugf_hz = -1
 let pm_deg = -999

@@ -17,8 +17,9 @@ xdut vdd 0 vref pd trim4 trim3 trim2 trim1 trim0 maycurv
 
 .control
 set num_threads=1
-save v(vref) @m.xdut.xinner.xout.xma.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id]
+save v(vdd) v(vref) @m.xdut.xinner.xout.xma.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id]
 tran 20n 80u 0 50n
+wrdata startup_tran.txt v(vdd) v(vref)
 
 * SETTLING
 let last = length(time) - 1

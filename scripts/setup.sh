@@ -14,14 +14,14 @@ if [ ${#missing[@]} -gt 0 ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -q "${missing[@]}"
 fi
 
-# TEST INTERPRETER
-# The distribution's python3 is externally managed, so pytest goes into a virtual environment.
-if ! build/venv/bin/python -c 'import pytest' 2>/dev/null; then
-    rm -rf build/venv
-    python3 -m venv build/venv
-    build/venv/bin/python -m pip install -q --disable-pip-version-check pytest
+# TEST AND PLOT INTERPRETER
+# The distribution's python3 is externally managed, so pytest and matplotlib go into a virtual
+# environment.
+if ! build/venv/bin/python -c 'import pytest, matplotlib' 2>/dev/null; then
+    [ -x build/venv/bin/python ] || python3 -m venv build/venv
+    build/venv/bin/python -m pip install -q --disable-pip-version-check pytest matplotlib
 fi
-build/venv/bin/python -c 'import pytest'
+build/venv/bin/python -c 'import pytest, matplotlib'
 
 # DESIGN TOOLS AND KIT
 for tool in ngspice xschem yosys magic netgen signoff; do
@@ -34,4 +34,4 @@ if [ ! -d "${PDK_ROOT:-}/sky130A" ]; then
     echo "setup: PDK_ROOT does not hold sky130A" >&2
     exit 1
 fi
-echo "setup: tools, kit and test interpreter are in place"
+echo "setup: tools, kit and the test and plot interpreter are in place"

@@ -209,6 +209,8 @@ def codes(env):
     healthy = all(check_currents(points[code], f"code {code}") for code in sorted(points))
     vref = [points[code]["vref_v"] for code in range(measure.TRIM_CODES)]
     steps = [(upper / lower - 1) * 100 for lower, upper in zip(vref, vref[1:])]
+    with open(os.path.join(env["SIGNOFF_DIR"], "codes_vref.txt"), "w") as handle:
+        handle.writelines(f"{code} {value:.9g}\n" for code, value in enumerate(vref))
     for name in PROBES:
         print(f"{name} = {middle[name]:.4g}")
     values = {
