@@ -201,7 +201,7 @@ def save(figure, path):
 
 
 def plot_tc(root, samples, labels, path):
-    figure, axes = plt.subplots(1, len(CORNERS), figsize=(9, 4.2), sharey=True, layout="constrained")
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(9, 4.5), sharey=True, layout="constrained")
     folders = []
     for axis, corner in zip(axes, CORNERS):
         seeds = {}
@@ -216,16 +216,17 @@ def plot_tc(root, samples, labels, path):
         temperatures, volts, code, tc = tc_curve(folder)
         folders.append(folder)
         axis.plot(temperatures, [v * 1e3 for v in volts], color="tab:blue", linewidth=2, marker="o",
-                  markersize=3, label=f"nominal, code {code}")
+                  markersize=3, label="nominal")
         high = worst(seeds)
         low = worst({seed: -value for seed, value in seeds.items()})
-        axis.set_title(f"{', '.join(labels[corner][:2] + labels[corner][3:])}\nnominal {tc:.2f} ppm/C\n"
+        axis.set_title(f"{', '.join(labels[corner][:2] + labels[corner][3:])}\nnominal {tc:.2f} ppm/C at code {code}\n"
                        f"seeds {seeds[low]:.2f} to {seeds[high]:.1f} ppm/C (seed {high})", fontsize=8.5)
         axis.set_xlabel("Temperature (C)")
         axis.set_xticks(range(0, 101, 25))
         axis.grid(True, color="0.9")
     axes[0].set_ylabel("VREF (mV)")
-    axes[0].legend(fontsize=8, loc="upper right")
+    handles, names = axes[0].get_legend_handles_labels()
+    figure.legend(handles, names, fontsize=8, loc="outside lower center", ncols=2)
     figure.suptitle(f"VREF after trim at 27 C, nominal and {samples} mismatch seeds at each corner", fontsize=10)
     return save(figure, path), folders
 
