@@ -29,12 +29,12 @@ def write_tc(folder, code=17, curve=bow, tc=2.222, probes=HEALTHY, temperatures=
         handle.writelines(lines)
 
 
-def write_codes(folder, ratio=1.003):
+def write_codes(folder, ratio=1.003, step_min_pct=0.2979):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "codes_vref.txt"), "w") as handle:
         handle.writelines(f"{code} {0.9 * ratio ** (code - 16):.9g}\n" for code in range(32))
     with open(os.path.join(folder, "command.log"), "w") as handle:
-        handle.write(HEALTHY)
+        handle.write(HEALTHY + f"step_min_pct = {step_min_pct}\nstep_max_pct = 0.3\n")
 
 
 def write_psrr(folder, gain_at, log=HEALTHY):
@@ -131,6 +131,12 @@ def test_codes_curve(tmp_path):
     assert volts[16] == pytest.approx(0.9)
     assert volts[17] / volts[16] == pytest.approx(1.003, abs=1e-7)
     assert volts[0] < volts[31]
+
+
+def test_codes_curve_refuses_a_code_off_its_working_point(tmp_path):
+    write_codes(tmp_path, step_min_pct=-1.0)
+    with pytest.raises(PlotError, match="command.log"):
+        plots.codes_curve(str(tmp_path))
 
 
 @pytest.mark.parametrize("case", ["short", "swapped", "garbled", "missing"])

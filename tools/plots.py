@@ -122,7 +122,10 @@ def codes_curve(folder):
     if any(not math.isfinite(volt) or volt <= 0 for volt in volts):
         raise PlotError(f"{path}: VREF is not positive at every code")
     log = os.path.join(folder, "command.log")
-    check_operating_point(log_figures(log), log)
+    figures = log_figures(log, ["step_min_pct"])
+    check_operating_point(figures, log)
+    if figures["step_min_pct"] <= 0:
+        raise PlotError(f"{log}: step_min_pct = {figures['step_min_pct']}, a code was not at its working point")
     return [int(code) for code in codes], volts
 
 
