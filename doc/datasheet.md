@@ -2,7 +2,7 @@
 
 maycurv is a 0.900 V curvature-compensated bandgap reference for SKY130. It runs from one supply of 1.62 to 1.98 V, drives a 10 pF load and is trimmed at 27 C by a 5-bit code in steps of about 0.3%.
 
-The core works in current mode. An OTA holds two pnp_05v5 branches of 12 and 96 units at the same voltage through a cascoded PMOS mirror, so the branch current is the sum of a PTAT and a CTAT part and is flat to first order. A mirror copy of that current flows through R_OUT and a 32-tap ladder, and VREF is taken at the top of the ladder. The output therefore sits at 0.9 V without the 1.25 V headroom of a voltage-mode bandgap. A third pnp, fed by a flat current, draws a correction current through R3 and R4 that cancels the bow of VBE (the subtracting-current technique). A self-biased current generator feeds the OTA and the mirrors, and a start-up cell senses the bias and branch currents and injects until they pass a fixed share of their working values.
+The core works in current mode. An OTA holds two pnp_05v5 branches of 12 and 96 units at the same voltage through a cascoded PMOS mirror, so the branch current is the sum of a PTAT and a CTAT part and is flat to first order. A mirror copy of that current flows through R_OUT and a 32-tap ladder, and VREF is taken at the top of the ladder. The output therefore sits at 0.9 V without the 1.25 V headroom of a voltage-mode bandgap. A third pnp, fed by a flat current, draws a correction current through R3 and R4 that cancels the bow of VBE (the subtracting-current technique). A self-biased current generator feeds the OTA and the cascode gates, and a start-up cell senses the bias and branch currents and injects until they pass a fixed share of their working values.
 
 The pnp array and the core resistors form the only drawn block (312.6 x 359.0 um, common centroid, with dummies). The trim decoder is synthesised to sky130_fd_sc_hd cells. Every other block is a transistor schematic.
 
@@ -52,7 +52,7 @@ A temperature sweep covers 0 to 100 C at the corner's transistors, resistors and
 | PSRR at 1 kHz | 1.62 V, every corner | 59.3 | 61.7 | 61.8 | dB | A, P |
 | PSRR at 1 kHz | 1.62 V, the four crossings | 54.3 | | | dB | I |
 | PSRR at 100 kHz | 1.62 V, every corner | 33.1 | 33.1 | 34.4 | dB | A, P |
-| Phase margin of the OTA loop | every corner at 0 and 100 C | 59.7 | 65.5 | | deg | A, P |
+| Phase margin of the OTA loop | every corner, and each at 0 and 100 C | 59.7 | 65.5 | | deg | A, P |
 | Phase margin of the OTA loop | ss, R and C low, at 1.98 V and 100 C and at 1.62 V and 0 C | 54.3 | | | deg | A |
 | Loop crossover frequency | tt | | 157 | | kHz | P |
 | Start-up from a 10 us ramp, settled within 1% | slow, 40 seeds | | 23.4 | 24.8 | us | A, P |
@@ -61,17 +61,13 @@ A temperature sweep covers 0 to 100 C at the corner's transistors, resistors and
 | Release point of the core start-up path, against the working branch current | every corner and crossing | 50.2 | 62.4 (slow) | 72.1 | % | A, P |
 | Start-up on release of power-down | every corner and crossing | | | 19.0 | us | A |
 | Code of open TRIM pins, PD low | every corner and crossing | 16 | 16 | 16 | | A, I |
+| Verilog-A model against the transistors, VREF over 0 to 100 C | every corner | | not yet measured | | mV | |
+| Trim decoder, self-checking bench and reset test with PD and TRIM unknown | | | not yet measured | | | |
+| Trim decoder, routed DRC violations and slack at slow and fast | | | not yet measured | | | |
 
 The TC of the mismatch seeds is the one row that misses its limit of 25 ppm/C. Seed 10 gives 32.8 ppm/C at tt, 32.7 at slow and 32.9 at fast, and the other 27 samples lie between 0.87 and 19.0 ppm/C. Three recorded attempts did not close it, and the row stays on the project's pending list. PSRR at 100 kHz is a stretch goal of 35 dB and is also missed (32.7 dB at the crossing ff with resistors and capacitors high, run I).
 
-The following rows are not yet measured, because their benches are not built:
-
-| Parameter | Source |
-|---|---|
-| Verilog-A model against the transistors, VREF from 0 to 100 C | model |
-| Trim decoder, self-checking bench | logic |
-| Trim decoder, reset test with PD and TRIM unknown | logic |
-| Trim decoder, routed DRC violations and slack at slow and fast | flow |
+The model, the decoder's bench and reset test and its flow are not built yet, so their rows are not yet measured.
 
 ## Trim
 
@@ -100,7 +96,7 @@ at the typical corner. The step next to 0.900 V is then about 0.3% of 0.900 V fo
 | 14 | 01110 | 0.8947 | 30 | 11110 | 0.9383 |
 | 15 | 01111 | 0.8973 | 31 | 11111 | 0.9411 |
 
-Each part is trimmed once at 27 C, with VREF loaded only by its 10 pF and the measuring instrument's input (see the application notes):
+Each part is trimmed once at 27 C. VREF is read through a buffer or an input of at least 10 GOhm, because its source resistance of about 250 kOhm would otherwise move the reading by more than 0.0025%. The search is:
 
 1. Power up with PD low and code 16, and measure VREF.
 2. Predict the code as 16 + round(ln(0.900 V / VREF) / ln(1.00298)), clipped to 0 to 31.
