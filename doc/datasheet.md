@@ -154,6 +154,6 @@ Each plot is remade by `make plots` from the run folders of run P. Every curve c
 | A | `.ci/run` on a clean clone of commit c2537df with an empty HOME, the run of the results table of the README | schematics, extracted core |
 | H | `signoff sim benches/crossings.toml tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4`, in the crossings note | schematics, extracted core |
 | I | `signoff sim benches/crossings.toml psrr pins --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4` on commit 518d375 | schematics, extracted core |
-| P | `make plots JOBS=2` with the benches of commit 37ca531: `signoff sim signoff/maycurv.toml BENCH --corner C --samples N -j 2` for tc (tt, slow and fast, 10 seeds), codes (tt), psrr (tt, slow and fast), startup (slow) and loop (tt), 2079 s on 2 cores | schematics, extracted core |
+| P | `make plots JOBS=2` with the benches of commit 37ca531: `signoff sim signoff/maycurv.toml BENCH --corner C --samples N -j 2` for tc (tt, slow and fast, 10 seeds), codes (tt), psrr (tt, slow and fast), startup (slow) and loop (tt), 2079 s on 2 cores; `bash scripts/setup.sh` and `make plots JOBS=2` on a clean clone of commit dc35392 made the same PNG files, byte for byte, in 1774 s | schematics, extracted core |
 
 Where runs A and P give the same figure, they agree to the digits shown.
