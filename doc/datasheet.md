@@ -4,7 +4,7 @@ maycurv is a 0.900 V curvature-compensated bandgap reference for SKY130. It runs
 
 The core works in current mode. An OTA holds two pnp_05v5 branches of 12 and 96 units at the same voltage through a cascoded PMOS mirror, so the branch current is the sum of a PTAT and a CTAT part and is flat to first order. A mirror copy of that current flows through R_OUT and a 32-tap ladder, and VREF is taken at the top of the ladder. The output therefore sits at 0.9 V without the 1.25 V headroom of a voltage-mode bandgap. A third pnp, fed by a flat current, draws a correction current through R3 and R4 that cancels the bow of VBE (the subtracting-current technique). A self-biased current generator feeds the OTA and the cascode gates, and a start-up cell senses the bias and branch currents and injects until they pass a fixed share of their working values.
 
-The pnp array and the core resistors form the only drawn block (312.6 x 359.0 um, common centroid, with dummies). The trim decoder is synthesised to sky130_fd_sc_hd cells. Every other block is a transistor schematic.
+The pnp array and the core resistors form the only drawn block (312.6 x 359.0 um, common centroid, with dummies). The trim decoder is written in SystemVerilog and placed and routed in sky130_fd_sc_hd cells by the OpenROAD flow. Every other block is a transistor schematic.
 
 ## Pins
 
@@ -20,7 +20,7 @@ PD and TRIM are static CMOS inputs referred to VDD and VSS.
 
 ## Electrical characteristics
 
-Every figure in this section is simulated on transistors in ngspice: every analog block as its schematic, the decoder as sky130_fd_sc_hd cells and the core as its extracted layout (capacitance only). No figure is measured on silicon. The runs are listed at the end of this datasheet.
+Every figure in this section is simulated on transistors in ngspice: every analog block as its schematic, the decoder as its routed netlist of sky130_fd_sc_hd cells and the core as its extracted layout (capacitance only). No figure is measured on silicon. The runs are listed at the end of this datasheet.
 
 The sign-off corners are:
 
@@ -111,6 +111,18 @@ The ladder rises monotonically with the code, so the walk ends on the nearest co
 With PD high, or PD left open, the bias, OTA, start-up and output blocks are off and the decoder turns on every tap switch, so VREF is held at VSS through R_OUT. Only the weak pin defaults and leakage then draw current (at most 0.26 uA at fast, run A).
 
 The start-up cell needs no external signal. During the supply ramp a capacitor from VDD kicks the bias loop, and a second one from the inverted PD signal does the same when power-down is released. The core path injects into the summing node while a scaled copy of the branch current is low, and lets go when the branch current has reached 50.2 to 72.1% of its working value (run A). VREF then settles with the output pole of R_OUT and the 10 pF load. From a 10 us ramp at slow, VREF is within 1% of its final value 23.4 us after the ramp starts (run P), and within 24.8 us for every one of the 40 seeds (run A). On release of power-down it settles within 19.0 us at every corner and crossing.
+
+## Behavioural model
+
+`model/maycurv.va` is a Verilog-A model of the whole reference with the IP's pins, for system simulation. `make model` compiles it with OpenVAF, and ngspice loads it as an OSDI device:
+
+    .model maycurv_model maycurv
+    nref vdd vss vref pd trim4 trim3 trim2 trim1 trim0 maycurv_model
+    .control
+    pre_osdi build/model/maycurv.osdi
+    .endc
+
+The model computes VREF from the core's equations at the simulator's temperature: each pnp unit by the Gummel-Poon law with the kit's XTI and EG, the PTAT term of Q1 and Q2, the curvature current through R3 and R4 with Q3's real emitter current, res_high_po strips whose heads have no TC, the bank ratios, the OTA offset, the ladder and its tap switch. Its defaults are the fit at tt. The `model` bench fits every parameter from block benches at each corner and writes them to `model_parameters.json` in its run folder. VREF is a current source into R_OUT, so the output sees the source resistance of the real block with its 10 pF load, and PD high holds VREF at VSS. The model holds no start-up, no small-signal supply gain and no supply current of the OTA, bias and start-up cells.
 
 ## Application notes
 
