@@ -142,13 +142,18 @@ def psrr_curve(folder):
     return frequencies, [-20 * math.log10(gain) for gain in gains], *spots
 
 
+def paired_columns(path, axis):
+    """Two vectors written by one wrdata: (axis, first, second), on one rising axis."""
+    points, first, second_points, second = columns(path, 4)[:4]
+    if points != second_points:
+        raise PlotError(f"{path}: the two vectors are on different {axis} points")
+    check_rising(points, axis, path)
+    return points, first, second
+
+
 def startup_curve(folder):
     """Supply and VREF against time: (seconds, VDD, VREF, settling time in us)."""
-    path = os.path.join(folder, "startup_tran.txt")
-    times, vdd, vref_times, vref = columns(path, 4)[:4]
-    if times != vref_times:
-        raise PlotError(f"{path}: VDD and VREF are on different time points")
-    check_rising(times, "time", path)
+    times, vdd, vref = paired_columns(os.path.join(folder, "startup_tran.txt"), "time")
     log = os.path.join(folder, "run.log")
     figures = log_figures(log, ["settle_us", "vfinal_v"])
     check_operating_point(figures, log)
@@ -159,11 +164,7 @@ def startup_curve(folder):
 
 def loop_curve(folder):
     """Loop gain and phase: (hertz, decibels, degrees, phase margin, crossover in Hz)."""
-    path = os.path.join(folder, "loop_ac.txt")
-    frequencies, gain_db, phase_frequencies, phase_deg = columns(path, 4)[:4]
-    if frequencies != phase_frequencies:
-        raise PlotError(f"{path}: gain and phase are on different frequencies")
-    check_rising(frequencies, "frequency", path)
+    frequencies, gain_db, phase_deg = paired_columns(os.path.join(folder, "loop_ac.txt"), "frequency")
     log = os.path.join(folder, "run.log")
     figures = log_figures(log, ["pm_deg", "ugf_khz"])
     check_operating_point(figures, log)

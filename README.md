@@ -2,6 +2,8 @@
 
 maycurv is a 0.900 V curvature-compensated bandgap reference for the SkyWater SKY130 process. It runs from one supply of 1.62 to 1.98 V, drives a 10 pF load and is trimmed at 27 C by a 5-bit code in 0.3% steps. The core is current-mode: an OTA holds two pnp branches (12 and 96 units) at the same voltage through a cascoded PMOS mirror, and a mirror copy of the branch current flows through R_OUT and a 32-tap ladder. A third pnp, fed by a flat current, draws a correction current through R3 and R4 that cancels the bow of VBE (the subtracting-current technique).
 
+The [datasheet](doc/datasheet.md) gives the electrical characteristics over corners and mismatch seeds, the trim table and procedure, the behavioural model and application notes, with plots made by `make plots`.
+
 ```
                          VDD
                           |
@@ -26,7 +28,7 @@ The core is the only drawn block. Its layout (`layout/maycurv_core.tcl`, 312.6 x
 
 ## Results
 
-Every figure below is on transistors: every analog block as its schematic, the decoder as sky130_fd_sc_hd cells, and the core as its extracted layout (capacitance only) wherever the run lists it. The runs are named in the last column.
+Every figure below is on transistors: every analog block as its schematic, the decoder as its routed netlist of sky130_fd_sc_hd cells, and the core as its extracted layout (capacitance only) wherever the run lists it. The runs are named in the last column.
 
 | Row | Limit | Worst figure | Status | Run |
 |---|---|---|---|---|
