@@ -42,27 +42,31 @@ Every figure below is on transistors: every analog block as its schematic, the d
 | Trimmed error, every seed and corner, 27 C | at most 0.15% | 0.146% (fast), 0.140% over the 40 seeds | met | A, extracted core |
 | Trim step and range, every code and corner | 0.27% to 0.31%, beyond -4.5% and +4.5% | 0.2975% to 0.2985%, -4.64% and +4.56% | met | A, extracted core |
 | Start-up, 40 seeds, slow, 0 C, 10 us ramp | at most 30 us | 24.8 us | met | A, extracted core |
-| Start-up, every corner and crossing | at most 30 us | 24.3 us (ff, 1.62 V, 0 C, resistors high) | met | A, extracted core |
-| Release point of the core start-up path | 50% to 95% | 50.2% (ff, 1.62 V, 0 C, resistors high) to 72.1% | met | A, extracted core |
-| Start-up after a 1 us and a 1 ms ramp, from the end of the ramp | at most 20 us | 14.3 us (1 us ramp, slow) | met | A, extracted core |
-| Start-up on release of power-down | at most 30 us | 19.0 us (ff, 1.62 V, 0 C, resistors high) | met | A, extracted core |
+| Start-up, every corner and crossing | at most 30 us | 24.5 us (ff, 1.62 V, 0 C, resistors high); 23.2 us on the corners | met | A, extracted core |
+| Release point of the core start-up path | 50% to 95% | 50.3% (ff, 1.62 V, 0 C, resistors high) to 70.0% | met | A, extracted core |
+| Start-up after a 1 us and a 1 ms ramp, from the end of the ramp | at most 20 us | 14.2 us (1 us ramp, slow) | met | A, extracted core |
+| Start-up on release of power-down | at most 30 us | 18.9 us (ff, 1.62 V, 0 C, resistors high); 17.5 us on the corners | met | A, extracted core |
 | Supply current, tt, 1.8 V | at most 40 uA | 35.8 uA | met | A, extracted core |
-| Power-down current, fast, 1.98 V, 100 C | at most 1 uA | 0.24 uA | met | A, extracted core |
+| Power-down current, fast, 1.98 V, 100 C | at most 1 uA | 0.25 uA | met | A, extracted core |
 | Power-down current with every pin open through 1 GOhm, fast | at most 1 uA | 0.26 uA | met | A, extracted core |
 | Code of open TRIM pins with PD low | 16 | 16 at every corner and crossing | met | A and I, extracted core |
 | PSRR at 1 kHz, 1.62 V, every corner | at least 50 dB | 59.3 dB (fast); 54.3 dB at the crossing ss, resistors and capacitors low | met | A and I, extracted core |
 | PSRR at 100 kHz, 1.62 V (stretch) | at least 35 dB | 33.1 dB (tt); 32.7 dB at the crossing ff, resistors and capacitors high | missed, listed | A and I, extracted core |
 | Phase margin of the OTA loop, every corner, 0 C and 100 C, and the two ss crossings | at least 50 degrees | 59.7 degrees (fast, 100 C) on the corners, 54.3 degrees (ss, 1.98 V, 100 C, resistors low) | met | A, extracted core |
+| Verilog-A model against the transistors, VREF over 0 to 100 C at the trimmed code, every corner | at most 0.5 mV | 0.0115 mV (fast); tt 0.0091, slow 0.0099 | met | A, model against the extracted core |
+| Trim decoder self-checking bench, every code in both orders with PD on and off, RTL and gate netlist | no failed check | 0 of 767 checks failed on each view | met | A |
+| Trim decoder reset test in Icarus behind the pin defaults, RTL and gate netlist | no unknown output | 0 | met | A |
+| Trim decoder through the OpenROAD flow, 5% derate | no route violation, no negative slack at slow and fast | 0 violations; worst slack 1.045 ns (slow, hold) and 0.352 ns (fast, hold) | met | A, routed netlist |
+| Planted faults: open curvature stack, start-up reference width, reversed decoder ladder, one Q2 unit on Q1 in the core layout | each caught | model 72.2 mV, release point 26.2%, 766 failed checks, LVS count mismatch | met | A |
 | Drawn core: DRC, LVS, VBE1 - VBE2 at 27 C | no error, match, 49 to 58.5 mV | clean, match, 51.6 to 55.6 mV | met | A (maycurv_core configuration), extracted core |
-| Model against transistors, trim decoder bench, reset test and flow | | not built | pending | |
 
 | Run | What was run |
 |---|---|
-| A | `.ci/run` on a clean clone of commit c2537df with an empty HOME: exit 0, SIGNOFF OPEN on maycurv (open: the rows of the next parts and tc_samples), SIGNOFF PASS on maycurv_core, CI wall time 1434 s, of which the spec check of maycurv took 1401 s; every figure the same as in the run of c5c2677 (1563 s) |
-| H | `signoff sim benches/crossings.toml tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4`, in the crossings note |
-| I | `signoff sim benches/crossings.toml psrr pins --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4` on commit 518d375 (power-down current with the pins open at most 0.26 uA, VREF off at most 0.0011 mV at the crossings) |
+| A | `.ci/run` on a clean clone of commit ae834d6 with an empty HOME and the locked limits beside it: exit 0, SIGNOFF OPEN on maycurv (open: tc_samples only), SIGNOFF PASS on maycurv_core, every planted fault caught, CI wall time 1727 s, of which the spec check of maycurv took 1400 s and its fault check 231 s |
+| H | `signoff sim benches/crossings.toml tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4` on the design before the benches took the routed decoder, in the crossings note |
+| I | `signoff sim benches/crossings.toml psrr pins --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4` on commit 518d375, before the benches took the routed decoder (power-down current with the pins open at most 0.26 uA, VREF off at most 0.0011 mV at the crossings) |
 
-The whole `signoff run` of both configurations takes about 24 minutes on 8 cores (run A). The trim, TC and code benches solve code 16 from nothing and seed every other point of the same sample from it, with a 10 C temperature grid; the note on the TC sweep run time shows that this changes no figure. Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`. The design notes in `doc/notes/` record each failure and the attempts made on it, and `doc/design_review.rst` keeps the review findings with the run that covers each.
+The whole `signoff run` of both configurations takes about 27 minutes on 8 cores (run A). The trim, TC and code benches solve code 16 from nothing and seed every other point of the same sample from it, with a 10 C temperature grid; the note on the TC sweep run time shows that this changes no figure. Rows that are not met are listed with their reasons in `signoff/pending`. The design notes in `doc/notes/` record each failure and the attempts made on it, and `doc/design_review.rst` keeps the review findings with the run that covers each.
 
 ## Pins
 

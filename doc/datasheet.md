@@ -20,7 +20,7 @@ PD and TRIM are static CMOS inputs referred to VDD and VSS.
 
 ## Electrical characteristics
 
-Every figure in this section is simulated on transistors in ngspice: every analog block as its schematic, the decoder as its routed netlist of sky130_fd_sc_hd cells and the core as its extracted layout (capacitance only). No figure is measured on silicon. The runs are listed at the end of this datasheet.
+Every figure in this section is simulated on transistors in ngspice: every analog block as its schematic, the decoder as its routed netlist of sky130_fd_sc_hd cells and the core as its extracted layout (capacitance only). The rows of run M come from the Verilog-A model instead. No figure is measured on silicon. The runs are listed at the end of this datasheet.
 
 The sign-off corners are:
 
@@ -46,7 +46,7 @@ A temperature sweep covers 0 to 100 C at the corner's transistors, resistors and
 | VREF at code 0 against code 16 | 27 C, every corner | | -4.65 | -4.64 | % | A, P |
 | VREF at code 31 against code 16 | 27 C, every corner | 4.56 | 4.56 | | % | A, P |
 | Supply current | tt | | 35.8 | | uA | A |
-| Power-down current | fast | | | 0.24 | uA | A |
+| Power-down current | fast | | | 0.25 | uA | A |
 | Power-down current, every pin open | fast | | | 0.26 | uA | A |
 | VREF in power-down, every pin open | the four crossings | | | 0.0011 | mV | I |
 | PSRR at 1 kHz | 1.62 V, every corner | 59.3 | 61.7 | 61.8 | dB | A, P |
@@ -55,19 +55,19 @@ A temperature sweep covers 0 to 100 C at the corner's transistors, resistors and
 | Phase margin of the OTA loop | every corner, and each at 0 and 100 C | 59.7 | 65.5 | | deg | A, P |
 | Phase margin of the OTA loop | ss, R and C low, at 1.98 V and 100 C and at 1.62 V and 0 C | 54.3 | | | deg | A |
 | Loop crossover frequency | tt | | 157 | | kHz | P |
-| Start-up from a 10 us ramp, settled within 1% | slow, 40 seeds | | 23.4 | 24.8 | us | A, P |
-| Start-up from a 10 us ramp, settled within 1% | every corner and crossing | | | 24.3 | us | A |
-| Start-up after a 1 us or 1 ms ramp, from the end of the ramp | every corner | | | 14.3 | us | A |
-| Release point of the core start-up path, against the working branch current | every corner and crossing | 50.2 | 62.4 (slow) | 72.1 | % | A, P |
-| Start-up on release of power-down | every corner and crossing | | | 19.0 | us | A |
+| Start-up from a 10 us ramp, settled within 1% | slow, 40 seeds | | 23.2 | 24.8 | us | A, P |
+| Start-up from a 10 us ramp, settled within 1% | every corner and crossing | | | 24.5 | us | A |
+| Start-up after a 1 us or 1 ms ramp, from the end of the ramp | every corner | | | 14.2 | us | A |
+| Release point of the core start-up path, against the working branch current | every corner and crossing | 50.3 | 62.2 (slow) | 70.0 | % | A, P |
+| Start-up on release of power-down | every corner and crossing | | | 18.9 | us | A |
 | Code of open TRIM pins, PD low | every corner and crossing | 16 | 16 | 16 | | A, I |
-| Verilog-A model against the transistors, VREF over 0 to 100 C | every corner | | not yet measured | | mV | |
-| Trim decoder, self-checking bench and reset test with PD and TRIM unknown | | | not yet measured | | | |
-| Trim decoder, routed DRC violations and slack at slow and fast | | | not yet measured | | | |
+| Verilog-A model against the transistors, VREF over 0 to 100 C at the trimmed code | every corner | 0.0091 | 0.0091 | 0.0115 | mV | A (model against the extracted core) |
+| VREF change from 1.62 to 1.98 V at the trimmed code | every corner, 0, 27 and 100 C | 0.20 | 0.22 | 0.38 | mV | M (model) |
+| Largest distance of any code from the ladder law, 0 to 100 C | every corner | | 0.021 | 0.039 | LSB | M (model) |
+| Trim decoder, failed checks of the self-checking bench (767 checks), and unknown outputs of the reset test | RTL and gate netlist in Icarus | | 0 and 0 | | | A |
+| Trim decoder, route violations, and worst slack at slow and fast with a 5% derate | routed netlist, 10 ns virtual clock | | 0, 1.045 and 0.352 | | ns | A |
 
 The TC of the mismatch seeds is the one row that misses its limit of 25 ppm/C. Seed 10 gives 32.8 ppm/C at tt, 32.7 at slow and 32.9 at fast, and the other 27 samples lie between 0.87 and 19.0 ppm/C. Three recorded attempts did not close it, and the row stays on the project's pending list. PSRR at 100 kHz is a stretch goal of 35 dB and is also missed (32.7 dB at the crossing ff with resistors and capacitors high, run I).
-
-The model, the decoder's bench and reset test and its flow are not built yet, so their rows are not yet measured.
 
 ## Trim
 
@@ -110,7 +110,7 @@ The ladder rises monotonically with the code, so the walk ends on the nearest co
 
 With PD high, or PD left open, the bias, OTA, start-up and output blocks are off and the decoder turns on every tap switch, so VREF is held at VSS through R_OUT. Only the weak pin defaults and leakage then draw current (at most 0.26 uA at fast, run A).
 
-The start-up cell needs no external signal. During the supply ramp a capacitor from VDD kicks the bias loop, and a second one from the inverted PD signal does the same when power-down is released. The core path injects into the summing node while a scaled copy of the branch current is low, and lets go when the branch current has reached 50.2 to 72.1% of its working value (run A). VREF then settles with the output pole of R_OUT and the 10 pF load. From a 10 us ramp at slow, VREF is within 1% of its final value 23.4 us after the ramp starts (run P), and within 24.8 us for every one of the 40 seeds (run A). On release of power-down it settles within 19.0 us at every corner and crossing.
+The start-up cell needs no external signal. During the supply ramp a capacitor from VDD kicks the bias loop, and a second one from the inverted PD signal does the same when power-down is released. The core path injects into the summing node while a scaled copy of the branch current is low, and lets go when the branch current has reached 50.3 to 70.0% of its working value (run A). VREF then settles with the output pole of R_OUT and the 10 pF load. From a 10 us ramp at slow, VREF is within 1% of its final value 23.2 us after the ramp starts (runs A and P), and within 24.8 us for every one of the 40 seeds (run A). On release of power-down it settles within 18.9 us at every corner and crossing.
 
 ## Behavioural model
 
@@ -163,9 +163,10 @@ Each plot is remade by `make plots` from the run folders of run P. Every curve c
 
 | Run | What was run | Netlist |
 |---|---|---|
-| A | `.ci/run` on a clean clone of commit c2537df with an empty HOME, the run of the results table of the README | schematics, extracted core |
-| H | `signoff sim benches/crossings.toml tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4`, in the crossings note | schematics, extracted core |
-| I | `signoff sim benches/crossings.toml psrr pins --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4` on commit 518d375 | schematics, extracted core |
-| P | `make plots JOBS=2` with the benches of commit 37ca531: `signoff sim signoff/maycurv.toml BENCH --corner C --samples N -j 2` for tc (tt, slow and fast, 10 seeds), codes (tt), psrr (tt, slow and fast), startup (slow) and loop (tt), 2079 s on 2 cores; `bash scripts/setup.sh` and `make plots JOBS=2` on a clean clone of commit dc35392 made the same PNG files, byte for byte, in 1774 s | schematics, extracted core |
+| A | `.ci/run` on a clean clone of commit ae834d6 with an empty HOME, the run of the results table of the README | schematics, extracted core, routed decoder; the model against them |
+| H | `signoff sim benches/crossings.toml tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4`, in the crossings note | schematics, extracted core, decoder as Yosys's netlist |
+| I | `signoff sim benches/crossings.toml psrr pins --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4` on commit 518d375 | schematics, extracted core, decoder as Yosys's netlist |
+| M | `make model-records` on commit a2ef836, in the note on the model records | model fitted at each corner to the leaves' schematics and the extracted core, decoder as Yosys's netlist |
+| P | `bash scripts/setup.sh` and `make plots JOBS=7` on a clean clone of commit b33dd67, 878 s: `signoff sim signoff/maycurv.toml BENCH --corner C --samples N -j 7` for tc (tt, slow and fast, 10 seeds), codes (tt), psrr (tt, slow and fast), startup (slow) and loop (tt), then `tools/plots.py` | schematics, extracted core, routed decoder |
 
 Where runs A and P give the same figure, they agree to the digits shown.
