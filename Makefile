@@ -40,8 +40,8 @@ $(BUILD)/trimdec/maycurv_trimdec.v: rtl/maycurv_trimdec.sv scripts/synth_trimdec
 $(BUILD)/trimdec/maycurv_trimdec.spice: rtl/maycurv_trimdec.sv flow/config.mk flow/maycurv_trimdec.sdc \
 		flow/sta.tcl flow/routed_netlist.tcl scripts/flow_trimdec.sh tools/logic_bench.py tools/verilog_to_spice.py
 	mkdir -p $(BUILD)/trimdec
-	bash scripts/flow_trimdec.sh $(BUILD)/trimdec/flow > $(BUILD)/trimdec/flow.log
-	cp $(BUILD)/trimdec/flow/maycurv_trimdec_routed.spice $@
+	bash scripts/flow_trimdec.sh > $(BUILD)/trimdec/flow.log
+	cp $(BUILD)/flow/maycurv_trimdec_routed.spice $@
 
 # VERILOG-A MODEL
 model: $(BUILD)/model/maycurv.osdi
@@ -100,10 +100,10 @@ $(BUILD)/sim/split/%.spice: $(BUILD)/xschem/%.spice tools/split_netlist.py
 # TRIM DECODER LOGIC
 # Each Icarus bench runs on the RTL and on the synthesised netlist. The flow keeps every output
 # under build/flow.
-logic: decoder
+logic: $(BUILD)/trimdec/maycurv_trimdec.v
 	$(PYTHON) tools/logic_bench.py logic
 
-reset: decoder
+reset: $(BUILD)/trimdec/maycurv_trimdec.v
 	$(PYTHON) tools/logic_bench.py reset
 
 flow:

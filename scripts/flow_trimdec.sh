@@ -1,10 +1,9 @@
 #!/usr/bin/env bash
 # Trim decoder through the stock OpenROAD flow, then timing at the slow and fast corners.
-# The optional argument is the flow's work folder under the project (default build/flow).
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
-work=$root/${1:-build/flow}
+work=$root/build/flow
 results=$work/results/sky130hd/maycurv_trimdec/base
 flow=(make -C "${FLOW_HOME:?FLOW_HOME is not set}" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
 

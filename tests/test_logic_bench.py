@@ -127,20 +127,22 @@ def test_swapped_taps_fail_the_logic_bench(tmp_path, monkeypatch):
     assert logic_bench.figures(output, ["failures"]) == {"failures": 24}
 
 
+def reset_figures(rtl, tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_bench, "RTL", rtl)
+    output = logic_bench.simulate("reset", "rtl", str(tmp_path))
+    return logic_bench.figures(output, logic_bench.FIGURES["reset"])
+
+
 def test_reset_without_power_down_counts_unknown_taps(tmp_path, monkeypatch):
     # With TRIM unknown both power-down states leave all 32 taps unknown, and the open pins
     # twice select code 16 where every tap must be on.
-    monkeypatch.setattr(logic_bench, "RTL", "tests/cases/trimdec_pd_dropped.sv")
-    output = logic_bench.simulate("reset", "rtl", str(tmp_path))
-    found = logic_bench.figures(output, logic_bench.FIGURES["reset"])
+    found = reset_figures("tests/cases/trimdec_pd_dropped.sv", tmp_path, monkeypatch)
     assert found["unknown_outputs"] == 64
     assert found["wrong_outputs"] == 62
 
 
 def test_reset_of_a_decoder_that_hides_unknown_power_down(tmp_path, monkeypatch):
-    monkeypatch.setattr(logic_bench, "RTL", "tests/cases/trimdec_if_pd.sv")
-    output = logic_bench.simulate("reset", "rtl", str(tmp_path))
-    found = logic_bench.figures(output, logic_bench.FIGURES["reset"])
+    found = reset_figures("tests/cases/trimdec_if_pd.sv", tmp_path, monkeypatch)
     assert found["unknown_outputs"] == 0
     assert found["optimistic_outputs"] == 31
 

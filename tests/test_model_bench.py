@@ -179,14 +179,14 @@ def test_linearity_of_a_geometric_ladder():
     assert figures["code0_pct"] == pytest.approx((measure.TRIM_RATIO ** -16 - 1) * 100)
     assert figures["ratio_error_lsb"] < 1e-9
     assert figures["tc_max_ppm"] < 1e-6
-    assert model_records.misses(figures) == []
+    assert model_records.misses(figures, model_records.read_limits()) == []
 
 
 def test_linearity_finds_the_worst_tc_and_a_short_step():
     figures = model_records.linearity(ladder_table(1.0026, tilt=1e-7))
     assert figures["tc_worst_code"] == 31
     assert figures["tc_max_ppm"] == pytest.approx(31 * 0.1, rel=0.05)
-    assert any("below" in miss for miss in model_records.misses(figures))
+    assert any("below" in miss for miss in model_records.misses(figures, model_records.read_limits()))
 
 
 def test_supply_figures_slope_in_db():
@@ -237,3 +237,15 @@ def test_compiled_model_follows_the_ladder_and_power_down(tmp_path):
     assert 2e-6 < middle["i_bank"] < 6e-6
     off, = model_points(tmp_path, [(27, 1.8, 16, 1.8)])
     assert abs(off["vref"]) < 1e-6
+
+
+def test_record_limits_come_from_the_configuration(tmp_path):
+    limits = model_records.read_limits()
+    assert (limits["step_min"], limits["step_max"]) == (0.27, 0.31)
+    assert (limits["code0_max"], limits["code31_min"], limits["tc_max"]) == (-4.5, 4.5, 25)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec]\nname = ")
+    with pytest.raises(SystemExit):
+        model_records.read_limits((str(garbled),))
+    with pytest.raises(SystemExit):
+        model_records.read_limits((str(tmp_path / "missing.toml"),))

@@ -508,15 +508,6 @@ def leaf_parameters(points):
     return parameters, residuals, series
 
 
-# WHOLE CIRCUIT
-def circuit_sweep(env, code, nodeset):
-    steps = [[f"option temp={t}", *trim_bench.code_steps(env, code)] for t in TEMPERATURES]
-    points = trim_bench.session(env, f"circuit_code{code:02d}", code, steps, nodeset)
-    healthy = all([trim_bench.check_currents(point, f"code {code}, {t} C")
-                   for t, point in zip(TEMPERATURES, points)])
-    return [point["vref_v"] for point in points], healthy
-
-
 def largest_error(temperatures, model, circuit):
     """Largest |model - circuit| in mV and its temperature."""
     if not (len(temperatures) == len(model) == len(circuit)) or not temperatures:
@@ -560,7 +551,7 @@ def main():
     model = run_model(env, parameters, [(t, vdd, code) for t in TEMPERATURES])
 
     # WHOLE CIRCUIT AT THE SAME CODE
-    circuit, swept = circuit_sweep(env, code, nodeset)
+    circuit, swept = trim_bench.sweep(env, f"circuit_code{code:02d}", code, nodeset)
     try:
         error_mv, error_temperature = largest_error(TEMPERATURES, [p["vref"] for p in model], circuit)
     except FitError as error:

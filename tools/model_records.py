@@ -6,6 +6,7 @@ import json
 import math
 import os
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
@@ -17,10 +18,25 @@ CODES = list(range(measure.TRIM_CODES))
 SUPPLIES = [round(1.62 + 0.02 * step, 2) for step in range(19)]
 SUPPLY_TEMPERATURES = (0, 27, 100)
 
-# Limits that the records are held to: the project's trim rows and the specification's TC.
-STEP_MIN_PCT, STEP_MAX_PCT = 0.27, 0.31
-END_PCT = 4.5
-TC_MAX_PPM = 25.0
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPEC_FILES = (os.path.join(ROOT, "signoff", "maycurv.limits.toml"), os.path.join(ROOT, "signoff", "maycurv.toml"))
+
+
+def read_limits(files=SPEC_FILES):
+    """The bounds of the trim rows and of the TC row, from the sign-off configuration."""
+    rows = {}
+    for path in files:
+        try:
+            with open(path, "rb") as handle:
+                rows.update({row["name"]: row for row in tomllib.load(handle).get("spec", [])})
+        except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+            sys.exit(f"model_records: cannot read the rows of {path}: {error}")
+    try:
+        return {"step_min": rows["trim_step_min"]["min"], "step_max": rows["trim_step_max"]["max"],
+                "code0_max": rows["trim_low_end"]["max"], "code31_min": rows["trim_high_end"]["min"],
+                "tc_max": rows["tc"]["max"]}
+    except KeyError as error:
+        sys.exit(f"model_records: the configuration lacks {error}")
 
 
 def read_parameters(path):
@@ -59,15 +75,15 @@ def linearity(table):
     }
 
 
-def misses(figures):
+def misses(figures, limits):
     found = []
-    if figures["step_min_pct"] < STEP_MIN_PCT:
-        found.append(f"step {figures['step_min_pct']:.4f}% below {STEP_MIN_PCT}%")
-    if figures["step_max_pct"] > STEP_MAX_PCT:
-        found.append(f"step {figures['step_max_pct']:.4f}% above {STEP_MAX_PCT}%")
-    if figures["code0_pct"] > -END_PCT or figures["code31_pct"] < END_PCT:
-        found.append("range inside +-4.5%")
-    if figures["tc_max_ppm"] > TC_MAX_PPM:
+    if figures["step_min_pct"] < limits["step_min"]:
+        found.append(f"step {figures['step_min_pct']:.4f}% below {limits['step_min']}%")
+    if figures["step_max_pct"] > limits["step_max"]:
+        found.append(f"step {figures['step_max_pct']:.4f}% above {limits['step_max']}%")
+    if figures["code0_pct"] > limits["code0_max"] or figures["code31_pct"] < limits["code31_min"]:
+        found.append(f"range inside {limits['code0_max']}% to {limits['code31_min']}%")
+    if figures["tc_max_ppm"] > limits["tc_max"]:
         found.append(f"TC {figures['tc_max_ppm']:.2f} ppm/C at code {figures['tc_worst_code']}")
     return found
 
@@ -99,11 +115,11 @@ def corner_records(folder, corner, found):
     return figures, code, table, curves
 
 
-def write(path, results):
+def write(path, results, limits):
     lines = ["| Corner | Step min (%) | Step max (%) | Code 0 (%) | Code 31 (%) | Off the ratio (LSB) "
              "| TC min (ppm/C) | TC max (ppm/C) | Misses |", "|---|---|---|---|---|---|---|---|---|"]
     for corner, (figures, _, _, _) in results.items():
-        found = misses(figures) or ["none"]
+        found = misses(figures, limits) or ["none"]
         lines.append(f"| {corner} | {figures['step_min_pct']:.4f} | {figures['step_max_pct']:.4f} "
                      f"| {figures['code0_pct']:.3f} | {figures['code31_pct']:.3f} "
                      f"| {figures['ratio_error_lsb']:.4f} | {figures['tc_min_ppm']:.2f} "
@@ -129,11 +145,12 @@ def main():
     parser.add_argument("output", help="folder for the decks and records.md")
     args = parser.parse_args()
     os.makedirs(args.output, exist_ok=True)
+    limits = read_limits()
     results = {}
     for corner in CORNERS:
         found = read_parameters(os.path.join(args.runs, corner, "model_parameters.json"))
         results[corner] = corner_records(args.output, corner, found)
-    write(os.path.join(args.output, "records.md"), results)
+    write(os.path.join(args.output, "records.md"), results, limits)
     with open(os.path.join(args.output, "records.md")) as handle:
         print(handle.read(), end="")
 

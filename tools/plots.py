@@ -19,11 +19,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import model_records  # noqa: E402
+import trim_bench  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "maycurv.limits.toml")
 CORNERS = ("tt", "slow", "fast")
-TEMPERATURES = list(range(0, 101, 10))
+TEMPERATURES = trim_bench.TEMPERATURES
 PNG_LIMIT = 150_000  # bytes
 TC_FAILED = 1000.0  # tc_ppm that the tc bench prints for an unhealthy sweep
 SETTLE_FAILED = 999.0  # settle_us that the startup bench prints for a wrong final state
@@ -52,14 +54,10 @@ def read_text(path):
 
 def log_figures(path, required=()):
     """The "name = number" lines of a log; a required figure that is missing or unreadable fails."""
-    text = read_text(path)
-    found = {}
-    for name, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", text, re.M):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            if name in required:
-                raise PlotError(f"{path}: unreadable {name} = {value}") from None
+    try:
+        found = measure.read_figures(path)
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
     missing = [name for name in required if name not in found]
     if missing:
         raise PlotError(f"{path}: no {', '.join(missing)}")
@@ -249,9 +247,10 @@ def plot_codes(root, labels, path):
     top.legend(fontsize=8, loc="upper left")
     top.grid(True, color="0.9")
     bottom.plot(codes[1:], steps, "o", color="tab:blue", markersize=4)
-    for limit in (0.27, 0.31):
+    limits = model_records.read_limits()
+    for limit in (limits["step_min"], limits["step_max"]):
         bottom.axhline(limit, color="tab:red", linestyle=":", linewidth=1)
-    bottom.set_ylim(0.25, 0.33)
+    bottom.set_ylim(limits["step_min"] - 0.02, limits["step_max"] + 0.02)
     bottom.set_ylabel("Step from code - 1 (%)")
     bottom.set_xlabel("Trim code")
     bottom.set_xticks(range(0, measure.TRIM_CODES, 4))

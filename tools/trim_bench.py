@@ -184,19 +184,24 @@ def trim(env):
 TEMPERATURES = list(range(0, 101, 10))
 
 
+def sweep(env, name, code, nodeset):
+    """VREF at one code at 0 to 100 C; True if every point is healthy."""
+    steps = [[f"option temp={temperature}", *code_steps(env, code)] for temperature in TEMPERATURES]
+    points = session(env, name, code, steps, nodeset)
+    healthy = all([check_currents(point, f"code {code}, {temperature} C")
+                   for temperature, point in zip(TEMPERATURES, points)])
+    return [point["vref_v"] for point in points], healthy
+
+
 def sweep_tc(env, code, nodeset):
     """Box-method TC at one code from operating points at 0 to 100 C; True if every point is healthy."""
-    steps = [[f"option temp={temperature}", *code_steps(env, code)] for temperature in TEMPERATURES]
-    points = session(env, f"tc_code{code:02d}", code, steps, nodeset)
-    voltages = [point["vref_v"] for point in points]
+    voltages, healthy = sweep(env, f"tc_code{code:02d}", code, nodeset)
     try:
         tc = measure.box_tc_ppm(TEMPERATURES, voltages)
     except measure.MeasureError as error:
         sys.exit(f"trim_bench: {error}")
     for temperature, voltage in zip(TEMPERATURES, voltages):
         print(f"vref_{temperature}c_code{code}_v = {voltage:.6f}")
-    healthy = all([check_currents(point, f"code {code}, {temperature} C")
-                   for temperature, point in zip(TEMPERATURES, points)])
     return tc, healthy
 
 

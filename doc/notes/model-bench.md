@@ -25,7 +25,7 @@ Every leaf figure is a cubic in T - 27 C. The model's defaults are the fit at tt
 | Bank | four copies of a bank stack at those drain voltages, VCP from maycurv_bias, GP servoed to the branch current at VA; one tap switch at the branch current; each temperature at the corner's supply and 50 mV either side | stack ratios, switch resistance, GP |
 | Amplifier | maycurv_ota with maycurv_bias and maycurv_startup, TB at the tap voltage and TA servoed until the output sits on the bank's GP; the start-up cell's A pin held at VA; same points | offset, start-up current, supply slopes |
 | Model | the compiled model with every fitted parameter, at the trimmed code | VREF(T) |
-| Circuit | whole circuit at the trimmed code, 0 to 100 C, through `trim_bench.session` | VREF(T) |
+| Circuit | whole circuit at the trimmed code, 0 to 100 C, through `trim_bench.sweep`, the sweep of the tc bench | VREF(T) |
 
 It prints `err_mv`, the largest difference of the two curves, the fitted parameters and block figures, and writes the parameters to `model_parameters.json` in its run folder. The whole circuit gives the trimmed code and nothing else, so the comparison tests the model's wiring. The bias current, the start-up release, the offset range and the servoed branch current of every leaf point are checked, and the bench stops on any failed simulation or missing input.
 
