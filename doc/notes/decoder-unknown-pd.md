@@ -16,3 +16,7 @@ PD is now ORed into every tap, `sel = (32'd1 << trim) | {32{pd}}`, so an unknown
 - The reset test runs every state on the RTL and on Yosys's gate netlist and fails on any tap that reads known where the pins leave it undecided, as well as on any unknown where they decide it.
 - The flow script runs both Icarus benches on the routed netlist as well.
 - Power-down must dominate an unknown trim: with PD asserted and TRIM driven x, every tap reads 1 on both views.
+
+## Planted fault and the routed build
+
+The planted decoder fault (a ladder counted from the wrong end) first rebuilt with `make decoder`. That target runs the flow, and the flow script runs both Icarus benches on the routed netlist and stops on a failure, so the fault's build failed and sign-off counted it as no catch (clean-clone CI run of 5593ea8). The fault now rebuilds only Yosys's netlist, which the `logic` bench reads, and the bench fails it with 766 failed checks (run of ae834d6).
