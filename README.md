@@ -62,11 +62,11 @@ Every figure below is on transistors: every analog block as its schematic, the d
 
 | Run | What was run |
 |---|---|
-| A | `.ci/run` on a clean clone of commit ae834d6 with an empty HOME and the locked limits beside it: exit 0, SIGNOFF OPEN on maycurv (open: tc_samples only), SIGNOFF PASS on maycurv_core, every planted fault caught, CI wall time 1727 s, of which the spec check of maycurv took 1400 s and its fault check 231 s |
+| A | `.ci/run` on a clean clone of commit 220c7fe with an empty HOME and the locked limits beside it: exit 0, SIGNOFF OPEN on maycurv (open: tc_samples only), SIGNOFF PASS on maycurv_core, every planted fault caught, CI wall time 1501 s, of which the spec check of maycurv took 1205 s and its fault check 209 s; every figure the same as in the run of ae834d6 (1727 s) |
 | H | `signoff sim benches/crossings.toml tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4` on the design before the benches took the routed decoder, in the crossings note |
 | I | `signoff sim benches/crossings.toml psrr pins --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4` on commit 518d375, before the benches took the routed decoder (power-down current with the pins open at most 0.26 uA, VREF off at most 0.0011 mV at the crossings) |
 
-The whole `signoff run` of both configurations takes about 27 minutes on 8 cores (run A). The trim, TC and code benches solve code 16 from nothing and seed every other point of the same sample from it, with a 10 C temperature grid; the note on the TC sweep run time shows that this changes no figure. Rows that are not met are listed with their reasons in `signoff/pending`. The design notes in `doc/notes/` record each failure and the attempts made on it, and `doc/design_review.rst` keeps the review findings with the run that covers each.
+The whole `signoff run` of both configurations takes about 25 minutes on 8 cores (run A). The trim, TC and code benches solve code 16 from nothing and seed every other point of the same sample from it, with a 10 C temperature grid; the note on the TC sweep run time shows that this changes no figure. Rows that are not met are listed with their reasons in `signoff/pending`. The design notes in `doc/notes/` record each failure and the attempts made on it, and `doc/design_review.rst` keeps the review findings with the run that covers each.
 
 ## Pins
 

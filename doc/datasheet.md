@@ -163,7 +163,7 @@ Each plot is remade by `make plots` from the run folders of run P. Every curve c
 
 | Run | What was run | Netlist |
 |---|---|---|
-| A | `.ci/run` on a clean clone of commit ae834d6 with an empty HOME, the run of the results table of the README | schematics, extracted core, routed decoder; the model against them |
+| A | `.ci/run` on a clean clone of commit 220c7fe with an empty HOME, the run of the results table of the README | schematics, extracted core, routed decoder; the model against them |
 | H | `signoff sim benches/crossings.toml tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4`, in the crossings note | schematics, extracted core, decoder as Yosys's netlist |
 | I | `signoff sim benches/crossings.toml psrr pins --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4` on commit 518d375 | schematics, extracted core, decoder as Yosys's netlist |
 | M | `make model-records` on commit a2ef836, in the note on the model records | model fitted at each corner to the leaves' schematics and the extracted core, decoder as Yosys's netlist |
