@@ -1,16 +1,16 @@
 # UNIT COUNTS
 set q1_units 12
-set q2_units 96
+set q2_units 288
 set q3_units 12
-set r0_units 12
+set r0_units 18
 set r1a_strings 3        ;# parallel strings of R1a, same for R2a
 set r1a_units 42         ;# units a string
-set r1b_units 122        ;# same for R2b
-set r3_units 27          ;# same for R4
+set r1b_units 120        ;# same for R2b
+set r3_units 28          ;# same for R4
 
 # FLOORPLAN
-set array_columns 12     ;# active pnp columns, a dummy ring goes around them
-set row_strips 84        ;# resistor strips a row, dummies aside
+set array_columns 18     ;# active pnp columns, a dummy ring goes around them
+set resistor_rows 8      ;# even, half of them above the pnp array and half below
 set unit_length 18.2
 
 # KIT GENCELL GEOMETRY
@@ -60,34 +60,67 @@ proc interleave {counts} {
 load maycurv_core
 
 # RESISTOR ROWS
-# R1 and R2 are one interleaved sequence split over rows, so the two tap dividers sit strip by strip
-# side by side. R0, R3 and R4 share the rows after them. Rows alternate direction, so a chain that
-# leaves a row at one side enters the next row at the same side.
-# A chain is wired in order as segments of {from to units}. The strings of R1a and R2a come first,
-# each between the same two nets, so they end up in parallel.
-proc divider {top tap strings string_units tail_units} {
-    set segments [lrepeat $strings [list $top $tap $string_units]]
-    lappend segments [list $tap VSS $tail_units]
-    return $segments
+# Every string is a chain of its own, wired in order as one segment {from to units}. The rows are
+# point-symmetric about the centre of the pnp array, which sits between the two halves: the lower
+# half repeats the upper half's rows in reverse order, and rows alternate direction, so each unit
+# has a twin mirrored through the centre and every string keeps its centroid there. R1a carries a
+# ninth of R1's ohms, so centring R1 as a whole would not centre its ohms; each segment is centred
+# on its own.
+set chains [dict create]
+for {set string 1} {$string <= $r1a_strings} {incr string} {
+    dict set chains R1A_S$string [list [list A TA $r1a_units]]
+    dict set chains R2A_S$string [list [list B TB $r1a_units]]
 }
-set chains [dict create \
-    R1 [divider A TA $r1a_strings $r1a_units $r1b_units] \
-    R2 [divider B TB $r1a_strings $r1a_units $r1b_units] \
-    R0 [list [list B e2 $r0_units]] \
-    R3 [list [list A C $r3_units]] \
-    R4 [list [list B C $r3_units]]]
+dict set chains R1B [list [list TA VSS $r1b_units]]
+dict set chains R2B [list [list TB VSS $r1b_units]]
+dict set chains R0 [list [list B e2 $r0_units]]
+dict set chains R3 [list [list A C $r3_units]]
+dict set chains R4 [list [list B C $r3_units]]
 set chain_units [dict map {label segments} $chains {
     tcl::mathop::+ {*}[lmap segment $segments {lindex $segment 2}]
 }]
-set r1_units [dict get $chain_units R1]
+
+# The upper half holds half of every string, in groups that keep each string on few rows: the
+# lower dividers, then R0, R3 and R4, then the upper dividers next to the array. A string of odd
+# count leaves one unit over, and two such units take a cell and its mirror near the centre.
+proc halves {labels} {
+    global chain_units
+    set counts {}
+    foreach label $labels {lappend counts $label [expr {[dict get $chain_units $label] / 2}]}
+    return $counts
+}
+set upper_dividers {}
+for {set string 1} {$string <= $r1a_strings} {incr string} {lappend upper_dividers R1A_S$string R2A_S$string}
+set half {}
+foreach group [list {R1B R2B} {R0 R3 R4} $upper_dividers] {
+    lappend half {*}[interleave [halves $group]]
+}
+set odd {}
+dict for {label count} $chain_units {
+    if {$count % 2} {lappend odd $label}
+}
+if {[llength $odd] % 2} {lappend odd dummy}
+set total [expr {2 * [llength $half] + [llength $odd]}]
+set row_length [expr {int(ceil(double($total) / $resistor_rows))}]
+if {($row_length * $resistor_rows - $total) % 2} {incr row_length}
+while {[llength $half] + [llength $odd] / 2 < $row_length * $resistor_rows / 2} {lappend half dummy}
+set centre_pairs {}
+set position [expr {($resistor_rows / 2 - 1) * $row_length + $row_length / 2}]
+foreach {first second} $odd {
+    set half [linsert $half $position $first]
+    lappend centre_pairs [expr {$position % $row_length}] $second
+}
 set rows {}
-foreach group [list [list R1 $r1_units R2 $r1_units] [list R0 $r0_units R3 $r3_units R4 $r3_units]] {
-    set sequence [interleave $group]
-    set count [expr {int(ceil(double([llength $sequence]) / $row_strips))}]
-    set size [expr {int(ceil(double([llength $sequence]) / $count))}]
-    for {set start 0} {$start < [llength $sequence]} {incr start $size} {
-        lappend rows [lrange $sequence $start [expr {$start + $size - 1}]]
-    }
+for {set start 0} {$start < [llength $half]} {incr start $row_length} {
+    lappend rows [lrange $half $start [expr {$start + $row_length - 1}]]
+}
+set middle_row [lindex $rows end]
+foreach {position label} $centre_pairs {
+    lset middle_row [expr {$position % $row_length}] $label
+}
+lappend rows $middle_row
+for {set row [expr {$resistor_rows / 2 - 2}]} {$row >= 0} {incr row -1} {
+    lappend rows [lindex $rows $row]
 }
 
 # UNIT ENDS
@@ -106,6 +139,10 @@ foreach row $rows {
     for {set position 0} {$position < [llength $row]} {incr position} {
         set label [lindex $row $position]
         set column [expr {$row_index % 2 == 0 ? $position + 1 : [llength $row] - $position}]
+        if {$label eq "dummy"} {
+            foreach end {upper lower} {request $row_index $end [list net VSS] $column}
+            continue
+        }
         set previous [expr {[dict exists $units $label] ? [lindex [dict get $units $label] end] : ""}]
         if {$previous eq "" || [lindex $previous 0] != $row_index} {
             set entry upper
@@ -195,14 +232,45 @@ for {set link 1} {$link <= $links} {incr link} {
 }
 set body_left [expr {$x + $lane_pitch * $left_links + 2.0}]
 
+# PNP ARRAY SIZE
+# A trial instance gives the array's extent and the offset of its first element from the box,
+# so the array can be centred between the two halves of the resistor rows.
+set active [expr {$q1_units + $q2_units + $q3_units}]
+set array_rows [expr {int(ceil(double($active) / $array_columns))}]
+box 0um 0um 0um 0um
+magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 pnp \
+    nx [expr {$array_columns + 2}] ny [expr {$array_rows + 2}]
+# The selection box of an arrayed instance is its first element only
+lassign [instance_box pnp] trial_x1 trial_y1 unit_x2 unit_y2
+set array_width [expr {$unit_x2 - $trial_x1 + ($array_columns + 1) * $pnp_pitch}]
+set array_height [expr {$unit_y2 - $trial_y1 + ($array_rows + 1) * $pnp_pitch}]
+select cell pnp
+delete
+
 # DRAW ROWS
+# A row and its mirror get the same track space on both sides, so they sit at the same distance
+# from the array.
+set margins {}
+for {set row_index 0} {$row_index < [llength $rows]} {incr row_index} {
+    set margin 0
+    foreach row [list $row_index [expr {[llength $rows] - 1 - $row_index}]] {
+        foreach end {upper lower} {
+            set margin [expr {max($margin, [llength [dict get $tracks [list $row $end]]] * $track_pitch + 1.0)}]
+        }
+    }
+    lappend margins $margin
+}
 set y 0.0
 set row_centres {}
 set widest 0
 for {set row_index 0} {$row_index < [llength $rows]} {incr row_index} {
-    set upper [expr {[llength [dict get $tracks [list $row_index upper]]] * $track_pitch + 1.0}]
-    set lower [expr {[llength [dict get $tracks [list $row_index lower]]] * $track_pitch + 1.0}]
-    set top [expr {$y - $upper - $cell_half_height}]
+    if {$row_index == $resistor_rows / 2} {
+        set ring_top [expr {$y - 1.0}]
+        set array_y1 [expr {$ring_top - 2.0 - $array_height}]
+        set y [expr {$array_y1 - 2.0 - 1.0}]
+    }
+    set margin [lindex $margins $row_index]
+    set top [expr {$y - $margin - $cell_half_height}]
     set strips [expr {[llength [lindex $rows $row_index]] + 2}]
     box [format %.3fum $body_left] [format %.3fum [expr {$top - $cell_half_height}]] \
         [format %.3fum $body_left] [format %.3fum [expr {$top - $cell_half_height}]]
@@ -211,7 +279,7 @@ for {set row_index 0} {$row_index < [llength $rows]} {incr row_index} {
     lassign [instance_box row$row_index] x1 y1 x2 y2
     lappend row_centres [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] $strips]
     set widest [expr {max($widest, $x2)}]
-    set y [expr {$y1 - $lower - 2.0}]
+    set y [expr {$y1 - $margin - 2.0}]
 }
 set right_links 0
 for {set link 1} {$link <= $links} {incr link} {
@@ -272,8 +340,6 @@ dict for {place list} $requests {
 # PNP ARRAY
 # Q1 and Q3 take point-symmetric pairs of cells nearest the centre, Q1 on one colour of a
 # checkerboard and Q3 on the other, so both share the centroid of Q2 around them.
-set active [expr {$q1_units + $q2_units + $q3_units}]
-set array_rows [expr {int(ceil(double($active) / $array_columns))}]
 set cells {}
 for {set row 0} {$row < $array_rows} {incr row} {
     for {set column 0} {$column < $array_columns} {incr column} {
@@ -296,12 +362,13 @@ foreach cell [lsort -real -index 0 $cells] {
     dict set owner $mirror $device
 }
 
-set array_bottom 5.0      ;# above the tracks of the first row
-box [format %.3fum $body_left] [format %.3fum $array_bottom] \
-    [format %.3fum $body_left] [format %.3fum $array_bottom]
+# Centred on the resistor rows, in the gap left between their halves
+set rows_centre_x [lindex $row_centres 0 0]
+set array_x1 [expr {$rows_centre_x - $array_width / 2}]
+box [format %.3fum [expr {$array_x1 - $trial_x1}]] [format %.3fum [expr {$array_y1 - $trial_y1}]] \
+    [format %.3fum [expr {$array_x1 - $trial_x1}]] [format %.3fum [expr {$array_y1 - $trial_y1}]]
 magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 pnp \
     nx [expr {$array_columns + 2}] ny [expr {$array_rows + 2}]
-# The selection box of an arrayed instance is its first element only
 lassign [instance_box pnp] array_x1 array_y1 unit_x2 unit_y2
 set array_x2 [expr {$unit_x2 + ($array_columns + 1) * $pnp_pitch}]
 set array_y2 [expr {$unit_y2 + ($array_rows + 1) * $pnp_pitch}]
@@ -356,7 +423,7 @@ via via2 [dict get $lane_x VSS] $tie_y 0.3
 span [list net VSS] $tie_y
 
 # LANES AND PORTS
-set top [expr {$ring_y2 + 2.0}]
+set top 2.0
 foreach lane $lanes {
     set x [dict get $lane_x $lane]
     lassign [dict get $lane_spans [list net $lane]] low high
@@ -385,19 +452,55 @@ label e2 center metal3
 # OUTPUT
 select top cell
 puts "maycurv_core: [lmap value [box values] {format %.2f [magic::i2u $value]}] um"
-foreach label {R1 R2 R0 R3 R4} {
-    puts "$label units placed: [llength [dict get $units $label]]"
+dict for {label placed} $units {
+    puts "$label units placed: [llength $placed]"
 }
 for {set row [expr {$array_rows - 1}]} {$row >= 0} {incr row -1} {
-    puts "pnp row $row: [lmap column [lsort -integer [lmap key [dict keys $owner] {
+    puts "pnp row $row: [join [lmap column [lsort -integer [lmap key [dict keys $owner] {
         expr {[lindex $key 0] == $row ? [lindex $key 1] : [continue]}}]] {
-        string map {Q1 1 Q2 2 Q3 3 dummy d} [dict get $owner [list $row $column]]}]"
+        string map {Q1 1 Q2 2 Q3 3 dummy d} [dict get $owner [list $row $column]]}] {}]"
 }
 set row_index 0
 foreach row $rows {
-    puts "resistor row $row_index, wiring order: [string map {R1 1 R2 2 R0 0 R3 3 R4 4} [join $row {}]]"
+    set codes [lmap label $row {
+        string map {R1A_S a R2A_S b R1B 1 R2B 2 R0 0 R3 3 R4 4 dummy d} [regsub {_S[0-9]+$} $label _S]
+    }]
+    puts "resistor row $row_index, wiring order: [join [lmap code $codes {string index $code 0}] {}]"
     incr row_index
 }
+
+# UNIT TABLE
+# The centre of every drawn unit, for the gradient testbench. Resistor units are listed along
+# their string from its first net, pnp units by device with their emitter net.
+set table [open maycurv_core_units.txt w]
+puts $table "# unit centres of maycurv_core in um, written by layout/maycurv_core.tcl"
+puts $table "label index first last x y"
+dict for {label placed} $units {
+    lassign [lindex [dict get $chains $label] 0] from to
+    set index 0
+    foreach unit $placed {
+        lassign $unit row_index column
+        lassign [lindex $row_centres $row_index] centre_x centre_y strips
+        set x [expr {$centre_x + ($column - ($strips - 1) / 2.0) * $strip_pitch}]
+        puts $table [format "%s %d %s %s %.3f %.3f" $label $index $from $to $x $centre_y]
+        incr index
+    }
+}
+set unit_half [expr {($unit_x2 - $array_x1) / 2}]
+set counters [dict create Q1 0 Q2 0 Q3 0]
+for {set row 0} {$row < $array_rows} {incr row} {
+    for {set column 0} {$column < $array_columns} {incr column} {
+        set device [dict get $owner [list $row $column]]
+        if {$device eq "dummy"} continue
+        set x [expr {$array_x1 + ($column + 1) * $pnp_pitch + $unit_half}]
+        set y [expr {$array_y1 + ($row + 1) * $pnp_pitch + $unit_half}]
+        set emitter [lindex [dict get $emitter_track $device] 0]
+        puts $table [format "%s %d %s - %.3f %.3f" $device [dict get $counters $device] $emitter $x $y]
+        dict incr counters $device
+    }
+}
+close $table
+
 gds write maycurv_core.gds
 
 quit -noprompt

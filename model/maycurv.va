@@ -25,12 +25,12 @@ parameter real tnom = 30;                       // C
 
 // CORE UNIT COUNTS
 parameter real q1_units = 12 from (0:inf);
-parameter real q2_units = 96 from (0:inf);
+parameter real q2_units = 288 from (0:inf);
 parameter real q3_units = 12 from (0:inf);
-parameter real r0_units = 12 from (0:inf);
-parameter real r1_units = 136 from (0:inf);     // R1a and R1b, also R2
-parameter real r1b_units = 122 from (0:inf);    // tap to VSS
-parameter real r3_units = 27 from (0:inf);      // also R4
+parameter real r0_units = 18 from (0:inf);
+parameter real r1_units = 134 from (0:inf);     // R1a and R1b, also R2
+parameter real r1b_units = 120 from (0:inf);    // tap to VSS
+parameter real r3_units = 28 from (0:inf);      // also R4
 
 // RES_HIGH_PO, 2.85 UM UNIT AND 5.73 UM LADDER STEPS
 // A strip is its heads, which have no TC, and a body that scales with its length and with

@@ -1,0 +1,330 @@
+#!/usr/bin/env python3
+"""Gradient bench of maycurv, run by signoff as a command bench.
+
+The core in signoff's netlist is the extracted layout. Each drawn unit is tilted by its own
+position, as the layout script wrote it into its unit table: the body of every res_high_po unit
+by its length (the sheet resistance) and the IS of every pnp unit through a source of
+VT ln(1 + g) in series with its emitter. The gradient is linear, 0.1% per 100 um about the centre
+of the drawn units, once along x and once along y. Each netlist is trimmed and swept as the tc
+bench does it, and the bench prints the shift of the fitted linear slope and of the box TC from
+the untilted core.
+
+Strings are found in the extracted netlist by walking series runs out to the named nets. A drawn
+string and an extracted one are the same when they join the same two nets; parallel strings
+between the same nets are told apart by the coordinates in their internal net names. Units of
+one string are tilted along the string from its first net, and pnp units on one emitter in the
+order of the netlist, since neither series nor parallel order changes the sum.
+"""
+import argparse
+import collections
+import itertools
+import math
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+import trim_bench  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+UNITS = os.path.join(ROOT, "build", "layout", "maycurv_core_units.txt")
+CELL = "maycurv_core"
+GRADIENT = 1e-3 / 100.0          # per um
+NAMED = {"a", "b", "c", "ta", "tb", "vss", "e2"}
+BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
+COORDINATE_NET = re.compile(r"^net_(n?[0-9]+)_([0-9]+)_(n?[0-9]+)_([0-9]+)$")
+
+
+class GradientError(Exception):
+    pass
+
+
+# DRAWN UNITS
+def read_units(path):
+    """Drawn units by label: the label's two nets and its units' centres in order."""
+    drawn = collections.OrderedDict()
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise GradientError(f"cannot read the unit table: {error}")
+    if not lines or lines[0] != ["label", "index", "first", "last", "x", "y"]:
+        raise GradientError(f"{path} does not start with the unit table's header")
+    for fields in lines[1:]:
+        if len(fields) != 6:
+            raise GradientError(f"{path}: unreadable line: {' '.join(fields)}")
+        label, index, first, last = fields[:4]
+        try:
+            index, x, y = int(index), float(fields[4]), float(fields[5])
+        except ValueError:
+            raise GradientError(f"{path}: unreadable line: {' '.join(fields)}")
+        entry = drawn.setdefault(label, {"nets": (first, last), "units": []})
+        if entry["nets"] != (first, last) or index != len(entry["units"]):
+            raise GradientError(f"{path}: units of {label} are out of order")
+        entry["units"].append((x, y))
+    if not drawn:
+        raise GradientError(f"{path} lists no unit")
+    return drawn
+
+
+# EXTRACTED CORE
+def core_lines(text):
+    """Start and end line of the core's subcircuit, and its lines."""
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", CELL]]
+    if len(starts) != 1:
+        raise GradientError(f"the netlist holds {len(starts)} subcircuits {CELL}")
+    for end in range(starts[0] + 1, len(lines)):
+        if lines[end].lower().startswith(".ends"):
+            return starts[0], end, lines
+    raise GradientError(f"the subcircuit {CELL} has no .ends")
+
+
+def is_named(net):
+    return net.lower() in NAMED
+
+
+def devices(lines):
+    """Resistor lines as (line, first, second) and pnp lines as (line, emitter)."""
+    resistors, pnps = [], []
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X"):
+            continue
+        if "res_high_po" in line:
+            resistors.append((number, fields[1], fields[2]))
+        elif "pnp_05v5" in line:
+            pnps.append((number, fields[3]))
+    return resistors, pnps
+
+
+def strings(resistors):
+    """Series runs between named nets, each as its two end nets and its line numbers from the first."""
+    touching = collections.defaultdict(list)
+    for index, (_, first, second) in enumerate(resistors):
+        touching[first].append(index)
+        touching[second].append(index)
+    seen = set()
+    found = []
+    for index, (_, first, second) in enumerate(resistors):
+        if index in seen:
+            continue
+        if not is_named(first) and not is_named(second):
+            continue
+        start, net = (first, second) if is_named(first) else (second, first)
+        run = [index]
+        seen.add(index)
+        while not is_named(net):
+            onward = [other for other in touching[net] if other != run[-1]]
+            if len(onward) != 1:
+                raise GradientError(f"net {net} is not inside a series run")
+            run.append(onward[0])
+            seen.add(onward[0])
+            _, one, two = resistors[onward[0]]
+            net = two if one == net else one
+        found.append({"nets": (start, net), "lines": [resistors[i][0] for i in run],
+                      "inner": inner_points(resistors, run)})
+    missing = set(range(len(resistors))) - seen
+    if missing:
+        raise GradientError(f"{len(missing)} resistor units belong to no run between named nets")
+    return found
+
+
+def coordinate(net):
+    match = COORDINATE_NET.match(net)
+    if not match:
+        return None
+    def number(whole, fraction):
+        return float(whole.replace("n", "-") + "." + fraction)
+    return number(*match.group(1, 2)), number(*match.group(3, 4))
+
+
+def inner_points(resistors, run):
+    points = []
+    for index in run:
+        for net in resistors[index][1:]:
+            point = coordinate(net)
+            if point:
+                points.append(point)
+    return points
+
+
+def same_nets(first, second):
+    return sorted(net.lower() for net in first) == sorted(net.lower() for net in second)
+
+
+def mean(points):
+    return (sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points))
+
+
+def match_strings(drawn, found):
+    """Line numbers of every drawn resistor unit, in the order of the unit table."""
+    lines = {}
+    labels = [label for label, entry in drawn.items() if entry["nets"][1] != "-"]
+    groups = collections.defaultdict(list)
+    for label in labels:
+        groups[tuple(sorted(net.lower() for net in drawn[label]["nets"]))].append(label)
+    runs = collections.defaultdict(list)
+    for run in found:
+        key = tuple(sorted(net.lower() for net in run["nets"]))
+        if key != ("vss", "vss"):
+            runs[key].append(run)
+    if set(groups) != set(runs):
+        raise GradientError(f"strings join {sorted(runs)} in the netlist and {sorted(groups)} in the table")
+    for key, group in groups.items():
+        candidates = runs[key]
+        if len(candidates) != len(group):
+            raise GradientError(f"{len(candidates)} strings join {key} in the netlist, {len(group)} in the table")
+        best = None
+        for order in itertools.permutations(candidates):
+            cost = 0.0
+            for label, run in zip(group, order):
+                if len(run["lines"]) != len(drawn[label]["units"]):
+                    cost = math.inf
+                    break
+                if len(group) > 1:
+                    if not run["inner"]:
+                        raise GradientError(f"a string between {key} has no coordinate-named net")
+                    cost += math.dist(mean(run["inner"]), mean(drawn[label]["units"]))
+            if best is None or cost < best[0]:
+                best = (cost, order)
+        if best[0] == math.inf:
+            raise GradientError(f"the strings between {key} differ in length from the table")
+        for label, run in zip(group, best[1]):
+            order = run["lines"]
+            if run["nets"][0].lower() != drawn[label]["nets"][0].lower():
+                order = order[::-1]
+            lines[label] = order
+    return lines
+
+
+def match_pnps(drawn, pnps):
+    lines = {}
+    by_emitter = collections.defaultdict(list)
+    for number, emitter in pnps:
+        by_emitter[emitter.lower()].append(number)
+    for label, entry in drawn.items():
+        if entry["nets"][1] != "-":
+            continue
+        numbers = by_emitter.pop(entry["nets"][0].lower(), [])
+        if len(numbers) != len(entry["units"]):
+            raise GradientError(f"{len(numbers)} pnp units on {entry['nets'][0]} in the netlist, "
+                                f"{len(entry['units'])} of {label} in the table")
+        lines[label] = numbers
+    extra = {emitter: len(numbers) for emitter, numbers in by_emitter.items() if emitter != "vss"}
+    if extra:
+        raise GradientError(f"pnp units on nets that the table does not list: {extra}")
+    return lines
+
+
+# TILT
+def centre(drawn):
+    return mean([unit for entry in drawn.values() for unit in entry["units"]])
+
+
+def tilted(text, drawn, axis, gradient=GRADIENT):
+    """The netlist with every drawn unit of the core tilted along axis (0 for x, 1 for y)."""
+    start, end, lines = core_lines(text)
+    body = lines[start:end + 1]
+    resistors, pnps = devices(body)
+    placed = match_strings(drawn, strings(resistors))
+    placed.update(match_pnps(drawn, pnps))
+    origin = centre(drawn)[axis]
+    sources = []
+    for label, numbers in placed.items():
+        is_pnp = drawn[label]["nets"][1] == "-"
+        for number, unit in zip(numbers, drawn[label]["units"]):
+            tilt = gradient * (unit[axis] - origin)
+            fields = body[number].split()
+            if is_pnp:
+                inner = f"tilt_{number}"
+                sources.append(f"Btilt_{number} {inner} {fields[3]} "
+                               f"V={BOLTZMANN_OVER_Q}*(temper+273.15)*ln({1 + tilt:.9f})")
+                fields[3] = inner
+            else:
+                lengths = [i for i, field in enumerate(fields) if field.lower().startswith("l=")]
+                if len(lengths) != 1:
+                    raise GradientError(f"no single length on: {body[number]}")
+                length = float(fields[lengths[0]][2:])
+                fields[lengths[0]] = f"l={length * (1 + tilt):.9g}"
+            body[number] = " ".join(fields)
+    body[-1:-1] = sources
+    return "\n".join(lines[:start] + body + lines[end + 1:]) + "\n"
+
+
+# FIGURES
+def slope_ppm(temperatures, voltages):
+    """Least-squares slope over the sweep, in ppm/C of the mean."""
+    if len(temperatures) != len(voltages) or len(temperatures) < 2:
+        raise GradientError("the sweep needs two points or more")
+    t_mean = sum(temperatures) / len(temperatures)
+    v_mean = sum(voltages) / len(voltages)
+    slope = sum((t - t_mean) * (v - v_mean) for t, v in zip(temperatures, voltages)) / \
+        sum((t - t_mean) ** 2 for t in temperatures)
+    return slope / v_mean * 1e6
+
+
+def measure_case(env, name, netlist_text=None):
+    """Trim and sweep one netlist as the tc bench does; slope, box TC, code and health."""
+    case = dict(env)
+    case["SIGNOFF_DIR"] = os.path.join(env["SIGNOFF_DIR"], name)
+    os.makedirs(case["SIGNOFF_DIR"], exist_ok=True)
+    if netlist_text is not None:
+        case["SIGNOFF_NETLIST"] = os.path.join(case["SIGNOFF_DIR"], "cells_tilted.spice")
+        with open(case["SIGNOFF_NETLIST"], "w") as handle:
+            handle.write(netlist_text)
+    middle, code, _, healthy, nodeset = trim_bench.trim(case)
+    voltages, swept = trim_bench.sweep(case, f"tc_code{code:02d}", code, nodeset)
+    try:
+        box = measure.box_tc_ppm(trim_bench.TEMPERATURES, voltages)
+    except measure.MeasureError as error:
+        raise GradientError(str(error))
+    return {"slope": slope_ppm(trim_bench.TEMPERATURES, voltages), "box": box, "code": code,
+            "healthy": healthy and swept, "ibranch_ua": middle["ibranch_ua"]}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--units", default=UNITS, help="unit table written by the layout script")
+    parser.add_argument("--gradient", type=float, default=GRADIENT * 100 * 100,
+                        help="gradient in %% per 100 um")
+    args = parser.parse_args()
+    env = trim_bench.environment()
+    gradient = args.gradient / 100 / 100
+
+    try:
+        drawn = read_units(args.units)
+        with open(env["SIGNOFF_NETLIST"]) as handle:
+            text = handle.read()
+        netlists = {axis: tilted(text, drawn, index, gradient) for index, axis in enumerate("xy")}
+    except (OSError, GradientError) as error:
+        sys.exit(f"gradient_bench: {error}")
+    units = sum(len(entry["units"]) for entry in drawn.values())
+    print(f"units_tilted = {units}")
+
+    try:
+        results = {"flat": measure_case(env, "flat")}
+        for axis, netlist in netlists.items():
+            results[axis] = measure_case(env, f"tilt_{axis}", netlist)
+    except GradientError as error:
+        sys.exit(f"gradient_bench: {error}")
+
+    healthy = all(result["healthy"] for result in results.values())
+    flat = results["flat"]
+    print(f"ibranch_ua = {flat['ibranch_ua']:.4g}")
+    for name, result in results.items():
+        print(f"trim_code_{name} = {result['code']}")
+        print(f"slope_{name}_ppm = {result['slope']:.4f}")
+        print(f"box_tc_{name}_ppm = {result['box']:.4f}")
+    for axis in "xy":
+        shift = results[axis]["slope"] - flat["slope"]
+        print(f"slope_shift_{axis}_ppm = {shift:.4f}")
+        print(f"box_tc_shift_{axis}_ppm = {results[axis]['box'] - flat['box']:.4f}")
+        print(f"tc_shift_{axis}_ppm = {abs(shift) if healthy else 1000.0:.4f}")
+    if not healthy:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

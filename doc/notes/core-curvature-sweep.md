@@ -56,3 +56,42 @@ The tap fraction is 122/136 = 0.897. In the ideal testbench this set gives a slo
 | Code 0 and code 31 | -4.65%, +4.56% |
 | Bank margin over VDSAT (drain-side device) | 0.171 V |
 | Gate load on GP | 52.8 pF |
+
+## N = 24
+
+Q2 is now 288 units, 24 times Q1, because the slope errors of the pnp draw, the bank ratio and the OTA offset all scale with 1 / ln N. Q1 and Q3 stay at 12 units. R0 must grow by ln 24 / ln 8 = 1.53 for the same PTAT current, to 18.3 units, and we took 18. The counts were then swept on the whole circuit rather than in the ideal testbench, with the `tc` bench at tt (trim at 27 C, then 0 to 100 C in 10 C steps). For each point the core's schematic netlist was written with the new counts and a copy of `signoff/maycurv.toml` in `build/` pointed the core's `schematic` key at it, and the run was `signoff sim COPY tc --corner tt --samples 0 --schematic`. The figures are on the schematic.
+
+| R0 | R1 (R1b) | R3, R4 | Branch at 27 C (uA) | Trim code | Fitted slope (ppm/C) | Box TC (ppm/C) |
+|---|---|---|---|---|---|---|
+| 18 | 133 (119) | 27 | 3.747 | 8 | -11.7 | 12.00 |
+| 18 | 134 (120) | 26 | 3.718 | 11 | +3.5 | 3.23 |
+| 18 | 134 (120) | 27 | 3.733 | 9 | +1.5 | 1.44 |
+| 18 | 134 (120) | 28 | 3.747 | 8 | -0.3 | 1.12 |
+| 18 | 135 (121) | 27 | 3.719 | 11 | +14.5 | 14.25 |
+| 18 | 137 (123) | 27 | 3.691 | 13 | +40.4 | 40.12 |
+
+The slope is taken from the printed VREF values, which have five decimals, so it reads to about 0.1 ppm/C. One unit of R1 moves it by 13 ppm/C and one unit of R3 by about 1.9 ppm/C. We chose R0 = 18, R1 = 134 (R1a as before, three strings of 42, and R1b = 120) and R3 = R4 = 28. R1/R0 is 7.44, R1/R3 is 4.79, and the tap sits at 120/134 = 0.896 of VBE1. The even count of R3 also lets the layout mirror its units exactly.
+
+| Resistor | Units | Value at 27 C |
+|---|---|---|
+| R0 | 18 | 39.9 kOhm |
+| R1a, R2a | 14 in ohms, three parallel strings of 42 | 31.0 kOhm |
+| R1b, R2b | 120 | 265.9 kOhm |
+| R3, R4 | 28 | 62.1 kOhm |
+
+## VREF at code 16
+
+With the new counts the branch current at tt rises from 3.659 uA to 3.747 uA, since R0 in whole units is 1.8% short of the same PTAT current and R1 had to follow it for the slope. VREF at code 16 moves from 0.899902 V to 0.921558 V (+2.40%), and the trim lands at code 8. The row vref_typ (0.15%) is then missed until R_OUT is shortened by the same ratio. The fixed part of R_OUT is set in `tools/gen_out.py`. A copy of the repository with `FIXED_UNITS = 102` and `FIXED_TAIL_L = 24.56` (in place of 105 and 14.35) gave 0.900004 V at code 16 and trim code 16 (`signoff sim signoff/maycurv.toml trim --corner tt --samples 0` on the copy, extracted core). The last strip is then longer than a unit, so its head share (5%) stays near that of the unit (6.5%); 103 units and a strip of 5.1 um would give the same ohms with a 20% head share.
+
+Keeping 18 units and moving N to 272/12 = 22.7 instead would keep VREF where it was, with R1 and R3 close to their old counts, for a ln N 1.8% below that of N = 24.
+
+## Figures on the extracted core
+
+| Figure at tt | N = 8 (before) | N = 24 |
+|---|---|---|
+| Box TC after trim | 2.43 ppm/C | 1.12 ppm/C |
+| Trim code | 16 | 8 |
+| Branch current | 3.659 uA | 3.747 uA |
+| VBE1 - VBE2 at 3.5 uA a branch (row dvbe) | 53.95 mV | 82.30 mV |
+
+The TC figures come from `signoff sim signoff/maycurv.toml tc --corner tt --samples 0`, dvbe from `signoff run signoff/maycurv_core.toml`.
