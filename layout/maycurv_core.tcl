@@ -63,9 +63,9 @@ load maycurv_core
 # Every string is a chain of its own, wired in order as one segment {from to units}. The rows are
 # point-symmetric about the centre of the pnp array, which sits between the two halves: the lower
 # half repeats the upper half's rows in reverse order, and rows alternate direction, so each unit
-# has a twin mirrored through the centre and every string keeps its centroid there. R1a carries a
-# ninth of R1's ohms, so centring R1 as a whole would not centre its ohms; each segment is centred
-# on its own.
+# has a twin mirrored through the centre and every string keeps its centroid there. R1a carries
+# about a tenth of R1's ohms, so centring R1 as a whole would not centre its ohms, and each segment is
+# centred on its own.
 set chains [dict create]
 for {set string 1} {$string <= $r1a_strings} {incr string} {
     dict set chains R1A_S$string [list [list A TA $r1a_units]]

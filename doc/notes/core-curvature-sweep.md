@@ -87,11 +87,17 @@ Keeping 18 units and moving N to 272/12 = 22.7 instead would keep VREF where it 
 
 ## Figures on the extracted core
 
-| Figure at tt | N = 8 (before) | N = 24 |
+| Figure | N = 8 (before) | N = 24 |
 |---|---|---|
-| Box TC after trim | 2.43 ppm/C | 1.12 ppm/C |
-| Trim code | 16 | 8 |
-| Branch current | 3.659 uA | 3.747 uA |
-| VBE1 - VBE2 at 3.5 uA a branch (row dvbe) | 53.95 mV | 82.30 mV |
+| Box TC after trim, tt | 2.43 ppm/C | 1.12 ppm/C |
+| Box TC after trim, slow | 3.24 ppm/C | 2.02 ppm/C |
+| Box TC after trim, fast | 1.81 ppm/C | 1.88 ppm/C |
+| Trim code at tt | 16 | 8 (8 at slow, 9 at fast) |
+| Branch current at tt | 3.659 uA | 3.747 uA |
+| VBE1 - VBE2 at 3.5 uA a branch (row dvbe), tt | 53.95 mV | 82.30 mV |
 
-The TC figures come from `signoff sim signoff/maycurv.toml tc --corner tt --samples 0`, dvbe from `signoff run signoff/maycurv_core.toml`.
+The TC figures come from `signoff sim signoff/maycurv.toml tc --corner tt --samples 0` (and `--corner slow`, `--corner fast`), dvbe from `signoff run signoff/maycurv_core.toml`. The N = 8 figures are those of the clean-clone run in the README, and its tt figure was run again here (2.426 ppm/C). The trim codes at N = 24 sit eight steps low because of the VREF shift above, and the same R_OUT change brings them back to mid-code.
+
+## Run time
+
+The 312 pnp units of N = 24 do not slow the whole circuit down. One `signoff sim signoff/maycurv.toml tc --corner tt --samples 0` took 77.6 s on the N = 8 core (a copy of the repository at the commit before N = 24) and 52.3 s on the N = 24 core, run one after the other with nothing else of ours on the machine, extraction included. Both solve code 16 from nothing the same way (four gmin lines in the ngspice log), but in the sweep more temperatures of the N = 24 core converge from the code-16 guess (eight gmin lines in the log against twelve).

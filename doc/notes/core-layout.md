@@ -38,7 +38,7 @@ Neighbouring units share their collector ring, which is the substrate tap. A loc
 
 Every string is wired as a chain of its own between its two nets: the three strings of R1a and of R2a, R1b, R2b, R0, R3 and R4. The upper half of the rows holds half of every string, and the lower half repeats the upper rows in reverse order. Rows alternate direction, so each unit has a twin mirrored through the centre of the array, and the centroid of every string is that centre.
 
-Each string is centred on its own, not only R1 as a whole. R1a is three strings in parallel, so its 126 units carry only 14 units of R1's ohms, and a gradient across R1 weighs R1b nine times as much as R1a. With R1a above R1b in the old rows, the ohm-weighted centroid of R1 sat near R1b's, far from R0.
+Each string is centred on its own, not only R1 as a whole. R1a is three strings in parallel, so its 126 units carry only 14 units of R1's ohms, and a gradient across R1 weighs each unit of R1b nine times as much as a unit of R1a. With R1a above R1b in the old rows, the ohm-weighted centroid of R1 sat near R1b's, far from R0.
 
 The upper half is filled in three groups, each interleaved by count so that every label is spread along its rows:
 

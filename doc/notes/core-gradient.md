@@ -1,0 +1,30 @@
+# Core: placement under a linear gradient
+
+The extraction holds capacitance only and the kit draws mismatch per instance, so no TC or trim row can see where a unit is drawn. The `gradient` bench (`tools/gradient_bench.py`) judges the placement of the drawn core instead. It tilts every unit of the extracted core by its own position and measures how far the trimmed TC moves.
+
+## Method
+
+- The layout script writes the centre of every drawn unit into `build/layout/maycurv_core_units.txt`, from the placement itself (see the note on the core layout).
+- The bench takes signoff's netlist, in which the core is the extracted layout. Resistor strings are found by walking series runs out to the named nets, as `tools/core_counts.py` does, and each is paired with the drawn string that joins the same two nets. The three parallel strings of R1a (and of R2a) are told apart by the coordinates in their internal net names. Units are tilted along a string from its first net, and pnp units on one emitter in netlist order, since neither series nor parallel order changes the sum.
+- The gradient is linear, 0.1% per 100 um about the centre of all drawn units, once along x and once along y. A res_high_po unit takes it on its length, which scales its body (the sheet resistance) and leaves the contact heads alone. A pnp unit takes it on IS, through a source of VT ln(1 + g) in series with its emitter, with VT following the simulated temperature.
+- The untilted netlist and the two tilted ones are each trimmed and swept by the tc bench's own functions (`trim` and `sweep` of `tools/trim_bench.py`), and the bench prints the fitted linear slope and the box TC of each. The rows `tc_gradient_x` and `tc_gradient_y` take the size of the shift of the fitted slope, at most 1 ppm/C. The box TC is printed too, but a tilt of a flat curve can hide in it.
+
+The rows run at tt only, because the tilt comes from where each unit is drawn, which no process corner changes.
+
+## Results
+
+| Layout | Run | Slope shift, x | Slope shift, y | Box TC shift, x | Box TC shift, y |
+|---|---|---|---|---|---|
+| centred (this layout) | A | +0.003 ppm/C | +0.003 ppm/C | 0.000 ppm/C | -0.005 ppm/C |
+| R0 in the bottom row (planted fault) | B | -1.50 ppm/C | +4.92 ppm/C | +0.96 ppm/C | +3.23 ppm/C |
+
+- Run A: `signoff sim signoff/maycurv.toml gradient --corner tt --samples 0 --out build/signoff/core-gradient2`, extracted core.
+- Run B: the same command in a copy of the repository with `tests/faults/core_r0_one_row.patch` applied and `make layout` run, extracted core.
+
+In the fault R0's 18 units move into the bottom resistor row, 334 um below the centre, and the R1b and R2b units there take R0's places, which moves R1b's centroid 27 um up. A gradient along y then tilts R1/R0 by about 0.36%, and R1/R0 sets the PTAT weight.
+
+Both rows are met on this layout and both are missed by the fault, so `signoff/maycurv.toml` plants it with `fails` on tc_gradient_y. The untilted slope is -0.34 ppm/C and the box TC 1.12 ppm/C in both runs, at trim code 8, and no tilt moved the trim code.
+
+The box TC moved less than the slope in the fault along y (3.2 against 4.9 ppm/C), and along x it moved the other way (+0.96 against -1.50), because the tilt adds to a bowed curve whose box value depends on where the tilt leaves its ends. The rows therefore hold the slope.
+
+The bench trims and sweeps three netlists, each about as long as one tc run (52 s at tt when run alone). Run A took 8.3 minutes and run B 6.9 minutes, each with another of our runs and other runs on the machine.
