@@ -111,3 +111,14 @@ With 30 samples (10 at each corner), meeting 25 ppm/C with some margin needs a s
 - an OTA fold mirror with a lower gm/I and more degeneration, which needs headroom that the folded cascode does not have at slow.
 
 That is a new core, drawn again, a new bank and a new compensation. The row stays in signoff/pending with its best figure and these three attempts.
+
+## Attempt 4: N = 24
+
+Q2 went to 288 units with R0 = 18, R1b = 120 and R3 = R4 = 28 units (see the note on the curvature sweep). VREF at code 16 then sits 2.4% high until the fixed part of R_OUT is shortened, and a seed whose own error adds to that can run off the top of the ladder. The 10 seeds were therefore run on a copy of the repository whose `tools/gen_out.py` has `FIXED_UNITS = 102` and `FIXED_TAIL_L = 24.56`, with the drawn N = 24 core: `signoff sim signoff/maycurv.toml tc --corner tt --samples 10 -j 2` on the copy, extracted core.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| TC after trim (ppm/C) | 14.57 | 9.72 | 10.01 | 0.72 | 5.81 | 3.05 | 1.63 | 3.41 | 4.45 | 13.46 |
+| Trim code | 18 | 15 | 14 | 16 | 16 | 14 | 17 | 16 | 16 | 19 |
+
+The nominal TC is 1.29 ppm/C at code 16, and the 10 samples have a sigma of 4.94 ppm/C with 14.57 ppm/C at worst, against 32.8 ppm/C at worst before. The row is met at tt on this copy. The extracted netlist lists its devices in a new order, so each seed draws other values than before, and the figures compare as a spread, not seed by seed.
