@@ -12,7 +12,7 @@ CONFIGS := signoff/maycurv.toml signoff/maycurv_core.toml
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all views netlist decoder headers split model model-records typical test offset crossings layout layout-png counts \
+.PHONY: all views netlist decoder headers split model model-records typical test offset split-slopes crossings layout layout-png counts \
     logic reset flow plots clean
 all: typical
 
@@ -122,6 +122,15 @@ model-records: views
 # TYPICAL RESULTS
 typical: views
 	bash scripts/typical.sh $(CONFIG) $(BENCHES) signoff/maycurv_core.toml $(CORE_BENCHES)
+
+# WHOLE-CIRCUIT SLOPE SPLIT
+# Outside sign-off: the VREF slope of each mismatch sample with every draw on and with one
+# group's draws alone, then the sigma of each group.
+SPLIT_SAMPLES ?= 20
+split-slopes: views
+	signoff sim benches/split.toml split --corner tt --samples $(SPLIT_SAMPLES) -j $(JOBS) \
+	    --out $(BUILD)/split 2>&1 | tee $(BUILD)/split.log; test $${PIPESTATUS[0]} -le 1
+	$(PYTHON) tools/slope_split.py --summary $(BUILD)/split
 
 # OFFSET SENSITIVITY (1 mV in series with the OTA's INP, tt)
 offset: views
