@@ -24,7 +24,8 @@ SWITCH_W = 24
 SWITCH_NF = 4
 
 # MIRROR BANK
-MIRROR_W, MIRROR_L, MIRROR_NF = 78, 12.2, 10   # two in series, W/L of 64/20 at 1.5 times its area
+MIRROR_W, MIRROR_L, MIRROR_NF = 156, 12.2, 20   # gate area of the former two 78/12.2 in series, same finger width
+DEGENERATION_UNITS = 10  # core units in each source, about 78 mV at 3.5 uA
 CASCODE_W, CASCODE_L, CASCODE_NF = 16, 1, 2
 
 # WEAK PIN DEVICES
@@ -151,15 +152,18 @@ def out(folder):
     branches = (("A", "A"), ("B", "B"), ("C1", "C"), ("C2", "C"), ("OUT", "VREF"))
     for index, (branch, drain) in enumerate(branches):
         x = 200 * index
-        middle, cascode = f"stack_{branch.lower()}", f"mid_{branch.lower()}"
-        sheet.mos("pfet", f"M{branch}_UPPER", x, -300, middle, "GP", "VDD", "VDD",
-                  MIRROR_W, MIRROR_L, MIRROR_NF)
-        sheet.mos("pfet", f"M{branch}", x, -200, cascode, "GP", middle, "VDD",
+        source, cascode = f"src_{branch.lower()}", f"mid_{branch.lower()}"
+        sheet.string(f"RDEG_{branch}", DEGENERATION_UNITS, "VDD", source, x, -1400 - 100 * DEGENERATION_UNITS,
+                     columns=1)
+        sheet.mos("pfet", f"M{branch}", x, -200, cascode, "GP", source, "VDD",
                   MIRROR_W, MIRROR_L, MIRROR_NF)
         sheet.mos("pfet", f"MC{branch}", x, -100, drain, "VCP", cascode, "VDD",
                   CASCODE_W, CASCODE_L, CASCODE_NF)
-    sheet.text(0, -380, "two 78/12.2 in series per 3.5 uA, two stacks for C. "
-               "The stack keeps the VSG of a 64/20 unit at 1.5 times its area, for the ratio drift. More area costs phase margin at fast")
+    sheet.text(0, -1480 - 100 * DEGENERATION_UNITS,
+               f"{DEGENERATION_UNITS} core units in each source. Their drop is VREF Rs/R_OUT, flat in temperature, "
+               "so the ratio error of a threshold draw hardly drifts and the gain trim removes it")
+    sheet.text(0, -380, f"one {MIRROR_W}/{MIRROR_L} per 3.5 uA, two stacks for C. The gate area on GP is that of the "
+               "former undegenerated stacks, because more area costs phase margin at fast")
     sheet.text(0, -40, "short cascodes keep the output stack in saturation at 1.62 V")
 
     # WIRE LOADS

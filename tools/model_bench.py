@@ -357,8 +357,8 @@ def run_model(env, parameters, points, name="model"):
 
 
 # LEAF BENCHES
-# Bank: one copy of the bank's stack (two mirror devices and a cascode, the sizes that
-# tools/gen_out.py draws) for each drain voltage of the bank, A, B, C and VREF, held at the
+# Bank: one copy of the bank's stack (degeneration strips, mirror device and cascode, the sizes
+# that tools/gen_out.py draws) for each drain voltage of the bank, A, B, C and VREF, held at the
 # model's voltages, with VCP from maycurv_bias and GP servoed so that the stack at VA carries
 # the model's branch current, and one tap switch carrying the output current. Which stack feeds
 # which node is the model's. Amplifier: maycurv_ota with maycurv_bias and maycurv_startup,
@@ -389,10 +389,11 @@ def bank_deck(env, operating):
     vdd = float(env["SIGNOFF_VDD"])
     devices = []
     for stack in STACKS:
+        nets = ["vdd"] + [f"strip{unit}_{stack}" for unit in range(1, gen_out.DEGENERATION_UNITS)] + [f"source_{stack}"]
+        devices += [f"xstrip{unit + 1}_{stack} {nets[unit + 1]} {nets[unit]} 0 sky130_fd_pr__{gen_out.UNIT_MODEL} "
+                    f"L={gen_out.UNIT_L} mult=1" for unit in range(gen_out.DEGENERATION_UNITS)]
         devices += [
-            mos(f"upper_{stack}", f"stack_{stack}", "gp", "vdd", "vdd", "pfet",
-                gen_out.MIRROR_W, gen_out.MIRROR_L, gen_out.MIRROR_NF),
-            mos(f"lower_{stack}", f"mid_{stack}", "gp", f"stack_{stack}", "vdd", "pfet",
+            mos(f"mirror_{stack}", f"mid_{stack}", "gp", f"source_{stack}", "vdd", "pfet",
                 gen_out.MIRROR_W, gen_out.MIRROR_L, gen_out.MIRROR_NF),
             mos(f"cascode_{stack}", f"drain_{stack}", "vcp", f"mid_{stack}", "vdd", "pfet",
                 gen_out.CASCODE_W, gen_out.CASCODE_L, gen_out.CASCODE_NF),
