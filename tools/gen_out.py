@@ -153,7 +153,7 @@ def out(folder):
     for index, (branch, drain) in enumerate(branches):
         x = 200 * index
         source, cascode = f"src_{branch.lower()}", f"mid_{branch.lower()}"
-        sheet.string(f"RDEG_{branch}", DEGENERATION_UNITS, "VDD", source, x, -1400 - 100 * DEGENERATION_UNITS,
+        sheet.string(f"R{branch}", DEGENERATION_UNITS, "VDD", source, x, -1400 - 100 * DEGENERATION_UNITS,
                      columns=1)
         sheet.mos("pfet", f"M{branch}", x, -200, cascode, "GP", source, "VDD",
                   MIRROR_W, MIRROR_L, MIRROR_NF)
