@@ -40,7 +40,7 @@ def test_blocks_known_answer(tmp_path):
     assert values["noise_ota_fold_uv"] == pytest.approx(100.0, abs=0.01)
     assert values["noise_bias_uv"] == pytest.approx(400.0, abs=0.01)
     assert values["noise_bank_uv"] == 0.0
-    assert values["core_res_share_pct"] == pytest.approx(100 * 4 / 26, abs=0.01)
+    assert values["core_body_share_pct"] == pytest.approx(100 * 4 / 26, abs=0.01)
     assert "noise_rms_uv" not in values
 
 
@@ -51,7 +51,7 @@ def test_pair_and_fold_not_swapped(tmp_path):
     assert values["noise_ota_fold_uv"] == 0.0
 
 
-def test_silent_core_resistors_fail(tmp_path):
+def test_silent_core_resistor_bodies_fail(tmp_path):
     def silence(text):
         lines = text.splitlines()
         values = lines.index("Values:")

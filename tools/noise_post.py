@@ -28,9 +28,12 @@ OTHER = "other"
 ORDER = ["core_pnp", "core_res", "ota_pair", "ota_fold", "ota_res", "ota_other", "bias", "bank",
          "ladder", "startup", OTHER]
 
-# The core's poly resistors must carry at least this share of the output noise power. A kit
-# model or an alter that drops their noise leaves them at zero, and the bench must not pass.
-CORE_RES_MIN_SHARE = 0.01
+# The bodies of the core's poly resistors must carry at least this share of the output noise
+# power (17% before the OTA and bias were made quieter). With the body noise switched off, the
+# contact heads alone still give about 1%, so a check on the whole resistor would pass.
+CORE_BODY_PREFIX = "onoise_total_r.xdut.xinner.xcore."
+CORE_BODY_SUFFIX = ".rbody"
+CORE_BODY_MIN_SHARE = 0.05
 
 # Devices whose squared shares miss the total by more than this point to a garbled file.
 SUM_TOLERANCE = 0.02
@@ -109,7 +112,7 @@ def block_of(name):
 
 
 def split(values):
-    """Total rms and the rms of each block, in volts."""
+    """Total rms, the rms of each block and that of the core's resistor bodies, in volts."""
     if "onoise_total" not in values:
         raise NoiseError("no onoise_total in the file")
     total = values["onoise_total"]
@@ -119,14 +122,17 @@ def split(values):
     if not devices:
         raise NoiseError("no device shares in the file")
     power = dict.fromkeys(ORDER, 0.0)
+    body_power = 0.0
     for name, value in devices.items():
         if not math.isfinite(value) or value < 0:
             raise NoiseError(f"{name} is {value}")
         power[block_of(name)] += value * value
+        if name.startswith(CORE_BODY_PREFIX) and name.endswith(CORE_BODY_SUFFIX):
+            body_power += value * value
     summed = math.sqrt(sum(power.values()))
     if abs(summed - total) > SUM_TOLERANCE * total:
         raise NoiseError(f"device shares sum to {summed:.4g} V, total is {total:.4g} V")
-    return total, {block: math.sqrt(value) for block, value in power.items()}
+    return total, {block: math.sqrt(value) for block, value in power.items()}, math.sqrt(body_power)
 
 
 def main():
@@ -134,19 +140,19 @@ def main():
     if not folder:
         sys.exit("noise_post: SIGNOFF_DIR is not set")
     try:
-        total, blocks = split(read_raw_ascii(os.path.join(folder, "noise_parts.txt")))
+        total, blocks, core_body = split(read_raw_ascii(os.path.join(folder, "noise_parts.txt")))
         operating = measure.read_figures(os.path.join(folder, "run.log"))
     except (NoiseError, measure.MeasureError) as error:
         sys.exit(f"noise_post: {error}")
 
     for block in ORDER:
         print(f"noise_{block}_uv = {blocks[block] * 1e6:.3f}")
-    core_res_share = (blocks["core_res"] / total) ** 2
-    print(f"core_res_share_pct = {100 * core_res_share:.2f}")
+    core_body_share = (core_body / total) ** 2
+    print(f"core_body_share_pct = {100 * core_body_share:.2f}")
 
     faults = measure.operating_faults(operating)
-    if core_res_share < CORE_RES_MIN_SHARE:
-        faults.append(f"core resistors give {100 * core_res_share:.3g}% of the noise power")
+    if core_body_share < CORE_BODY_MIN_SHARE:
+        faults.append(f"core resistor bodies give {100 * core_body_share:.3g}% of the noise power")
     if faults:
         print("noise_post: " + ", ".join(faults))
         print("noise_rms_uv = 1e6")
