@@ -13,8 +13,8 @@ UNIT_OHM_PER_UM = 113.90
 UNIT_OHM = UNIT_OHM_AT_ZERO_L + UNIT_OHM_PER_UM * UNIT_L
 
 # OUTPUT LADDER
-FIXED_UNITS = 105
-FIXED_TAIL_L = 14.35     # shorter last strip of the fixed part, same width
+FIXED_UNITS = 102
+FIXED_TAIL_L = 24.56     # last strip of the fixed part, same width, sets VREF at code 16
 LADDER_STEPS = 31
 STEP_RATIO = TRIM_RATIO  # a little under 0.3%, so the nearest code stays inside 0.15% with step spread
 STEP_HEAD_OHM = 72.757  # res_high_po_5p73 at L=0, tt, 27 C
