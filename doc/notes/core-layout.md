@@ -59,7 +59,7 @@ R1 and R2 alternate strip by strip in every group, so the two tap dividers stay 
 | every resistor string | x 0.0 um, y +0.3 um |
 | Q1, Q2 and Q3 | x 0.0 um, y -0.6 um |
 
-The 0.9 um between the two groups is the offset of the array's first cell from the gap left for it.
+The rows are mirrored exactly about y = -299.31 um, and the centre of the array's units sits 0.92 um below that line, inside the gap that the script leaves between rows 3 and 4.
 
 ## Changing the counts
 
