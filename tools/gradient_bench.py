@@ -1,19 +1,9 @@
 #!/usr/bin/env python3
-"""Gradient bench of maycurv, run by signoff as a command bench.
+"""Gradient bench of maycurv: TC shift of the trimmed circuit with every drawn core unit tilted.
 
-The core in signoff's netlist is the extracted layout. Each drawn unit is tilted by its own
-position, as the layout script wrote it into its unit table: the body of every res_high_po unit
-by its length (the sheet resistance) and the IS of every pnp unit through a source of
-VT ln(1 + g) in series with its emitter. The gradient is linear, 0.1% per 100 um about the centre
-of the drawn units, once along x and once along y. Each netlist is trimmed and swept as the tc
-bench does it, and the bench prints the shift of the fitted linear slope and of the box TC from
-the untilted core.
-
-Strings are found in the extracted netlist by walking series runs out to the named nets. A drawn
-string and an extracted one are the same when they join the same two nets; parallel strings
-between the same nets are told apart by the coordinates in their internal net names. Units of
-one string are tilted along the string from its first net, and pnp units on one emitter in the
-order of the netlist, since neither series nor parallel order changes the sum.
+Positions come from the layout script's unit table, never from the netlist's order. Parallel
+strings between the same two nets are told apart by the coordinates in their internal net names;
+within a string, and among the pnp units of one emitter, the order does not change the sum.
 """
 import argparse
 import collections
@@ -238,6 +228,8 @@ def tilted(text, drawn, axis, gradient=GRADIENT):
             tilt = gradient * (unit[axis] - origin)
             fields = body[number].split()
             if is_pnp:
+                # The source lifts the unit's own emitter by VT ln(1 + g) over the net, which is
+                # the same as IS times (1 + g); temper keeps VT at the simulated temperature.
                 inner = f"tilt_{number}"
                 sources.append(f"Btilt_{number} {inner} {fields[3]} "
                                f"V={BOLTZMANN_OVER_Q}*(temper+273.15)*ln({1 + tilt:.9f})")
