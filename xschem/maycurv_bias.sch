@@ -55,7 +55,7 @@ C {lab_pin.sym} 620 -270 0 0 {name=l20 lab=VCP}
 C {lab_pin.sym} 580 -300 0 0 {name=l21 lab=VCP}
 C {lab_pin.sym} 620 -330 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 620 -300 0 0 {name=l23 lab=VDD}
-T {long L, VCP about 0.3 V under VBP, so the degenerated bank keeps its saturation at slow} 640 -310 0 0 0.2 0.2 {}
+T {long L, VSG about 0.26 V over VBP at slow, so the degenerated bank keeps its saturation there} 640 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M6 L=10 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
