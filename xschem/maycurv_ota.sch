@@ -32,7 +32,7 @@ C {lab_pin.sym} 520 -230 0 0 {name=l10 lab=TAIL}
 C {lab_pin.sym} 480 -200 0 0 {name=l11 lab=INM}
 C {lab_pin.sym} 520 -200 0 0 {name=l12 lab=TAIL}
 T {input pair} 550 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=M4 L=20 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=M4 L=20 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -40,8 +40,8 @@ C {lab_pin.sym} 120 170 0 0 {name=l13 lab=FP}
 C {lab_pin.sym} 120 230 0 0 {name=l14 lab=SP}
 C {lab_pin.sym} 80 200 0 0 {name=l15 lab=Y}
 C {lab_pin.sym} 120 200 0 0 {name=l16 lab=VSS}
-T {fold mirror, L 20 for matching} 150 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M5 L=20 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {fold mirror, L 20 for matching, W 20 for half the threshold mismatch of 10/20} 150 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M5 L=20 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -197,7 +197,7 @@ T {nulling resistor, about 104 kOhm. Longer puts the zero under the crossover an
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 100 0 0 {name=C1 model=cap_mim_m3_1 W=92 L=92 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 70 0 0 {name=l96 lab=Z}
 C {lab_pin.sym} 2100 130 0 0 {name=l97 lab=OUT}
-T {Miller capacitor, about 12.9 pF, sets the margin at ss with resistors low} 2150 80 0 0 0.2 0.2 {}
+T {Miller capacitor, about 17 pF, sets the margin at ss with resistors low; 92 x 92 um since the pair's gm/I rose} 2150 80 0 0 0.2 0.2 {}
 T {POWER-DOWN} 2400 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -400 0 0 {name=M14 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -314,7 +314,7 @@ C {lab_pin.sym} 3820 -330 0 0 {name=l2031 lab=VSS}
 C {lab_pin.sym} 3820 -270 0 0 {name=l2032 lab=VSS}
 C {lab_pin.sym} 3780 -300 0 0 {name=l2033 lab=VBNF}
 C {lab_pin.sym} 3820 -300 0 0 {name=l2034 lab=VSS}
-T {MOS capacitor, about 8 pF at the VBN level, to VSS so that supply ripple stays off the gate} 3850 -320 0 0 0.2 0.2 {}
+T {MOS capacitor, at most 13 pF of gate, to VSS so that supply ripple stays off the gate} 3850 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 -300 0 0 {name=MF2 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -323,7 +323,7 @@ C {lab_pin.sym} 4320 -330 0 0 {name=l2035 lab=VBNF}
 C {lab_pin.sym} 4320 -270 0 0 {name=l2036 lab=VBN}
 C {lab_pin.sym} 4280 -300 0 0 {name=l2037 lab=BOOST}
 C {lab_pin.sym} 4320 -300 0 0 {name=l2038 lab=VSS}
-T {shorts the filter while the core detector is active, so the 16 us RC stays out of start-up} 4350 -320 0 0 0.2 0.2 {}
+T {shorts the filter while the core detector is active, so the slow RC stays out of start-up} 4350 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4700 -400 0 0 {name=MF3 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
