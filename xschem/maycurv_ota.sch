@@ -32,7 +32,7 @@ C {lab_pin.sym} 520 -230 0 0 {name=l10 lab=TAIL}
 C {lab_pin.sym} 480 -200 0 0 {name=l11 lab=INM}
 C {lab_pin.sym} 520 -200 0 0 {name=l12 lab=TAIL}
 T {input pair} 550 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=M4 L=20 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=M4 L=20 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -40,8 +40,8 @@ C {lab_pin.sym} 120 170 0 0 {name=l13 lab=FP}
 C {lab_pin.sym} 120 230 0 0 {name=l14 lab=SP}
 C {lab_pin.sym} 80 200 0 0 {name=l15 lab=Y}
 C {lab_pin.sym} 120 200 0 0 {name=l16 lab=VSS}
-T {fold mirror, L 20 for matching, W 20 for half the threshold mismatch of 10/20} 150 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M5 L=20 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {fold mirror, L 20 for matching} 150 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M5 L=20 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -13,7 +13,6 @@ The same ratios set the noise. Every device of the first stage is referred to th
 | Device | Before | After | Reason |
 |---|---|---|---|
 | M2, M3 (input pair, lvt) | 240/20, nf = 24 | 480/10, nf = 48 | same area and gate capacitance, four times the W/L, higher gm/I |
-| M4, M5 (fold sinks) | 10/20 | 20/20, nf = 2 | half the threshold mismatch |
 | RP1 to RP4, RM1 to RM4 | res_high_po 2.85 x 100 | res_high_po 5.73 x 200 | same ohms, four times the area |
 | M8a to M8d, M9a to M9d (fold sources) | three 36/20 in series, 0.69 uA | four 24/20 in series, 0.35 uA | fold current 17% above the pair current instead of 35% |
 | M18 (start-up boost into PX) | 4/4 | 4.8/4 | makes up at start-up for the current the fold source gave up |
@@ -30,13 +29,13 @@ Figures are on the schematic of the OTA with the extracted core, at tt unless na
 | M13 gate filter, pair 480/10, degeneration 5.73 x 200 | 47.2 deg (298 kHz) | 372 uV | |
 | and C1 92 x 92 um | 57.7 deg (279 kHz) | 352 uV | 25.8 us |
 | and fold sources 0.35 uA, M18 4.8/4 | 54.6 deg (278 kHz) | 353 uV | 23.2 us |
-| and fold sinks 20/20 | 52.2 deg (276 kHz) | NOISE_FINAL | STARTUP_FINAL |
+| and fold sinks 20/20 (dropped) | 52.2 deg (276 kHz) | 364 uV | 31.8 us |
 
 Each PM figure is `signoff sim signoff/maycurv.toml loop_ss_hot --corner tt --samples 0`, each noise figure the noise bench at tt and each start-up figure `startup --corner slow --samples 0`.
 
 Doubling the Miller capacitor alone (113 x 113 um, old pair) gave 427 uV, and the pair change alone 428 uV. A larger capacitor is the only lever on the white noise of the first stage that the loop leaves, since a lower pair current raises the input noise as much as it lowers the bandwidth, but it slows GP at start-up.
 
-Larger fold sinks load Y with their gates, and Y sees about 1/gm of the degenerated mirror. That pole sits near 500 kHz with the 20/20 sinks, which is why the margin at ss_hot fell by 2.4 degrees. More degeneration would move it further down, so it was not tried.
+Fold sinks of 20/20 (nf = 2) cut the fold share of the split from 4.28 to 3.32 ppm/C, but they load Y with twice the gate, and Y sees about the degeneration resistance of the mirror. The margin at ss_hot fell by 2.4 degrees, and at slow the core start-up path released at 20.1 us instead of 12.8 us, so start-up took 31.8 us against the 30 us limit. The sinks went back to 10/20. More degeneration would slow Y further, so it was not tried.
 
 ## Split
 
