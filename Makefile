@@ -5,7 +5,7 @@ TEST_PYTHON := build/venv/bin/python
 BUILD := build
 CELLS := maycurv_core maycurv_ota maycurv_bias maycurv_startup maycurv_out
 BENCHES := trim codes tc tc_ends startup startup_1us startup_1ms func pins psrr loop \
-    startup_cross loop_ss_hot loop_ss_res_low startup_ff_cold func_ff_cold model logic reset flow
+    startup_cross loop_ss_hot loop_ss_res_low startup_ff_cold func_ff_cold model noise gradient logic reset flow
 CONFIG := signoff/maycurv.toml
 CORE_BENCHES := core_dvbe
 CONFIGS := signoff/maycurv.toml signoff/maycurv_core.toml
@@ -170,6 +170,7 @@ plots: views layout-png
 	$(call plot_sim,psrr,$(PLOT_CORNERS),0)
 	$(call plot_sim,startup,slow,0)
 	$(call plot_sim,loop,tt,0)
+	$(call plot_sim,noise,$(PLOT_CORNERS),0)
 	$(TEST_PYTHON) tools/plots.py $(PLOTS) doc/img --samples $(TC_SAMPLES)
 
 # TESTS AND SIGN-OFF

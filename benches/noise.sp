@@ -44,6 +44,10 @@ end
 * at exact indices.
 noise v(vref) vdd dec 20 10 1meg 1
 write noise_parts.txt all
+* The output density, for the datasheet's plot.
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
+setplot noise2
 
 * 0.1 TO 10 HZ
 noise v(vref) vdd dec 20 0.1 10 1

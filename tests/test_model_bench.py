@@ -224,8 +224,8 @@ def test_compiled_model_holds_the_core_equations(tmp_path):
     point, = model_points(tmp_path, [(27, 1.8, 16)], vos0=20e-6, bank_out0=0.999)
     law = model_bench.unit_law(CARD, 27)
     assert point["va"] == pytest.approx(model_bench.unit_vbe(law, 7.1e-18, 18.7, point["ie1"] / 12), abs=1e-7)
-    assert point["va"] - point["vb"] == pytest.approx(20e-6 * 136 / 122, rel=1e-4)
-    assert point["vtap"] == pytest.approx(point["va"] * 122 / 136)
+    assert point["va"] - point["vb"] == pytest.approx(20e-6 * 134 / 120, rel=1e-4)  # R1 of 134 units, tap at 120
+    assert point["vtap"] == pytest.approx(point["va"] * 120 / 134)
     assert point["vref"] == pytest.approx(0.999 * point["i_bank"] * point["r_out"], rel=1e-6)
     assert point["ie3"] == pytest.approx(model_bench.unit_currents(law, 7.1e-18, 18.7, point["vc"])[0] * 12,
                                          rel=1e-6)

@@ -75,6 +75,17 @@ def write_loop(folder, pm_deg=65.5, ugf_khz=156.5, rows=None):
         handle.write(HEALTHY + f"pm_deg = {pm_deg}\nugf_khz = {ugf_khz}\n")
 
 
+def write_noise(folder, log=HEALTHY + "noise_rms_uv = 187.5\n", rows=None):
+    os.makedirs(folder, exist_ok=True)
+    if rows is None:
+        rows = [f" {10 ** (1 + k / 20):.10e}  {1e-6 / math.sqrt(1 + 10 ** (1 + k / 20) / 1e3):.10e}\n"
+                for k in range(101)]
+    with open(os.path.join(folder, "noise_density.txt"), "w") as handle:
+        handle.writelines(rows)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(log)
+
+
 # TC CURVES
 def test_tc_curve_reads_each_temperature_in_place(tmp_path):
     write_tc(tmp_path, temperatures=list(reversed(plots.TEMPERATURES)))
@@ -226,6 +237,25 @@ def test_loop_curve_refuses_a_bad_run(tmp_path, case):
         plots.loop_curve(str(tmp_path))
 
 
+# OUTPUT NOISE
+def test_noise_curve(tmp_path):
+    write_noise(tmp_path)
+    frequencies, density, rms = plots.noise_curve(str(tmp_path))
+    assert frequencies[0] == pytest.approx(10)
+    assert frequencies[-1] == pytest.approx(1e6)
+    assert density[0] == pytest.approx(1e-6 / math.sqrt(1.01))
+    assert rms == pytest.approx(187.5)
+
+
+@pytest.mark.parametrize("case", ["stuck", "no_rms", "zero", "falling"])
+def test_noise_curve_refuses_a_bad_run(tmp_path, case):
+    log = {"stuck": STUCK + "noise_rms_uv = 187.5\n", "no_rms": HEALTHY}.get(case, HEALTHY + "noise_rms_uv = 187.5\n")
+    rows = {"zero": [" 10 1e-6\n", " 20 0\n"], "falling": [" 20 1e-6\n", " 10 1e-6\n"]}.get(case)
+    write_noise(tmp_path, log=log, rows=rows)
+    with pytest.raises(PlotError, match=str(tmp_path)):
+        plots.noise_curve(str(tmp_path))
+
+
 # CORNER NAMES
 def test_corner_labels_come_from_the_limits():
     labels = plots.corner_labels()
@@ -246,6 +276,8 @@ def write_root(root, samples):
     write_codes(os.path.join(root, "codes", "spec", "codes", "tt_temp_27"))
     write_startup(os.path.join(root, "startup", "spec", "startup", "slow"))
     write_loop(os.path.join(root, "loop", "spec", "loop", "tt"))
+    for corner in plots.CORNERS:
+        write_noise(os.path.join(root, "noise", "spec", "noise", corner))
 
 
 def run_plots(root, out, samples):
@@ -258,8 +290,8 @@ def test_whole_set_of_plots(tmp_path):
     result = run_plots(tmp_path / "runs", tmp_path / "img", 2)
     assert result.returncode == 0, result.stderr
     names = sorted(os.listdir(tmp_path / "img"))
-    assert names == ["maycurv_loop.png", "maycurv_psrr.png", "maycurv_startup.png", "maycurv_vref_code.png",
-                     "maycurv_vref_temperature.png"]
+    assert names == ["maycurv_loop.png", "maycurv_noise.png", "maycurv_psrr.png", "maycurv_startup.png",
+                     "maycurv_vref_code.png", "maycurv_vref_temperature.png"]
     for name in names:
         assert 10_000 < os.path.getsize(tmp_path / "img" / name) < plots.PNG_LIMIT
     assert str(tmp_path / "runs" / "tc" / "spec" / "tc") in result.stdout

@@ -171,6 +171,19 @@ def loop_curve(folder):
     return frequencies, gain_db, phase_deg, figures["pm_deg"], figures["ugf_khz"] * 1e3
 
 
+def noise_curve(folder):
+    """Output noise density: (hertz, volts per root hertz, rms from 10 Hz to 1 MHz in uV)."""
+    path = os.path.join(folder, "noise_density.txt")
+    frequencies, density = columns(path, 2)[:2]
+    check_rising(frequencies, "frequency", path)
+    if any(not math.isfinite(value) or value <= 0 for value in density):
+        raise PlotError(f"{path}: the density is not positive at every frequency")
+    log = os.path.join(folder, "run.log")
+    figures = log_figures(log, ["noise_rms_uv"])
+    check_operating_point(figures, log)
+    return frequencies, density, figures["noise_rms_uv"]
+
+
 def worst(values):
     """Key of the largest value; the first key wins a tie."""
     if not values:
@@ -325,6 +338,23 @@ def plot_loop(root, labels, path):
     return save(figure, path), [folder]
 
 
+def plot_noise(root, labels, path):
+    figure, axis = plt.subplots(figsize=(7, 4), layout="constrained")
+    folders = []
+    for corner, colour in zip(CORNERS, ("tab:blue", "tab:orange", "tab:green")):
+        folder = run_folder(root, "noise", corner)
+        frequencies, density, rms = noise_curve(folder)
+        axis.loglog(frequencies, [value * 1e9 for value in density], color=colour,
+                    label=f"{', '.join(labels[corner][:3])}: {rms:.0f} uV rms, 10 Hz to 1 MHz")
+        folders.append(folder)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Output noise (nV/sqrt(Hz))")
+    axis.grid(True, which="both", color="0.9")
+    axis.legend(fontsize=8, loc="lower left")
+    axis.set_title("Output noise density of VREF at code 16, 10 pF load", fontsize=10)
+    return save(figure, path), folders
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("root", help="folder holding one signoff output folder for each bench")
@@ -341,6 +371,7 @@ def main():
         ("maycurv_psrr.png", lambda path: plot_psrr(args.root, labels, path)),
         ("maycurv_startup.png", lambda path: plot_startup(args.root, labels, path)),
         ("maycurv_loop.png", lambda path: plot_loop(args.root, labels, path)),
+        ("maycurv_noise.png", lambda path: plot_noise(args.root, labels, path)),
     ]
     for name, draw in plots:
         path = os.path.join(args.out, name)

@@ -14,7 +14,7 @@ C {lab_pin.sym} 320 -630 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 280 -600 0 0 {name=l3 lab=VBP}
 C {lab_pin.sym} 320 -600 0 0 {name=l4 lab=VDD}
 T {tail 4 uA, sets the slew at start-up} 350 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 0 {name=M2 L=10 W=480 nf=48 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 0 {name=M2 L=8 W=600 nf=60 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -22,8 +22,8 @@ C {lab_pin.sym} 120 -170 0 0 {name=l5 lab=FP}
 C {lab_pin.sym} 120 -230 0 0 {name=l6 lab=TAIL}
 C {lab_pin.sym} 80 -200 0 0 {name=l7 lab=INP}
 C {lab_pin.sym} 120 -200 0 0 {name=l8 lab=TAIL}
-T {lvt for headroom, area sets the offset. W/L of 48 at the old area raises gm/I, so the pair and every later stage are quieter at the input} 150 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -200 0 0 {name=M3 L=10 W=480 nf=48 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {lvt for headroom, area sets the offset. 600/8 keeps the area of 240/20 at W/L 75, for a higher gm/I, so the pair and every later stage are quieter and drift less at the input. L 10 at this area stalls ngspice on the slow supply ramp.} 150 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -200 0 0 {name=M3 L=8 W=600 nf=60 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 520 30 0 0 {name=l50 lab=FM}
 C {lab_pin.sym} 480 0 0 0 {name=l51 lab=VCN}
 C {lab_pin.sym} 520 0 0 0 {name=l52 lab=VSS}
 T {cascode, diode side} 550 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -600 0 0 {name=M8a L=20 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 900 -600 0 0 {name=M8a L=20 W=36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -110,8 +110,8 @@ C {lab_pin.sym} 920 -570 0 0 {name=l53 lab=SX1}
 C {lab_pin.sym} 920 -630 0 0 {name=l54 lab=VDD}
 C {lab_pin.sym} 880 -600 0 0 {name=l55 lab=VBP}
 C {lab_pin.sym} 920 -600 0 0 {name=l56 lab=VDD}
-T {stacked source, four 24/20 in series: 0.35 uA at low gm, so the fold carries little beyond the pair current} 950 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 -600 0 0 {name=M8b L=20 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {stacked source, 0.8 uA at low gm} 950 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -600 0 0 {name=M8b L=20 W=36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -119,15 +119,15 @@ C {lab_pin.sym} 1040 -570 0 0 {name=l57 lab=SX2}
 C {lab_pin.sym} 1040 -630 0 0 {name=l58 lab=SX1}
 C {lab_pin.sym} 1000 -600 0 0 {name=l59 lab=VBP}
 C {lab_pin.sym} 1040 -600 0 0 {name=l60 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 -600 0 0 {name=M8c L=20 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1140 -600 0 0 {name=M8c L=20 W=36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1160 -570 0 0 {name=l61 lab=SX3}
+C {lab_pin.sym} 1160 -570 0 0 {name=l61 lab=PX}
 C {lab_pin.sym} 1160 -630 0 0 {name=l62 lab=SX2}
 C {lab_pin.sym} 1120 -600 0 0 {name=l63 lab=VBP}
 C {lab_pin.sym} 1160 -600 0 0 {name=l64 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -600 0 0 {name=M9a L=20 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -600 0 0 {name=M9a L=20 W=36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1320 -630 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 1280 -600 0 0 {name=l67 lab=VBP}
 C {lab_pin.sym} 1320 -600 0 0 {name=l68 lab=VDD}
 T {stacked source} 1350 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1420 -600 0 0 {name=M9b L=20 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1420 -600 0 0 {name=M9b L=20 W=36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -144,11 +144,11 @@ C {lab_pin.sym} 1440 -570 0 0 {name=l69 lab=SY2}
 C {lab_pin.sym} 1440 -630 0 0 {name=l70 lab=SY1}
 C {lab_pin.sym} 1400 -600 0 0 {name=l71 lab=VBP}
 C {lab_pin.sym} 1440 -600 0 0 {name=l72 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1540 -600 0 0 {name=M9c L=20 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1540 -600 0 0 {name=M9c L=20 W=36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1560 -570 0 0 {name=l73 lab=SY3}
+C {lab_pin.sym} 1560 -570 0 0 {name=l73 lab=PY}
 C {lab_pin.sym} 1560 -630 0 0 {name=l74 lab=SY2}
 C {lab_pin.sym} 1520 -600 0 0 {name=l75 lab=VBP}
 C {lab_pin.sym} 1560 -600 0 0 {name=l76 lab=VDD}
@@ -194,10 +194,10 @@ C {lab_pin.sym} 2100 -230 0 0 {name=l93 lab=X}
 C {lab_pin.sym} 2100 -170 0 0 {name=l94 lab=Z}
 C {lab_pin.sym} 2080 -200 0 0 {name=l95 lab=VSS}
 T {nulling resistor, about 104 kOhm. Longer puts the zero under the crossover and lifts the crossover at ss with resistors low.} 2150 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 100 0 0 {name=C1 model=cap_mim_m3_1 W=92 L=92 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 100 0 0 {name=C1 model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 70 0 0 {name=l96 lab=Z}
 C {lab_pin.sym} 2100 130 0 0 {name=l97 lab=OUT}
-T {Miller capacitor, about 17 pF, sets the margin at ss with resistors low; 92 x 92 um since the pair's gm/I rose} 2150 80 0 0 0.2 0.2 {}
+T {Miller capacitor, about 12.9 pF, sets the margin at ss with resistors low} 2150 80 0 0 0.2 0.2 {}
 T {POWER-DOWN} 2400 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -400 0 0 {name=M14 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -254,7 +254,7 @@ C {lab_pin.sym} 3320 -630 0 0 {name=l1015 lab=VDD}
 C {lab_pin.sym} 3280 -600 0 0 {name=l1016 lab=BOOSTB}
 C {lab_pin.sym} 3320 -600 0 0 {name=l1017 lab=VDD}
 T {on while the core detector is active} 3340 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 -400 0 0 {name=M18 L=4 W=4.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -400 0 0 {name=M18 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -262,51 +262,51 @@ C {lab_pin.sym} 3320 -370 0 0 {name=l1018 lab=PX}
 C {lab_pin.sym} 3320 -430 0 0 {name=l1019 lab=SLEW}
 C {lab_pin.sym} 3280 -400 0 0 {name=l1020 lab=VBP}
 C {lab_pin.sym} 3320 -400 0 0 {name=l1021 lab=VDD}
-T {about 2.4 uA into PX only, so X rises and GP falls at about 0.3 V/us; W 4.8 makes up for the smaller fold sources} 3340 -410 0 0 0.2 0.2 {}
+T {about 2 uA into PX only, so X rises and GP falls at about 0.3 V/us} 3340 -410 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -380 0 0 {name=p111 lab=BOOSTB}
 T {SINK GATE FILTER} 3700 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3800 -600 0 0 {name=RF1 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3800 -600 0 0 {name=RF1 L=700 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3800 -630 0 0 {name=l2001 lab=VBN}
 C {lab_pin.sym} 3800 -570 0 0 {name=l2002 lab=VF1}
 C {lab_pin.sym} 3780 -600 0 0 {name=l2003 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3920 -600 0 0 {name=RF2 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3920 -600 0 0 {name=RF2 L=700 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3920 -630 0 0 {name=l2004 lab=VF1}
 C {lab_pin.sym} 3920 -570 0 0 {name=l2005 lab=VF2}
 C {lab_pin.sym} 3900 -600 0 0 {name=l2006 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4040 -600 0 0 {name=RF3 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4040 -600 0 0 {name=RF3 L=700 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4040 -630 0 0 {name=l2007 lab=VF2}
 C {lab_pin.sym} 4040 -570 0 0 {name=l2008 lab=VF3}
 C {lab_pin.sym} 4020 -600 0 0 {name=l2009 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4160 -600 0 0 {name=RF4 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4160 -600 0 0 {name=RF4 L=700 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4160 -630 0 0 {name=l2010 lab=VF3}
 C {lab_pin.sym} 4160 -570 0 0 {name=l2011 lab=VF4}
 C {lab_pin.sym} 4140 -600 0 0 {name=l2012 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4280 -600 0 0 {name=RF5 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4280 -600 0 0 {name=RF5 L=700 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4280 -630 0 0 {name=l2013 lab=VF4}
 C {lab_pin.sym} 4280 -570 0 0 {name=l2014 lab=VF5}
 C {lab_pin.sym} 4260 -600 0 0 {name=l2015 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4400 -600 0 0 {name=RF6 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4400 -600 0 0 {name=RF6 L=700 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4400 -630 0 0 {name=l2016 lab=VF5}
 C {lab_pin.sym} 4400 -570 0 0 {name=l2017 lab=VF6}
 C {lab_pin.sym} 4380 -600 0 0 {name=l2018 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4520 -600 0 0 {name=RF7 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4520 -600 0 0 {name=RF7 L=700 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4520 -630 0 0 {name=l2019 lab=VF6}
 C {lab_pin.sym} 4520 -570 0 0 {name=l2020 lab=VF7}
 C {lab_pin.sym} 4500 -600 0 0 {name=l2021 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4640 -600 0 0 {name=RF8 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4640 -600 0 0 {name=RF8 L=700 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4640 -630 0 0 {name=l2022 lab=VF7}
 C {lab_pin.sym} 4640 -570 0 0 {name=l2023 lab=VF8}
 C {lab_pin.sym} 4620 -600 0 0 {name=l2024 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4760 -600 0 0 {name=RF9 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4760 -600 0 0 {name=RF9 L=700 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4760 -630 0 0 {name=l2025 lab=VF8}
 C {lab_pin.sym} 4760 -570 0 0 {name=l2026 lab=VF9}
 C {lab_pin.sym} 4740 -600 0 0 {name=l2027 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4880 -600 0 0 {name=RF10 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4880 -600 0 0 {name=RF10 L=700 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4880 -630 0 0 {name=l2028 lab=VF9}
 C {lab_pin.sym} 4880 -570 0 0 {name=l2029 lab=VBNF}
 C {lab_pin.sym} 4860 -600 0 0 {name=l2030 lab=VSS}
-T {about 2 MOhm in ten strips. The bias noise reaches VREF mostly through this sink and GP, and the filter takes it off above about 10 kHz. The strips add far less noise than they remove.} 3800 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 -300 0 0 {name=MF1 L=20 W=80 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+T {about 7 MOhm in ten strips of 0.35 x 700. The bias noise reaches VREF mostly through this sink and GP, and the filter takes it off above about 7 kHz. The strips add far less noise than they remove.} 3800 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 -300 0 0 {name=MF1 L=20 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -314,7 +314,7 @@ C {lab_pin.sym} 3820 -330 0 0 {name=l2031 lab=VSS}
 C {lab_pin.sym} 3820 -270 0 0 {name=l2032 lab=VSS}
 C {lab_pin.sym} 3780 -300 0 0 {name=l2033 lab=VBNF}
 C {lab_pin.sym} 3820 -300 0 0 {name=l2034 lab=VSS}
-T {MOS capacitor, at most 13 pF of gate, to VSS so that supply ripple stays off the gate} 3850 -320 0 0 0.2 0.2 {}
+T {MOS capacitor, about 3.4 pF of gate, to VSS so that supply ripple stays off the gate; small, because it shares its charge with VBN when the short closes at wake} 3850 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 -300 0 0 {name=MF2 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -350,19 +350,3 @@ C {lab_pin.sym} 5020 -270 0 0 {name=l2048 lab=VSS}
 C {lab_pin.sym} 4980 -300 0 0 {name=l2049 lab=PDI}
 C {lab_pin.sym} 5020 -300 0 0 {name=l2050 lab=VSS}
 T {filter node to VSS in power-down} 5050 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -450 0 0 {name=M8d L=20 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 -420 0 0 {name=l2101 lab=PX}
-C {lab_pin.sym} 920 -480 0 0 {name=l2102 lab=SX3}
-C {lab_pin.sym} 880 -450 0 0 {name=l2103 lab=VBP}
-C {lab_pin.sym} 920 -450 0 0 {name=l2104 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -450 0 0 {name=M9d L=20 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 -420 0 0 {name=l2111 lab=PY}
-C {lab_pin.sym} 1320 -480 0 0 {name=l2112 lab=SY3}
-C {lab_pin.sym} 1280 -450 0 0 {name=l2113 lab=VBP}
-C {lab_pin.sym} 1320 -450 0 0 {name=l2114 lab=VDD}
