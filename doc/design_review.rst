@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had no part in it and worked from the
 specification, the plan, the locked limits and the kit's model cards. Their findings are kept
 below with the fix taken and the test or run that covers each. A second reading of the plan
-added cases S1 to S4, and a review of the first whole circuit added D1 to D8. No limit was eased
+added cases S1 to S4, a review of the first whole circuit added D1 to D8, and a review of the
+drawn core added E1 to E4. No limit was eased
 for any of them.
 
 Findings
@@ -204,3 +205,47 @@ Findings
      - The loop bench drives its pins at DC code-16 levels; ``func`` and ``pins`` report a
        supply current that flows back into VDD as a failing value; ramp benches added.
      - Rows ``pm``, ``pm_temps``, ``ipd``, ``startup_ramp_1us`` and ``startup_ramp_1ms``.
+   * - E1
+     - Trimmed seeds still tilted past 25 ppm/C: seed 10 at 32.9, 32.8 and 32.7 ppm/C at fast,
+       tt and slow; the whole-circuit slope sigma was 12.7 ppm/C (OTA 7.1, bank 6.2, core 6.3)
+       against 7.5.
+     - serious
+     - Each bank stack is one 156/12.2 pfet over ten core-unit strips, so its ratio error
+       follows a drop that is flat in temperature; the start-up's sense copy is degenerated in
+       proportion and VCP comes from a longer diode. N = 24 (Q2 of 288 units, R0 18, R1b 120,
+       R3 and R4 28 units). The OTA pair is 600/8 (W/L 75 at the former area) and its fold
+       degeneration 5.73 x 200 strips. The OTA's larger Miller capacitor and smaller fold
+       sources were tried and dropped, because with the degenerated bank they slowed start-up
+       and wake past 30 us. Notes on the degenerated bank, the curvature sweep, TC of mismatch
+       samples and OTA drift and noise.
+     - Row ``tc_samples`` (10 seeds at tt, slow and fast, 1.1 to 14.7 ppm/C in the whole run);
+       ``make split-slopes`` (20 seeds, each share against its budget line, in the note on TC of
+       mismatch samples).
+   * - E2
+     - R0 sat in row 6, about 130 um from the centroid of R1 and R2, so a sheet gradient of
+       0.1% per 100 um tilted every die by about 1.6 ppm/C.
+     - serious
+     - The core is redrawn point-symmetric about the centre of the pnp array; every string, R0,
+       R3 and R4 included, has its centroid there (within 0.3 um in the layout script's unit
+       table).
+     - Rows ``tc_gradient_x`` and ``tc_gradient_y`` (0.0005 and 0.0008 ppm/C); fault
+       ``core_r0_one_row``, caught by ``tc_gradient_y`` at 4.97 ppm/C.
+   * - E3
+     - The output noise (464 uV rms from 10 Hz to 1 MHz at tt) exceeded a trim step, and no
+       bench or datasheet figure gave it.
+     - serious
+     - Noise bench with the split by block; N = 24, the degenerated bank and a 7 MOhm, 3.4 pF
+       filter on the gate of the OTA's second-stage sink bring it to 247 to 290 uV. The row's
+       200 uV is missed: the noise bandwidth is the pole of R_OUT with the 10 pF load (66 kHz),
+       which also sets the end of every start-up, and the densities are those of branches of a
+       few uA. Three attempts and the estimate are in the note on output noise.
+     - Row ``noise_rms`` (missed, in ``signoff/pending``); the datasheet's noise table and plot.
+   * - E4
+     - The extracted rows could not see placement: the extraction is capacitance only and the
+       kit draws mismatch per instance; sign-off's table calls every row "on the schematic".
+     - moderate
+     - A gradient bench tilts each drawn unit's sheet resistance and pnp IS by its position in
+       the layout script's unit table, in x and in y. The README says what the extraction covers
+       and why the table says schematic. Drawing the bank and the OTA stays open.
+     - Rows ``tc_gradient_x`` and ``tc_gradient_y``; fault ``core_r0_one_row``; the
+       ``maycurv_core`` configuration (DRC, LVS, ``core_dvbe``) and ``make counts``.

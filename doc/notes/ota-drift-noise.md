@@ -61,4 +61,4 @@ The 1 ms supply ramp at fast (bench startup_1ms) ran out of its 20 minutes with 
 
 ## Split
 
-SPLIT_TABLE
+`make split-slopes` on the design as it stands (20 seeds at tt, code 16, extracted core; the table of the note on TC of mismatch samples): the OTA's draws alone give 4.04 ppm/C of slope sigma, against 7.1 ppm/C before this work and the 4 ppm/C line. Fold mirror M4, M5 3.75, other OTA devices 1.19, input pair 0.85, degeneration resistors 0.35 ppm/C.
