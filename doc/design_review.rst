@@ -235,7 +235,7 @@ Findings
        bench or datasheet figure gave it.
      - serious
      - Noise bench with the split by block; N = 24, the degenerated bank and a 7 MOhm, 3.4 pF
-       filter on the gate of the OTA's second-stage sink bring it to 247 to 290 uV. The row's
+       filter on the gate of the OTA's second-stage sink bring it to 247 to 289 uV. The row's
        200 uV is missed: the noise bandwidth is the pole of R_OUT with the 10 pF load (66 kHz),
        which also sets the end of every start-up, and the densities are those of branches of a
        few uA. Three attempts and the estimate are in the note on output noise.

@@ -34,41 +34,44 @@ Every figure below is on transistors: every analog block as its schematic, the d
 
 | Row | Limit | Worst figure | Status | Run |
 |---|---|---|---|---|
-| TC after trim, box method, 0 to 100 C, every corner | at most 25 ppm/C | 3.24 ppm/C (slow); tt 2.43, fast 1.81 | met | A, extracted core |
-| TC after trim, typical (stretch) | at most 10 ppm/C | 2.43 ppm/C | met | A, extracted core |
-| TC after trim at the four crossings | at most 25 ppm/C | 3.41 ppm/C (ff, 1.98 V, 100 C, resistors high); 0.99 to 3.41 | met | H, extracted core |
-| TC after trim, 10 mismatch seeds at each of tt, slow and fast | at most 25 ppm/C | 32.9 ppm/C (fast, seed 10); seed 10 at 32.8 (tt) and 32.7 (slow); the other 27 samples 0.87 to 19.0 | missed after three recorded attempts, pending | A, extracted core |
-| TC at codes 0 and 31, slow and fast | at most 25 ppm/C | 3.99 ppm/C (code 31, slow) | met | A, extracted core |
-| VREF at code 16 against 0.900 V, typical | within 0.15% | -0.011% | met | A, extracted core |
-| Untrimmed spread, 40 seeds, slow, 1.62 V, 27 C | mean and 3 sigma within 3.85% | mean +0.11%, 3 sigma 2.50%, so at most 2.61% | met | A, extracted core |
-| Trimmed error, every seed and corner, 27 C | at most 0.15% | 0.146% (fast), 0.140% over the 40 seeds | met | A, extracted core |
+| TC after trim, box method, 0 to 100 C, every corner | at most 25 ppm/C | 2.44 ppm/C (slow); tt 1.33, fast 1.79 | met | A, extracted core |
+| TC after trim, typical (stretch) | at most 10 ppm/C | 1.33 ppm/C | met | A, extracted core |
+| TC after trim at the four crossings | at most 25 ppm/C | 2.06 ppm/C (ff, 1.98 V, 100 C, resistors high); 0.97 to 2.06 | met | C, extracted core |
+| TC after trim, 10 mismatch seeds at each of tt, slow and fast | at most 25 ppm/C | 14.7 ppm/C (fast, seed 1); the 30 samples 1.1 to 14.7, median 3.7 | met | A, extracted core |
+| TC shift under a sheet-resistance and pnp IS gradient of 0.1% per 100 um, along x and along y (project rows) | at most 1 ppm/C | 0.0002 and 0.0004 ppm/C | met | A, drawn placement |
+| TC at codes 0 and 31, slow and fast | at most 25 ppm/C | 3.33 ppm/C (code 31, slow) | met | A, extracted core |
+| VREF at code 16 against 0.900 V, typical | within 0.15% | +0.0009% | met | A, extracted core |
+| Untrimmed spread, 40 seeds, slow, 1.62 V, 27 C | mean and 3 sigma within 3.85% | mean +0.10%, 3 sigma 1.14%, so at most 1.24% | met | A, extracted core |
+| Trimmed error, every seed and corner, 27 C | at most 0.15% | 0.148% (fast), 0.143% over the 40 seeds | met | A, extracted core |
 | Trim step and range, every code and corner | 0.27% to 0.31%, beyond -4.5% and +4.5% | 0.2975% to 0.2985%, -4.64% and +4.56% | met | A, extracted core |
-| Start-up, 40 seeds, slow, 0 C, 10 us ramp | at most 30 us | 24.8 us | met | A, extracted core |
-| Start-up, every corner and crossing | at most 30 us | 24.5 us (ff, 1.62 V, 0 C, resistors high); 23.2 us on the corners | met | A, extracted core |
-| Release point of the core start-up path | 50% to 95% | 50.3% (ff, 1.62 V, 0 C, resistors high) to 70.0% | met | A, extracted core |
-| Start-up after a 1 us and a 1 ms ramp, from the end of the ramp | at most 20 us | 14.2 us (1 us ramp, slow) | met | A, extracted core |
-| Start-up on release of power-down | at most 30 us | 18.9 us (ff, 1.62 V, 0 C, resistors high); 17.5 us on the corners | met | A, extracted core |
-| Supply current, tt, 1.8 V | at most 40 uA | 35.8 uA | met | A, extracted core |
+| Start-up, 40 seeds, slow, 0 C, 10 us ramp | at most 30 us | 22.6 us (20.2 to 22.6) | met | A, extracted core |
+| Start-up, every corner and crossing | at most 30 us | 23.5 us (ff, 1.98 V, 100 C, resistors high); 22.0 us on the corners | met | A and C, extracted core |
+| Release point of the core start-up path, every corner and crossing | 50% to 95% | 55.3% (ff, 1.62 V, 0 C, resistors high) to 86.5% (ss, 1.98 V, 100 C, resistors low); 62.2% to 76.8% on the corners | met | A and C, extracted core |
+| Start-up after a 1 us and a 1 ms ramp, from the end of the ramp | at most 20 us | 17.0 us (1 us ramp, tt) | met | A, extracted core |
+| Start-up on release of power-down, every corner and crossing | at most 30 us | 24.3 us (slow); 23.7 us at ff, 1.62 V, 0 C, resistors high | met | A and C, extracted core |
+| Supply current, tt, 1.8 V | at most 40 uA | 36.2 uA | met | A, extracted core |
+| Supply current at the other corners and crossings (no limit there) | none | 43.3 uA at fast; 50.9 uA at ss, 1.98 V, 100 C, resistors low, the largest; 27.9 to 50.9 uA over the crossings | recorded | A and C, extracted core |
 | Power-down current, fast, 1.98 V, 100 C | at most 1 uA | 0.25 uA | met | A, extracted core |
 | Power-down current with every pin open through 1 GOhm, fast | at most 1 uA | 0.26 uA | met | A, extracted core |
-| Code of open TRIM pins with PD low | 16 | 16 at every corner and crossing | met | A and I, extracted core |
-| PSRR at 1 kHz, 1.62 V, every corner | at least 50 dB | 59.3 dB (fast); 54.3 dB at the crossing ss, resistors and capacitors low | met | A and I, extracted core |
-| PSRR at 100 kHz, 1.62 V (stretch) | at least 35 dB | 33.1 dB (tt); 32.7 dB at the crossing ff, resistors and capacitors high | missed, listed | A and I, extracted core |
-| Phase margin of the OTA loop, every corner, 0 C and 100 C, and the two ss crossings | at least 50 degrees | 59.7 degrees (fast, 100 C) on the corners, 54.3 degrees (ss, 1.98 V, 100 C, resistors low) | met | A, extracted core |
-| Verilog-A model against the transistors, VREF over 0 to 100 C at the trimmed code, every corner | at most 0.5 mV | 0.0115 mV (fast); tt 0.0091, slow 0.0099 | met | A, model against the extracted core |
+| Code of open TRIM pins with PD low | 16 | 16 at every corner and crossing | met | A and C, extracted core |
+| PSRR at 1 kHz, 1.62 V, every corner | at least 50 dB | 61.8 dB (fast); 57.2 dB at the crossing ss, 1.98 V, 100 C, resistors and capacitors low | met | A and C, extracted core |
+| PSRR at 100 kHz, 1.62 V (stretch) | at least 35 dB | 41.1 dB (tt); 37.7 dB at the crossing ss, 1.62 V, 0 C, resistors and capacitors low | met | A and C, extracted core |
+| Phase margin of the OTA loop, every corner, 0 C and 100 C, and the two ss crossings | at least 50 degrees | 65.0 degrees (fast, 100 C) on the corners, 54.9 degrees (ss, 1.98 V, 100 C, resistors low) | met | A, extracted core |
+| Output noise, 10 Hz to 1 MHz, code 16, every corner (project row) | at most 200 uV rms | 289 uV (fast); tt 262, slow 247 | missed after three recorded attempts, pending | A, extracted core |
+| Verilog-A model against the transistors, VREF over 0 to 100 C at the trimmed code, every corner | at most 0.5 mV | 0.0188 mV (slow); tt 0.0154, fast 0.0144 | met | A, model against the extracted core |
 | Trim decoder self-checking bench, every code in both orders with PD on and off, RTL and gate netlist | no failed check | 0 of 767 checks failed on each view | met | A |
 | Trim decoder reset test in Icarus behind the pin defaults, RTL and gate netlist | no unknown output | 0 | met | A |
 | Trim decoder through the OpenROAD flow, 5% derate | no route violation, no negative slack at slow and fast | 0 violations; worst slack 1.045 ns (slow, hold) and 0.352 ns (fast, hold) | met | A, routed netlist |
-| Planted faults: open curvature stack, start-up reference width, reversed decoder ladder, one Q2 unit on Q1 in the core layout | each caught | model 72.2 mV, release point 26.2%, 766 failed checks, LVS count mismatch | met | A |
-| Drawn core: DRC, LVS, VBE1 - VBE2 at 27 C | no error, match, 49 to 58.5 mV | clean, match, 51.6 to 55.6 mV | met | A (maycurv_core configuration), extracted core |
+| Planted faults: open curvature stack, start-up reference width, reversed decoder ladder, R0 of the core drawn in one row, one Q2 unit on Q1 in the core layout | each caught | model 68.8 mV, release point 45.2%, 766 failed checks, TC shift in y 4.97 ppm/C, LVS count mismatch | met | A |
+| Drawn core: DRC, LVS, VBE1 - VBE2 at 27 C | no error, match, 74.9 to 89.4 mV | clean, match, 79.2 to 84.5 mV | met | A (maycurv_core configuration), extracted core |
 
 | Run | What was run |
 |---|---|
-| A | `.ci/run` on a clean clone of commit 220c7fe with an empty HOME and the locked limits beside it: exit 0, SIGNOFF OPEN on maycurv (open: tc_samples only), SIGNOFF PASS on maycurv_core, every planted fault caught, CI wall time 1501 s, of which the spec check of maycurv took 1205 s and its fault check 209 s; every figure the same as in the run of ae834d6 (1727 s) |
-| H | `signoff sim benches/crossings.toml tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4` on the design before the benches took the routed decoder, in the crossings note |
-| I | `signoff sim benches/crossings.toml psrr pins --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4` on commit 518d375, before the benches took the routed decoder (power-down current with the pins open at most 0.26 uA, VREF off at most 0.0011 mV at the crossings) |
+| A | `.ci/run` on a clean clone of commit 038acd7 with an empty HOME and the locked limits beside it: exit 0 in 2107 s, SIGNOFF OPEN on maycurv (open: noise_rms only), SIGNOFF PASS on maycurv_core, every planted fault caught; maycurv's spec check took 1317 s and its fault check 680 s |
+| C | `make crossings` (`signoff sim benches/crossings.toml loop psrr startup func pins tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0`) on the design of commit 038acd7, in the crossings note |
+| D | `make split-slopes` (20 seeds at tt, code 16), in the note on TC of mismatch samples |
 
-The whole `signoff run` of both configurations takes about 25 minutes on 8 cores (run A). The trim, TC and code benches solve code 16 from nothing and seed every other point of the same sample from it, with a 10 C temperature grid; the note on the TC sweep run time shows that this changes no figure. Rows that are not met are listed with their reasons in `signoff/pending`. The design notes in `doc/notes/` record each failure and the attempts made on it, and `doc/design_review.rst` keeps the review findings with the run that covers each.
+The whole `signoff run` of both configurations took about 35 minutes on 8 cores in run A, over the 30-minute aim; the reason (the gradient bench's tilted sweeps and the layout fault that reruns them) stands in `signoff/pending`. The trim, TC and code benches solve code 16 from nothing and seed every other point of the same sample from it, with a 10 C temperature grid; the note on the TC sweep run time shows that this changes no figure. Rows that are not met are listed with their reasons in `signoff/pending`. The design notes in `doc/notes/` record each failure and the attempts made on it, and `doc/design_review.rst` keeps the review findings with the run that covers each. The whole-circuit split of the TC slope over 20 seeds (run D) gives 6.5 ppm/C sigma against the 7.5 ppm/C budget: core pnp units 4.0, OTA 4.0, core resistors 2.9, mirror bank 2.0 ppm/C.
 
 ## Pins
 

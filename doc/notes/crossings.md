@@ -77,3 +77,44 @@ Every crossing trims to code 16 and meets the row, and the stretch bar of 10 ppm
 ## PSRR and pins after the OTA degeneration change
 
 `signoff sim benches/crossings.toml psrr pins --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0 -j 4` on commit 518d375 (extracted core): PSRR at 1 kHz and 1.62 V at least 54.3 dB (ss, resistors and capacitors low), met; PSRR at 100 kHz (stretch) 32.7 to 42.7 dB, missed at two crossings (32.7 dB at ff, resistors and capacitors high), as before the change; power-down current with every pin open at most 0.26 uA, VREF off at most 0.0011 mV, and open pins give code 16 at every crossing.
+
+## Run with N = 24, the degenerated bank and the final OTA
+
+`make crossings` (`signoff sim benches/crossings.toml loop psrr startup func pins tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0`, extracted core, schematic of every other leaf) on the design of commit 2e21e39 with the start-up's sense copy still at 1/6.4 of a bank stack, before that commit moved it to 1/5.4:
+
+| Figure | ss_hot | ff_cold | ss_res_low | ff_res_high | Row |
+|---|---|---|---|---|---|
+| Phase margin, at the crossing's temperature | 55.0 deg | 88.4 deg | 64.8 deg | 80.5 deg | at least 50 |
+| Phase margin, at the other end of 0 to 100 C | 62.6 deg | 81.5 deg | 56.9 deg | 88.0 deg | at least 50 |
+| Loop crossover | 309 kHz | 94 kHz | 294 kHz | 120 kHz | |
+| Start-up, 10 us ramp | 17.9 us | 20.9 us | 18.9 us | 23.3 us | at most 30 |
+| Release point of the core start-up path | 98.1% | 61.4% | 73.8% | 87.3% | 50 to 95% |
+| Wake from power-down | 14.7 us | 23.6 us | 18.2 us | 19.4 us | at most 30 |
+| Supply current | 51.0 uA | 27.9 uA | 46.2 uA | 30.7 uA | at most 40 at tt only |
+| Power-down current | 0.058 uA | 0.033 uA | 0.026 uA | 0.248 uA | at most 1 |
+| PSRR at 1 kHz, 1.62 V | 57.2 dB | 63.5 dB | 58.5 dB | 62.9 dB | at least 50 |
+| PSRR at 100 kHz, 1.62 V | 39.8 dB | 43.5 dB | 37.7 dB | 46.9 dB | stretch, at least 35 |
+| Open pins, power-down current | 0.061 uA | 0.034 uA | 0.027 uA | 0.264 uA | at most 1 |
+| Open TRIM pins, code | 16 | 16 | 16 | 16 | 16 |
+| TC after trim | 0.97 ppm/C | 1.38 ppm/C | 1.04 ppm/C | 2.06 ppm/C | at most 25 |
+
+The release point at ss_hot, 98.1%, is outside the window. The OTA of the final design brings GP in faster after the core path lets go, so the branch is further along when the detector trips. The sense copy went to 1/5.4 of a bank stack (note on the degenerated bank), which centres the two ends of the window. Every other figure is met, and PSRR at 100 kHz now meets the stretch bar at every crossing: the degenerated bank passes less of the ripple on GP into the branch. The supply current at ss_hot and ss_res_low is over 40 uA, which the specification sets at tt and 1.8 V only; it is recorded and gates nothing.
+
+The same command on the design of commit 038acd7, with the copy at 1/5.4 (run C of the README):
+
+| Figure | ss_hot | ff_cold | ss_res_low | ff_res_high | Row |
+|---|---|---|---|---|---|
+| Phase margin, at the crossing's temperature | 54.9 deg | 88.3 deg | 64.8 deg | 80.4 deg | at least 50 |
+| Phase margin, at the other end of 0 to 100 C | 62.6 deg | 81.5 deg | 56.8 deg | 87.9 deg | at least 50 |
+| Start-up, 10 us ramp | 18.0 us | 21.1 us | 19.0 us | 23.5 us | at most 30 |
+| Release point of the core start-up path | 86.5% | 55.3% | 65.7% | 79.8% | 50 to 95% |
+| Wake from power-down | 14.8 us | 23.7 us | 18.1 us | 19.1 us | at most 30 |
+| Supply current | 50.9 uA | 27.9 uA | 46.2 uA | 30.7 uA | at most 40 at tt only |
+| Power-down current | 0.058 uA | 0.033 uA | 0.026 uA | 0.248 uA | at most 1 |
+| PSRR at 1 kHz, 1.62 V | 57.2 dB | 63.5 dB | 58.5 dB | 62.9 dB | at least 50 |
+| PSRR at 100 kHz, 1.62 V | 39.8 dB | 43.5 dB | 37.7 dB | 46.9 dB | stretch, at least 35 |
+| Open pins, power-down current | 0.061 uA | 0.034 uA | 0.027 uA | 0.264 uA | at most 1 |
+| Open TRIM pins, code | 16 | 16 | 16 | 16 | 16 |
+| TC after trim | 0.97 ppm/C | 1.38 ppm/C | 1.04 ppm/C | 2.06 ppm/C | at most 25 |
+
+Every row is met at every crossing. The supply current over 40 uA at the two ss crossings is recorded and gates nothing, as before.

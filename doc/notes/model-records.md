@@ -50,3 +50,28 @@ The model lies within 0.02 mV of the transistors at every one of these points. B
 ## Not run
 
 The records were not taken at the crossings, and not with mismatch. The model has no small-signal supply gain, so PSRR is not among its records.
+
+## Renewed with N = 24, the degenerated bank and the OTA rework
+
+`make model-records` on the design of commit 038acd7 (3.7 minutes, while `make crossings` shared the machine), with the model's core counts for N = 24 and the bank ratios fitted by the model bench to the degenerated stacks. The tables above are those of commit a2ef836 and stay as the record of that design. Every code still holds the step rows and no code's TC comes near 25 ppm/C:
+
+| Corner | Step min (%) | Step max (%) | Code 0 (%) | Code 31 (%) | Off the ratio (LSB) | TC min (ppm/C) | TC max (ppm/C) | Misses |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.2976 | 0.2981 | -4.649 | 4.564 | 0.0219 | 0.84 | 1.63 (code 31) | none |
+| slow | 0.2980 | 0.2986 | -4.656 | 4.571 | 0.0303 | 1.53 | 3.02 (code 31) | none |
+| fast | 0.2972 | 0.2978 | -4.644 | 4.559 | 0.0397 | 1.47 | 2.45 (code 0) | none |
+
+VREF against supply at the trimmed code:
+
+| Corner | Code | Temperature (C) | VREF at 1.62 V (V) | VREF at 1.98 V (V) | Largest change (mV) | Slope (dB) |
+|---|---|---|---|---|---|---|
+| tt | 16 | 0 | 0.900042 | 0.899900 | 0.1420 | -68.1 |
+| tt | 16 | 27 | 0.900066 | 0.899923 | 0.1429 | -68.0 |
+| tt | 16 | 100 | 0.899984 | 0.899806 | 0.1780 | -66.1 |
+| slow | 15 | 0 | 0.898769 | 0.898624 | 0.1448 | -67.9 |
+| slow | 15 | 27 | 0.898736 | 0.898597 | 0.1392 | -68.3 |
+| slow | 15 | 100 | 0.898561 | 0.898411 | 0.1497 | -67.6 |
+| fast | 17 | 0 | 0.901386 | 0.901224 | 0.1618 | -66.9 |
+| fast | 17 | 27 | 0.901486 | 0.901315 | 0.1717 | -66.4 |
+| fast | 17 | 100 | 0.901548 | 0.901283 | 0.2651 | -62.7 |
+

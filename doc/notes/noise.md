@@ -20,21 +20,21 @@ The first noise analysis also writes the output density to `noise_density.txt`, 
 
 ## Contributions by block
 
-Each figure is the rms from 10 Hz to 1 MHz of one block's devices at tt, from the post script. "Before" is the design of commit 5bc9e85 (N = 8 core, bank of two 78/12.2 in series, former OTA) with this bench copied in, `signoff sim signoff/maycurv.toml noise --corner tt --samples 0` on a copy of that commit. "Now" is the whole `signoff run signoff/maycurv.toml` of the design as it stands (run B of the README). Both are on the extracted core (capacitance only) and the schematic of every other block.
+Each figure is the rms from 10 Hz to 1 MHz of one block's devices at tt, from the post script. "Before" is the design of commit 5bc9e85 (N = 8 core, bank of two 78/12.2 in series, former OTA) with this bench copied in, `signoff sim signoff/maycurv.toml noise --corner tt --samples 0` on a copy of that commit. "Now" is the whole `signoff run signoff/maycurv.toml` of the design as it stands, in the clean-clone CI run of commit 038acd7 (run A of the README). Both are on the extracted core (capacitance only) and the schematic of every other block.
 
 | Block | Before | Now |
 |---|---|---|
 | core pnp units | 116.4 uV | 81.5 uV |
 | core resistors | 198.2 uV | 145.8 uV |
-| OTA input pair | 196.8 uV | 109.1 uV |
+| OTA input pair | 196.8 uV | 109.0 uV |
 | OTA fold mirror (M4, M5) | 158.6 uV | 93.7 uV |
-| OTA degeneration resistors | 141.8 uV | 84.4 uV |
-| other OTA devices | 119.5 uV | 72.2 uV |
-| bias generator | 249.7 uV | 32.4 uV |
+| OTA degeneration resistors | 141.8 uV | 84.3 uV |
+| other OTA devices | 119.5 uV | 72.1 uV |
+| bias generator | 249.7 uV | 32.3 uV |
 | bank devices | 99.7 uV | 44.7 uV |
 | resistors of maycurv_out (R_OUT, ladder and, now, the bank's degeneration strips) | 19.7 uV | 70.0 uV |
-| start-up | 3.9 uV | 1.5 uV |
-| total | 473.0 uV | 262.4 uV |
+| start-up | 3.9 uV | 1.6 uV |
+| total | 473.0 uV | 262.3 uV |
 | density at 1 kHz | 1823 nV/sqrt(Hz) | 1222 nV/sqrt(Hz) |
 | density at 100 kHz | 806 nV/sqrt(Hz) | 399 nV/sqrt(Hz) |
 | 0.1 to 10 Hz, 6.6 sigma | 546 uV | 377 uV |
@@ -43,13 +43,13 @@ N = 24 lowers the gain from the OTA input and from the taps to VREF, the degener
 
 ## Corners
 
-Whole run B, extracted core:
+Run A, extracted core:
 
 | Corner | 10 Hz | 1 kHz | 100 kHz | 10 Hz to 1 MHz | 0.1 to 10 Hz, 6.6 sigma |
 |---|---|---|---|---|---|
 | tt (1.80 V, 27 C) | 8612 nV/sqrt(Hz) | 1222 nV/sqrt(Hz) | 399 nV/sqrt(Hz) | 262 uV | 377 uV |
 | slow (ss, 1.62 V, 0 C) | 8635 nV/sqrt(Hz) | 1234 nV/sqrt(Hz) | 352 nV/sqrt(Hz) | 247 uV | 378 uV |
-| fast (ff, 1.98 V, 100 C) | 7912 nV/sqrt(Hz) | 1169 nV/sqrt(Hz) | 467 nV/sqrt(Hz) | 290 uV | 346 uV |
+| fast (ff, 1.98 V, 100 C) | 7912 nV/sqrt(Hz) | 1169 nV/sqrt(Hz) | 467 nV/sqrt(Hz) | 289 uV | 346 uV |
 
 The row `noise_rms` (200 uV at every corner) is missed at all three corners and stands in `signoff/pending`.
 
@@ -65,7 +65,7 @@ The roll-off near 60 kHz is the pole of VREF itself: the output is the branch cu
 |---|---|---|---|
 | 1 | OTA first stage and bias filter (first cut in the note on OTA drift and noise), N = 8 core, former bank | noise bench at tt on that tree | 473 uV before, 353 uV after |
 | 2 | N = 24 core and degenerated bank, with the first cut of the OTA | whole `signoff run` of the merged tree, extracted core | 252 uV (tt), 237 uV (slow), 278 uV (fast); start-up and wake rows missed, so the OTA's Miller capacitor and fold sources went back (note on OTA drift and noise) |
-| 3 | the design as it stands: N = 24, degenerated bank, pair 600/8, degeneration 5.73 x 200, 7 MOhm and 3.4 pF filter | whole run B | 262 uV (tt), 247 uV (slow), 290 uV (fast) |
+| 3 | the design as it stands: N = 24, degenerated bank, pair 600/8, degeneration 5.73 x 200, 7 MOhm and 3.4 pF filter | whole run, run A of the README | 262 uV (tt), 247 uV (slow), 289 uV (fast) |
 
 Beside attempt 3, the levers that the loop leaves were tried on copies of the tt and fast decks of attempt 2 (its cells with the OTA edited, schematic core, run without sign-off's ngspice start-up file, so they read a few uV off the signed figures):
 
@@ -85,7 +85,7 @@ A larger Miller capacitor lowers the loop's crossover, but the output pole at 66
 
 ## Why the row is out of reach in this design
 
-At fast the noise is 290 uV, so its power must fall to 48%. The bandwidth is that of R_OUT and the 10 pF load, and every density behind it (the core's resistors and pnp units, the OTA, the bank and its strips) is the thermal or shot noise of a branch of a few uA, which falls only as the square root of its current. Halving the power at the same bandwidth needs about twice the current in the core, the bank and the OTA, by a hand estimate some 30 uA more, against a supply-current row of 40 uA at tt that the design meets at 35.3 uA. Halving the bandwidth instead doubles R_OUT C, which adds about 11 us to every start-up and wake, and those rows have 6 to 12 us of margin. A filter between GP and the OUT stack would have to be bypassed during start-up and would still be in the path for the last approach after the core's start-up path lets go. The three attempts above and this estimate are recorded so that `out_of_reach` can be set on the row; the figure stands in `signoff/pending` with its best value until then.
+At fast the noise is 289 uV, so its power must fall to 48%. The bandwidth is that of R_OUT and the 10 pF load, and every density behind it (the core's resistors and pnp units, the OTA, the bank and its strips) is the thermal or shot noise of a branch of a few uA, which falls only as the square root of its current. Halving the power at the same bandwidth needs about twice the current in the core, the bank and the OTA, by a hand estimate some 30 uA more, against a supply-current row of 40 uA at tt that the design meets at 35.3 uA. Halving the bandwidth instead doubles R_OUT C, which adds about 11 us to every start-up and wake, and those rows have 6 to 12 us of margin. A filter between GP and the OUT stack would have to be bypassed during start-up and would still be in the path for the last approach after the core's start-up path lets go. The three attempts above and this estimate are recorded so that `out_of_reach` can be set on the row; the figure stands in `signoff/pending` with its best value until then.
 
 ## Bias noise through the second-stage sink
 

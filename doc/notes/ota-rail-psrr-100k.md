@@ -44,3 +44,7 @@ The bank's sources and the OTA output that drives its gates both sit on VDD, so 
 More loop gain at 100 kHz does raise the figure. With the Miller capacitor C1 at 72 x 72 um and 64 x 64 um instead of 80 x 80 um, VREF/VDD at 100 kHz fell to 0.0181 and 0.0144. With C1 at 66 x 66 um in a copy of the design, `signoff sim` gave PSRR at 100 kHz of 35.6 dB at tt, but a phase margin of 46.0 deg at tt (44.1 deg at 100 C) and 35.1 deg at the ss crossing of 1.98 V and 100 C, against the specification's 50 deg. Phase margin is a binding row and the 100 kHz figure a stretch row, so C1 stays at 80 x 80 um.
 
 Meeting 35 dB at 100 kHz needs about 25% more loop gain there without a lower phase margin, which means a faster non-dominant pole (a second stage with more current, or less capacitance on GP than the 53 pF of the bank gates). Neither fits the supply current budget as it stands. The row gates nothing, so it is printed as missed with its best figure, 33.1 dB at tt.
+
+## Met with the degenerated bank
+
+With the bank degenerated (note on the degenerated bank) the ripple on GP reaches the branch through a lower transconductance, and the clean-clone CI run of commit 038acd7 (run A of the README) gives 41.1 dB at tt, 41.2 dB at slow and 43.6 dB at fast, and `make crossings` (run C) 37.7 to 46.9 dB at the four crossings. The stretch row is met everywhere, and it has left `signoff/pending`.
