@@ -110,7 +110,7 @@ C {lab_pin.sym} 920 -570 0 0 {name=l53 lab=SX1}
 C {lab_pin.sym} 920 -630 0 0 {name=l54 lab=VDD}
 C {lab_pin.sym} 880 -600 0 0 {name=l55 lab=VBP}
 C {lab_pin.sym} 920 -600 0 0 {name=l56 lab=VDD}
-T {stacked source, 0.8 uA at low gm} 950 -620 0 0 0.2 0.2 {}
+T {stacked source, three 36/20 in series: about 0.7 uA at low gm} 950 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 -600 0 0 {name=M8b L=20 W=36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
