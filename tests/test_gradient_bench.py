@@ -1,4 +1,5 @@
 """The gradient bench's reading of the unit table, its matching of strings and its tilt."""
+import math
 import os
 import subprocess
 import sys
@@ -54,16 +55,21 @@ def test_x_tilt_of_resistors_and_pnp_sources():
     # units along a string from its first net: X2 touches A, so it is the one drawn at x = 0
     assert found["X2"] == pytest.approx(18.2 * 0.9992)
     assert found["X3"] == pytest.approx(18.2 * 0.9993)
-    sources = [line for line in text.splitlines() if line.startswith("Btilt_")]
+    sources = [line for line in text.splitlines() if line.startswith("Etilt_")]
     assert len(sources) == 3
-    assert any("e2" in line and "ln(0.999200000)" in line for line in sources)
-    assert any("e2" in line and "ln(1.001200000)" in line for line in sources)
-    assert any(" A " in line and "ln(1.000200000)" in line for line in sources)
+
+    def gain(value):
+        return f"tilt_vt 0 {math.log(value):.9e}"
+    assert any(" e2 " in line and line.endswith(gain(0.9992)) for line in sources)
+    assert any(" e2 " in line and line.endswith(gain(1.0012)) for line in sources)
+    assert any(" A " in line and line.endswith(gain(1.0002)) for line in sources)
+    # one behavioural source gives VT at the simulated temperature
+    thermal = [line for line in text.splitlines() if line.startswith("Btilt_")]
+    assert thermal == ["Btilt_vt tilt_vt 0 V=8.617333262e-05*(temper+273.15)"]
     # a source of VT ln(1 + g) raises the unit's own emitter above the node it hangs from
     pnp = [line for line in text.splitlines() if line.startswith("X7 ")][0]
     assert pnp.split()[3].startswith("tilt_")
-    assert any(line.startswith(f"Btilt_") and line.split()[1] == pnp.split()[3] and line.split()[2] == "A"
-               for line in sources)
+    assert any(line.split()[1] == pnp.split()[3] and line.split()[2] == "A" for line in sources)
 
 
 def test_other_cells_are_left_alone():

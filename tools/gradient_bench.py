@@ -23,6 +23,7 @@ CELL = "maycurv_core"
 GRADIENT = 1e-3 / 100.0          # per um
 NAMED = {"a", "b", "c", "ta", "tb", "vss", "e2"}
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
+VT_NET = "tilt_vt"
 COORDINATE_NET = re.compile(r"^net_(n?[0-9]+)_([0-9]+)_(n?[0-9]+)_([0-9]+)$")
 
 
@@ -221,7 +222,10 @@ def tilted(text, drawn, axis, gradient=GRADIENT):
     placed = match_strings(drawn, strings(resistors))
     placed.update(match_pnps(drawn, pnps))
     origin = centre(drawn)[axis]
-    sources = []
+    # One behavioural source gives VT at the simulated temperature (temper); each pnp unit's
+    # source is a linear copy of it. A behavioural source on every unit solved the same points
+    # but made ngspice's Newton step from the seeded guess fail into gmin stepping, five times slower.
+    sources = [f"Btilt_vt {VT_NET} 0 V={BOLTZMANN_OVER_Q}*(temper+273.15)"]
     for label, numbers in placed.items():
         is_pnp = drawn[label]["nets"][1] == "-"
         for number, unit in zip(numbers, drawn[label]["units"]):
@@ -229,10 +233,9 @@ def tilted(text, drawn, axis, gradient=GRADIENT):
             fields = body[number].split()
             if is_pnp:
                 # The source lifts the unit's own emitter by VT ln(1 + g) over the net, which is
-                # the same as IS times (1 + g); temper keeps VT at the simulated temperature.
+                # the same as IS times (1 + g) at every temperature.
                 inner = f"tilt_{number}"
-                sources.append(f"Btilt_{number} {inner} {fields[3]} "
-                               f"V={BOLTZMANN_OVER_Q}*(temper+273.15)*ln({1 + tilt:.9f})")
+                sources.append(f"Etilt_{number} {inner} {fields[3]} {VT_NET} 0 {math.log(1 + tilt):.9e}")
                 fields[3] = inner
             else:
                 lengths = [i for i, field in enumerate(fields) if field.lower().startswith("l=")]

@@ -27,4 +27,14 @@ Both rows are met on this layout and both are missed by the fault, so `signoff/m
 
 The box TC moved less than the slope in the fault along y (3.2 against 4.9 ppm/C), and along x it moved the other way (+0.96 against -1.50), because the tilt adds to a bowed curve whose box value depends on where the tilt leaves its ends. The rows therefore hold the slope.
 
+## Run time
+
 The bench trims and sweeps three netlists, each about as long as one tc run (52 s at tt when run alone). Run A took 8.3 minutes and run B 6.9 minutes, each with another of our runs and other runs on the machine.
+
+In the whole sign-off run this was the longest run: in the clean-clone CI run of commit b01ed40 it took 521 s at tt in the spec stage, and the planted fault, which reruns it on the redrawn core, took 687 s, so the whole run of both configurations took about 37 minutes against an aim of 30.
+
+Cause. Each pnp unit's source was a behavioural source of its own, `V=VT(temper)*ln(1 + g)`. With 312 of them, the Newton step from the code-16 guess (the `.nodeset` of the tc bench) failed at every other operating point, and each fell back to gmin stepping: in `signoff sim signoff/maycurv.toml gradient --corner tt` the three codes around the trim took 6 s on the untilted netlist and 53 s on each tilted one, and the sweep of 11 temperatures 44 s against 151 s. The same deck with fixed sources of the 27 C value converged from the guess in 6 s, so the behavioural sources, not the tilt, were the cause.
+
+Fix. One behavioural source gives VT at the simulated temperature on an internal net of the core, and each unit's source is a linear controlled source of it with gain ln(1 + g), the same voltage at every temperature. On the deck of the three codes around the trim (tilt along x, tt) it gave the same VREF as the behavioural sources within 1e-8 V in 6.9 s, against 56 s, without gmin stepping. Holding each unit's source at a fixed value and altering all 312 of them at every temperature also worked, but the sweep fell into gmin stepping again (34 s).
+
+The same command after the fix took 3 minutes 34 seconds against 8 minutes 20 seconds before, with nothing else of ours on the machine; the trim code stayed 16 and the shifts stayed at the numerical floor (0.0002 ppm/C along x and along y, against 0.0002 and 0.0004 before). The rows of the 1 ms ramp and of the gradient now stand first among the project's rows in `signoff/maycurv.toml`, so that sign-off starts those two runs early rather than last.
