@@ -89,7 +89,7 @@ VREF(c) = 0.900 V x 1.00298^(c - 16) at the typical corner. Each sample is trimm
 
 The project needs ngspice, xschem, Yosys (with its built-in `read_slang`), Magic, Netgen, Icarus Verilog, OpenVAF, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Python 3, the SKY130 kit under `$PDK_ROOT` and `signoff`, the sign-off command that judges every figure against the specification. `scripts/setup.sh` installs the Debian packages that a fresh machine lacks (make, patch, rsync, python3-venv), puts pytest and matplotlib into a virtual environment under `build/`, because the distribution's Python is externally managed, and stops if a tool or the kit is missing. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
-Main job (builds every view and prints the typical figure of every bench at tt, without mismatch samples; a missed row is reported and the next bench still runs):
+Main job (builds every view and prints the typical figure of every bench at tt, without mismatch samples; the benches of a configuration run side by side on every core, `JOBS` to change it, and a missed row is reported without stopping the job):
 
     bash scripts/setup.sh && make
 
