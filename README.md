@@ -38,7 +38,7 @@ Every figure below is on transistors: every analog block as its schematic, the d
 | TC after trim, typical (stretch) | at most 10 ppm/C | 1.33 ppm/C | met | A, extracted core |
 | TC after trim at the four crossings | at most 25 ppm/C | 2.06 ppm/C (ff, 1.98 V, 100 C, resistors high); 0.97 to 2.06 | met | C, extracted core |
 | TC after trim, 10 mismatch seeds at each of tt, slow and fast | at most 25 ppm/C | 14.7 ppm/C (fast, seed 1); the 30 samples 1.1 to 14.7, median 3.7 | met | A, extracted core |
-| TC shift under a sheet-resistance and pnp IS gradient of 0.1% per 100 um, along x and along y (project rows) | at most 1 ppm/C | 0.0002 and 0.0004 ppm/C | met | A, drawn placement |
+| TC shift under a sheet-resistance and pnp IS gradient of 0.1% per 100 um, along x and along y (project rows) | at most 1 ppm/C | 0.0002 and 0.0002 ppm/C | met | E, drawn placement |
 | TC at codes 0 and 31, slow and fast | at most 25 ppm/C | 3.33 ppm/C (code 31, slow) | met | A, extracted core |
 | VREF at code 16 against 0.900 V, typical | within 0.15% | +0.0009% | met | A, extracted core |
 | Untrimmed spread, 40 seeds, slow, 1.62 V, 27 C | mean and 3 sigma within 3.85% | mean +0.10%, 3 sigma 1.14%, so at most 1.24% | met | A, extracted core |
@@ -68,10 +68,11 @@ Every figure below is on transistors: every analog block as its schematic, the d
 | Run | What was run |
 |---|---|
 | A | `.ci/run` on a clean clone of commit 038acd7 with an empty HOME and the locked limits beside it: exit 0 in 2107 s, SIGNOFF OPEN on maycurv (open: noise_rms only), SIGNOFF PASS on maycurv_core, every planted fault caught; maycurv's spec check took 1317 s and its fault check 680 s |
+| E | `.ci/run` on a clean clone of commit 9791dd9 with an empty HOME and the locked limits beside it: exit 0 in 1562 s, SIGNOFF OPEN on maycurv (open: noise_rms only), SIGNOFF PASS on maycurv_core, every planted fault caught; every figure of run A again except the gradient rows |
 | C | `make crossings` (`signoff sim benches/crossings.toml loop psrr startup func pins tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0`) on the design of commit 038acd7, in the crossings note |
 | D | `make split-slopes` (20 seeds at tt, code 16), in the note on TC of mismatch samples |
 
-The whole `signoff run` of both configurations took about 35 minutes on 8 cores in run A, over the 30-minute aim; the reason (the gradient bench's tilted sweeps and the layout fault that reruns them) stands in `signoff/pending`. The trim, TC and code benches solve code 16 from nothing and seed every other point of the same sample from it, with a 10 C temperature grid; the note on the TC sweep run time shows that this changes no figure. Rows that are not met are listed with their reasons in `signoff/pending`. The design notes in `doc/notes/` record each failure and the attempts made on it, and `doc/design_review.rst` keeps the review findings with the run that covers each. The whole-circuit split of the TC slope over 20 seeds (run D) gives 6.5 ppm/C sigma against the 7.5 ppm/C budget: core pnp units 4.0, OTA 4.0, core resistors 2.9, mirror bank 2.0 ppm/C.
+The whole `signoff run` of both configurations took 25 minutes on 8 cores in run E (maycurv: spec 1196 s, faults 253 s; maycurv_core 61 s), with other runs of ours on the machine for part of it. It took about 35 minutes in run A, before the gradient bench's tilt sources were changed so that its tilted netlists converge from the seeded guess (note on the core's placement under a linear gradient). The trim, TC and code benches solve code 16 from nothing and seed every other point of the same sample from it, with a 10 C temperature grid; the note on the TC sweep run time shows that this changes no figure. Rows that are not met are listed with their reasons in `signoff/pending`. The design notes in `doc/notes/` record each failure and the attempts made on it, and `doc/design_review.rst` keeps the review findings with the run that covers each. The whole-circuit split of the TC slope over 20 seeds (run D) gives 6.5 ppm/C sigma against the 7.5 ppm/C budget: core pnp units 4.0, OTA 4.0, core resistors 2.9, mirror bank 2.0 ppm/C.
 
 ## Pins
 

@@ -41,7 +41,7 @@ A temperature sweep covers 0 to 100 C at the corner's transistors, resistors and
 | TC after trim, box method, 0 to 100 C | every corner, no mismatch | 1.33 | 1.33 | 2.44 | ppm/C | A, P |
 | TC after trim, box method, 0 to 100 C | 10 seeds at each corner | 1.1 | 3.7 (median) | 14.7 | ppm/C | A, P |
 | TC after trim, box method, 0 to 100 C | the four crossings, no mismatch | 0.97 | | 2.06 | ppm/C | C |
-| TC shift under a gradient of 0.1% per 100 um in sheet resistance and pnp IS | tt, along x and along y | | | 0.0004 | ppm/C | A |
+| TC shift under a gradient of 0.1% per 100 um in sheet resistance and pnp IS | tt, along x and along y | | | 0.0002 | ppm/C | E |
 | TC at codes 0 and 31, untrimmed | slow and fast | | | 3.33 | ppm/C | A |
 | Trim step between adjacent codes | 27 C, every code and corner | 0.2975 | 0.2980 | 0.2985 | % | A, P |
 | VREF at code 0 against code 16 | 27 C, every corner | | -4.65 | -4.64 | % | A, P |
@@ -174,6 +174,7 @@ Each plot is remade by `make plots` from the run folders of run P. Every curve c
 | Run | What was run | Netlist |
 |---|---|---|
 | A | `.ci/run` on a clean clone of commit 038acd7 with an empty HOME, the run of the results table of the README | schematics, extracted core, routed decoder; the model against them |
+| E | `.ci/run` on a clean clone of commit 9791dd9 with an empty HOME; every figure of run A again except the gradient rows | schematics, extracted core, routed decoder; the model against them |
 | C | `make crossings` on the design of commit 038acd7, in the crossings note | schematics, extracted core, routed decoder |
 | M | `make model-records` on the design of commit 038acd7, in the note on the model records | model fitted at each corner to the leaves' schematics and the extracted core, routed decoder |
 | P | `make plots JOBS=4` on the design of commit 038acd7: `signoff sim signoff/maycurv.toml BENCH --corner C --samples N -j 4` for tc (tt, slow and fast, 10 seeds), codes (tt), psrr (tt, slow and fast), startup (slow), loop (tt) and noise (tt, slow and fast), then `tools/plots.py` | schematics, extracted core, routed decoder |
