@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 TEST_PYTHON := build/venv/bin/python
 BUILD := build
-CELLS := maycurv_core maycurv_ota maycurv_bias maycurv_startup maycurv_out
+CELLS := maycurv_core maycurv_ota maycurv_bias maycurv_startup maycurv_out maycurv_bank
 BENCHES := trim codes tc tc_ends startup startup_1us startup_1ms func pins psrr loop \
     startup_cross loop_ss_hot loop_ss_res_low startup_ff_cold func_ff_cold model noise gradient logic reset flow
 CONFIG := signoff/maycurv.toml
