@@ -8,7 +8,7 @@ BENCHES := trim codes tc tc_ends startup startup_1us startup_1ms func pins psrr 
     startup_cross loop_ss_hot loop_ss_res_low startup_ff_cold func_ff_cold model noise gradient logic reset flow
 CONFIG := signoff/maycurv.toml
 CORE_BENCHES := core_dvbe
-CONFIGS := signoff/maycurv.toml signoff/maycurv_core.toml
+CONFIGS := signoff/maycurv.toml signoff/maycurv_core.toml signoff/maycurv_bank.toml
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
@@ -58,17 +58,20 @@ $(BUILD)/sim/%.spice: tools/corner_header.py signoff/maycurv.limits.toml benches
 	mkdir -p $(BUILD)/sim
 	$(PYTHON) tools/corner_header.py $* $@
 
-# CORE LAYOUT
+# DRAWN CELLS
+# Each layout script writes its GDS and unit table into build/layout and saves no .mag, so the
+# cells do not load each other's stale views.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
+DRAWN := maycurv_core maycurv_bank
 
-layout: $(BUILD)/layout/maycurv_core.gds
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/maycurv_core.gds: layout/maycurv_core.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl
 	mkdir -p $(BUILD)/layout
-	rm -f $(BUILD)/layout/*.gds $(BUILD)/layout/*.mag
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/maycurv_core.tcl \
-		< /dev/null > magic.log 2>&1
+	rm -f $@ $(BUILD)/layout/$*.mag
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
+		< /dev/null > $*.log 2>&1
 	test -s $@
 
 # UNIT COUNTS, LAYOUT AGAINST SCHEMATIC
@@ -81,9 +84,10 @@ counts: netlist layout
 	diff $(BUILD)/layout/counts_schematic.md $(BUILD)/layout/counts_layout.md
 	cat $(BUILD)/layout/counts_layout.md
 
-layout-png: $(BUILD)/layout/maycurv_core.gds tools/layout_png.py
+layout-png: $(DRAWN:%=$(BUILD)/layout/%.gds) tools/layout_png.py
 	mkdir -p doc/img
-	$(PYTHON_EXE) tools/layout_png.py $< doc/img/maycurv_core_layout.png
+	for cell in $(DRAWN); do \
+	    $(PYTHON_EXE) tools/layout_png.py $(BUILD)/layout/$$cell.gds doc/img/$${cell}_layout.png || exit 1; done
 
 # MISMATCH SPLIT
 # Copies of the leaf netlists whose mismatch groups a block testbench switches on and off.
