@@ -76,13 +76,22 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 
 # UNIT COUNTS, LAYOUT AGAINST SCHEMATIC
 # LVS merges series units and allows 1% on the merged length, so one unit of a long string can
-# go missing unseen. The count of every string must agree exactly.
+# go missing unseen. The count of every string must agree exactly, in the core and in the bank.
+BANK_NAMED := VDD,VSS,src_a,src_b,src_c1,src_c2,src_out
+
 counts: netlist layout
 	signoff extract signoff/maycurv_core.toml
 	$(PYTHON) tools/core_counts.py $(BUILD)/xschem/maycurv_core.spice > $(BUILD)/layout/counts_schematic.md
 	$(PYTHON) tools/core_counts.py $(BUILD)/extracted/maycurv_core.spice > $(BUILD)/layout/counts_layout.md
 	diff $(BUILD)/layout/counts_schematic.md $(BUILD)/layout/counts_layout.md
 	cat $(BUILD)/layout/counts_layout.md
+	signoff extract signoff/maycurv_bank.toml
+	$(PYTHON) tools/core_counts.py --named $(BANK_NAMED) $(BUILD)/xschem/maycurv_bank.spice \
+	    > $(BUILD)/layout/bank_counts_schematic.md
+	$(PYTHON) tools/core_counts.py --named $(BANK_NAMED) $(BUILD)/extracted/maycurv_bank.spice \
+	    > $(BUILD)/layout/bank_counts_layout.md
+	diff $(BUILD)/layout/bank_counts_schematic.md $(BUILD)/layout/bank_counts_layout.md
+	cat $(BUILD)/layout/bank_counts_layout.md
 
 layout-png: $(DRAWN:%=$(BUILD)/layout/%.gds) tools/layout_png.py
 	mkdir -p doc/img

@@ -38,3 +38,12 @@ def test_branching_net_fails(tmp_path):
 
 def test_missing_netlist_fails(tmp_path):
     assert run(tmp_path / "none.spice").returncode != 0
+
+
+def test_named_nets_end_the_runs():
+    result = subprocess.run([sys.executable, SCRIPT, "--named", "A,B,TA,VSS", str(CASE)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "| A TA | 3 | 1 |" in lines
+    assert "| B B | 4 | 1 |" in lines

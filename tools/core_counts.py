@@ -54,9 +54,13 @@ def strings(resistors):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="count the core's unit strings and pnp units in a netlist")
+    parser = argparse.ArgumentParser(description="count the unit strings and pnp units of a drawn cell in a netlist")
     parser.add_argument("netlist")
+    parser.add_argument("--named", help="comma-separated nets that end a series run (default: the core's)")
     args = parser.parse_args()
+    if args.named:
+        NAMED.clear()
+        NAMED.update(net.strip().lower() for net in args.named.split(","))
 
     resistors, pnps = read_devices(args.netlist)
     print("| Ends | Units a string | Strings |")
