@@ -20,11 +20,8 @@ set device_pitch 5.0     ;# cascodes and clamps
 set column_inset 0.325
 set column_bottom 0.31
 set finger_gate_y 8.43
-set finger_column_top 8.11
 set cascode_gate_y 8.63
-set cascode_column_top 8.31
 set clamp_gate_y 4.63
-set clamp_column_top 4.31
 set strip_pitch 3.33
 set head_outer [expr {$unit_length / 2 + 2.02}]
 set cell_half_height [expr {$unit_length / 2 + 2.855}]
@@ -163,7 +160,6 @@ foreach name $bottom_devices {
     dict set bottom_boxes $name $box
     set device_x [expr {[lindex $box 2] + $device_pitch}]
 }
-set bottom_right [lindex [dict get $bottom_boxes MCOUT] 2]
 foreach name $bottom_devices {
     lassign [dict get $bottom_boxes $name] x1 y1 x2 y2
     lassign [dict get $bottom_pins $name] first second
@@ -269,7 +265,6 @@ span VDD $tie_y
 # VCP runs along the cascode gates and PDB along the clamp gates, each on a tab above its strip.
 set vcp_y [expr {$device_y + $cascode_gate_y + 0.6}]
 set pdb_y [expr {$device_y + $clamp_gate_y + 0.7}]
-set last_x 0
 foreach name $bottom_devices {
     lassign [dict get $bottom_boxes $name] x1 y1 x2 y2
     set centre [expr {($x1 + $x2) / 2}]
