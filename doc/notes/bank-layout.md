@@ -96,6 +96,10 @@ All figures below come from `signoff run signoff/maycurv_bank.toml -j 1 --out bu
 
 At tt the deck gives GP at 0.590 V, OUT/A 0.999982, B/A 1.000000 and C/2A 0.999998. The small OUT/A error is the drain voltage of VREF against that of A, seen through the cascode.
 
+The row is run without mismatch. Over 20 mismatch seeds at tt on the extracted bank (`signoff sim signoff/maycurv_bank.toml bank_ratio --corner tt --samples 20 -j 1 --out build/signoff/bank-samples`), the sigma of OUT/A is 0.152%, of B/A 0.135% and of C/2A 0.125%, and the worst ratio error of a seed lies between 0.077% and 0.32%. Three sigma of OUT/A is 0.46%, inside the mirror's 1.5% line.
+
+The extraction (`signoff extract signoff/maycurv_bank.toml`, capacitance only) gives 0.69 pF of wiring on GP, against about 53 pF of gate, 30 to 37 fF on A, B, C and VREF, 49 fF on VCP, and about 0.28 pF on each `src_x` and `mid_x` net, which come from the long channel tracks. The schematic's former estimates were 30 fF on GP, 20 fF on VREF and 15 fF on A and B.
+
 LVS merges series strips and does not compare their bodies, so a string one strip short would still match. `make counts` therefore also walks the series runs of the bank from VDD to each `src_x`, in the extracted netlist and in the schematic's, and compares them: ten strips in each of the five strings on both sides. The extracted netlist holds the 100 main fingers (20 of 7.8 um on each stack), ten shorted dummy fingers, the two strips shorted to VSS and the ten cascode fingers and two clamps. Magic reports "device missing 1 terminal" once for each dummy, whose source and drain are one net.
 
 The planted fault `tests/faults/bank_out_finger_as_b.patch` puts the source and drain of the OUT finger in row 2, position 3 onto the tracks of B.
