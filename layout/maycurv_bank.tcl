@@ -95,9 +95,8 @@ for {set row 0} {$row < $finger_rows} {incr row} {
 set strip_order [mirrored_row $strips 0]
 
 # TRACK REQUESTS
-# A request is a via from a device pin onto a metal2 track of its channel: {key x}. A key is
-# {net NAME}, which runs on to the lane of NAME at the left, or {jump ID}, which joins two strip
-# heads of one string.
+# A request is a via from a device column onto a metal2 track in the channel below its row,
+# {{net NAME} x}. The track runs on to the lane of NAME at the left.
 set requests [dict create]
 proc request {channel key x} {
     global requests
@@ -244,17 +243,21 @@ for {set row 0} {$row < $finger_rows} {incr row} {
     lassign [lindex $finger_boxes $row end] x1 y1 x2 y2
     rect metal1 [expr {$x2 - 0.44}] [expr {$y1 + 2.0}] [expr {$ring_x2 - 0.5}] [expr {$y1 + 3.0}]
 }
-# Tap strips across the well above every device row, so no p-diffusion sits 15 um or more from
-# an n-tap. They join the ring on local interconnect.
-set strip_ys [list [expr {$device_y + $cascode_gate_y + 1.4}]]
+
+# WELL TAPS
+# A tap strip runs across the well above every device row, so no p-diffusion sits 15 um or more
+# from an n-tap. The strips join the ring on local interconnect.
+set tap_ys [list [expr {$device_y + $cascode_gate_y + 1.4}]]
 for {set row 0} {$row < $finger_rows - 1} {incr row} {
-    lappend strip_ys [expr {[lindex $finger_boxes $row 0 1] + 9.1}]
+    lappend tap_ys [expr {[lindex $finger_boxes $row 0 1] + 9.1}]
 }
-foreach y $strip_ys {
+foreach y $tap_ys {
     rect nsd $ring_x1 $y $ring_x2 [expr {$y + 0.6}]
     rect locali [expr {$ring_x1 + 0.1}] $y [expr {$ring_x2 - 0.1}] [expr {$y + 0.6}]
     rect nsc [expr {$ring_x1 + 0.33}] [expr {$y + 0.13}] [expr {$ring_x2 - 0.33}] [expr {$y + 0.47}]
 }
+
+# Ring to the VDD lane
 set tie_y [expr {$ring_y1 + 0.5}]
 rect metal2 [dict get $lane_x VDD] [expr {$tie_y - 0.25}] [expr {$ring_x1 + 0.5}] [expr {$tie_y + 0.25}]
 via via1 [expr {$ring_x1 + 0.5}] $tie_y 0.25
@@ -291,14 +294,13 @@ foreach {net y last} [list VCP $vcp_y $vcp_last PDB $pdb_y $pdb_last] {
 # where the last one left, so its nodes alternate between the upper and lower heads.
 set strip_labels [concat dummy $strip_order dummy]
 set strip_count [llength $strip_labels]
-set strip_units {}
 set chains [dict create]
 for {set position [expr {$strip_count - 1}]} {$position >= 0} {incr position -1} {
     set label [lindex $strip_labels $position]
     if {$label ne "dummy"} {dict lappend chains $label $position}
 }
 
-# Metal2 tracks over and under the row; jumps share a track where they do not overlap.
+# Tracks over and under the row, jumps sharing a track where they do not overlap
 proc pack {items} {
     set ends {}
     set assigned {}
@@ -317,10 +319,10 @@ set lower_items {}
 set heads {}
 set strip_units {}
 dict for {label positions} $chains {
-    set low [lower $label]
+    set suffix [lower $label]
     set nets [list VDD]
-    for {set node [expr {$strips - 2}]} {$node >= 0} {incr node -1} {lappend nets r$low\[$node\]}
-    lappend nets src_$low
+    for {set node [expr {$strips - 2}]} {$node >= 0} {incr node -1} {lappend nets r$suffix\[$node\]}
+    lappend nets src_$suffix
     set side upper
     for {set unit 0} {$unit < $strips} {incr unit} {
         set position [lindex $positions $unit]
