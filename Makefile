@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 TEST_PYTHON := build/venv/bin/python
 BUILD := build
-CELLS := maycurv_core maycurv_ota maycurv_bias maycurv_startup maycurv_out
+CELLS := maycurv_core maycurv_ota maycurv_bias maycurv_startup maycurv_ladder
 BENCHES := trim codes tc tc_ends startup startup_1us startup_1ms func pins psrr loop \
     startup_cross loop_ss_hot loop_ss_res_low startup_ff_cold func_ff_cold model noise gradient logic reset flow
 CONFIG := signoff/maycurv.toml
@@ -87,7 +87,7 @@ layout-png: $(BUILD)/layout/maycurv_core.gds tools/layout_png.py
 
 # MISMATCH SPLIT
 # Copies of the leaf netlists whose mismatch groups a block testbench switches on and off.
-split: $(BUILD)/sim/tt_mm.spice $(BUILD)/sim/split/maycurv_core.spice $(BUILD)/sim/split/maycurv_out.spice
+split: $(BUILD)/sim/tt_mm.spice $(BUILD)/sim/split/maycurv_core.spice $(BUILD)/sim/split/maycurv_ladder.spice
 
 $(BUILD)/sim/tt_mm.spice: tools/corner_header.py signoff/maycurv.limits.toml
 	mkdir -p $(BUILD)/sim

@@ -23,11 +23,6 @@ SWITCH_OHM = 31.5       # tap switch at tt, 27 C
 SWITCH_W = 24
 SWITCH_NF = 4
 
-# MIRROR BANK
-MIRROR_W, MIRROR_L, MIRROR_NF = 156, 12.2, 20   # gate area of the former two 78/12.2 in series, same finger width
-DEGENERATION_UNITS = 10  # core units in each source, about 78 mV at 3.5 uA
-CASCODE_W, CASCODE_L, CASCODE_NF = 16, 1, 2
-
 # WEAK PIN DEVICES
 WEAK_W, WEAK_L = 0.42, 16   # L=20 at W=0.42 falls in a bin that fails its parameter check at ss
 PULL_UP_STACK = 15      # PMOS in series, gate at VSS, about 45 nA at tt
@@ -71,13 +66,6 @@ class Sheet:
                 upper, lower = lower, upper
             self.mos(kind, f"{name}_{index + 1}", x + 70 * index, y, upper, gate, lower, body, WEAK_W, WEAK_L)
 
-    def pnp(self, name, x, y, emitter, base, collector):
-        self.lines.append(f"C {{sky130_fd_pr/pnp_05v5.sym}} {x} {y} 0 0 "
-                          f"{{name={name} model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}}")
-        self.label(x + 20, y - 30, emitter)
-        self.label(x - 20, y, base)
-        self.label(x + 20, y + 30, collector)
-
     def res(self, model, name, x, y, plus, minus, body, length):
         self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 "
                           f"{{name={name} L={length} model={model} spiceprefix=X mult=1}}")
@@ -94,11 +82,6 @@ class Sheet:
             self.res(UNIT_MODEL, f"{prefix}_{index + 1}", x + 80 * (index % columns),
                      y + 100 * (index // columns), plus, minus, "VSS", length)
         return y + 100 * ((count - 1) // columns + 1)
-
-    def cap(self, name, x, y, net, value):
-        self.lines.append(f"C {{devices/parax_cap.sym}} {x} {y} 0 0 "
-                          f"{{name={name} gnd=VSS value={value} m=1}}")
-        self.label(x, y - 10, net)
 
     def ports(self, names, x, y):
         for index, net in enumerate(names):
@@ -140,36 +123,13 @@ def step_lengths():
     return lengths
 
 
-def out(folder):
+def ladder(folder):
     sheet = Sheet()
     selects = [f"SEL{code}" for code in range(LADDER_STEPS + 1)]
-    ports = (["VDD", "VSS", "GP", "VCP", "A", "B", "C", "VREF", "PD", "PDI", "PDB"]
+    ports = (["VDD", "VSS", "VREF", "PD", "PDI", "PDB"]
              + [f"TRIM{bit}" for bit in (4, 3, 2, 1, 0)] + selects)
     sheet.text(0, -400, GENERATED, 0.3)
     sheet.ports(ports, -400, -300)
-
-    # MIRROR BANK
-    branches = (("A", "A"), ("B", "B"), ("C1", "C"), ("C2", "C"), ("OUT", "VREF"))
-    for index, (branch, drain) in enumerate(branches):
-        x = 200 * index
-        source, cascode = f"src_{branch.lower()}", f"mid_{branch.lower()}"
-        sheet.string(f"R{branch}", DEGENERATION_UNITS, "VDD", source, x, -1400 - 100 * DEGENERATION_UNITS,
-                     columns=1)
-        sheet.mos("pfet", f"M{branch}", x, -200, cascode, "GP", source, "VDD",
-                  MIRROR_W, MIRROR_L, MIRROR_NF)
-        sheet.mos("pfet", f"MC{branch}", x, -100, drain, "VCP", cascode, "VDD",
-                  CASCODE_W, CASCODE_L, CASCODE_NF)
-    sheet.text(0, -1480 - 100 * DEGENERATION_UNITS,
-               f"{DEGENERATION_UNITS} core units in each source. Their drop is VREF Rs/R_OUT, flat in temperature, "
-               "so the ratio error of a threshold draw hardly drifts and the gain trim removes it")
-    sheet.text(0, -380, f"one {MIRROR_W}/{MIRROR_L} per 3.5 uA, two stacks for C. The gate area on GP is that of the "
-               "former undegenerated stacks, because more area costs phase margin at fast")
-    sheet.text(0, -40, "short cascodes keep the output stack in saturation at 1.62 V")
-
-    # WIRE LOADS
-    for index, (net, value) in enumerate((("GP", "30f"), ("VREF", "20f"), ("A", "15f"), ("B", "15f"))):
-        sheet.cap(f"CW{net}", 1100 + 80 * index, -150, net, value)
-    sheet.text(1100, -220, "estimated wire loads")
 
     # OUTPUT RESISTOR AND LADDER
     if FIXED_TAIL_L is None:
@@ -192,13 +152,11 @@ def out(folder):
     y += 80 + 120 * 2
 
     # POWER-DOWN
-    sheet.text(0, y, "power-down buffers and clamps")
+    sheet.text(0, y, "power-down buffers")
     sheet.mos("pfet", "MPDB_P", 0, y + 80, "PDB", "PD", "VDD", "VDD", 2, 0.15)
     sheet.mos("nfet", "MPDB_N", 0, y + 180, "PDB", "PD", "VSS", "VSS", 1, 0.15)
     sheet.mos("pfet", "MPDI_P", 150, y + 80, "PDI", "PDB", "VDD", "VDD", 4, 0.15)
     sheet.mos("nfet", "MPDI_N", 150, y + 180, "PDI", "PDB", "VSS", "VSS", 2, 0.15)
-    sheet.mos("pfet", "MCLAMP_GP", 300, y + 80, "GP", "PDB", "VDD", "VDD", 4, 0.15)
-    sheet.mos("pfet", "MCLAMP_VCP", 450, y + 80, "VCP", "PDB", "VDD", "VDD", 4, 0.15)
     y += 300
 
     # PIN DEFAULTS
@@ -211,16 +169,16 @@ def out(folder):
     for index, bit in enumerate((3, 2, 1, 0)):
         sheet.stack("nfet", f"MPULL_TRIM{bit}", 900 + 300 * index, y + 380, f"TRIM{bit}", "pull_bias",
                     "VSS", "VSS", MIRROR_STACK)
-    sheet.write(os.path.join(folder, "maycurv_out.sch"))
-    symbol(os.path.join(folder, "maycurv_out.sym"), ports)
+    sheet.write(os.path.join(folder, "maycurv_ladder.sch"))
+    symbol(os.path.join(folder, "maycurv_ladder.sym"), ports)
 
 
 def main():
     parser = argparse.ArgumentParser(
-        description="write the maycurv_out schematic (maycurv_core is drawn by hand and not written here)")
+        description="write the maycurv_ladder schematic (the other leaves are drawn by hand)")
     parser.add_argument("--folder", default=os.path.join(os.path.dirname(__file__), "..", "xschem"))
     args = parser.parse_args()
-    out(args.folder)
+    ladder(args.folder)
 
 
 if __name__ == "__main__":
