@@ -92,6 +92,14 @@ proc place_mos {kind name x y width length} {
     magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name w $width l $length nf 1 guard 0 topc 1 botc 0
 }
 
+# Inner nets are labelled as well, so that benches can probe them by their schematic names in the
+# extracted netlist, where the series units of a string are merged
+proc net_label {net layer x y} {
+    box [format %.3fum [expr {$x - 0.1}]] [format %.3fum [expr {$y - 0.1}]] \
+        [format %.3fum [expr {$x + 0.1}]] [format %.3fum [expr {$y + 0.1}]]
+    label $net center $layer
+}
+
 proc port_label {net layer x1 y1 x2 y2} {
     global port_order
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -169,6 +177,12 @@ for {set row 0} {$row < $fixed_rows} {incr row} {
     set y [expr {$fixed_top - $fixed_half - $row * (2 * $fixed_half + $fixed_gap)}]
     place sky130_fd_pr__res_high_po_2p85 fixed$row $fixed_x $y w 2.85 l $unit_length nx $fixed_strips guard 1
     dummies $fixed_x $y $fixed_strips $unit_length
+    if {$row > 0} {
+        lassign [head $y $unit_length 1] low
+        lassign [head $previous_y $unit_length -1] - high
+        rect metal1 [expr {$link_x - 0.5}] $high [expr {$link_x + 0.5}] $low
+        net_label $net metal1 $link_x [expr {($high + $low) / 2}]
+    }
     for {set position 0} {$position < $fixed_columns} {incr position} {
         set column [expr {$row % 2 == 0 ? $position + 1 : $fixed_columns - $position}]
         set x [strip_x $fixed_x $fixed_strips $column]
@@ -179,6 +193,7 @@ for {set row 0} {$row < $fixed_rows} {incr row} {
             set neighbour [strip_x $fixed_x $fixed_strips [expr {$row % 2 == 0 ? $column + 1 : $column - 1}]]
             lassign [head $y $unit_length $exit] low high
             rect metal1 [expr {min($x, $neighbour) - 1.405}] $low [expr {max($x, $neighbour) + 1.405}] $high
+            net_label $next_net metal1 [expr {($x + $neighbour) / 2}] [expr {($low + $high) / 2}]
         }
         set net $next_net
         incr unit_index
@@ -192,11 +207,6 @@ for {set row 0} {$row < $fixed_rows} {incr row} {
         port_label VREF metal1 [expr {$first_x - 0.5}] [expr {$y + $fixed_half + 1.0}] \
             [expr {$first_x + 0.5}] [expr {$y + $fixed_half + 2.0}]
     }
-    if {$row > 0} {
-        lassign [head $y $unit_length 1] low
-        lassign [head $previous_y $unit_length -1] - high
-        rect metal1 [expr {$link_x - 0.5}] $high [expr {$link_x + 0.5}] $low
-    }
     set previous_y $y
     set link_x $last_x
 }
@@ -209,6 +219,7 @@ dummies $last_x $tail_y 3 $tail_length
 lassign [head $tail_y $tail_length 1] low
 lassign [head $row_y $unit_length -1] - high
 rect metal1 [expr {$last_x - 0.5}] $high [expr {$last_x + 0.5}] $low
+net_label $net metal1 $last_x [expr {($high + $low) / 2}]
 unit RFIX $unit_index $net TAP0 $last_x $tail_y
 
 # LADDER
@@ -297,11 +308,13 @@ for {set step 1} {$step < $step_count} {incr step} {
         set x2 [expr {max([step_x $column], [step_x $next_column]) + 2.845}]
         rect metal1 $x1 $low $x2 $high
         dict set tap_points $step [list [expr {($x1 + $x2) / 2}] [expr {($low + $high) / 2}]]
+        net_label TAP$step metal1 [expr {($x1 + $x2) / 2 - 1.5}] [expr {($low + $high) / 2}]
     } else {
         lassign [head $next_y $next_length [expr {-$side}]] next_low next_high
         set x [step_x $column]
         rect metal1 [expr {$x - 0.5}] $next_high [expr {$x + 0.5}] $low
         dict set tap_points $step [list $x {}]
+        net_label TAP$step metal1 $x [expr {($next_high + $low) / 2}]
     }
 }
 # Code 0 is the tail's lower head, joined to the first step's upper head
@@ -311,9 +324,11 @@ lassign [head $y [dict get $step_lengths 1] 1] - high
 lassign [head $tail_y $tail_length -1] low
 rect metal1 [expr {$x - 0.5}] $high [expr {$x + 0.5}] $low
 dict set tap_points 0 [list $x {}]
+net_label TAP0 metal1 $x [expr {($high + $low) / 2}]
 lassign [dict get $steps $step_count] column y
 lassign [head $y [dict get $step_lengths $step_count] [exit_side $step_count]] low high
 dict set tap_points $step_count [list [step_x $column] [expr {($low + $high) / 2}]]
+net_label TAP$step_count metal1 [expr {[step_x $column] - 1.5}] [expr {($low + $high) / 2}]
 
 # TAP SWITCHES
 # Each switch sits in the band beside its tap (toward is 1 when the tap lies above it). The
@@ -413,6 +428,7 @@ proc stack {kind name count x top_net gate_net ring_bottom} {
             set side [expr {$index % 2 ? 1 : -1}]
             rect metal1 [expr {$x + $side * 8.9}] [expr {$y - $stack_pitch + $pad_low}] \
                 [expr {$x + $side * 9.3}] [expr {$y + $pad_high}]
+            net_label [string tolower $name]_$index metal1 [expr {$x + $side * 9.1}] [expr {$y - $stack_pitch / 2}]
         }
     }
     set last_side [expr {($count - 1) % 2 ? -1 : 1}]
@@ -486,7 +502,9 @@ riser VSS [expr {$p_left + 3.0}] [expr {$ring_top - 0.5}]
 set channel_right [expr {max($p_right, $spine_x + 0.5)}]
 dict for {net y} $track_y {
     rect metal3 $n_left [expr {$y - 0.3}] $channel_right [expr {$y + 0.3}]
-    if {$net ne "pull_bias"} {
+    if {$net eq "pull_bias"} {
+        net_label $net metal3 [expr {$n_left + 0.5}] $y
+    } else {
         port_label $net metal3 $n_left [expr {$y - 0.3}] [expr {$n_left + 1.0}] [expr {$y + 0.3}]
     }
 }
