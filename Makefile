@@ -93,6 +93,11 @@ counts: netlist layout
 	$(PYTHON) tools/core_counts.py $(BUILD)/extracted/maycurv_core.spice > $(BUILD)/layout/counts_layout.md
 	diff $(BUILD)/layout/counts_schematic.md $(BUILD)/layout/counts_layout.md
 	cat $(BUILD)/layout/counts_layout.md
+	signoff extract signoff/maycurv_ladder.toml
+	$(PYTHON) tools/ladder_counts.py $(BUILD)/xschem/maycurv_ladder.spice > $(BUILD)/layout/ladder_counts_schematic.md
+	$(PYTHON) tools/ladder_counts.py $(BUILD)/extracted/maycurv_ladder.spice > $(BUILD)/layout/ladder_counts_layout.md
+	diff $(BUILD)/layout/ladder_counts_schematic.md $(BUILD)/layout/ladder_counts_layout.md
+	cat $(BUILD)/layout/ladder_counts_layout.md
 
 layout-png: $(DRAWN:%=$(BUILD)/layout/%.gds) tools/layout_png.py
 	mkdir -p doc/img
