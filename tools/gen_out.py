@@ -175,7 +175,7 @@ def ladder(folder):
 
 def main():
     parser = argparse.ArgumentParser(
-        description="write the maycurv_ladder schematic (the other leaves are drawn by hand)")
+        description="write the maycurv_ladder schematic and symbol")
     parser.add_argument("--folder", default=os.path.join(os.path.dirname(__file__), "..", "xschem"))
     args = parser.parse_args()
     ladder(args.folder)
