@@ -3,12 +3,14 @@ SHELL := /bin/bash
 PYTHON ?= python3
 TEST_PYTHON := build/venv/bin/python
 BUILD := build
-CELLS := maycurv_core maycurv_ota maycurv_bias maycurv_startup maycurv_out maycurv_bank
+CELLS := maycurv_core maycurv_ota maycurv_bias maycurv_startup maycurv_bank maycurv_ladder
 BENCHES := trim codes tc tc_ends startup startup_1us startup_1ms func pins psrr loop \
     startup_cross loop_ss_hot loop_ss_res_low startup_ff_cold func_ff_cold model noise gradient logic reset flow
 CONFIG := signoff/maycurv.toml
 CORE_BENCHES := core_dvbe
-CONFIGS := signoff/maycurv.toml signoff/maycurv_core.toml signoff/maycurv_bank.toml
+BANK_BENCHES := bank_ratio
+LADDER_BENCHES := ladder_step
+CONFIGS := signoff/maycurv.toml signoff/maycurv_core.toml signoff/maycurv_bank.toml signoff/maycurv_ladder.toml
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
@@ -63,7 +65,7 @@ $(BUILD)/sim/%.spice: tools/corner_header.py signoff/maycurv.limits.toml benches
 # cells do not load each other's stale views.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
-DRAWN := maycurv_core maycurv_bank
+DRAWN := maycurv_core maycurv_bank maycurv_ladder
 
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
@@ -74,9 +76,18 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 		< /dev/null > $*.log 2>&1
 	test -s $@
 
+# The ladder's strip lengths are read from its generated schematic.
+$(BUILD)/layout/maycurv_ladder.gds: layout/maycurv_ladder.tcl xschem/maycurv_ladder.sch
+	mkdir -p $(BUILD)/layout
+	rm -f $@ $(BUILD)/layout/maycurv_ladder_units.txt $(BUILD)/layout/maycurv_ladder.mag
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/maycurv_ladder.tcl \
+		< /dev/null > maycurv_ladder.log 2>&1
+	test -s $@
+	test -s $(BUILD)/layout/maycurv_ladder_units.txt
+
 # UNIT COUNTS, LAYOUT AGAINST SCHEMATIC
 # LVS merges series units and allows 1% on the merged length, so one unit of a long string can
-# go missing unseen. The count of every string must agree exactly, in the core and in the bank.
+# go missing unseen. The count of every string must agree exactly, in the core, the bank and the ladder.
 BANK_NAMED := VDD,VSS,src_a,src_b,src_c1,src_c2,src_out
 
 counts: netlist layout
@@ -92,6 +103,11 @@ counts: netlist layout
 	    > $(BUILD)/layout/bank_counts_layout.md
 	diff $(BUILD)/layout/bank_counts_schematic.md $(BUILD)/layout/bank_counts_layout.md
 	cat $(BUILD)/layout/bank_counts_layout.md
+	signoff extract signoff/maycurv_ladder.toml
+	$(PYTHON) tools/ladder_counts.py $(BUILD)/xschem/maycurv_ladder.spice > $(BUILD)/layout/ladder_counts_schematic.md
+	$(PYTHON) tools/ladder_counts.py $(BUILD)/extracted/maycurv_ladder.spice > $(BUILD)/layout/ladder_counts_layout.md
+	diff $(BUILD)/layout/ladder_counts_schematic.md $(BUILD)/layout/ladder_counts_layout.md
+	cat $(BUILD)/layout/ladder_counts_layout.md
 
 layout-png: $(DRAWN:%=$(BUILD)/layout/%.gds) tools/layout_png.py
 	mkdir -p doc/img
@@ -100,7 +116,8 @@ layout-png: $(DRAWN:%=$(BUILD)/layout/%.gds) tools/layout_png.py
 
 # MISMATCH SPLIT
 # Copies of the leaf netlists whose mismatch groups a block testbench switches on and off.
-split: $(BUILD)/sim/tt_mm.spice $(BUILD)/sim/split/maycurv_core.spice $(BUILD)/sim/split/maycurv_out.spice
+split: $(BUILD)/sim/tt_mm.spice $(BUILD)/sim/split/maycurv_core.spice $(BUILD)/sim/split/maycurv_bank.spice \
+    $(BUILD)/sim/split/maycurv_ladder.spice
 
 $(BUILD)/sim/tt_mm.spice: tools/corner_header.py signoff/maycurv.limits.toml
 	mkdir -p $(BUILD)/sim
@@ -134,7 +151,8 @@ model-records: views
 
 # TYPICAL RESULTS
 typical: views
-	bash scripts/typical.sh $(CONFIG) $(BENCHES) signoff/maycurv_core.toml $(CORE_BENCHES)
+	bash scripts/typical.sh $(CONFIG) $(BENCHES) signoff/maycurv_core.toml $(CORE_BENCHES) \
+	    signoff/maycurv_bank.toml $(BANK_BENCHES) signoff/maycurv_ladder.toml $(LADDER_BENCHES)
 
 # WHOLE-CIRCUIT SLOPE SPLIT
 # Outside sign-off: the VREF slope of each mismatch sample with every draw on and with one
