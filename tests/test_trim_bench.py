@@ -10,18 +10,18 @@ import trim_bench  # noqa: E402
 
 @pytest.mark.parametrize("net", [
     "vref", "pd", "xdut.gp", "xdut.xinner.vbn", "xdut.xinner.ta", "xdut.xinner.xota.fp",
-    "xdut.xinner.xbias.stack", "xdut.xinner.xstart.holdr", "xdut.xinner.xout.mid_a",
-    "xdut.xinner.xout.stack_out",
+    "xdut.xinner.xbias.stack", "xdut.xinner.xstart.holdr", "xdut.xinner.xbank.mid_a",
+    "xdut.xinner.xbank.src_out",
 ])
 def test_bias_ota_start_and_bank_nets_seed_the_guess(net):
     assert trim_bench.GUESS_NETS.match(net)
 
 
 @pytest.mark.parametrize("net", [
-    "trim3", "trim0_source", "pd_source", "xdut.xinner.sel16", "xdut.xinner.xout.tap4",
-    "xdut.xinner.xout.rfix_12", "xdut.xinner.xout.xrfix_1.x0.rb", "xdut.xinner.xcore.n1",
+    "trim3", "trim0_source", "pd_source", "xdut.xinner.sel16", "xdut.xinner.xladder.tap4",
+    "xdut.xinner.xladder.rfix_12", "xdut.xinner.xladder.xrfix_1.x0.rb", "xdut.xinner.xcore.n1",
     "xdut.xinner.xdec.net12", "m.xdut.xinner.xbias.xm1.msky130_fd_pr__pfet_01v8#body",
-    "@m.xdut.xinner.xout.xma.msky130_fd_pr__pfet_01v8[id]", "vdd#branch",
+    "i(v.xdut.xinner.vbranch)", "vdd#branch",
 ])
 def test_code_dependent_and_inner_nets_stay_free(net):
     assert not trim_bench.GUESS_NETS.match(net)

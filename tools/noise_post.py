@@ -19,14 +19,16 @@ BLOCKS = [
     ("ota_other", "onoise_total.m.xdut.xinner.xota."),
     ("bias", "onoise_total.m.xdut.xinner.xbias."),
     ("bias", "onoise_total_r.xdut.xinner.xbias."),
-    ("bank", "onoise_total.m.xdut.xinner.xout."),
-    ("ladder", "onoise_total_r.xdut.xinner.xout."),
+    ("bank", "onoise_total.m.xdut.xinner.xbank."),
+    ("bank_res", "onoise_total_r.xdut.xinner.xbank."),
+    ("ladder", "onoise_total.m.xdut.xinner.xladder."),
+    ("ladder", "onoise_total_r.xdut.xinner.xladder."),
     ("startup", "onoise_total.m.xdut.xinner.xstart."),
     ("startup", "onoise_total_r.xdut.xinner.xstart."),
 ]
 OTHER = "other"
 ORDER = ["core_pnp", "core_res", "ota_pair", "ota_fold", "ota_res", "ota_other", "bias", "bank",
-         "ladder", "startup", OTHER]
+         "bank_res", "ladder", "startup", OTHER]
 
 # The bodies of the core's poly resistors must carry at least this share of the output noise
 # power (17% before the OTA and bias were made quieter). With the body noise switched off, the

@@ -11,7 +11,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FOLDER = os.path.join(ROOT, "build", "offset")
-CELLS = ["maycurv_core", "maycurv_ota", "maycurv_bias", "maycurv_startup", "maycurv_out"]
+CELLS = ["maycurv_core", "maycurv_ota", "maycurv_bias", "maycurv_startup", "maycurv_bank", "maycurv_ladder"]
 OFFSET_V = 1e-3
 
 

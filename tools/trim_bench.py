@@ -27,7 +27,7 @@ NGSPICE_SECONDS = 1200
 
 # Device currents that show the circuit left the zero-current state (uA, any corner).
 PROBES = {
-    "ibranch_ua": "@m.xdut.xinner.xout.xma.msky130_fd_pr__pfet_01v8[id]",
+    "ibranch_ua": "i(v.xdut.xinner.vbranch)",
     "ibias_ua": "@m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id]",
     "istart_ua": "@m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id]",
 }
@@ -88,7 +88,7 @@ def run(env, name, text):
 # A guess may set the bias, OTA, start-up and bank nets and the top-level nets; the trim pins,
 # the decoder's selects and the ladder change with the code and are left free.
 GUESS_NETS = re.compile(r"^(?!.*(trim|\.sel|_source|#|@|\[))([^.]+|xdut\.[^.]+|xdut\.xinner\.[^.]+|"
-                        r"xdut\.xinner\.x(bias|ota|start)\.[^.]+|xdut\.xinner\.xout\.(mid|stack)_[^.]+)$")
+                        r"xdut\.xinner\.x(bias|ota|start)\.[^.]+|xdut\.xinner\.xbank\.(mid|src)_[^.]+)$")
 TIGHT = "option reltol=1e-6 vntol=1e-10 abstol=1e-15"
 
 

@@ -5,7 +5,8 @@ Bank and cascode headroom of the whole circuit at slow, 1.62 V, 0 C, code 31
 .include ../../build/xschem/maycurv_ota.spice
 .include ../../build/xschem/maycurv_bias.spice
 .include ../../build/xschem/maycurv_startup.spice
-.include ../../build/xschem/maycurv_out.spice
+.include ../../build/xschem/maycurv_bank.spice
+.include ../../build/xschem/maycurv_ladder.spice
 .include ../../spice/maycurv.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../build/trimdec/maycurv_trimdec.spice
@@ -30,7 +31,7 @@ xdut vdd 0 vref pd trim4 trim3 trim2 trim1 trim0 maycurv
 .control
 set num_threads=1
 op
-let branch_ua = abs(@m.xdut.xinner.xout.xma.msky130_fd_pr__pfet_01v8[id])*1e6
+let branch_ua = abs(i(v.xdut.xinner.vbranch))*1e6
 let bias_ua = abs(@m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id])*1e6
 let start_ua = abs(@m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id])*1e6
 echo "branch_ua = $&branch_ua bias_ua = $&bias_ua start_ua = $&start_ua"
@@ -40,7 +41,7 @@ let vbp = v(xdut.xinner.vbp)
 echo "vref = $&v(vref) gp = $&gp vcp = $&vcp vbp = $&vbp"
 
 * SATURATION MARGINS, VDS OVER VDSAT
-foreach name xout.xma xout.xmca xout.xmb xout.xmcb xout.xmc1 xout.xmcc1 xout.xmc2 xout.xmcc2 xout.xmout xout.xmcout xota.xm10 xota.xm11 xota.xm8c xota.xm9c xota.xm12
+foreach name xbank.xma xbank.xmca xbank.xmb xbank.xmcb xbank.xmc1 xbank.xmcc1 xbank.xmc2 xbank.xmcc2 xbank.xmout xbank.xmcout xota.xm10 xota.xm11 xota.xm8c xota.xm9c xota.xm12
   let margin = abs(@m.xdut.xinner.{$name}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xinner.{$name}.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin $name = $&margin"
 end

@@ -1,7 +1,8 @@
-maycurv_core and maycurv_out with an ideal OTA and ideal bias
+maycurv_core, maycurv_bank and maycurv_ladder with an ideal OTA and ideal bias
 .include ../../build/sim/tt.spice
 .include ../../build/xschem/maycurv_core.spice
-.include ../../build/xschem/maycurv_out.spice
+.include ../../build/xschem/maycurv_bank.spice
+.include ../../build/xschem/maycurv_ladder.spice
 .include core_out_circuit.sp
 * The control stays in each deck, because ngspice drops unquoted $ words in an included control block.
 .control
@@ -22,14 +23,14 @@ echo "pin_default_na = $&pins"
 
 * SATURATION MARGINS
 foreach name xma xmca xmb xmcb xmc1 xmcc1 xmc2 xmcc2 xmout xmcout
-  let margin = abs(@m.xout.{$name}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xout.{$name}.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xbank.{$name}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbank.{$name}.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_$name = $&margin"
 end
 
 * GATE LOAD ON GP
 let cgp = 0
 foreach name xma_upper xma xmb_upper xmb xmc1_upper xmc1 xmc2_upper xmc2 xmout_upper xmout
-  let cgp = cgp + abs(@m.xout.{$name}.msky130_fd_pr__pfet_01v8[cgg])
+  let cgp = cgp + abs(@m.xbank.{$name}.msky130_fd_pr__pfet_01v8[cgg])
 end
 let cgp_pf = cgp*1e12
 echo "gp_gate_pf = $&cgp_pf"
@@ -63,7 +64,7 @@ op
 let ratio = (v(vref)/$vref16 - 1)*100
 echo "code31_pct = $&ratio"
 foreach name xmout xmcout
-  let margin = abs(@m.xout.{$name}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xout.{$name}.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xbank.{$name}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbank.{$name}.msky130_fd_pr__pfet_01v8[vdsat])
   echo "code31_margin_$name = $&margin"
 end
 .endc

@@ -1,8 +1,9 @@
-maycurv_core and maycurv_out, 40 mismatch seeds at tt with an ideal OTA and ideal bias
+maycurv_core, maycurv_bank and maycurv_ladder, 40 mismatch seeds at tt with an ideal OTA and ideal bias
 * The header comes from tools/corner_header.py tt build/sim/tt_mm.spice --mismatch.
 .include ../../build/sim/tt_mm.spice
 .include ../../build/xschem/maycurv_core.spice
-.include ../../build/xschem/maycurv_out.spice
+.include ../../build/xschem/maycurv_bank.spice
+.include ../../build/xschem/maycurv_ladder.spice
 .include core_out_circuit.sp
 
 * MISMATCH GROUPS
@@ -32,7 +33,7 @@ foreach mode 1 2 3
     setseed $&seed
     mc_source
     op
-    let ratio = @m.xout.xmout.msky130_fd_pr__pfet_01v8[id]/@m.xout.xmb.msky130_fd_pr__pfet_01v8[id]
+    let ratio = @m.xbank.xmout.msky130_fd_pr__pfet_01v8[id]/@m.xbank.xmb.msky130_fd_pr__pfet_01v8[id]
     echo "seed_$&seed $group vref = $&v(vref) out_over_b = $&ratio"
     set values = ( $values $&v(vref) )
     set ratios = ( $ratios $&ratio )

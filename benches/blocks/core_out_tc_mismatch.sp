@@ -1,9 +1,10 @@
-maycurv_core and maycurv_out, end-point slope of 20 mismatch seeds at tt by mismatch group, ideal OTA and ideal bias
+maycurv_core, maycurv_bank and maycurv_ladder, end-point slope of 20 mismatch seeds at tt by mismatch group, ideal OTA and ideal bias
 * The header comes from tools/corner_header.py tt build/sim/tt_mm.spice --mismatch, and the
 * netlists from tools/split_netlist.py (make split).
 .include ../../build/sim/tt_mm.spice
 .include ../../build/sim/split/maycurv_core.spice
-.include ../../build/sim/split/maycurv_out.spice
+.include ../../build/sim/split/maycurv_bank.spice
+.include ../../build/sim/split/maycurv_ladder.spice
 .include core_out_circuit.sp
 
 * MISMATCH GROUPS
