@@ -358,7 +358,7 @@ def run_model(env, parameters, points, name="model"):
 
 # LEAF BENCHES
 # Bank: one copy of the bank's stack (degeneration strips, mirror device and cascode, the sizes
-# that tools/gen_out.py draws) for each drain voltage of the bank, A, B, C and VREF, held at the
+# of stack A in the bank's schematic) for each drain voltage of the bank, A, B, C and VREF, held at the
 # model's voltages, with VCP from maycurv_bias and GP servoed so that the stack at VA carries
 # the model's branch current, and one tap switch carrying the output current. Which stack feeds
 # which node is the model's. Amplifier: maycurv_ota with maycurv_bias and maycurv_startup,
@@ -374,6 +374,35 @@ SWITCH_L = 0.15              # um, the tap switch as tools/gen_out.py draws it
 MOS_ATTRS = " ".join(gen_out.MOS_ATTRS.replace("\"'", "'").replace("'\"", "'").split())
 
 
+BANK_NETLIST = os.path.join(ROOT, "build", "xschem", "maycurv_bank.spice")
+
+
+def bank_sizes(path=BANK_NETLIST):
+    """Stack A's mirror device, cascode and degeneration strips, as the bank's schematic has them."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.startswith("X")]
+    except OSError as error:
+        fail(f"cannot read the bank's schematic netlist: {error}")
+
+    def device(name):
+        found = [fields for fields in lines if fields[0] == name]
+        if len(found) != 1:
+            fail(f"{path} holds {len(found)} devices {name}")
+        values = dict(field.split("=", 1) for field in found[0] if "=" in field)
+        try:
+            return float(values["W"]), float(values["L"]), int(values["nf"])
+        except (KeyError, ValueError):
+            fail(f"no W, L and nf on {name} in {path}")
+
+    strips = [fields for fields in lines if re.match(r"XRA\[\d+\]$", fields[0])]
+    models = {fields[4] for fields in strips}
+    lengths = {fields[5] for fields in strips}
+    if not strips or models != {f"sky130_fd_pr__{gen_out.UNIT_MODEL}"} or lengths != {f"L={gen_out.UNIT_L}"}:
+        fail(f"the strips of stack A in {path} are not the core's unit")
+    return {"mirror": device("XMA"), "cascode": device("XMCA"), "strips": len(strips)}
+
+
 def mos(name, drain, gate, source, body, kind, width, length, fingers):
     return (f"x{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind}_01v8 L={length} W={width} "
             f"nf={fingers} {MOS_ATTRS} mult=1")
@@ -387,16 +416,15 @@ def bias_guess(vdd):
 
 def bank_deck(env, operating):
     vdd = float(env["SIGNOFF_VDD"])
+    sizes = bank_sizes()
     devices = []
     for stack in STACKS:
-        nets = ["vdd"] + [f"strip{unit}_{stack}" for unit in range(1, gen_out.DEGENERATION_UNITS)] + [f"source_{stack}"]
+        nets = ["vdd"] + [f"strip{unit}_{stack}" for unit in range(1, sizes["strips"])] + [f"source_{stack}"]
         devices += [f"xstrip{unit + 1}_{stack} {nets[unit + 1]} {nets[unit]} 0 sky130_fd_pr__{gen_out.UNIT_MODEL} "
-                    f"L={gen_out.UNIT_L} mult=1" for unit in range(gen_out.DEGENERATION_UNITS)]
+                    f"L={gen_out.UNIT_L} mult=1" for unit in range(sizes["strips"])]
         devices += [
-            mos(f"mirror_{stack}", f"mid_{stack}", "gp", f"source_{stack}", "vdd", "pfet",
-                gen_out.MIRROR_W, gen_out.MIRROR_L, gen_out.MIRROR_NF),
-            mos(f"cascode_{stack}", f"drain_{stack}", "vcp", f"mid_{stack}", "vdd", "pfet",
-                gen_out.CASCODE_W, gen_out.CASCODE_L, gen_out.CASCODE_NF),
+            mos(f"mirror_{stack}", f"mid_{stack}", "gp", f"source_{stack}", "vdd", "pfet", *sizes["mirror"]),
+            mos(f"cascode_{stack}", f"drain_{stack}", "vcp", f"mid_{stack}", "vdd", "pfet", *sizes["cascode"]),
             f"vsense_{stack} drain_{stack} hold_{stack} 0", f"vhold_{stack} hold_{stack} 0 0.6"]
     vectors = [f"i(vsense_{stack})" for stack in STACKS] + ["v(tap)", "v(gp)", f"@{BIAS_PROBE}[id]"]
     steps = [[f"option temp={temperature}", f"alter vdd dc={supply}", f"alter vhold_a dc={point['va']:.9g}",

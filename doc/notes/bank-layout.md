@@ -78,7 +78,7 @@ Centroids from the table, against the centre of the 100 main fingers (183.77 um,
 
 ## Schematic check
 
-`benches/blocks/bank_leaf_match.sp` holds GP, VCP and the drains at the whole circuit's operating point at tt, 27 C and code 16 (GP 0.5905 V, VCP 0.1995 V, A and B 0.6339 V, C 0.6637 V, VREF 0.900 V, from an operating point of the whole circuit with schematic leaves) and compares every device current of the new leaf with the same device in the maycurv_out of this commit, before the bank was taken out of it. It was run with `ngspice -b bank_leaf_match.sp` from `benches/blocks` (tt header of `tools/corner_header.py`, schematics). Every current agrees within 1e-8 %: 3.747 uA in each stack and its cascode, 7.495 uA into C.
+A deck (`benches/blocks/bank_leaf_match.sp` of commit f02d7c7, removed when maycurv_out was split into the bank and the ladder) held GP, VCP and the drains at the whole circuit's operating point at tt, 27 C and code 16 (GP 0.5905 V, VCP 0.1995 V, A and B 0.6339 V, C 0.6637 V, VREF 0.900 V, from an operating point of the whole circuit with schematic leaves) and compared every device current of the new leaf with the same device in the maycurv_out of that commit, before the bank was taken out of it. It was run with `ngspice -b bank_leaf_match.sp` from `benches/blocks` (tt header of `tools/corner_header.py`, schematics). Every current agrees within 1e-8 %: 3.747 uA in each stack and its cascode, 7.495 uA into C.
 
 ## Sign-off
 
