@@ -10,15 +10,15 @@ import trim_bench  # noqa: E402
 
 @pytest.mark.parametrize("net", [
     "vref", "pd", "xdut.gp", "xdut.xinner.vbn", "xdut.xinner.ta", "xdut.xinner.xota.fp",
-    "xdut.xinner.xbias.stack", "xdut.xinner.xstart.holdr", "xdut.xinner.xbank.mid_a",
-    "xdut.xinner.xbank.src_out",
+    "xdut.xinner.xbias.stack", "xdut.xinner.xstart.holdr",
 ])
-def test_bias_ota_start_and_bank_nets_seed_the_guess(net):
+def test_bias_ota_and_start_nets_seed_the_guess(net):
     assert trim_bench.GUESS_NETS.match(net)
 
 
 @pytest.mark.parametrize("net", [
     "trim3", "trim0_source", "pd_source", "xdut.xinner.sel16", "xdut.xinner.xladder.tap4",
+    "xdut.xinner.xbank.mid_a", "xdut.xinner.xbank.src_out",
     "xdut.xinner.xladder.rfix_12", "xdut.xinner.xladder.xrfix_1.x0.rb", "xdut.xinner.xcore.n1",
     "xdut.xinner.xdec.net12", "m.xdut.xinner.xbias.xm1.msky130_fd_pr__pfet_01v8#body",
     "i(v.xdut.xinner.vbranch)", "vdd#branch",
@@ -47,3 +47,23 @@ def test_read_points_stops_on_a_short_or_bad_table(tmp_path):
         trim_bench.read_points(str(table), 2)
     with pytest.raises(SystemExit):
         trim_bench.read_points(str(tmp_path / "missing.txt"), 1)
+
+
+def test_a_point_that_fell_back_to_a_transient_is_solved_again(monkeypatch):
+    calls = []
+
+    def solve(env, name, code, steps, nodeset="", saves="", tail=()):
+        calls.append((name, bool(nodeset)))
+        fell_back = name == "tc" or name == "tc_step1"
+        return [{"vref_v": 0.9}] * len(steps), fell_back
+
+    monkeypatch.setattr(trim_bench, "solve", solve)
+    points = trim_bench.session({}, "tc", 16, [["a"], ["b"]], nodeset=".nodeset v(x)=1")
+    assert len(points) == 2
+    assert calls == [("tc", True), ("tc_step0", True), ("tc_step1", True), ("tc_step1_fresh", False)]
+
+
+def test_a_point_that_never_converges_stops_the_bench(monkeypatch):
+    monkeypatch.setattr(trim_bench, "solve", lambda *args, **kwargs: ([{"vref_v": 0.9}], True))
+    with pytest.raises(SystemExit):
+        trim_bench.session({}, "tc", 16, [["a"]], nodeset=".nodeset v(x)=1")

@@ -85,10 +85,12 @@ def run(env, name, text):
     return ngspice_run.run(path, "trim_bench", NGSPICE_SECONDS, env["SIGNOFF_DIR"])
 
 
-# A guess may set the bias, OTA, start-up and bank nets and the top-level nets; the trim pins,
-# the decoder's selects and the ladder change with the code and are left free.
+# A guess may set the bias, OTA and start-up nets and the top-level nets; the trim pins, the
+# decoder's selects and the ladder change with the code and are left free. The drawn bank's inner
+# nets are left free as well: with them in the guess, the operating point at 30 C (tt, extracted
+# bank) failed every method and fell back to a short transient that had not settled.
 GUESS_NETS = re.compile(r"^(?!.*(trim|\.sel|_source|#|@|\[))([^.]+|xdut\.[^.]+|xdut\.xinner\.[^.]+|"
-                        r"xdut\.xinner\.x(bias|ota|start)\.[^.]+|xdut\.xinner\.xbank\.(mid|src)_[^.]+)$")
+                        r"xdut\.xinner\.x(bias|ota|start)\.[^.]+)$")
 TIGHT = "option reltol=1e-6 vntol=1e-10 abstol=1e-15"
 
 
@@ -109,8 +111,8 @@ def read_points(path, count):
             for row in rows]
 
 
-def session(env, name, code, steps, nodeset="", saves="", tail=()):
-    """Operating points in one ngspice run, one for each step's control lines, in order."""
+def solve(env, name, code, steps, nodeset="", saves="", tail=()):
+    """Operating points in one ngspice run, and whether any of them fell back to a transient."""
     table = name + ".txt"
     path = os.path.join(env["SIGNOFF_DIR"], table)
     if os.path.exists(path):
@@ -119,7 +121,31 @@ def session(env, name, code, steps, nodeset="", saves="", tail=()):
     for step in steps:
         lines += [*step, "op", f"wrdata {table} v(vref) {' '.join(PROBES.values())}"]
     run(env, name, deck(env, code, "\n".join([*lines, *tail]), saves, nodeset))
-    return read_points(path, len(steps))
+    with open(os.path.join(env["SIGNOFF_DIR"], name + ".log")) as handle:
+        fell_back = TRANSIENT_OP in handle.read()
+    return read_points(path, len(steps)), fell_back
+
+
+# When Newton, gmin and source stepping all fail, ngspice takes the operating point from a short
+# transient and says so only in its log. That transient ends before the loop has settled, so
+# such a point is solved again on its own, from the guess and then from nothing.
+TRANSIENT_OP = "Transient op started"
+
+
+def session(env, name, code, steps, nodeset="", saves="", tail=()):
+    """Operating points in one ngspice run, one for each step's control lines, in order."""
+    points, fell_back = solve(env, name, code, steps, nodeset, saves, tail)
+    if not fell_back:
+        return points
+    points = []
+    for index, step in enumerate(steps):
+        point, fell_back = solve(env, f"{name}_step{index}", code, [step], nodeset, saves, tail)
+        if fell_back and nodeset:
+            point, fell_back = solve(env, f"{name}_step{index}_fresh", code, [step], "", saves, tail)
+        if fell_back:
+            sys.exit(f"trim_bench: no operating point at step {index} of {name}; see its logs")
+        points += point
+    return points
 
 
 def code_steps(env, code):
