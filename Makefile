@@ -8,7 +8,7 @@ BENCHES := trim codes tc tc_ends startup startup_1us startup_1ms func pins psrr 
     startup_cross loop_ss_hot loop_ss_res_low startup_ff_cold func_ff_cold model noise gradient logic reset flow
 CONFIG := signoff/maycurv.toml
 CORE_BENCHES := core_dvbe
-CONFIGS := signoff/maycurv.toml signoff/maycurv_core.toml
+CONFIGS := signoff/maycurv.toml signoff/maycurv_core.toml signoff/maycurv_ota.toml
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
@@ -58,18 +58,22 @@ $(BUILD)/sim/%.spice: tools/corner_header.py signoff/maycurv.limits.toml benches
 	mkdir -p $(BUILD)/sim
 	$(PYTHON) tools/corner_header.py $* $@
 
-# CORE LAYOUT
+# DRAWN LAYOUTS
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
+DRAWN := maycurv_core maycurv_ota
 
-layout: $(BUILD)/layout/maycurv_core.gds
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/maycurv_core.gds: layout/maycurv_core.tcl
-	mkdir -p $(BUILD)/layout
-	rm -f $(BUILD)/layout/*.gds $(BUILD)/layout/*.mag
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/maycurv_core.tcl \
+# Each cell is drawn in a folder of its own, because a second run in the same folder loads the
+# first run's saved cells.
+$(BUILD)/layout/%.gds: layout/%.tcl
+	rm -rf $(BUILD)/layout/$*
+	mkdir -p $(BUILD)/layout/$*
+	cd $(BUILD)/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
 		< /dev/null > magic.log 2>&1
-	test -s $@
+	test -s $(BUILD)/layout/$*/$*.gds
+	cp $(BUILD)/layout/$*/$*.gds $(BUILD)/layout/$*/$*_units.txt $(BUILD)/layout/
 
 # UNIT COUNTS, LAYOUT AGAINST SCHEMATIC
 # LVS merges series units and allows 1% on the merged length, so one unit of a long string can
@@ -81,9 +85,9 @@ counts: netlist layout
 	diff $(BUILD)/layout/counts_schematic.md $(BUILD)/layout/counts_layout.md
 	cat $(BUILD)/layout/counts_layout.md
 
-layout-png: $(BUILD)/layout/maycurv_core.gds tools/layout_png.py
+layout-png: $(DRAWN:%=$(BUILD)/layout/%.gds) tools/layout_png.py
 	mkdir -p doc/img
-	$(PYTHON_EXE) tools/layout_png.py $< doc/img/maycurv_core_layout.png
+	for cell in $(DRAWN); do $(PYTHON_EXE) tools/layout_png.py $(BUILD)/layout/$$cell.gds doc/img/$${cell}_layout.png || exit 1; done
 
 # MISMATCH SPLIT
 # Copies of the leaf netlists whose mismatch groups a block testbench switches on and off.

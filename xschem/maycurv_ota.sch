@@ -32,7 +32,7 @@ C {lab_pin.sym} 520 -230 0 0 {name=l10 lab=TAIL}
 C {lab_pin.sym} 480 -200 0 0 {name=l11 lab=INM}
 C {lab_pin.sym} 520 -200 0 0 {name=l12 lab=TAIL}
 T {input pair} 550 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=M4 L=20 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=M4 L=20 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -40,8 +40,8 @@ C {lab_pin.sym} 120 170 0 0 {name=l13 lab=FP}
 C {lab_pin.sym} 120 230 0 0 {name=l14 lab=SP}
 C {lab_pin.sym} 80 200 0 0 {name=l15 lab=Y}
 C {lab_pin.sym} 120 200 0 0 {name=l16 lab=VSS}
-T {fold mirror, L 20 for matching} 150 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M5 L=20 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {fold mirror, L 20 for matching; two fingers of 5, so M4 and M5 interdigitate in the layout} 150 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M5 L=20 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -194,10 +194,10 @@ C {lab_pin.sym} 2100 -230 0 0 {name=l93 lab=X}
 C {lab_pin.sym} 2100 -170 0 0 {name=l94 lab=Z}
 C {lab_pin.sym} 2080 -200 0 0 {name=l95 lab=VSS}
 T {nulling resistor, about 104 kOhm. Longer puts the zero under the crossover and lifts the crossover at ss with resistors low.} 2150 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 100 0 0 {name=C1 model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 100 0 0 {name=C1 model=cap_mim_m3_1 W=26.67 L=26.67 MF=9 spiceprefix=X}
 C {lab_pin.sym} 2100 70 0 0 {name=l96 lab=Z}
 C {lab_pin.sym} 2100 130 0 0 {name=l97 lab=OUT}
-T {Miller capacitor, about 12.9 pF, sets the margin at ss with resistors low} 2150 80 0 0 0.2 0.2 {}
+T {Miller capacitor, about 12.9 pF, sets the margin at ss with resistors low. Nine parts of 26.67 x 26.67 keep the area of 80 x 80, because the kit draws a MIM part at most 30 um wide. Their longer edge adds about 1% of capacitance.} 2150 80 0 0 0.2 0.2 {}
 T {POWER-DOWN} 2400 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -400 0 0 {name=M14 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -226,13 +226,6 @@ C {lab_pin.sym} 2520 230 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 2480 200 0 0 {name=l108 lab=PDI}
 C {lab_pin.sym} 2520 200 0 0 {name=l109 lab=VSS}
 T {fold mirror off} 2550 180 0 0 0.2 0.2 {}
-T {WIRE LOADS} 2800 -760 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 2900 -400 0 0 {name=C2 gnd=VSS value=50f m=1}
-C {lab_pin.sym} 2900 -410 0 0 {name=l110 lab=OUT}
-T {estimated wire load} 2930 -390 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 2900 -200 0 0 {name=C3 gnd=VSS value=10f m=1}
-C {lab_pin.sym} 2900 -210 0 0 {name=l111 lab=X}
-T {estimated wire load} 2930 -190 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -600 0 0 {name=p100 lab=VDD}
 C {iopin.sym} -300 -580 0 0 {name=p101 lab=VSS}
 C {iopin.sym} -300 -560 0 0 {name=p102 lab=INP}

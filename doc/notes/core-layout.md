@@ -30,7 +30,7 @@ Each resistor head has a metal1 stub out to a metal2 track of its own above or b
 
 ## PNP array
 
-The 312 active units form 18 columns by 18 rows, with a ring of dummies around them (20 by 20 cells at the 6.44 um pitch, 88 dummies with the 12 spare corner cells). Cells are taken in point-symmetric pairs, nearest the centre first. Q1 takes the pairs on one colour of a checkerboard and Q3 those on the other, so both sit in a diamond at the centre with Q2 around them, and all three share the array's centroid. `make layout` prints the pattern in `build/layout/magic.log`.
+The 312 active units form 18 columns by 18 rows, with a ring of dummies around them (20 by 20 cells at the 6.44 um pitch, 88 dummies with the 12 spare corner cells). Cells are taken in point-symmetric pairs, nearest the centre first. Q1 takes the pairs on one colour of a checkerboard and Q3 those on the other, so both sit in a diamond at the centre with Q2 around them, and all three share the array's centroid. `make layout` prints the pattern in `build/layout/maycurv_core/magic.log`.
 
 Neighbouring units share their collector ring, which is the substrate tap. A local-interconnect strap joins base and collector in every unit, and a second strap joins emitter and base in every dummy, so a dummy is shorted and drops out of LVS. Each row carries up to three metal2 tracks over the emitter pads (A, C, e2), and each unit drops one via onto the track of its net.
 
@@ -48,7 +48,7 @@ The upper half is filled in three groups, each interleaved by count so that ever
 | 1 and 2 | R0, R3 and R4 |
 | 2 and 3 | the six strings of R1a and R2a, R1 and R2 alternating |
 
-R1 and R2 alternate strip by strip in every group, so the two tap dividers stay side by side. Each row has one dummy strip at each end, with both heads tied to VSS, and rows 3 and 4 end in one more dummy each to fill them. An odd count of any string leaves one unit over; two such units take a cell next to the centre and its mirror, and with a single one its mirror is a dummy. `make layout` prints every row's order in `build/layout/magic.log` (a and b for the strings of R1a and R2a, 1 and 2 for R1b and R2b, 0, 3 and 4 for R0, R3 and R4, d for a dummy).
+R1 and R2 alternate strip by strip in every group, so the two tap dividers stay side by side. Each row has one dummy strip at each end, with both heads tied to VSS, and rows 3 and 4 end in one more dummy each to fill them. An odd count of any string leaves one unit over; two such units take a cell next to the centre and its mirror, and with a single one its mirror is a dummy. `make layout` prints every row's order in `build/layout/maycurv_core/magic.log` (a and b for the strings of R1a and R2a, 1 and 2 for R1b and R2b, 0, 3 and 4 for R0, R3 and R4, d for a dummy).
 
 ## Unit table
 
