@@ -17,12 +17,12 @@ vboostb BOOSTB 0 {vdd}
 
 * INPUTS
 * The tap voltage of the core, 0.62 V at 0 C, 0.57 V at 27 C and 0.43 V at 100 C. A servo
-* through 1 GOhm and 1 F holds OUT at VDD - 1.0 V, the level of the mirror gate rail. The gain
-* is taken against the input difference, so what is left of the servo at low frequency drops out.
+* through 1 GOhm and 1 F holds OUT where the mirror gate rail sits in the whole circuit, 1.25 V
+* below VDD at 0 C and 1.09 V below at 100 C. The gain is taken against the input difference,
+* so what is left of the servo at low frequency drops out.
 bcm CM 0 V = 0.57 - 1.92e-3 * (temper - 27)
 vinp INP CM 0 ac 1
-eservo ERR 0 OUT VDD 100
-vtarget ERR ERRS -100
+bservo ERRS 0 V = 100 * (v(OUT) - v(VDD) + 1.252 - 1.58e-3 * temper)
 rservo ERRS SLOW 1G
 cservo SLOW 0 1
 einm INM CM SLOW 0 1
