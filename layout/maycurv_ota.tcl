@@ -238,7 +238,8 @@ set pmos_row [list \
     [mos MF3 pfet_01v8 {w 0.42 l 1 nf 1} BOOSTB BOOST VDD]]
 
 # FLOORPLAN
-# Groups from the bottom up: {name ring_type ring_net rows}. The Miller capacitor sits below them.
+# Groups from the bottom up: {name ring_type ring_net rows}. The Miller capacitor ends the
+# resistor row.
 set groups [list \
     [list resistors none "" [list $resistor_row]] \
     [list mirror p VSS [list $mirror_row]] \
@@ -350,45 +351,48 @@ proc track {net y xs} {
 }
 
 # MILLER CAPACITOR
-# Nine MIM parts in a 3 x 3 gencell. The gencell joins the top plates of a column and not the
-# columns, so metal3 fills the gaps between the bottom plates (OUT) and a metal4 bar above the
-# array joins the top plates (Z).
-set cap_item [dict create name C1 gencell sky130::sky130_fd_pr__cap_mim_m3_1 \
-    params {w 26.67 l 26.67 nx 3 ny 3} kind cap]
-set cap_width [dict get [dict get $cap_item params] w]
-lassign [size $cap_item] cap_w cap_h
-lassign [place $cap_item $rows_x 0.0] cx1 cy1 cx2 cy2
-set column_pitch [expr {($cap_w + 1.2) / 3}]
-set plate_y1 [expr {$cy1 + 0.6}]
-set plate_y2 [expr {$cy2 - 0.6}]
-set row_pitch [expr {($plate_y2 - $plate_y1 + 1.2) / 3}]
-for {set gap 1} {$gap < 3} {incr gap} {
-    set gx [expr {$cx1 + $gap * $column_pitch - 1.2}]
-    rect metal3 $gx $plate_y1 [expr {$gx + 1.2}] $plate_y2
-    set gy [expr {$plate_y1 + $gap * $row_pitch - 1.2}]
-    rect metal3 $cx1 $gy $cx2 [expr {$gy + 1.2}]
-}
-set out_y [expr {$plate_y1 + $row_pitch - 0.6}]
-rect metal3 [expr {$cx1 - 3.0}] [expr {$out_y - 0.5}] [expr {$cx1 + 0.1}] [expr {$out_y + 0.5}]
-via via2 [expr {$cx1 - 2.5}] $out_y 0.2
-track OUT $out_y [list [expr {$cx1 - 2.5}]]
+# Nine MIM parts in a 3 x 3 gencell, placed at the end of the resistor row. The gencell joins the
+# top plates of a column and not the columns, so metal3 fills the gaps between the bottom plates
+# (OUT) and a metal4 bar above the array joins the top plates (Z).
+proc miller_cap {x y} {
+    set item [dict create name C1 gencell sky130::sky130_fd_pr__cap_mim_m3_1 \
+        params {w 26.67 l 26.67 nx 3 ny 3} kind cap]
+    set width [dict get [dict get $item params] w]
+    lassign [size $item] cap_w cap_h
+    lassign [place $item [expr {$x + 3.0}] $y] cx1 cy1 cx2 cy2
+    set column_pitch [expr {($cap_w + 1.2) / 3}]
+    set plate_y1 [expr {$cy1 + 0.6}]
+    set plate_y2 [expr {$cy2 - 0.6}]
+    set row_pitch [expr {($plate_y2 - $plate_y1 + 1.2) / 3}]
+    for {set gap 1} {$gap < 3} {incr gap} {
+        set gx [expr {$cx1 + $gap * $column_pitch - 1.2}]
+        rect metal3 $gx $plate_y1 [expr {$gx + 1.2}] $plate_y2
+        set gy [expr {$plate_y1 + $gap * $row_pitch - 1.2}]
+        rect metal3 $cx1 $gy $cx2 [expr {$gy + 1.2}]
+    }
+    set out_y [expr {$plate_y1 + $row_pitch - 0.6}]
+    rect metal3 [expr {$cx1 - 3.0}] [expr {$out_y - 0.5}] [expr {$cx1 + 0.1}] [expr {$out_y + 0.5}]
+    via via2 [expr {$cx1 - 2.5}] $out_y 0.2
+    track OUT $out_y [list [expr {$cx1 - 2.5}]]
 
-set stub_xs {}
-for {set column 0} {$column < 3} {incr column} {
-    set stub_x [expr {$cx1 + $column * $column_pitch + 0.2 + $cap_width / 2}]
-    rect metal4 [expr {$stub_x - 0.26}] [expr {$cy2 - 0.3}] [expr {$stub_x + 0.26}] [expr {$cy2 + 1.8}]
-    lappend stub_xs $stub_x
+    set stub_xs {}
+    for {set column 0} {$column < 3} {incr column} {
+        set stub_x [expr {$cx1 + $column * $column_pitch + 0.2 + $width / 2}]
+        rect metal4 [expr {$stub_x - 0.26}] [expr {$cy2 - 0.3}] [expr {$stub_x + 0.26}] [expr {$cy2 + 1.8}]
+        lappend stub_xs $stub_x
+    }
+    set bar_y [expr {$cy2 + 1.3}]
+    set via3_x [expr {[lindex $stub_xs 0] - 3.0}]
+    rect metal4 [expr {$via3_x - 0.5}] [expr {$bar_y - 0.5}] [expr {[lindex $stub_xs end] + 0.26}] [expr {$bar_y + 0.5}]
+    via via3 $via3_x $bar_y 0.25
+    rect metal3 [expr {$via3_x - 1.8}] [expr {$bar_y - 0.4}] [expr {$via3_x + 0.4}] [expr {$bar_y + 0.4}]
+    via via2 [expr {$via3_x - 1.4}] $bar_y 0.2
+    track Z $bar_y [list [expr {$via3_x - 1.4}]]
+    return [list $cx2 [expr {$bar_y + 0.5}]]
 }
-set bar_y [expr {$cy2 + 1.3}]
-set via3_x [expr {[lindex $stub_xs 0] - 3.0}]
-rect metal4 [expr {$via3_x - 0.5}] [expr {$bar_y - 0.5}] [expr {[lindex $stub_xs end] + 0.26}] [expr {$bar_y + 0.5}]
-via via3 $via3_x $bar_y 0.25
-rect metal3 [expr {$via3_x - 1.8}] [expr {$bar_y - 0.4}] [expr {$via3_x + 0.4}] [expr {$bar_y + 0.4}]
-via via2 [expr {$via3_x - 1.4}] $bar_y 0.2
-track Z $bar_y [list [expr {$via3_x - 1.4}]]
 
 # GROUPS AND ROWS
-set y [expr {$bar_y + 1.0 + $group_gap}]
+set y 0.0
 set terminals_placed {}
 set unit_rows {}
 set ring_boxes {}
@@ -446,6 +450,11 @@ foreach group $groups {
                 via via1 $tx $target 0.16
                 dict lappend channel_xs [list $net $target] $tx
             }
+        }
+        if {$group_name eq "resistors"} {
+            lassign [miller_cap $x $band_y] cap_x2 cap_y2
+            if {$cap_y2 > $band_y + $band_h} {error "the Miller capacitor is taller than the resistor row"}
+            set x [expr {$cap_x2 + $item_gap}]
         }
         set right_edge [expr {max($right_edge, $x - $item_gap)}]
         dict for {key xs} $channel_xs {

@@ -26,9 +26,9 @@ def main():
     view.max_hier()
     for layer in view.each_layer():
         layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
-    view.zoom_fit()
-
-    box = view.box()
+    # The view's own box has the window's shape, so the picture takes the cell's
+    box = view.active_cellview().cell.dbbox()
+    view.zoom_box(box)
     height = int(args.width * box.height() / box.width())
     view.save_image(args.png, args.width, height)
 
