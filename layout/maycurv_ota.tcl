@@ -254,7 +254,6 @@ load maycurv_ota
 # above it (gates, upper heads), one track a net. Two heads of one net on neighbouring strips
 # of the same item are joined by a metal1 bridge instead.
 set net_places [dict create]
-set bridged [dict create]
 set group_index 0
 foreach group $groups {
     set row_index 0
@@ -279,7 +278,7 @@ foreach group $groups {
 proc is_bridge {item strip side} {
     set nets [dict get $item nets]
     set net [lindex $nets $strip $side]
-    if {$net in {VSS}} {return 0}
+    if {$net eq "VSS"} {return 0}
     global net_places
     if {[llength [dict get $net_places $net]] != 2} {return 0}
     foreach other [list [expr {$strip - 1}] [expr {$strip + 1}]] {
@@ -314,9 +313,8 @@ dict for {net places} $net_places {
     set channels [lsort -unique $places]
     if {[llength $channels] > 1 && $net ni $lane_nets} {lappend lane_nets $net}
 }
-foreach net {TAIL Z} {
-    if {$net ni $lane_nets} {lappend lane_nets $net}
-}
+# Z also reaches the capacitor, whose tracks are drawn apart from the channels
+if {"Z" ni $lane_nets} {lappend lane_nets Z}
 set lane_x [dict create]
 set x 1.0
 foreach net $lane_nets {
@@ -352,13 +350,13 @@ proc track {net y xs} {
 
 # MILLER CAPACITOR
 # Nine MIM parts in a 3 x 3 gencell, placed at the end of the resistor row. The gencell joins the
-# top plates of a column and not the columns, so metal3 fills the gaps between the bottom plates
-# (OUT) and a metal4 bar above the array joins the top plates (Z).
+# parts of a column and not the columns, so metal3 fills the gaps between the bottom plates (OUT)
+# and a metal4 bar above the array joins the top plates (Z).
 proc miller_cap {x y} {
     set item [dict create name C1 gencell sky130::sky130_fd_pr__cap_mim_m3_1 \
         params {w 26.67 l 26.67 nx 3 ny 3} kind cap]
     set width [dict get [dict get $item params] w]
-    lassign [size $item] cap_w cap_h
+    set cap_w [lindex [size $item] 0]
     lassign [place $item [expr {$x + 3.0}] $y] cx1 cy1 cx2 cy2
     set column_pitch [expr {($cap_w + 1.2) / 3}]
     set plate_y1 [expr {$cy1 + 0.6}]
@@ -393,11 +391,9 @@ proc miller_cap {x y} {
 
 # GROUPS AND ROWS
 set y 0.0
-set terminals_placed {}
 set unit_rows {}
 set ring_boxes {}
 set right_edge 0
-set group_index 0
 foreach group $groups {
     lassign $group group_name ring_type ring_net rows
     set group_y1 $y
@@ -436,15 +432,15 @@ foreach group $groups {
             set placed [place $item $x $band_y]
             set x [expr {[lindex $placed 2] + $item_gap}]
             foreach unit [units $item $placed] {lappend unit_rows $unit}
-            set strip 0
+            set head 0
             foreach terminal [terminals $item $placed] {
                 lassign $terminal net tx ty direction
-                if {[dict get $item kind] eq "res" && [is_bridge $item [expr {$strip / 2}] [expr {$strip % 2}]]} {
+                if {[dict get $item kind] eq "res" && [is_bridge $item [expr {$head / 2}] [expr {$head % 2}]]} {
                     dict lappend bridges [list $net $direction $ty] $tx
-                    incr strip
+                    incr head
                     continue
                 }
-                incr strip
+                incr head
                 set target [dict get [expr {$direction eq "up" ? $above_y : $below_y}] $net]
                 rect metal1 [expr {$tx - 0.115}] [expr {min($ty, $target)}] [expr {$tx + 0.115}] [expr {max($ty, $target)}]
                 via via1 $tx $target 0.16
@@ -484,7 +480,6 @@ foreach group $groups {
         set y [expr {$y + $ring_width}]
     }
     set y [expr {$y + $group_gap}]
-    incr group_index
 }
 set top_y $y
 
