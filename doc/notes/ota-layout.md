@@ -68,7 +68,7 @@ Each pair of centroids coincides to the printed 0.01 um.
 
 ## Sign-off row
 
-The configuration `signoff/maycurv_ota.toml` holds one row on the OTA alone, its open-loop gain in `benches/ota_gain.sp`. The bench feeds the bias lines from diode devices on ideal 1 uA currents, with the cascode gates 0.25 V inside their rails, puts both inputs at the core's tap voltage (0.57 V at 27 C, falling 1.92 mV/K) and holds OUT with a slow servo where GP sits in the whole circuit. The gain is read at 1 mHz against the input difference, so the servo drops out of the figure.
+The configuration `signoff/maycurv_ota.toml` holds one row on the OTA alone, its open-loop gain in `benches/ota_gain.sp`. The bench feeds the bias lines from diode devices on ideal 1 uA currents, with the cascode gates 0.25 V inside their rails, puts both inputs at the core's tap voltage (0.57 V at 27 C, falling 1.92 mV/K) and holds OUT with a slow servo where GP sits in the whole circuit. The gain is read at 1 mHz against the input difference, so the servo drops out of the figure. A copy of the tt deck swept from 1 uHz gave 132.4 dB from 1 uHz to 10 mHz and 111.9 dB at 1 Hz, so 1 mHz lies on the flat part, below the dominant pole near 0.1 Hz.
 
 GP moves by about 0.16 V from 0 to 100 C at every corner. Copies of the decks of `signoff sim signoff/maycurv.toml loop --corner tt,slow,fast --samples 0` (schematic, code 16), with `print v(gpo)` after the operating point, gave:
 
@@ -97,7 +97,20 @@ All figures come from `signoff run signoff/maycurv_ota.toml -j 1` on the GDS fro
 | slow | 125.2 dB | 125.2 dB | 1747 kHz | 1842 kHz | 11.5 uV |
 | fast | 127.3 dB | 127.3 dB | 1276 kHz | 1374 kHz | −13.9 uV |
 
-The unity-gain frequency is that of the bench's 15 pF load on OUT. The extracted netlist holds 144 lvt fingers (24 of them dummies), 21 nfet fingers, 55 resistor strips and the nine MIM parts. Its wiring capacitance (sum of the capacitors on each net in `build/extracted/maycurv_ota.spice`) is 0.80 pF on OUT, mostly the bottom plate of C1, 0.65 pF on Z, 0.12 pF on X, 0.11 pF on Y, 0.25 pF on FP and on FM, and 0.45 pF on INP and on INM. TAIL carries 3.7 pF, most of it the n-well of the input pair. The loop's phase margin with the extracted OTA has not been run.
+The unity-gain frequency is that of the bench's 15 pF load on OUT. The extracted netlist holds 144 lvt fingers (24 of them dummies), 21 nfet fingers, 55 resistor strips and the nine MIM parts. Its wiring capacitance (sum of the capacitors on each net in `build/extracted/maycurv_ota.spice`) is 0.80 pF on OUT, mostly the bottom plate of C1, 0.65 pF on Z, 0.12 pF on X, 0.11 pF on Y, 0.25 pF on FP and on FM, and 0.45 pF on INP and on INM. TAIL carries 3.7 pF, most of it the n-well of the input pair.
+
+The whole circuit with the extracted OTA was run from a scratch copy of `signoff/maycurv.toml` that adds the OTA's `layout` key (not committed): `signoff sim build/ota_scratch.toml loop --corner tt,slow,fast --samples 0 -j 1` and `signoff sim build/ota_scratch.toml loop_ss_hot loop_ss_res_low --corner tt --samples 0 -j 1`. The phase margin at the corners' own temperatures and at 0 C and 100 C:
+
+| Case | pm_deg, extracted OTA | ugf_khz |
+|---|---|---|
+| tt, 27 C | 75.7 | 172 |
+| tt, 0 C and 100 C | 78.5, 69.4 | 166, 179 |
+| slow, 0 C and 100 C | 81.8, 72.5 | 152, 167 |
+| fast, 0 C and 100 C | 73.6, 64.7 | 190, 200 |
+| ss, 1.98 V, 100 C, resistors and capacitors low | 53.9 | 295 |
+| ss, 1.62 V, 0 C, resistors and capacitors low | 64.1 | 279 |
+
+The same loop bench on the OTA's schematic gave 76.5 degrees at tt, and the README gives 65.0 degrees at fast and 100 C and 54.9 degrees at the first crossing, so the drawn OTA costs about one degree where the margin is least.
 
 The planted fault `tests/faults/ota_pair_gates_swapped.patch` gives the M2 unit at the left end of the lowest pair row the gate INM and the M3 unit at its right end the gate INP.
 
