@@ -8,6 +8,7 @@ BENCHES := trim codes tc tc_ends startup startup_1us startup_1ms func pins psrr 
     startup_cross loop_ss_hot loop_ss_res_low startup_ff_cold func_ff_cold model noise gradient logic reset flow
 CONFIG := signoff/maycurv.toml
 CORE_BENCHES := core_dvbe
+OTA_BENCHES := ota_gain
 CONFIGS := signoff/maycurv.toml signoff/maycurv_core.toml signoff/maycurv_ota.toml
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
@@ -125,7 +126,8 @@ model-records: views
 
 # TYPICAL RESULTS
 typical: views
-	bash scripts/typical.sh $(CONFIG) $(BENCHES) signoff/maycurv_core.toml $(CORE_BENCHES)
+	bash scripts/typical.sh $(CONFIG) $(BENCHES) signoff/maycurv_core.toml $(CORE_BENCHES) \
+	    signoff/maycurv_ota.toml $(OTA_BENCHES)
 
 # WHOLE-CIRCUIT SLOPE SPLIT
 # Outside sign-off: the VREF slope of each mismatch sample with every draw on and with one
