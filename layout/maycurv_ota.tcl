@@ -159,15 +159,12 @@ proc units {item box} {
 set strip_nets {{VSS VSS}}
 set strip_labels {""}
 set next [dict create P 1 M 1]
-set chains [dict create P [chain SP VSS 4] M [chain SM VSS 4]]
-set names [dict create P {SP DP1 DP2 DP3 VSS} M {SM DM1 DM2 DM3 VSS}]
+set nodes [dict create P {SP DP1 DP2 DP3 VSS} M {SM DM1 DM2 DM3 VSS}]
 foreach side $strip_order {
     set index [dict get $next $side]
-    set ends [lindex [dict get $chains $side] [expr {$index - 1}]]
-    set nets [lmap net $ends {
-        if {[string match n_* $net]} {lindex [dict get $names $side] [lindex [split $net _] end]} else {set net}
-    }]
-    lappend strip_nets $nets
+    set from [lindex [dict get $nodes $side] [expr {$index - 1}]]
+    set to [lindex [dict get $nodes $side] $index]
+    lappend strip_nets [expr {$index % 2 ? [list $from $to] : [list $to $from]}]
     lappend strip_labels R${side}$index
     dict incr next $side
 }
