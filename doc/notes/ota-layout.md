@@ -18,7 +18,7 @@ The block is 266.2 um wide and 447.2 um tall (119030 um²). From the bottom up:
 | input pair | M2 and M3 with their dummies, six rows | n-tap ring on TAIL, in an n-well of its own |
 | other PMOS | M8a to M8c, M9a to M9c, M1, M18, M10, M11, M12, M14, M15, M17, MF3 | n-tap ring on VDD |
 
-Every transistor gencell has its gate contacts at the top only. Gate stubs on metal1 rise to a channel of metal2 tracks above the row, and source and drain stubs drop to a channel below it, one track a net. Resistor heads use the same channels. A net that leaves its channel, and every port, has a metal3 lane at the left edge of the block (22 lanes), and each track ends on its lane with a via. The twelve ports are labelled on their lanes at the top edge, in the order of the schematic. Each ring is tied to its lane on its left side, the only side that carries metal1, so the stubs cross the other sides on local interconnect only. In the n-wells, n-tap strips run between neighbouring gencells, because the Magic rule LU.3 holds every p-diffusion within 15 um of an n-tap.
+Every transistor gencell has its gate contacts at the top only. Gate stubs on metal1 rise to a channel of metal2 tracks above the row, and source and drain stubs drop to a channel below it, one track a net. Resistor heads use the same channels. A net that leaves its channel, and every port, has a metal3 lane at the left edge of the block (22 lanes), and each track ends on its lane with a via. The twelve ports are labelled on their lanes at the top edge, in the order of the schematic. The channels lie inside the rings, and the tracks leave a ring over its left side on metal2. That side alone carries metal1, where the ring is tied to its lane. The stubs of the resistor row cross the gencells' own rings, which are local interconnect only. In the n-wells, n-tap strips run between neighbouring gencells, because the Magic rule LU.3 holds every p-diffusion within 15 um of an n-tap.
 
 ## Input pair
 
