@@ -10,7 +10,9 @@ CONFIG := signoff/maycurv.toml
 CORE_BENCHES := core_dvbe
 BANK_BENCHES := bank_ratio
 LADDER_BENCHES := ladder_step
-CONFIGS := signoff/maycurv.toml signoff/maycurv_core.toml signoff/maycurv_bank.toml signoff/maycurv_ladder.toml
+OTA_BENCHES := ota_gain
+CONFIGS := signoff/maycurv.toml signoff/maycurv_core.toml signoff/maycurv_bank.toml signoff/maycurv_ladder.toml \
+    signoff/maycurv_ota.toml
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
@@ -61,29 +63,25 @@ $(BUILD)/sim/%.spice: tools/corner_header.py signoff/maycurv.limits.toml benches
 	$(PYTHON) tools/corner_header.py $* $@
 
 # DRAWN CELLS
-# Each layout script writes its GDS and unit table into build/layout and saves no .mag, so the
-# cells do not load each other's stale views.
+# Each cell is drawn in a folder of its own, because a second run in the same folder loads the
+# first run's saved cells. The GDS and the unit table are copied up into build/layout.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
-DRAWN := maycurv_core maycurv_bank maycurv_ladder
+DRAWN := maycurv_core maycurv_bank maycurv_ladder maycurv_ota
 
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 $(BUILD)/layout/%.gds: layout/%.tcl
-	mkdir -p $(BUILD)/layout
-	rm -f $@ $(BUILD)/layout/$*.mag
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
-		< /dev/null > $*.log 2>&1
-	test -s $@
+	rm -rf $(BUILD)/layout/$*
+	mkdir -p $(BUILD)/layout/$*
+	cd $(BUILD)/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
+		< /dev/null > magic.log 2>&1
+	test -s $(BUILD)/layout/$*/$*.gds
+	test -s $(BUILD)/layout/$*/$*_units.txt
+	cp $(BUILD)/layout/$*/$*.gds $(BUILD)/layout/$*/$*_units.txt $(BUILD)/layout/
 
 # The ladder's strip lengths are read from its generated schematic.
-$(BUILD)/layout/maycurv_ladder.gds: layout/maycurv_ladder.tcl xschem/maycurv_ladder.sch
-	mkdir -p $(BUILD)/layout
-	rm -f $@ $(BUILD)/layout/maycurv_ladder_units.txt $(BUILD)/layout/maycurv_ladder.mag
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/maycurv_ladder.tcl \
-		< /dev/null > maycurv_ladder.log 2>&1
-	test -s $@
-	test -s $(BUILD)/layout/maycurv_ladder_units.txt
+$(BUILD)/layout/maycurv_ladder.gds: xschem/maycurv_ladder.sch
 
 # UNIT COUNTS, LAYOUT AGAINST SCHEMATIC
 # LVS merges series units and allows 1% on the merged length, so one unit of a long string can
@@ -152,7 +150,8 @@ model-records: views
 # TYPICAL RESULTS
 typical: views
 	bash scripts/typical.sh $(CONFIG) $(BENCHES) signoff/maycurv_core.toml $(CORE_BENCHES) \
-	    signoff/maycurv_bank.toml $(BANK_BENCHES) signoff/maycurv_ladder.toml $(LADDER_BENCHES)
+	    signoff/maycurv_bank.toml $(BANK_BENCHES) signoff/maycurv_ladder.toml $(LADDER_BENCHES) \
+	    signoff/maycurv_ota.toml $(OTA_BENCHES)
 
 # WHOLE-CIRCUIT SLOPE SPLIT
 # Outside sign-off: the VREF slope of each mismatch sample with every draw on and with one

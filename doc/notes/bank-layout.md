@@ -114,4 +114,4 @@ The planted fault `tests/faults/bank_out_finger_as_b.patch` puts the source and 
 
 - **Latch-up spacing.** The first layout had n-taps only in the ring around the well, and Magic's LU.3 rule found 174 places of p-diffusion more than 15 um from an n-tap. The note on the bank's well taps gives the fix.
 - **Gencell names.** `magic::gencell` wants the full name with its library (`sky130::sky130_fd_pr__pfet_01v8`). The first run passed `pfet_01v8` and stopped with "No import routine for sky130 library cell".
-- **Layout logs.** `make layout` now writes one log a cell (`build/layout/maycurv_core.log`, `build/layout/maycurv_bank.log`) in place of the core's former `magic.log`, so that the two runs do not overwrite each other.
+- **Layout logs.** `make layout` now draws every cell in a folder of its own under `build/layout` (log `build/layout/CELL/magic.log`), so that the runs neither overwrite each other's logs nor load each other's saved cells.
