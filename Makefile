@@ -155,10 +155,11 @@ typical: views
 
 # WHOLE-CIRCUIT SLOPE SPLIT
 # Outside sign-off: the VREF slope of each mismatch sample with every draw on and with one
-# group's draws alone, then the sigma of each group.
+# group's draws alone, then the sigma of each group. The schematics are simulated, because the
+# groups go by device name and extraction renumbers the devices of the drawn blocks.
 SPLIT_SAMPLES ?= 20
 split-slopes: views
-	signoff sim benches/split.toml split --corner tt --samples $(SPLIT_SAMPLES) -j $(JOBS) \
+	signoff sim benches/split.toml split --corner tt --samples $(SPLIT_SAMPLES) -j $(JOBS) --schematic \
 	    --out $(BUILD)/split 2>&1 | tee $(BUILD)/split.log; test $${PIPESTATUS[0]} -le 1
 	$(PYTHON) tools/slope_split.py --summary $(BUILD)/split
 

@@ -1,6 +1,6 @@
 # Mirror bank layout
 
-The mirror bank is its own leaf, `maycurv_bank`, drawn by hand in `xschem/maycurv_bank.sch` and laid out by `layout/maycurv_bank.tcl`, which `make layout` runs in Magic next to the core's script. The script places the kit's gencells only (each main finger as one `sky130::sky130_fd_pr__pfet_01v8` of 7.8/12.2, the cascodes and clamps as the same gencell at their own sizes, all strips as one `sky130::sky130_fd_pr__res_high_po_2p85` row) and draws the wires, the well ring, the well taps and the labels. The GDS goes to `build/layout/maycurv_bank.gds` and the Magic log to `build/layout/maycurv_bank.log`.
+The mirror bank is its own leaf, `maycurv_bank`, drawn by hand in `xschem/maycurv_bank.sch` and laid out by `layout/maycurv_bank.tcl`, which `make layout` runs in Magic next to the core's script. The script places the kit's gencells only (each main finger as one `sky130::sky130_fd_pr__pfet_01v8` of 7.8/12.2, the cascodes and clamps as the same gencell at their own sizes, all strips as one `sky130::sky130_fd_pr__res_high_po_2p85` row) and draws the wires, the well ring, the well taps and the labels. The GDS goes to `build/layout/maycurv_bank.gds` and the Magic log to `build/layout/maycurv_bank/magic.log`.
 
 | Device | Schematic | Drawn as |
 |---|---|---|
