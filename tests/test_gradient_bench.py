@@ -129,3 +129,43 @@ def test_outside_signoff_the_bench_stops():
     result = subprocess.run([sys.executable, os.path.join(TOOLS, "gradient_bench.py")],
                             capture_output=True, text=True, env=environment)
     assert result.returncode != 0
+
+
+# DRAWN BLOCKS
+BLOCK = os.path.join(CASES, "gradient_block.spice")
+BLOCK_UNITS = os.path.join(CASES, "gradient_block_units.txt")
+
+
+def tilt_block(axis):
+    units = gradient_bench.read_block_units(BLOCK_UNITS)
+    units = [unit for unit in units if unit[0] != "MN"]
+    return gradient_bench.tilted_blocks(open(BLOCK).read(), {"maycurv_bank": units}, axis)
+
+
+def test_block_fingers_take_their_device_mean_threshold_shift():
+    # centre of the units at x = 100 um; MA's fingers average 50 um, MB's sit at 200 um
+    text, counts = tilt_block(0)
+    sources = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("Vtilt_")}
+    assert len(sources) == 3
+    assert float(sources["Vtilt_1"][3]) == pytest.approx(1e-6 * -50)
+    assert float(sources["Vtilt_2"][3]) == pytest.approx(1e-6 * -50)
+    assert float(sources["Vtilt_3"][3]) == pytest.approx(1e-6 * 100)
+    assert "X3 VDD VDD VDD VDD" in text
+    assert counts == {"maycurv_bank": 6}
+
+
+def test_block_strings_take_their_mean_sheet_tilt_through_unnamed_nets():
+    text, _ = tilt_block(0)
+    found = {line.split()[0]: line.split()[-1] for line in text.splitlines() if "res_high_po" in line}
+    assert float(found["X5"][2:]) == pytest.approx(18.2)
+    assert float(found["X6"][2:]) == pytest.approx(18.2)
+    text, _ = tilt_block(1)
+    found = {line.split()[0]: line.split()[-1] for line in text.splitlines() if "res_high_po" in line}
+    # the strips sit 50 um above the centre of all units along y
+    assert float(found["X4"][2:]) == pytest.approx(18.2 * 1.0005)
+
+
+def test_a_drawn_unit_missing_from_the_netlist_stops_the_bench():
+    units = gradient_bench.read_block_units(BLOCK_UNITS)
+    with pytest.raises(gradient_bench.GradientError):
+        gradient_bench.tilted_blocks(open(BLOCK).read(), {"maycurv_bank": units}, 0)

@@ -10,15 +10,15 @@ import trim_bench  # noqa: E402
 
 @pytest.mark.parametrize("net", [
     "vref", "pd", "xdut.gp", "xdut.xinner.vbn", "xdut.xinner.ta", "xdut.xinner.xota.fp",
-    "xdut.xinner.xbias.stack", "xdut.xinner.xstart.holdr",
+    "xdut.xinner.xbias.stack", "xdut.xinner.xstart.holdr", "xdut.xinner.xbank.mid_a",
 ])
-def test_bias_ota_and_start_nets_seed_the_guess(net):
+def test_bias_ota_start_and_bank_nets_seed_the_guess(net):
     assert trim_bench.GUESS_NETS.match(net)
 
 
 @pytest.mark.parametrize("net", [
     "trim3", "trim0_source", "pd_source", "xdut.xinner.sel16", "xdut.xinner.xladder.tap4",
-    "xdut.xinner.xbank.mid_a", "xdut.xinner.xbank.src_out",
+    "xdut.xinner.xbank.src_out",
     "xdut.xinner.xladder.rfix_12", "xdut.xinner.xladder.xrfix_1.x0.rb", "xdut.xinner.xcore.n1",
     "xdut.xinner.xdec.net12", "m.xdut.xinner.xbias.xm1.msky130_fd_pr__pfet_01v8#body",
     "i(v.xdut.xinner.vbranch)", "vdd#branch",

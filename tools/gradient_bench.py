@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Gradient bench of maycurv: TC shift of the trimmed circuit with every drawn core unit tilted.
+"""Gradient bench of maycurv: TC shift of the trimmed circuit with every drawn unit tilted.
 
 Positions come from the layout script's unit table, never from the netlist's order. Parallel
 strings between the same two nets are told apart by the coordinates in their internal net names;
@@ -21,6 +21,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UNITS = os.path.join(ROOT, "build", "layout", "maycurv_core_units.txt")
 CELL = "maycurv_core"
 GRADIENT = 1e-3 / 100.0          # per um
+THRESHOLD_GRADIENT = 0.1e-3 / 100.0  # V per um
+BLOCKS = ("maycurv_bank", "maycurv_ladder", "maycurv_ota")
+GENERIC_NET = re.compile(r"^net_")
 NAMED = {"a", "b", "c", "ta", "tb", "vss", "e2"}
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 VT_NET = "tilt_vt"
@@ -248,6 +251,181 @@ def tilted(text, drawn, axis, gradient=GRADIENT):
     return "\n".join(lines[:start] + body + lines[end + 1:]) + "\n"
 
 
+# DRAWN BLOCKS BESIDE THE CORE
+# The bank, the ladder and the OTA are tilted about their own centres, because no top level places
+# them. Every extracted finger of a device takes the mean threshold shift of the device's drawn
+# fingers, and every strip of a series run the mean tilt of the run's drawn strips. For a linear
+# gradient and small shifts this is the same, to first order, as a shift of each unit by its own.
+def read_block_units(path):
+    """Drawn units of a block as (label, nets, x, y); nets are (gate, drain, source) or the two ends."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise GradientError(f"cannot read the unit table: {error}")
+    if not lines or lines[0][:2] != ["label", "index"] or len(lines[0]) not in (6, 7):
+        raise GradientError(f"{path} does not start with a unit table's header")
+    width = len(lines[0])
+    units = []
+    for fields in lines[1:]:
+        if len(fields) != width:
+            raise GradientError(f"{path}: unreadable line: {' '.join(fields)}")
+        try:
+            x, y = float(fields[-2]), float(fields[-1])
+        except ValueError:
+            raise GradientError(f"{path}: unreadable line: {' '.join(fields)}")
+        nets = tuple(net for net in fields[2:-2] if net != "-")
+        units.append((fields[0], nets, x, y))
+    if not units:
+        raise GradientError(f"{path} lists no unit")
+    return units
+
+
+def cell_lines(text, cell):
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell]]
+    if len(starts) != 1:
+        raise GradientError(f"the netlist holds {len(starts)} subcircuits {cell}")
+    for end in range(starts[0] + 1, len(lines)):
+        if lines[end].lower().startswith(".ends"):
+            return starts[0], end
+    raise GradientError(f"the subcircuit {cell} has no .ends")
+
+
+def block_devices(body):
+    """MOS lines as (line, drain, gate, source, kind) and resistor lines as (line, first, second)."""
+    transistors, resistors = [], []
+    for number, line in enumerate(body):
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X") or len(fields) < 4:
+            continue
+        if "res_high_po" in line:
+            resistors.append((number, fields[1], fields[2]))
+        elif "fet_01v8" in line:
+            kind = "nfet" if "nfet_01v8" in line else "pfet"
+            transistors.append((number, fields[1], fields[2], fields[3], kind))
+    return transistors, resistors
+
+
+def runs_between(resistors, named):
+    """Series runs of resistor lines between named nets, as (end nets, line numbers)."""
+    touching = collections.defaultdict(list)
+    for index, (_, first, second) in enumerate(resistors):
+        touching[first].append(index)
+        touching[second].append(index)
+    found = []
+    seen = set()
+    for index, (_, first, second) in enumerate(resistors):
+        if index in seen or (first not in named and second not in named):
+            continue
+        start, net = (first, second) if first in named else (second, first)
+        run = [index]
+        seen.add(index)
+        while net not in named:
+            onward = [other for other in touching[net] if other != run[-1]]
+            if len(onward) != 1:
+                break
+            run.append(onward[0])
+            seen.add(onward[0])
+            _, one, two = resistors[onward[0]]
+            net = two if one == net else one
+        if net in named:
+            found.append(((start, net), [resistors[i][0] for i in run]))
+    return found
+
+
+def table_chains(strips, named):
+    """Drawn strips joined through nets that the extraction does not name, as (end nets, units)."""
+    chains = []
+    left = list(strips)
+    while left:
+        chain = [left.pop(0)]
+        ends = list(chain[0][1])
+        grown = True
+        while grown:
+            grown = False
+            for side in (0, 1):
+                if ends[side].lower() in named:
+                    continue
+                for unit in left:
+                    if ends[side] in unit[1]:
+                        left.remove(unit)
+                        chain.append(unit)
+                        ends[side] = unit[1][1] if unit[1][0] == ends[side] else unit[1][0]
+                        grown = True
+                        break
+        chains.append((tuple(ends), chain))
+    return chains
+
+
+def tilted_block(lines, start, end, units, axis, gradient, threshold_gradient):
+    """Tilt one drawn block in place; the number of netlist lines changed."""
+    body = lines[start:end + 1]
+    transistors, resistors = block_devices(body)
+    named = {net.lower() for _, *nets, _ in transistors for net in nets}
+    named |= {net.lower() for _, *nets in resistors for net in nets}
+    named = {net for net in named if not GENERIC_NET.match(net)}
+    origin = sum(unit[2 + axis] for unit in units) / len(units)
+    changed = 0
+    sources = []
+
+    devices = collections.OrderedDict()
+    strips = []
+    for unit in units:
+        if len(unit[1]) == 3:
+            devices.setdefault(unit[0], []).append(unit)
+        else:
+            strips.append(unit)
+
+    for label, fingers in devices.items():
+        gate, drain, source = (net.lower() for net in fingers[0][1])
+        shift = threshold_gradient * (sum(f[2 + axis] for f in fingers) / len(fingers) - origin)
+        matched = [t for t in transistors
+                   if t[2].lower() == gate and {t[1].lower(), t[3].lower()} == {drain, source}]
+        if not matched:
+            raise GradientError(f"no extracted finger of {label} ({gate} {drain} {source})")
+        for number, _, gate_net, _, kind in matched:
+            inner = f"tilt_gate_{number}"
+            # A larger threshold lowers an nfet's gate drive and raises a pfet's gate.
+            value = -shift if kind == "nfet" else shift
+            sources.append(f"Vtilt_{number} {inner} {gate_net} {value:.9e}")
+            fields = body[number].split()
+            fields[2] = inner
+            body[number] = " ".join(fields)
+            changed += 1
+
+    runs = runs_between(resistors, {net for _, *nets in resistors for net in nets if net.lower() in named})
+    for ends, chain in table_chains(strips, named):
+        key = sorted(net.lower() for net in ends)
+        matched = [lines_ for run_ends, lines_ in runs if sorted(n.lower() for n in run_ends) == key]
+        if len(matched) != 1 or len(matched[0]) != len(chain):
+            raise GradientError(f"{len(matched)} extracted runs join {ends[0]} and {ends[1]}, "
+                                f"one of {len(chain)} strips is drawn")
+        tilt = gradient * (sum(unit[2 + axis] for unit in chain) / len(chain) - origin)
+        for number in matched[0]:
+            fields = body[number].split()
+            lengths = [i for i, field in enumerate(fields) if field.lower().startswith("l=")]
+            if len(lengths) != 1:
+                raise GradientError(f"no single length on: {body[number]}")
+            fields[lengths[0]] = f"l={float(fields[lengths[0]][2:]) * (1 + tilt):.9g}"
+            body[number] = " ".join(fields)
+            changed += 1
+
+    body[-1:-1] = sources
+    lines[start:end + 1] = body
+    return changed
+
+
+def tilted_blocks(text, tables, axis, gradient=GRADIENT, threshold_gradient=THRESHOLD_GRADIENT):
+    """The netlist with every drawn unit of the bank, the ladder and the OTA tilted along axis."""
+    lines = text.splitlines()
+    counts = {}
+    for cell, units in tables.items():
+        start, end = cell_lines("\n".join(lines), cell)
+        counts[cell] = tilted_block(lines, start, end, units, axis, gradient, threshold_gradient)
+    return "\n".join(lines) + "\n", counts
+
+
 # FIGURES
 def slope_ppm(temperatures, voltages):
     """Least-squares slope over the sweep, in ppm/C of the mean."""
@@ -284,19 +462,28 @@ def main():
     parser.add_argument("--units", default=UNITS, help="unit table written by the layout script")
     parser.add_argument("--gradient", type=float, default=GRADIENT * 100 * 100,
                         help="gradient in %% per 100 um")
+    parser.add_argument("--threshold-gradient", type=float, default=THRESHOLD_GRADIENT * 1e3 * 100,
+                        help="threshold gradient in mV per 100 um")
     args = parser.parse_args()
     env = trim_bench.environment()
     gradient = args.gradient / 100 / 100
 
     try:
         drawn = read_units(args.units)
+        tables = {cell: read_block_units(os.path.join(os.path.dirname(args.units), f"{cell}_units.txt"))
+                  for cell in BLOCKS}
         with open(env["SIGNOFF_NETLIST"]) as handle:
             text = handle.read()
-        netlists = {axis: tilted(text, drawn, index, gradient) for index, axis in enumerate("xy")}
+        netlists = {}
+        for index, axis in enumerate("xy"):
+            netlists[axis], counts = tilted_blocks(tilted(text, drawn, index, gradient), tables, index,
+                                                   gradient, args.threshold_gradient / 1e3 / 100)
     except (OSError, GradientError) as error:
         sys.exit(f"gradient_bench: {error}")
     units = sum(len(entry["units"]) for entry in drawn.values())
     print(f"units_tilted = {units}")
+    for cell, count in counts.items():
+        print(f"{cell.removeprefix('maycurv_')}_lines_tilted = {count}")
 
     try:
         results = {"flat": measure_case(env, "flat")}

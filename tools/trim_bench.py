@@ -85,12 +85,10 @@ def run(env, name, text):
     return ngspice_run.run(path, "trim_bench", NGSPICE_SECONDS, env["SIGNOFF_DIR"])
 
 
-# A guess may set the bias, OTA and start-up nets and the top-level nets; the trim pins, the
-# decoder's selects and the ladder change with the code and are left free. The drawn bank's inner
-# nets are left free as well: with them in the guess, the operating point at 30 C (tt, extracted
-# bank) failed every method and fell back to a short transient that had not settled.
+# A guess may set the bias, OTA, start-up and bank nets and the top-level nets; the trim pins,
+# the decoder's selects and the ladder change with the code and are left free.
 GUESS_NETS = re.compile(r"^(?!.*(trim|\.sel|_source|#|@|\[))([^.]+|xdut\.[^.]+|xdut\.xinner\.[^.]+|"
-                        r"xdut\.xinner\.x(bias|ota|start)\.[^.]+)$")
+                        r"xdut\.xinner\.x(bias|ota|start)\.[^.]+|xdut\.xinner\.xbank\.mid_[^.]+)$")
 TIGHT = "option reltol=1e-6 vntol=1e-10 abstol=1e-15"
 
 
