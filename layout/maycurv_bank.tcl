@@ -35,40 +35,12 @@ set lanes $ports
 foreach stack $stacks {lappend lanes src_[string tolower $stack]}
 foreach stack $stacks {lappend lanes mid_[string tolower $stack]}
 
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc via {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc instance_box {name} {
-    select cell $name
-    return [lmap value [box values] {magic::i2u $value}]
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 proc place {x y cell name args} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     magic::gencell $cell $name {*}$args
     return [instance_box $name]
-}
-
-proc interleave {counts} {
-    set total [tcl::mathop::+ {*}[dict values $counts]]
-    set placed [dict map {label count} $counts {set count 0}]
-    set sequence {}
-    for {set step 1} {$step <= $total} {incr step} {
-        set best ""
-        foreach {label count} $counts {
-            set lag [expr {double($count) * $step / $total - [dict get $placed $label]}]
-            if {$best eq "" || $lag > $best_lag} {set best $label; set best_lag $lag}
-        }
-        dict incr placed $best
-        lappend sequence $best
-    }
-    return $sequence
 }
 
 # Half a row interleaved by count, then the same half mirrored, so every stack in the row keeps
@@ -112,15 +84,6 @@ foreach lane $lanes {
 }
 set ring_x1 [expr {$x + 1.0}]
 set lane_spans [dict create]
-proc span {net y} {
-    global lane_spans
-    if {[dict exists $lane_spans $net]} {
-        lassign [dict get $lane_spans $net] low high
-        dict set lane_spans $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-    } else {
-        dict set lane_spans $net [list $y $y]
-    }
-}
 
 # Each channel gets its tracks below its device row, first requested first, one track a key.
 proc channel_tracks {channel} {
@@ -228,17 +191,7 @@ set array_centre_x [expr {([lindex $finger_boxes 0 0 0] + $array_right) / 2}]
 set ring_x2 [expr {$array_right + 2.0}]
 set ring_y2 [expr {[lindex $finger_boxes end 0 3] + 2.0}]
 rect nwell [expr {$ring_x1 - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$ring_x2 + 0.4}] [expr {$ring_y2 + 0.4}]
-foreach {layer inset} {nsd 0.0 locali 0.1 nsc 0.33 viali 0.33 metal1 0.1} {
-    set x1 [expr {$ring_x1 + $inset}]
-    set y1 [expr {$ring_y1 + $inset}]
-    set x2 [expr {$ring_x2 - $inset}]
-    set y2 [expr {$ring_y2 - $inset}]
-    set width [expr {1.0 - 2 * $inset}]
-    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
-    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
-    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
-    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
-}
+tap_ring n $ring_x1 $ring_y1 $ring_x2 $ring_y2
 for {set row 0} {$row < $finger_rows} {incr row} {
     lassign [lindex $finger_boxes $row end] x1 y1 x2 y2
     rect metal1 [expr {$x2 - 0.44}] [expr {$y1 + 2.0}] [expr {$ring_x2 - 0.5}] [expr {$y1 + 3.0}]

@@ -27,35 +27,7 @@ set track_pitch 1.0
 set lane_pitch 1.6
 set lanes {A B C e2 TA TB VSS}
 
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc via {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc instance_box {name} {
-    select cell $name
-    return [lmap value [box values] {magic::i2u $value}]
-}
-
-proc interleave {counts} {
-    set total [tcl::mathop::+ {*}[dict values $counts]]
-    set placed [dict map {label count} $counts {set count 0}]
-    set sequence {}
-    for {set step 1} {$step <= $total} {incr step} {
-        set best ""
-        foreach {label count} $counts {
-            set lag [expr {double($count) * $step / $total - [dict get $placed $label]}]
-            if {$best eq "" || $lag > $best_lag} {set best $label; set best_lag $lag}
-        }
-        dict incr placed $best
-        lappend sequence $best
-    }
-    return $sequence
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 load maycurv_core
 
@@ -293,15 +265,6 @@ for {set link 1} {$link <= $links} {incr link} {
 # Every head has a metal1 stub out to its own track. Named nets run on metal2 to the lanes at the
 # left, links run to their own lane, and a jump track joins two units of one chain in the row.
 set lane_spans [dict create]
-proc span {key y} {
-    global lane_spans
-    if {[dict exists $lane_spans $key]} {
-        lassign [dict get $lane_spans $key] low high
-        dict set lane_spans $key [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-    } else {
-        dict set lane_spans $key [list $y $y]
-    }
-}
 dict for {place list} $requests {
     lassign $place row_index end
     lassign [lindex $row_centres $row_index] centre_x centre_y strips
@@ -405,17 +368,7 @@ set ring_x1 [expr {$array_x1 - 2.0}]
 set ring_y1 [expr {$array_y1 - 2.0}]
 set ring_x2 [expr {$array_x2 + 2.0}]
 set ring_y2 [expr {$array_y2 + 2.0}]
-foreach {layer inset} {psd 0.0 locali 0.1 psc 0.33 viali 0.33 metal1 0.1} {
-    set x1 [expr {$ring_x1 + $inset}]
-    set y1 [expr {$ring_y1 + $inset}]
-    set x2 [expr {$ring_x2 - $inset}]
-    set y2 [expr {$ring_y2 - $inset}]
-    set width [expr {1.0 - 2 * $inset}]
-    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
-    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
-    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
-    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
-}
+tap_ring p $ring_x1 $ring_y1 $ring_x2 $ring_y2
 set tie_y [expr {$ring_y1 + 0.5}]
 rect metal2 [dict get $lane_x VSS] [expr {$tie_y - 0.25}] [expr {$ring_x1 + 0.5}] [expr {$tie_y + 0.25}]
 via via1 [expr {$ring_x1 + 0.5}] $tie_y 0.25

@@ -38,11 +38,7 @@ set ring_reach 2.73
 set switch_half_height 3.87
 set switch_pad 3.275
 
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # Via with metal1 reaching past it along y and metal2 along x, or the other way round
 proc via1 {x y {along y}} {
@@ -60,11 +56,6 @@ proc via2 {x y} {
     rect metal2 [expr {$x - 0.5}] [expr {$y - 0.3}] [expr {$x + 0.5}] [expr {$y + 0.3}]
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.5}] [expr {$x + 0.3}] [expr {$y + 0.5}]
     rect via2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-}
-
-proc instance_box {name} {
-    select cell $name
-    return [lmap value [box values] {magic::i2u $value}]
 }
 
 # A gencell with its own ring, placed with the middle of its box at x, y
@@ -105,22 +96,6 @@ proc port_label {net layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     label $net center $layer
     port make [expr {[lsearch -exact $port_order $net] + 1}]
-}
-
-# Substrate or well tap, 1 um wide, with metal1 on top
-proc tap_bar {kind x1 y1 x2 y2} {
-    set diffusion [expr {$kind eq "n" ? "nsd" : "psd"}]
-    set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
-    foreach {layer inset} [list $diffusion 0.0 locali 0.1 $contact 0.33 viali 0.33 metal1 0.1] {
-        rect $layer [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    }
-}
-
-proc tap_ring {kind x1 y1 x2 y2} {
-    tap_bar $kind $x1 $y1 [expr {$x1 + 1.0}] $y2
-    tap_bar $kind [expr {$x2 - 1.0}] $y1 $x2 $y2
-    tap_bar $kind $x1 $y1 $x2 [expr {$y1 + 1.0}]
-    tap_bar $kind $x1 [expr {$y2 - 1.0}] $x2 $y2
 }
 
 set port_order [list VDD VSS VREF PD PDI PDB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0]

@@ -23,14 +23,7 @@ proc um {value} {
     return [format %.3fum $value]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # GENCELL EXTENTS
 # A trial instance of each parameter set gives its extent against the placement point.
@@ -322,15 +315,6 @@ set ring_x1 [expr {$x + 2.0}]
 set rows_x [expr {$ring_x1 + $ring_width + $ring_margin + 0.5}]
 
 set lane_spans [dict create]
-proc span {net y} {
-    global lane_spans
-    if {[dict exists $lane_spans $net]} {
-        lassign [dict get $lane_spans $net] low high
-        dict set lane_spans $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-    } else {
-        dict set lane_spans $net [list $y $y]
-    }
-}
 
 proc track {net y xs} {
     global lane_x

@@ -22,34 +22,40 @@ def read_devices(path):
     return resistors, pnps
 
 
-def strings(resistors):
+def series_runs(pairs, is_named):
+    """Each series run of resistors, given as (first, second) nets: its end nets and its members."""
     touching = collections.defaultdict(list)
-    for index, (first, second) in enumerate(resistors):
+    for index, (first, second) in enumerate(pairs):
         touching[first].append(index)
         touching[second].append(index)
 
     # Walk each series run out to the named nets at its two ends
     seen = set()
-    found = collections.Counter()
-    for index, pair in enumerate(resistors):
+    for index, pair in enumerate(pairs):
         if index in seen:
             continue
         seen.add(index)
-        units = 1
+        members = [index]
         ends = []
         for net in pair:
             edge = index
-            while not named(net):
+            while not is_named(net):
                 onward = [other for other in touching[net] if other != edge]
                 if len(onward) != 1:
                     raise SystemExit(f"net {net} is not inside a series run")
                 edge = onward[0]
                 seen.add(edge)
-                units += 1
-                first, second = resistors[edge]
+                members.append(edge)
+                first, second = pairs[edge]
                 net = second if first == net else first
             ends.append(net.split(".")[-1])
-        found[(*sorted(ends), units)] += 1
+        yield ends, members
+
+
+def strings(resistors):
+    found = collections.Counter()
+    for ends, members in series_runs(resistors, named):
+        found[(*sorted(ends), len(members))] += 1
     return found
 
 

@@ -63,16 +63,15 @@ def read_units(path):
 
 
 # EXTRACTED CORE
-def core_lines(text):
-    """Start and end line of the core's subcircuit, and its lines."""
-    lines = text.splitlines()
-    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", CELL]]
+def cell_lines(lines, cell):
+    """Start and end line of a subcircuit."""
+    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell]]
     if len(starts) != 1:
-        raise GradientError(f"the netlist holds {len(starts)} subcircuits {CELL}")
+        raise GradientError(f"the netlist holds {len(starts)} subcircuits {cell}")
     for end in range(starts[0] + 1, len(lines)):
         if lines[end].lower().startswith(".ends"):
-            return starts[0], end, lines
-    raise GradientError(f"the subcircuit {CELL} has no .ends")
+            return starts[0], end
+    raise GradientError(f"the subcircuit {cell} has no .ends")
 
 
 def is_named(net):
@@ -219,7 +218,8 @@ def centre(drawn):
 
 def tilted(text, drawn, axis, gradient=GRADIENT):
     """The netlist with every drawn unit of the core tilted along axis (0 for x, 1 for y)."""
-    start, end, lines = core_lines(text)
+    lines = text.splitlines()
+    start, end = cell_lines(lines, CELL)
     body = lines[start:end + 1]
     resistors, pnps = devices(body)
     placed = match_strings(drawn, strings(resistors))
@@ -279,17 +279,6 @@ def read_block_units(path):
     if not units:
         raise GradientError(f"{path} lists no unit")
     return units
-
-
-def cell_lines(text, cell):
-    lines = text.splitlines()
-    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell]]
-    if len(starts) != 1:
-        raise GradientError(f"the netlist holds {len(starts)} subcircuits {cell}")
-    for end in range(starts[0] + 1, len(lines)):
-        if lines[end].lower().startswith(".ends"):
-            return starts[0], end
-    raise GradientError(f"the subcircuit {cell} has no .ends")
 
 
 def block_devices(body):
@@ -421,7 +410,7 @@ def tilted_blocks(text, tables, axis, gradient=GRADIENT, threshold_gradient=THRE
     lines = text.splitlines()
     counts = {}
     for cell, units in tables.items():
-        start, end = cell_lines("\n".join(lines), cell)
+        start, end = cell_lines(lines, cell)
         counts[cell] = tilted_block(lines, start, end, units, axis, gradient, threshold_gradient)
     return "\n".join(lines) + "\n", counts
 

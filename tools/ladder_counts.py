@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
 import argparse
-import collections
+import os
 import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import core_counts  # noqa: E402
 
 NAMED = re.compile(r"^(vref|tap[0-9]+)$")
 
@@ -23,32 +27,11 @@ def read_resistors(path):
 def runs(resistors):
     # Dummies have both heads on one net and carry no current
     resistors = [device for device in resistors if device[0] != device[1]]
-    touching = collections.defaultdict(list)
-    for index, (first, second, _) in enumerate(resistors):
-        touching[first].append(index)
-        touching[second].append(index)
-
-    seen = set()
     found = []
-    for index, (first, second, length) in enumerate(resistors):
-        if index in seen:
-            continue
-        seen.add(index)
-        lengths = [length]
-        ends = []
-        for net in (first, second):
-            edge = index
-            while not named(net):
-                onward = [other for other in touching[net] if other != edge]
-                if len(onward) != 1:
-                    raise SystemExit(f"net {net} is not inside a series run")
-                edge = onward[0]
-                seen.add(edge)
-                start, end, onward_length = resistors[edge]
-                lengths.append(onward_length)
-                net = end if start == net else start
-            ends.append(net.split(".")[-1].upper())
-        found.append((*sorted(ends, key=lambda name: (len(name), name)), len(lengths), round(sum(lengths), 2)))
+    for ends, members in core_counts.series_runs([device[:2] for device in resistors], named):
+        ends = [net.upper() for net in ends]
+        length = round(sum(resistors[member][2] for member in members), 2)
+        found.append((*sorted(ends, key=lambda name: (len(name), name)), len(members), length))
     return sorted(found, key=lambda run: (len(run[0]), run[0], len(run[1]), run[1]))
 
 
