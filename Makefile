@@ -71,7 +71,7 @@ DRAWN := maycurv_core maycurv_bank maycurv_ladder maycurv_ota
 
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -rf $(BUILD)/layout/$*
 	mkdir -p $(BUILD)/layout/$*
 	cd $(BUILD)/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
