@@ -18,7 +18,7 @@ xdut vdd 0 vref pd trim4 trim3 trim2 trim1 trim0 maycurv
 
 .control
 set num_threads=1
-save v(vref) i(vdd) i(v.xdut.xinner.vbranch)
+save v(vref) i(vdd) @m.xdut.xinner.xbank.xma.msky130_fd_pr__pfet_01v8[id]
 tran 20n 100u 0 50n
 
 * POWER-DOWN CURRENT
@@ -36,7 +36,7 @@ let awake = (time gt 30u) and (time lt 89.9u)
 meas tran vwake find v(vref) at=89.9u
 let outside = abs(v(vref) - vwake) gt 0.01*vwake
 let wake_us = vecmax(outside*awake*time)*1e6 - 30
-meas tran ibranch find i(v.xdut.xinner.vbranch) at=89.9u
+meas tran ibranch find @m.xdut.xinner.xbank.xma.msky130_fd_pr__pfet_01v8[id] at=89.9u
 let ibranch_ua = abs(ibranch)*1e6
 echo "ibranch_ua = $&ibranch_ua"
 if ibranch_ua lt 2

@@ -32,7 +32,7 @@ set num_threads=1
 
 * DEVICE PROBES
 * The paths must match the instance names in the top netlist, or op prints an error.
-set branch_probe = "i(v.xdut.vbranch)"
+set branch_probe = "@m.xdut.xbank.xma.msky130_fd_pr__pfet_01v8[id]"
 set bias_probe = "@m.xdut.xbias.xm3.msky130_fd_pr__pfet_01v8[id]"
 set start_probe = "@m.xdut.xstart.xm16.msky130_fd_pr__pfet_01v8[id]"
 

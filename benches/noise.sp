@@ -27,7 +27,7 @@ set filetype=ascii
 
 * OPERATING POINT
 op
-let ibranch_ua = abs(i(v.xdut.xinner.vbranch))*1e6
+let ibranch_ua = abs(@m.xdut.xinner.xbank.xma.msky130_fd_pr__pfet_01v8[id])*1e6
 let ibias_ua = abs(@m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id])*1e6
 let istart_ua = abs(@m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id])*1e6
 echo "ibranch_ua = $&ibranch_ua"

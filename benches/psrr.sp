@@ -17,9 +17,9 @@ xdut vdd 0 vref pd trim4 trim3 trim2 trim1 trim0 maycurv
 
 .control
 set num_threads=1
-save v(vref) i(v.xdut.xinner.vbranch) @m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id]
+save v(vref) @m.xdut.xinner.xbank.xma.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id]
 op
-let ibranch_ua = abs(i(v.xdut.xinner.vbranch))*1e6
+let ibranch_ua = abs(@m.xdut.xinner.xbank.xma.msky130_fd_pr__pfet_01v8[id])*1e6
 let ibias_ua = abs(@m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id])*1e6
 let istart_ua = abs(@m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id])*1e6
 echo "ibranch_ua = $&ibranch_ua"

@@ -17,7 +17,7 @@ xdut vdd 0 vref pd trim4 trim3 trim2 trim1 trim0 maycurv
 
 .control
 set num_threads=1
-save v(vref) i(v.xdut.xinner.vbranch) @m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id]
+save v(vref) @m.xdut.xinner.xbank.xma.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id]
 tran 100n 1070u 0 100n
 
 * SETTLING
@@ -33,7 +33,7 @@ end
 * FINAL STATE
 * A seed stuck at zero current, or with the injection still on, settles early at a wrong
 * level, so the settling time only counts when the final state is the working one.
-let ibranch_ua = abs(i(v.xdut.xinner.vbranch)[last])*1e6
+let ibranch_ua = abs(@m.xdut.xinner.xbank.xma.msky130_fd_pr__pfet_01v8[id][last])*1e6
 let ibias_ua = abs(@m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id][last])*1e6
 let istart_ua = abs(@m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id][last])*1e6
 let vfinal_dev_pct = (vfinal/0.9 - 1)*100
@@ -47,7 +47,7 @@ echo "istart_ua = $&istart_ua"
 * while it is on. The branch current at that moment, against the final one, is the release
 * point of the detector. A start-up without injection prints -1.
 let inject = abs(@m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id])
-let branch = abs(i(v.xdut.xinner.vbranch))
+let branch = abs(@m.xdut.xinner.xbank.xma.msky130_fd_pr__pfet_01v8[id])
 let release_pct = -1
 if vecmax(inject) gt 0.5e-6
   meas tran release_s when inject=0.5e-6 fall=last

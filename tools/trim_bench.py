@@ -27,7 +27,7 @@ NGSPICE_SECONDS = 1200
 
 # Device currents that show the circuit left the zero-current state (uA, any corner).
 PROBES = {
-    "ibranch_ua": "i(v.xdut.xinner.vbranch)",
+    "ibranch_ua": "@m.xdut.xinner.xbank.xma.msky130_fd_pr__pfet_01v8[id]",
     "ibias_ua": "@m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id]",
     "istart_ua": "@m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id]",
 }

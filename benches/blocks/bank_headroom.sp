@@ -31,7 +31,7 @@ xdut vdd 0 vref pd trim4 trim3 trim2 trim1 trim0 maycurv
 .control
 set num_threads=1
 op
-let branch_ua = abs(i(v.xdut.xinner.vbranch))*1e6
+let branch_ua = abs(@m.xdut.xinner.xbank.xma.msky130_fd_pr__pfet_01v8[id])*1e6
 let bias_ua = abs(@m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id])*1e6
 let start_ua = abs(@m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id])*1e6
 echo "branch_ua = $&branch_ua bias_ua = $&bias_ua start_ua = $&start_ua"

@@ -21,6 +21,10 @@ The trim and TC benches solve code 16 at 27 C from nothing and seed every other 
 - Fix in the bench. A session whose log shows a transient operating point is solved again one point at a time, first from the seed and then from nothing; a point that still needs the transient stops the bench.
 - The bank's inner nets were taken out of the seed for run 2. With the schematic bank they stay in it, as before.
 
+## Branch-current probe
+
+An extracted bank names its devices X0, X1 and so on, so the benches can no longer read the branch current as the drain current of stack A's mirror device. A 0 V source between the bank's A output and the core was tried as the probe. It reads the current out of stack A's cascode, which lags the mirror device during start-up by the charge of the cascode's source node. In the clean-clone CI run of commit 2df0847 the start-up release point read 47.7% at slow (row startup_release, at least 50%) and 44.9% at the ff, 1.62 V, 0 C crossing. On a copy of the slow deck that saved both currents, the mirror device gave 62.2%, as in every run before, at the same release instant (11.74 us). The probe source was removed, and the benches read the mirror device again; a drawn bank in these rows will need a labelled probe point at the mirror device's drain.
+
 ## Run time
 
 In run 2 the seeded session of 11 temperatures took 3.8 minutes, because the point at 60 C failed every method before the transient, and solving that point again from the seed took another 1.9 minutes before it was solved from nothing. In run 3 the points at 0 and 40 C failed, and a point solved from nothing in its own ngspice run took 16 to 27 s, against 14 s in run 2. A seed of all 1851 nets made Newton converge at 0 C without stepping, but it took 55 s. At these costs the whole sign-off run, with its 30 trimmed TC samples, 40 trim samples and the code benches, would take far more than 30 minutes on 8 cores.
