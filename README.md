@@ -11,22 +11,40 @@ The [datasheet](doc/datasheet.md) gives the electrical characteristics over corn
        | VBPO (OTA rail)  |                 |                  |
        | VCP,VCN    maycurv_ota        maycurv_startup         | VCP
        |            (folded cascode,   (kick on the ramp,      |
-       +----------> PMOS 2nd stage)     current-sensed core    |
-                      ^    |  GP        detector, boosts)      |
-                 TA,TB|    +----------------)------------> maycurv_out
-                      |                     v  A           cascoded PMOS bank
+       +----------> PMOS 2nd stage,     current-sensed core    |
+                    drawn)              detector, boosts)      |
+                      ^    |  GP                |         maycurv_bank
+                 TA,TB|    +----------------)------------> cascoded PMOS stacks,
+                      |                     v  A           degenerated (drawn)
                   maycurv_core <--- A, B, C (branch currents)  |
                   Q1 12 units, Q2 288 units,                   +---> VREF
-                  Q3 12 units with R3, R4             R_OUT + 32-tap ladder
-                  (drawn, common centroid)                     ^ SEL0..31
+                  Q3 12 units with R3, R4                maycurv_ladder
+                  (drawn, common centroid)               R_OUT + 32-tap ladder,
+                                                         PD and pin defaults (drawn)
+                                                               ^ SEL0..31
                                  TRIM4..0, PD ---> maycurv_trimdec
 ```
 
-The core is the only drawn block. Its layout (`layout/maycurv_core.tcl`, 311.0 x 596.7 um) holds the pnp array of 312 units in a ring of 88 dummies at its centre and the resistor units in interleaved rows mirrored above and below it, with dummies at both ends; every string, R0, R3 and R4 included, is centred on the array, so the whole core is point-symmetric about one point.
+Four blocks are drawn by short Magic scripts in `layout/`, each placing the kit's gencells and wiring them, and each is signed off in a configuration of kind analog with zero DRC errors, an LVS match, one row measured on the block alone and a planted layout fault:
 
-The extraction of the core holds capacitance only, and the kit draws its mismatch per instance, so the extracted rows cannot tell a good placement from a bad one. Placement is judged by the gradient rows: the `gradient` bench tilts every drawn unit's sheet resistance and pnp IS by its position in the layout (0.1% per 100 um, along x and along y) and holds the TC shift to 1 ppm/C. Sign-off's table calls every row of the whole circuit "on the schematic", because four of the five analog leaves (OTA, bias, start-up, output) are schematics; the core in those rows is its extracted layout.
+| Block | Layout | Size | Contents | Row of its own |
+|---|---|---|---|---|
+| maycurv_core | `layout/maycurv_core.tcl` | 311.0 x 596.7 um | pnp array of 312 units in a ring of 88 dummies, resistor rows mirrored above and below it, every string centred on the array | VBE1 - VBE2 at 27 C |
+| maycurv_bank | `layout/maycurv_bank.tcl` | 334.8 x 169.7 um | 100 fingers of the five stacks in one common-centroid arrangement with dummies, the 50 degeneration strips interleaved in the same order, cascodes and clamps | worst stack ratio against A at 27 C |
+| maycurv_ladder | `layout/maycurv_ladder.tcl` | 199.4 x 321.4 um | fixed part of R_OUT and the 31 steps in rows with dummies, tap switches beside their taps, PD inverters and pin defaults in their own wells | trim step either side of mid-code |
+| maycurv_ota | `layout/maycurv_ota.tcl` | 266.2 x 447.2 um | input pair as a cross-quad with dummies in its own well and ring, fold mirror and its strips interleaved, Miller capacitor in nine parts, filter strips | open-loop gain |
+
+The whole-circuit rows simulate the extracted core (capacitance only) and the schematics of the other leaves. The extracted bank, ladder and OTA are not in those rows yet: with them the seeded operating points of the trim and TC benches fail and fall back, and the whole run would take far more than 30 minutes. At tt every row was met with all four blocks extracted, and the item stands in `signoff/pending` (note on the extracted bank, ladder and OTA).
+
+The extraction holds capacitance only, and the kit draws its mismatch per instance, so an extracted row cannot tell a good placement from a bad one. Placement is judged by the gradient rows: the `gradient` bench tilts every drawn unit by its position in its block's layout, along x and along y, and holds the TC shift to 1 ppm/C. The core's resistor strips and pnp units take 0.1% per 100 um of sheet resistance and IS, one by one. The bank's, ladder's and OTA's devices take 0.1 mV per 100 um of threshold and their strips 0.1% per 100 um, each device and each series run by the mean of its drawn units, about the block's own centre, because no top level places the blocks. Sign-off's table calls every row of the whole circuit "on the schematic", because five of the six analog leaves are simulated as schematics there; the core in those rows is its extracted layout.
 
 ![maycurv_core layout](doc/img/maycurv_core_layout.png)
+
+![maycurv_bank layout](doc/img/maycurv_bank_layout.png)
+
+![maycurv_ladder layout](doc/img/maycurv_ladder_layout.png)
+
+![maycurv_ota layout](doc/img/maycurv_ota_layout.png)
 
 ## Results
 
@@ -94,7 +112,7 @@ Main job (builds every view and prints the typical figure of every bench at tt, 
 
     bash scripts/setup.sh && make
 
-Tests (unit tests, the unit counts of the drawn core against its schematic, then the whole `signoff run` of both configurations, then the pending list):
+Tests (unit tests, the unit counts of the drawn core, bank and ladder against their schematics, then the whole `signoff run` of every configuration, then the pending list):
 
     bash scripts/setup.sh && make test
 
@@ -102,9 +120,9 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the core in Magic (`build/layout/maycurv_core.gds`) |
-| `make counts` | extracts the core and compares the unit count of every string with the schematic, because LVS merges series units and allows 1% on their length |
-| `make layout-png` | redraws the layout picture in `doc/img/` |
+| `make layout` | draws the core, the bank, the ladder and the OTA in Magic, each in a folder of its own, and copies each GDS and unit table to `build/layout/` |
+| `make counts` | extracts the core, the bank and the ladder and compares the unit count of every string with the schematic, because LVS merges series units and allows 1% on their length |
+| `make layout-png` | redraws the layout pictures in `doc/img/` |
 | `make crossings` | runs the loop, PSRR, start-up, power-down, pin and TC benches at the crossings of `benches/crossings.toml`, outside sign-off (results in the crossings note) |
 | `make split` | writes the netlist copies that the mismatch-split testbench switches by group |
 | `make split-slopes` | the whole-circuit split of the VREF slope by mismatch group: 20 seeds at tt and code 16, every group's draws alone and all together (`SPLIT_SAMPLES`, `JOBS`), with the sigma table printed at the end |
@@ -119,14 +137,14 @@ Other targets:
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells (schematics and symbols); `maycurv_out` is written by `tools/gen_out.py`, the others are drawn by hand |
+| `xschem/` | leaf cells (schematics and symbols); `maycurv_ladder` is written by `tools/gen_out.py`, the others are drawn by hand |
 | `spice/` | hand-written top cell |
-| `layout/` | Magic script of the drawn core |
+| `layout/` | Magic scripts of the drawn core, bank, ladder and OTA |
 | `rtl/`, `scripts/` | trim decoder, its synthesis script and the flow script |
 | `flow/` | the decoder's flow configuration, constraints and timing script |
 | `model/` | Verilog-A model of the whole reference |
 | `benches/` | whole-circuit testbenches; `benches/logic/` holds the decoder's Icarus benches and the pin-default model, `benches/blocks/` the block testbenches used during design |
-| `tools/` | measurements (box-method TC, PSRR, trim search), command benches (trim, TC, model, logic), corner headers, netlist conversion, the output generator, the unit count of the core and the plots |
-| `signoff/` | configurations (whole circuit and drawn core), the locked limits and the pending list |
+| `tools/` | measurements (box-method TC, PSRR, trim search), command benches (trim, TC, model, logic), corner headers, netlist conversion, the ladder's generator, the unit counts of the core, the bank and the ladder, and the plots |
+| `signoff/` | configurations (whole circuit and each drawn block), the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, design notes, plots and the layout picture |
+| `doc/` | datasheet, design review, design notes, plots and the layout pictures |

@@ -118,3 +118,24 @@ The same command on the design of commit 038acd7, with the copy at 1/5.4 (run C 
 | TC after trim | 0.97 ppm/C | 1.38 ppm/C | 1.04 ppm/C | 2.06 ppm/C | at most 25 |
 
 Every row is met at every crossing. The supply current over 40 uA at the two ss crossings is recorded and gates nothing, as before.
+
+## Run with the bank and the ladder as leaves of their own
+
+The same command on the design of commit 41ffc27, in which the bank and the ladder are leaves of their own, the OTA's fold mirror devices are drawn in two fingers each and the schematics of the drawn bank, ladder and OTA hold no estimated wire loads (run C of the README). As before, the core is its extracted layout and every other leaf its schematic:
+
+| Figure | ss_hot | ff_cold | ss_res_low | ff_res_high | Row |
+|---|---|---|---|---|---|
+| Phase margin, at the crossing's temperature | 55.0 deg | 88.8 deg | 65.0 deg | 81.0 deg | at least 50 |
+| Phase margin, at the other end of 0 to 100 C | 62.8 deg | 82.0 deg | 56.9 deg | 88.5 deg | at least 50 |
+| Start-up, 10 us ramp | 17.9 us | 20.7 us | 19.0 us | 23.5 us | at most 30 |
+| Release point of the core start-up path | 86.7% | 54.7% | 64.5% | 79.6% | 50 to 95% |
+| Wake from power-down | 14.5 us | 23.9 us | 18.1 us | 19.6 us | at most 30 |
+| Supply current | 51.0 uA | 27.9 uA | 46.2 uA | 30.7 uA | at most 40 at tt only |
+| Power-down current | 0.058 uA | 0.033 uA | 0.026 uA | 0.248 uA | at most 1 |
+| PSRR at 1 kHz, 1.62 V | 56.8 dB | 62.9 dB | 58.3 dB | 62.5 dB | at least 50 |
+| PSRR at 100 kHz, 1.62 V | 40.7 dB | 41.8 dB | 38.6 dB | 45.1 dB | stretch, at least 35 |
+| Open pins, power-down current | 0.061 uA | 0.034 uA | 0.027 uA | 0.264 uA | at most 1 |
+| Open TRIM pins, code | 16 | 16 | 16 | 16 | 16 |
+| TC after trim | 0.97 ppm/C | 1.38 ppm/C | 1.07 ppm/C | 2.10 ppm/C | at most 25 |
+
+Every row is met at every crossing, within a few tenths of the run before, and the release point at ff_cold (54.7%) keeps 4.7 points from its bound. The supply current over 40 uA at the two ss crossings is recorded and gates nothing. The extracted bank, ladder and OTA were not run at the crossings (note on the extracted bank, ladder and OTA).
