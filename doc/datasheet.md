@@ -34,43 +34,43 @@ A temperature sweep covers 0 to 100 C at the corner's transistors, resistors and
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| VREF at code 16, untrimmed | tt, 27 C | | 0.9000 | | V | A, P |
-| Untrimmed spread, mean shift and 3 sigma | slow, 27 C, 40 seeds | | mean +0.10, 3 sigma 1.14 | 1.24 | % | A |
-| Trimmed VREF error against 0.900 V | 27 C, every corner | | | 0.148 | % | A |
-| Trimmed VREF error against 0.900 V | slow, 27 C, 40 seeds | | | 0.143 | % | A |
-| TC after trim, box method, 0 to 100 C | every corner, no mismatch | 1.33 | 1.33 | 2.44 | ppm/C | A, P |
-| TC after trim, box method, 0 to 100 C | 10 seeds at each corner | 1.1 | 3.7 (median) | 14.7 | ppm/C | A, P |
-| TC after trim, box method, 0 to 100 C | the four crossings, no mismatch | 0.97 | | 2.06 | ppm/C | C |
-| TC shift under a gradient of 0.1% per 100 um in sheet resistance and pnp IS | tt, along x and along y | | | 0.0002 | ppm/C | E |
-| TC at codes 0 and 31, untrimmed | slow and fast | | | 3.33 | ppm/C | A |
-| Trim step between adjacent codes | 27 C, every code and corner | 0.2975 | 0.2980 | 0.2985 | % | A, P |
-| VREF at code 0 against code 16 | 27 C, every corner | | -4.65 | -4.64 | % | A, P |
-| VREF at code 31 against code 16 | 27 C, every corner | 4.56 | 4.56 | | % | A, P |
-| Supply current | tt | | 36.2 | | uA | A |
-| Supply current | every corner and crossing | 27.9 | | 50.9 | uA | A, C |
-| Power-down current | fast | | | 0.25 | uA | A |
-| Power-down current, every pin open | fast | | | 0.26 | uA | A |
-| VREF in power-down, every pin open | every corner and crossing | | | 0.0011 | mV | A, C |
-| PSRR at 1 kHz | 1.62 V, every corner | 61.8 | 64.9 | 64.9 | dB | A, P |
-| PSRR at 1 kHz | 1.62 V, the four crossings | 57.2 | | | dB | C |
-| PSRR at 100 kHz | 1.62 V, every corner and crossing | 37.7 | 41.1 | | dB | A, C, P |
-| Phase margin of the OTA loop | every corner, and each at 0 and 100 C | 65.0 | 76.2 | | deg | A, P |
-| Phase margin of the OTA loop | ss, R and C low, at 1.98 V and 100 C and at 1.62 V and 0 C | 54.9 | | | deg | A |
-| Loop crossover frequency | tt | | 181 | | kHz | P |
-| Output noise density | code 16, 10 pF, at 10 Hz, 1 kHz and 100 kHz | | 8612, 1222 and 399 | | nV/sqrt(Hz) | A, P |
-| Output noise, rms | code 16, 10 pF, 10 Hz to 1 MHz, every corner | 247 | 262 | 289 | uV | A, P |
-| Output noise, peak to peak (6.6 sigma) | code 16, 10 pF, 0.1 to 10 Hz, every corner | 346 | 377 | 378 | uV | A |
-| Start-up from a 10 us ramp, settled within 1% | slow, 40 seeds | 20.2 | 22.0 | 22.6 | us | A, P |
-| Start-up from a 10 us ramp, settled within 1% | every corner and crossing | | | 23.5 | us | A, C |
-| Start-up after a 1 us or 1 ms ramp, from the end of the ramp | every corner | | | 17.0 | us | A |
-| Release point of the core start-up path, against the working branch current | every corner and crossing | 55.3 | 71.7 (tt) | 86.5 | % | A, C |
-| Start-up on release of power-down | every corner and crossing | | | 24.3 | us | A, C |
-| Code of open TRIM pins, PD low | every corner and crossing | 16 | 16 | 16 | | A, C |
-| Verilog-A model against the transistors, VREF over 0 to 100 C at the trimmed code | every corner | 0.0144 | 0.0154 | 0.0188 | mV | A (model against the extracted core) |
+| VREF at code 16, untrimmed | tt, 27 C | | 0.9000 | | V | G |
+| Untrimmed spread, mean shift and 3 sigma | slow, 27 C, 40 seeds | | mean +0.10, 3 sigma 1.14 | 1.24 | % | G |
+| Trimmed VREF error against 0.900 V | 27 C, every corner | | | 0.148 | % | G |
+| Trimmed VREF error against 0.900 V | slow, 27 C, 40 seeds | | | 0.145 | % | G |
+| TC after trim, box method, 0 to 100 C | every corner, no mismatch | 1.34 | 1.34 | 2.42 | ppm/C | G |
+| TC after trim, box method, 0 to 100 C | 10 seeds at each corner | 1.1 | 3.6 (median) | 14.7 | ppm/C | G |
+| TC after trim, box method, 0 to 100 C | the four crossings, no mismatch | 0.97 | | 2.10 | ppm/C | C |
+| TC shift under a gradient of 0.1% per 100 um in sheet resistance and pnp IS (core) and 0.1 mV per 100 um of threshold (bank, ladder and OTA) | tt, along x and along y | | | 0.008 | ppm/C | G |
+| TC at codes 0 and 31, untrimmed | slow and fast | | | 3.31 | ppm/C | G |
+| Trim step between adjacent codes | 27 C, every code and corner | 0.2975 | 0.2980 | 0.2985 | % | G |
+| VREF at code 0 against code 16 | 27 C, every corner | | -4.65 | -4.64 | % | G |
+| VREF at code 31 against code 16 | 27 C, every corner | 4.56 | 4.56 | | % | G |
+| Supply current | tt | | 36.2 | | uA | G |
+| Supply current | every corner and crossing | 27.9 | | 51.0 | uA | G, C |
+| Power-down current | fast | | | 0.25 | uA | G |
+| Power-down current, every pin open | fast | | | 0.26 | uA | G |
+| VREF in power-down, every pin open | every corner and crossing | | | 0.0011 | mV | G, C |
+| PSRR at 1 kHz | 1.62 V, every corner | 61.5 | 64.5 | 64.5 | dB | G |
+| PSRR at 1 kHz | 1.62 V, the four crossings | 56.8 | | | dB | C |
+| PSRR at 100 kHz | 1.62 V, every corner and crossing | 38.6 | 40.0 | | dB | G, C |
+| Phase margin of the OTA loop | every corner, and each at 0 and 100 C | 65.2 | 76.6 | | deg | G |
+| Phase margin of the OTA loop | ss, R and C low, at 1.98 V and 100 C and at 1.62 V and 0 C | 55.0 | | | deg | G |
+| Loop crossover frequency | tt | | 180 | | kHz | P |
+| Output noise density | code 16, 10 pF, at 10 Hz, 1 kHz and 100 kHz | | 8606, 1221 and 398 | | nV/sqrt(Hz) | G |
+| Output noise, rms | code 16, 10 pF, 10 Hz to 1 MHz, every corner | 247 | 262 | 289 | uV | G |
+| Output noise, peak to peak (6.6 sigma) | code 16, 10 pF, 0.1 to 10 Hz, every corner | 346 | 377 | 377 | uV | G |
+| Start-up from a 10 us ramp, settled within 1% | slow, 40 seeds | 20.7 | 21.7 | 22.7 | us | G |
+| Start-up from a 10 us ramp, settled within 1% | every corner and crossing | | | 23.5 | us | G, C |
+| Start-up after a 1 us or 1 ms ramp, from the end of the ramp | every corner | | | 17.1 | us | G |
+| Release point of the core start-up path, against the working branch current | every corner and crossing | 54.7 | 71.6 (tt) | 86.7 | % | G, C |
+| Start-up on release of power-down | every corner and crossing | | | 24.4 | us | G, C |
+| Code of open TRIM pins, PD low | every corner and crossing | 16 | 16 | 16 | | G, C |
+| Verilog-A model against the transistors, VREF over 0 to 100 C at the trimmed code | every corner | 0.0144 | 0.0154 | 0.0188 | mV | G (model against the extracted core) |
 | VREF change from 1.62 to 1.98 V at the trimmed code | every corner, 0, 27 and 100 C | 0.14 | 0.14 | 0.27 | mV | M (model) |
 | Largest distance of any code from the ladder law, 0 to 100 C | every corner | | 0.022 | 0.040 | LSB | M (model) |
-| Trim decoder, failed checks of the self-checking bench (767 checks), and unknown outputs of the reset test | RTL and gate netlist in Icarus | | 0 and 0 | | | A |
-| Trim decoder, route violations, and worst slack at slow and fast with a 5% derate | routed netlist, 10 ns virtual clock | | 0, 1.045 and 0.352 | | ns | A |
+| Trim decoder, failed checks of the self-checking bench (767 checks), and unknown outputs of the reset test | RTL and gate netlist in Icarus | | 0 and 0 | | | G |
+| Trim decoder, route violations, and worst slack at slow and fast with a 5% derate | routed netlist, 10 ns virtual clock | | 0, 1.045 and 0.352 | | ns | G |
 
 Output noise from 10 Hz to 1 MHz is the one figure that misses its project row of 200 uV rms. Its bandwidth is the pole of R_OUT with the 10 pF load, and the note on output noise records three attempts and why halving it needs about twice the current.
 
@@ -113,9 +113,9 @@ The ladder rises monotonically with the code, so the walk ends on the nearest co
 
 ## Power-down and start-up
 
-With PD high, or PD left open, the bias, OTA, start-up and output blocks are off and the decoder turns on every tap switch, so VREF is held at VSS through R_OUT. Only the weak pin defaults and leakage then draw current (at most 0.26 uA at fast, run A).
+With PD high, or PD left open, the bias, OTA, start-up and output blocks are off and the decoder turns on every tap switch, so VREF is held at VSS through R_OUT. Only the weak pin defaults and leakage then draw current (at most 0.26 uA at fast, run G).
 
-The start-up cell needs no external signal. During the supply ramp a capacitor from VDD kicks the bias loop, and a second one from the inverted PD signal does the same when power-down is released. The core path injects into the summing node while a scaled copy of the branch current (1/5.4 of a bank stack, degenerated in proportion) is low, and lets go when the branch current has reached 55.3 to 86.5% of its working value over the corners and crossings (runs A and C). VREF then settles with the output pole of R_OUT and the 10 pF load. From a 10 us ramp at slow, VREF is within 1% of its final value 22.0 us after the ramp starts (runs A and P), and within 22.6 us for every one of the 40 seeds (run A). On release of power-down it settles within 24.3 us at every corner and crossing.
+The start-up cell needs no external signal. During the supply ramp a capacitor from VDD kicks the bias loop, and a second one from the inverted PD signal does the same when power-down is released. The core path injects into the summing node while a scaled copy of the branch current (1/5.4 of a bank stack, degenerated in proportion) is low, and lets go when the branch current has reached 54.7 to 86.7% of its working value over the corners and crossings (runs G and C). VREF then settles with the output pole of R_OUT and the 10 pF load. From a 10 us ramp at slow, VREF is within 1% of its final value 21.7 us after the ramp starts (runs G and P), and within 22.7 us for every one of the 40 seeds (run G). On release of power-down it settles within 24.4 us at every corner and crossing.
 
 ## Behavioural model
 
@@ -133,7 +133,7 @@ The model computes VREF from the core's equations at the simulator's temperature
 
 - **Noise.** The output noise is 247 to 289 uV rms from 10 Hz to 1 MHz over the corners, set by the pole of R_OUT with the 10 pF load (about 66 kHz). Its peak to peak (6.6 sigma, up to 1.9 mV) is more than half a trim step, so a single reading at test can land one code off. Average at least 16 readings taken at least 0.1 ms apart (6.6 sigma then about 0.5 mV), or filter VREF below 1 kHz, in each step of the trim search. The 0.1 to 10 Hz part (about 380 uV peak to peak) stays in any average.
 - **Load.** VREF is the output current into R_OUT and the ladder, about 250 kOhm at code 16, so it must see no DC load. A 25 MOhm load already pulls VREF down by 1%. Buffer VREF before any resistive load or switched-capacitor input. The loop and the start-up are shown with 10 pF only. A larger capacitor slows the output pole (R_OUT times the load) in proportion.
-- **Supply.** VDD must stay within 1.62 to 1.98 V. Rejection is at least 57 dB at 1 kHz at every corner and crossing and at least 37 dB at 100 kHz, so ripple between 100 kHz and 1 MHz should still be kept off VDD.
+- **Supply.** VDD must stay within 1.62 to 1.98 V. Rejection is at least 56 dB at 1 kHz at every corner and crossing and at least 38 dB at 100 kHz, so ripple between 100 kHz and 1 MHz should still be kept off VDD.
 - **Pin defaults.** An open PD powers the block down, and open TRIM pins select code 16. The defaults are weak (about 44 nA at tt), so a pin that is meant to stay at its default can be left open, while every other pin must be driven to a static level.
 - **Layout of the pins.** VREF is a high-impedance node, so it should be routed short, away from switching nets and with a VSS shield on both sides. VSS of the block should join the quiet ground of the analog section. PD and TRIM carry no current in operation and can be routed on minimum width. Keep the 10 pF load close to the block.
 
@@ -185,10 +185,9 @@ Each plot is remade by `make plots` from the run folders of run P. Every curve c
 
 | Run | What was run | Netlist |
 |---|---|---|
-| A | `.ci/run` on a clean clone of commit 038acd7 with an empty HOME, the run of the results table of the README | schematics, extracted core, routed decoder; the model against them |
-| E | `.ci/run` on a clean clone of commit 9791dd9 with an empty HOME; every figure of run A again except the gradient rows | schematics, extracted core, routed decoder; the model against them |
-| C | `make crossings` on the design of commit 038acd7, in the crossings note | schematics, extracted core, routed decoder |
-| M | `make model-records` on the design of commit 038acd7, in the note on the model records | model fitted at each corner to the leaves' schematics and the extracted core, routed decoder |
-| P | `make plots JOBS=4` on the design of commit 038acd7: `signoff sim signoff/maycurv.toml BENCH --corner C --samples N -j 4` for tc (tt, slow and fast, 10 seeds), codes (tt), psrr (tt, slow and fast), startup (slow), loop (tt) and noise (tt, slow and fast), then `tools/plots.py` | schematics, extracted core, routed decoder |
+| G | `.ci/run` on a clean clone of commit 1f1e0ca with an empty HOME, the run of the results table of the README | schematics, extracted core, routed decoder; the model against them |
+| C | `make crossings` on the design of run G (commit 41ffc27), in the crossings note | schematics, extracted core, routed decoder |
+| M | `make model-records` on the design of commit 038acd7, before the bank and ladder became leaves of their own and the OTA's fold mirror went to two fingers, in the note on the model records | model fitted at each corner to the leaves' schematics and the extracted core, routed decoder |
+| P | `make plots JOBS=8` on the design of run G (commit 1f1e0ca): `signoff sim signoff/maycurv.toml BENCH --corner C --samples N -j 8` for tc (tt, slow and fast, 10 seeds), codes (tt), psrr (tt, slow and fast), startup (slow), loop (tt) and noise (tt, slow and fast), then `tools/plots.py` | schematics, extracted core, routed decoder |
 
-Where runs A and P give the same figure, they agree to the digits shown.
+Where runs G and P give the same figure, they agree to the digits shown.

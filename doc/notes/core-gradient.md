@@ -38,3 +38,11 @@ Cause. Each pnp unit's source was a behavioural source of its own, `V=VT(temper)
 Fix. One behavioural source gives VT at the simulated temperature on an internal net of the core, and each unit's source is a linear controlled source of it with gain ln(1 + g), the same voltage at every temperature. On the deck of the three codes around the trim (tilt along x, tt) it gave the same VREF as the behavioural sources within 1e-8 V in 6.9 s, against 56 s, without gmin stepping. Holding each unit's source at a fixed value and altering all 312 of them at every temperature also worked, but the sweep fell into gmin stepping again (34 s).
 
 The same command after the fix took 3 minutes 34 seconds against 8 minutes 20 seconds before, with nothing else of ours on the machine; the trim code stayed 16 and the shifts stayed at the numerical floor (0.0002 ppm/C along x and along y, against 0.0002 and 0.0004 before). The rows of the 1 ms ramp and of the gradient now stand first among the project's rows in `signoff/maycurv.toml`, so that sign-off starts those two runs early rather than last.
+
+## Bank, ladder and OTA
+
+The bench also tilts the drawn bank, ladder and OTA by the unit tables that their layout scripts write. A MOS unit takes a threshold shift of 0.1 mV per 100 um, as a source in series with its gate (a larger threshold lowers an nfet's gate and raises a pfet's), and a resistor strip takes 0.1% per 100 um on its length. No top level places the blocks, so each is tilted about the centre of its own units. Every netlist line of a device takes the mean shift of that device's drawn fingers, and every strip of a series run the mean tilt of the run's drawn strips. For a linear gradient and shifts this small that is the same, to first order, as a shift of each unit by its own position, and it lets the same code serve a schematic (one line a device, named inner nets) and an extraction (one line a finger, inner nets of a run unnamed). A drawn unit that no netlist line matches stops the bench.
+
+The whole-circuit rows simulate the schematics of these three blocks (note on the extracted bank, ladder and OTA), so the bench tilts 62 lines of the bank (the five mirror devices, the cascodes, the clamps and the 50 strips), 134 of the ladder (103 fixed units and 31 steps) and 12 of the OTA (the pair, the fold mirror and its eight strips). On the extracted netlists of a tt run with all four blocks extracted it matched 162, 134 and 132 lines, one a finger or strip, but no TC was run on them.
+
+In the clean-clone CI run of commit 1f1e0ca (run G of the README) the shifts are 0.0006 ppm/C along x and 0.008 ppm/C along y, against 0.0002 ppm/C for the core alone. The planted R0 fault still gives 4.98 ppm/C along y.

@@ -20,7 +20,7 @@ The first noise analysis also writes the output density to `noise_density.txt`, 
 
 ## Contributions by block
 
-Each figure is the rms from 10 Hz to 1 MHz of one block's devices at tt, from the post script. "Before" is the design of commit 5bc9e85 (N = 8 core, bank of two 78/12.2 in series, former OTA) with this bench copied in, `signoff sim signoff/maycurv.toml noise --corner tt --samples 0` on a copy of that commit. "Now" is the whole `signoff run signoff/maycurv.toml` of the design as it stands, in the clean-clone CI run of commit 038acd7 (run A of the README). Both are on the extracted core (capacitance only) and the schematic of every other block.
+Each figure is the rms from 10 Hz to 1 MHz of one block's devices at tt, from the post script. "Before" is the design of commit 5bc9e85 (N = 8 core, bank of two 78/12.2 in series, former OTA) with this bench copied in, `signoff sim signoff/maycurv.toml noise --corner tt --samples 0` on a copy of that commit. "Now" is the whole `signoff run signoff/maycurv.toml` of the design as it stands, in the clean-clone CI run of commit 038acd7. Both are on the extracted core (capacitance only) and the schematic of every other block.
 
 | Block | Before | Now |
 |---|---|---|
@@ -43,13 +43,15 @@ N = 24 lowers the gain from the OTA input and from the taps to VREF, the degener
 
 ## Corners
 
-Run A, extracted core:
+The clean-clone CI run of commit 038acd7, extracted core:
 
 | Corner | 10 Hz | 1 kHz | 100 kHz | 10 Hz to 1 MHz | 0.1 to 10 Hz, 6.6 sigma |
 |---|---|---|---|---|---|
 | tt (1.80 V, 27 C) | 8612 nV/sqrt(Hz) | 1222 nV/sqrt(Hz) | 399 nV/sqrt(Hz) | 262 uV | 377 uV |
 | slow (ss, 1.62 V, 0 C) | 8635 nV/sqrt(Hz) | 1234 nV/sqrt(Hz) | 352 nV/sqrt(Hz) | 247 uV | 378 uV |
 | fast (ff, 1.98 V, 100 C) | 7912 nV/sqrt(Hz) | 1169 nV/sqrt(Hz) | 467 nV/sqrt(Hz) | 289 uV | 346 uV |
+
+The clean-clone CI run of commit 1f1e0ca (run G of the README), with the OTA's fold mirror in two fingers and no estimated wire loads in the drawn blocks' schematics, gives 262.0, 246.6 and 289.4 uV at tt, slow and fast, the same to 0.3 uV.
 
 The row `noise_rms` (200 uV at every corner) is missed at all three corners and stands in `signoff/pending`.
 
@@ -65,7 +67,7 @@ The roll-off near 60 kHz is the pole of VREF itself: the output is the branch cu
 |---|---|---|---|
 | 1 | OTA first stage and bias filter (first cut in the note on OTA drift and noise), N = 8 core, former bank | noise bench at tt on that tree | 473 uV before, 353 uV after |
 | 2 | N = 24 core and degenerated bank, with the first cut of the OTA | whole `signoff run` of the merged tree, extracted core | 252 uV (tt), 237 uV (slow), 278 uV (fast); start-up and wake rows missed, so the OTA's Miller capacitor and fold sources went back (note on OTA drift and noise) |
-| 3 | the design as it stands: N = 24, degenerated bank, pair 600/8, degeneration 5.73 x 200, 7 MOhm and 3.4 pF filter | whole run, run A of the README | 262 uV (tt), 247 uV (slow), 289 uV (fast) |
+| 3 | the design as it stands: N = 24, degenerated bank, pair 600/8, degeneration 5.73 x 200, 7 MOhm and 3.4 pF filter | whole run, the clean-clone CI run of commit 038acd7 | 262 uV (tt), 247 uV (slow), 289 uV (fast) |
 
 Beside attempt 3, the levers that the loop leaves were tried on copies of the tt and fast decks of attempt 2 (its cells with the OTA edited, schematic core, run without sign-off's ngspice start-up file, so they read a few uV off the signed figures):
 

@@ -47,4 +47,4 @@ Meeting 35 dB at 100 kHz needs about 25% more loop gain there without a lower ph
 
 ## Met with the degenerated bank
 
-With the bank degenerated (note on the degenerated bank) the ripple on GP reaches the branch through a lower transconductance, and the clean-clone CI run of commit 038acd7 (run A of the README) gives 41.1 dB at tt, 41.2 dB at slow and 43.6 dB at fast, and `make crossings` (run C) 37.7 to 46.9 dB at the four crossings. The stretch row is met everywhere, and it has left `signoff/pending`.
+With the bank degenerated (note on the degenerated bank) the ripple on GP reaches the branch through a lower transconductance, and the clean-clone CI run of commit 038acd7 gives 41.1 dB at tt, 41.2 dB at slow and 43.6 dB at fast, and `make crossings` on that design 37.7 to 46.9 dB at the four crossings. The clean-clone CI run of commit 1f1e0ca (run G of the README) gives 40.0, 40.1 and 42.0 dB, and the crossings of that design 38.6 to 45.1 dB. The stretch row is met everywhere, and it has left `signoff/pending`.
