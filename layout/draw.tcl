@@ -49,6 +49,17 @@ proc interleave {counts} {
 }
 
 # WIRING LANES
+# Metal3 lanes at the left edge, one a name from x = 1 um; returns the lanes' x and the next free x.
+proc lane_columns {names pitch} {
+    set columns [dict create]
+    set x 1.0
+    foreach name $names {
+        dict set columns $name $x
+        set x [expr {$x + $pitch}]
+    }
+    return [list $columns $x]
+}
+
 # Lowest and highest point that each lane must reach, kept in the caller's lane_spans.
 proc span {net y} {
     global lane_spans

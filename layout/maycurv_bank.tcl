@@ -76,12 +76,7 @@ proc request {channel key x} {
 }
 
 # LANES
-set lane_x [dict create]
-set x 1.0
-foreach lane $lanes {
-    dict set lane_x $lane $x
-    set x [expr {$x + $lane_pitch}]
-}
+lassign [lane_columns $lanes $lane_pitch] lane_x x
 set ring_x1 [expr {$x + 1.0}]
 set lane_spans [dict create]
 

@@ -188,12 +188,7 @@ dict for {place list} $requests {
 }
 
 # LANE POSITIONS
-set lane_x [dict create]
-set x 1.0
-foreach lane $lanes {
-    dict set lane_x $lane $x
-    set x [expr {$x + $lane_pitch}]
-}
+lassign [lane_columns $lanes $lane_pitch] lane_x x
 set link_x [dict create]
 set left_links 0
 for {set link 1} {$link <= $links} {incr link} {

@@ -305,12 +305,7 @@ dict for {net places} $net_places {
 }
 # Z also reaches the capacitor, whose tracks are drawn apart from the channels
 if {"Z" ni $lane_nets} {lappend lane_nets Z}
-set lane_x [dict create]
-set x 1.0
-foreach net $lane_nets {
-    dict set lane_x $net $x
-    set x [expr {$x + $lane_pitch}]
-}
+lassign [lane_columns $lane_nets $lane_pitch] lane_x x
 set ring_x1 [expr {$x + 2.0}]
 set rows_x [expr {$ring_x1 + $ring_width + $ring_margin + 0.5}]
 
