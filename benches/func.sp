@@ -18,7 +18,12 @@ xdut vdd 0 vref pd trim4 trim3 trim2 trim1 trim0 maycurv
 
 .control
 set num_threads=1
-save v(vref) i(vdd) @m.xdut.xinner.xbank.xma.msky130_fd_pr__pfet_01v8[id]
+* BRANCH-CURRENT PROBE
+* Stack A's mirror device is one instance in the bank's schematic and numbered devices in its
+* extracted netlist; tools/branch_probe.py finds them in this run's netlist.
+shell python3 $ROOT/tools/branch_probe.py cells.spice xdut.xinner.xbank branch_probe.cir
+source branch_probe.cir
+save v(vref) i(vdd) $branch_saves
 tran 20n 100u 0 50n
 
 * POWER-DOWN CURRENT
@@ -36,7 +41,8 @@ let awake = (time gt 30u) and (time lt 89.9u)
 meas tran vwake find v(vref) at=89.9u
 let outside = abs(v(vref) - vwake) gt 0.01*vwake
 let wake_us = vecmax(outside*awake*time)*1e6 - 30
-meas tran ibranch find @m.xdut.xinner.xbank.xma.msky130_fd_pr__pfet_01v8[id] at=89.9u
+let branch = $branch_current
+meas tran ibranch find branch at=89.9u
 let ibranch_ua = abs(ibranch)*1e6
 echo "ibranch_ua = $&ibranch_ua"
 if ibranch_ua lt 2

@@ -31,13 +31,16 @@ xdut VDD VSS VREF PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GPO GPI maycurv_inner
 set num_threads=1
 
 * DEVICE PROBES
-* The paths must match the instance names in the top netlist, or op prints an error.
-set branch_probe = "@m.xdut.xbank.xma.msky130_fd_pr__pfet_01v8[id]"
+* The paths must match the instance names in the top netlist, or op prints an error. Stack A's
+* mirror device is one instance in the bank's schematic and numbered devices in its extracted
+* netlist; tools/branch_probe.py finds them in this run's netlist.
+shell python3 $ROOT/tools/branch_probe.py cells.spice xdut.xbank branch_probe.cir
+source branch_probe.cir
 set bias_probe = "@m.xdut.xbias.xm3.msky130_fd_pr__pfet_01v8[id]"
 set start_probe = "@m.xdut.xstart.xm16.msky130_fd_pr__pfet_01v8[id]"
 
 op
-let ibranch_ua = abs($branch_probe)*1e6
+let ibranch_ua = abs($branch_current)*1e6
 let ibias_ua = abs($bias_probe)*1e6
 let istart_ua = abs($start_probe)*1e6
 echo "ibranch_ua = $&ibranch_ua"

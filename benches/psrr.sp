@@ -17,9 +17,14 @@ xdut vdd 0 vref pd trim4 trim3 trim2 trim1 trim0 maycurv
 
 .control
 set num_threads=1
-save v(vref) @m.xdut.xinner.xbank.xma.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id]
+* BRANCH-CURRENT PROBE
+* Stack A's mirror device is one instance in the bank's schematic and numbered devices in its
+* extracted netlist; tools/branch_probe.py finds them in this run's netlist.
+shell python3 $ROOT/tools/branch_probe.py cells.spice xdut.xinner.xbank branch_probe.cir
+source branch_probe.cir
+save v(vref) $branch_saves @m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id]
 op
-let ibranch_ua = abs(@m.xdut.xinner.xbank.xma.msky130_fd_pr__pfet_01v8[id])*1e6
+let ibranch_ua = abs($branch_current)*1e6
 let ibias_ua = abs(@m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id])*1e6
 let istart_ua = abs(@m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id])*1e6
 echo "ibranch_ua = $&ibranch_ua"

@@ -17,7 +17,12 @@ xdut vdd 0 vref pd trim4 trim3 trim2 trim1 trim0 maycurv
 
 .control
 set num_threads=1
-save v(vdd) v(vref) @m.xdut.xinner.xbank.xma.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id]
+* BRANCH-CURRENT PROBE
+* Stack A's mirror device is one instance in the bank's schematic and numbered devices in its
+* extracted netlist; tools/branch_probe.py finds them in this run's netlist.
+shell python3 $ROOT/tools/branch_probe.py cells.spice xdut.xinner.xbank branch_probe.cir
+source branch_probe.cir
+save v(vdd) v(vref) $branch_saves @m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id]
 tran 20n 80u 0 50n
 wrdata startup_tran.txt v(vdd) v(vref)
 
@@ -30,7 +35,8 @@ let settle_us = vecmax(outside*time)*1e6
 * FINAL STATE
 * A seed stuck at zero current, or with the injection still on, settles early at a wrong
 * level, so the settling time only counts when the final state is the working one.
-let ibranch_ua = abs(@m.xdut.xinner.xbank.xma.msky130_fd_pr__pfet_01v8[id][last])*1e6
+let branch = abs($branch_current)
+let ibranch_ua = branch[last]*1e6
 let ibias_ua = abs(@m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id][last])*1e6
 let istart_ua = abs(@m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id][last])*1e6
 let vfinal_dev_pct = (vfinal/0.9 - 1)*100
@@ -44,7 +50,6 @@ echo "istart_ua = $&istart_ua"
 * while it is on. The branch current at that moment, against the final one, is the release
 * point of the detector. A start-up without injection prints -1.
 let inject = abs(@m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id])
-let branch = abs(@m.xdut.xinner.xbank.xma.msky130_fd_pr__pfet_01v8[id])
 let release_pct = -1
 if vecmax(inject) gt 0.5e-6
   meas tran release_s when inject=0.5e-6 fall=last

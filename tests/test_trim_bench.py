@@ -21,7 +21,7 @@ def test_bias_ota_start_and_bank_nets_seed_the_guess(net):
     "xdut.xinner.xbank.src_out",
     "xdut.xinner.xladder.rfix_12", "xdut.xinner.xladder.xrfix_1.x0.rb", "xdut.xinner.xcore.n1",
     "xdut.xinner.xdec.net12", "m.xdut.xinner.xbias.xm1.msky130_fd_pr__pfet_01v8#body",
-    "@m.xdut.xinner.xbank.xma.msky130_fd_pr__pfet_01v8[id]", "vdd#branch",
+    "@m.xdut.xinner.xbank.xma.msky130_fd_pr__pfet_01v8[id]", "vdd#branch", "probe_ibranch_ua",
 ])
 def test_code_dependent_and_inner_nets_stay_free(net):
     assert not trim_bench.GUESS_NETS.match(net)

@@ -20,7 +20,8 @@ NGSPICE_SECONDS = 600
 def deck(netlist, crossing, body_path):
     with open(body_path) as handle:
         lines = handle.read().splitlines()
-    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    # $ROOT is the project's root, as signoff writes it into a deck.
+    body = [line.replace("$ROOT", ROOT) for line in lines[1:] if not line.lower().startswith(".include")]
     header = corner_header.header(crossing, os.environ["PDK_ROOT"], False)
     return "\n".join([
         f"* maycurv {os.path.basename(body_path)} at crossing {crossing}",

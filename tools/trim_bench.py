@@ -19,18 +19,35 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import branch_probe  # noqa: E402
 import measure  # noqa: E402
 import ngspice_run  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NGSPICE_SECONDS = 1200
 
-# Device currents that show the circuit left the zero-current state (uA, any corner).
+# Device currents that show the circuit left the zero-current state (uA, any corner). The branch
+# current is the sum over stack A's mirror devices, which tools/branch_probe.py finds in the netlist.
 PROBES = {
-    "ibranch_ua": "@m.xdut.xinner.xbank.xma.msky130_fd_pr__pfet_01v8[id]",
+    "ibranch_ua": None,
     "ibias_ua": "@m.xdut.xinner.xbias.xm3.msky130_fd_pr__pfet_01v8[id]",
     "istart_ua": "@m.xdut.xinner.xstart.xm16.msky130_fd_pr__pfet_01v8[id]",
 }
+BANK = "xdut.xinner.xbank"
+
+
+def probe_terms(env):
+    """(vectors to save, expression) of each probe current in the netlist that env names."""
+    try:
+        with open(env["SIGNOFF_NETLIST"]) as handle:
+            devices = branch_probe.mirror_devices(handle.read())
+    except (OSError, branch_probe.ProbeError) as error:
+        sys.exit(f"trim_bench: {error}")
+    branch = branch_probe.vectors(devices, BANK)
+    terms = {name: ([vector], vector) for name, vector in PROBES.items() if vector}
+    signed = "".join(("+" if sign > 0 else "-") + vector for vector, (_, sign) in zip(branch, devices))
+    terms["ibranch_ua"] = (branch, f"({signed.lstrip('+')})")
+    return {name: terms[name] for name in PROBES}
 
 
 def environment():
@@ -54,7 +71,7 @@ def deck(env, code, analysis, saves, nodeset=""):
     pins = []
     for bit, level in enumerate(levels(env, code)):
         pins.append(f"vtrim{bit} trim{bit}_source 0 {level}\nrtrim{bit} trim{bit}_source trim{bit} 1k")
-    probes = " ".join(PROBES.values())
+    probes = " ".join(vector for vectors, _ in probe_terms(env).values() for vector in vectors)
     return f"""* maycurv operating point at trim code {code}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -86,8 +103,9 @@ def run(env, name, text):
 
 
 # A guess may set the bias, OTA, start-up and bank nets and the top-level nets; the trim pins,
-# the decoder's selects and the ladder change with the code and are left free.
-GUESS_NETS = re.compile(r"^(?!.*(trim|\.sel|_source|#|@|\[))([^.]+|xdut\.[^.]+|xdut\.xinner\.[^.]+|"
+# the decoder's selects and the ladder change with the code and are left free, and the probe
+# vectors are not nets.
+GUESS_NETS = re.compile(r"^(?!.*(trim|\.sel|_source|#|@|\[|^probe_))([^.]+|xdut\.[^.]+|xdut\.xinner\.[^.]+|"
                         r"xdut\.xinner\.x(bias|ota|start)\.[^.]+|xdut\.xinner\.xbank\.mid_[^.]+)$")
 TIGHT = "option reltol=1e-6 vntol=1e-10 abstol=1e-15"
 
@@ -116,8 +134,9 @@ def solve(env, name, code, steps, nodeset="", saves="", tail=()):
     if os.path.exists(path):
         os.remove(path)
     lines = ["set appendwrite"] + ([TIGHT] if nodeset else [])
+    currents = [f"let probe_{name} = {expression}" for name, (_, expression) in probe_terms(env).items()]
     for step in steps:
-        lines += [*step, "op", f"wrdata {table} v(vref) {' '.join(PROBES.values())}"]
+        lines += [*step, "op", *currents, f"wrdata {table} v(vref) {' '.join('probe_' + name for name in PROBES)}"]
     run(env, name, deck(env, code, "\n".join([*lines, *tail]), saves, nodeset))
     with open(os.path.join(env["SIGNOFF_DIR"], name + ".log")) as handle:
         fell_back = TRANSIENT_OP in handle.read()

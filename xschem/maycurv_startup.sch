@@ -211,7 +211,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 -420 0 0 {name=M12 L=12.2 W=28.9 nf=3 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 -390 0 0 {name=l1091 lab=COREOK}
+C {lab_pin.sym} 620 -390 0 0 {name=l1091 lab=DET}
 C {lab_pin.sym} 620 -450 0 0 {name=l1092 lab=CORESRC}
 C {lab_pin.sym} 580 -420 0 0 {name=l1093 lab=GP}
 C {lab_pin.sym} 620 -420 0 0 {name=l1094 lab=VDD}
@@ -220,7 +220,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 -220 0 0 {name=M13 L=20 W=1 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 -250 0 0 {name=l1095 lab=COREOK}
+C {lab_pin.sym} 620 -250 0 0 {name=l1095 lab=DET}
 C {lab_pin.sym} 620 -190 0 0 {name=l1096 lab=VSS}
 C {lab_pin.sym} 580 -220 0 0 {name=l1097 lab=VBN}
 C {lab_pin.sym} 620 -220 0 0 {name=l1098 lab=VSS}
@@ -229,18 +229,18 @@ C {sky130_fd_pr/pfet_01v8.sym} 1500 -420 0 0 {name=M18 L=0.5 W=0.42 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 -390 0 0 {name=l1099 lab=COREOK}
+C {lab_pin.sym} 1520 -390 0 0 {name=l1099 lab=DET}
 C {lab_pin.sym} 1520 -450 0 0 {name=l1100 lab=VDD}
 C {lab_pin.sym} 1480 -420 0 0 {name=l1101 lab=PDB}
 C {lab_pin.sym} 1520 -420 0 0 {name=l1102 lab=VDD}
-T {holds COREOK high in power-down, minimum size} 1540 -430 0 0 0.2 0.2 {}
+T {holds DET high in power-down, minimum size} 1540 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -260 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 -230 0 0 {name=l1103 lab=BOOST}
 C {lab_pin.sym} 1520 -290 0 0 {name=l1104 lab=VDD}
-C {lab_pin.sym} 1480 -260 0 0 {name=l1105 lab=COREOK}
+C {lab_pin.sym} 1480 -260 0 0 {name=l1105 lab=DET}
 C {lab_pin.sym} 1520 -260 0 0 {name=l1106 lab=VDD}
 T {inverter, minimum size} 1540 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -140 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -249,7 +249,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 -170 0 0 {name=l1107 lab=BOOST}
 C {lab_pin.sym} 1520 -110 0 0 {name=l1108 lab=VSS}
-C {lab_pin.sym} 1480 -140 0 0 {name=l1109 lab=COREOK}
+C {lab_pin.sym} 1480 -140 0 0 {name=l1109 lab=DET}
 C {lab_pin.sym} 1520 -140 0 0 {name=l1110 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -140 0 0 {name=M33 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -275,7 +275,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 -390 0 0 {name=l1119 lab=A}
 C {lab_pin.sym} 1220 -450 0 0 {name=l1120 lab=LIMIT}
-C {lab_pin.sym} 1180 -420 0 0 {name=l1121 lab=COREOK}
+C {lab_pin.sym} 1180 -420 0 0 {name=l1121 lab=DET}
 C {lab_pin.sym} 1220 -420 0 0 {name=l1122 lab=VDD}
 T {core injection into A, its drain current is the start-up current} 1240 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -620 0 0 {name=M17 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -333,3 +333,20 @@ C {lab_pin.sym} 840 -930 0 0 {name=l1159 lab=CORESRC3}
 C {lab_pin.sym} 840 -870 0 0 {name=l1160 lab=CORESRC}
 C {lab_pin.sym} 820 -900 0 0 {name=l1161 lab=VSS}
 T {Source resistor of the sense copy, 5.4 times a bank stack's 10 core units (about 120 kOhm), so the copy follows the degenerated branch during start-up. Narrow strips save area: the copy's TC is not in VREF, and its threshold only has to land inside the release window.} 600 -1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -260 0 0 {name=M38 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2620 -230 0 0 {name=l1162 lab=COREOK}
+C {lab_pin.sym} 2620 -290 0 0 {name=l1163 lab=VDD}
+C {lab_pin.sym} 2580 -260 0 0 {name=l1164 lab=BOOST}
+C {lab_pin.sym} 2620 -260 0 0 {name=l1165 lab=VDD}
+T {buffer to the OTA's boost line, minimum size. The detector node DET charges from the copy's surplus of a few tenths of a uA, so the 70 fF of the drawn OTA's boost wire on it delayed the release by 0.15 us and moved the release point from 72 to 100% at tt.} 2640 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -140 0 0 {name=M39 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2620 -170 0 0 {name=l1166 lab=COREOK}
+C {lab_pin.sym} 2620 -110 0 0 {name=l1167 lab=VSS}
+C {lab_pin.sym} 2580 -140 0 0 {name=l1168 lab=BOOST}
+C {lab_pin.sym} 2620 -140 0 0 {name=l1169 lab=VSS}

@@ -85,7 +85,7 @@ dclamp_lo 0 gp dclamp
 
 .control
 set num_threads=1
-save vref gp a b ta tb vbn i(vprobe_copy) i(vprobe_ref) i(vbias) i(vstart) @m.xstart.xm16.msky130_fd_pr__nfet_01v8[id] xstart.coreok xstart.biasok
+save vref gp a b ta tb vbn i(vprobe_copy) i(vprobe_ref) i(vbias) i(vstart) @m.xstart.xm16.msky130_fd_pr__nfet_01v8[id] xstart.det xstart.biasok
 let run = 0
 foreach mode enabled disabled
   if run > 0
