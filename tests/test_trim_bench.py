@@ -52,7 +52,7 @@ def test_read_points_stops_on_a_short_or_bad_table(tmp_path):
 def test_a_point_that_fell_back_to_a_transient_is_solved_again(monkeypatch):
     calls = []
 
-    def solve(env, name, code, steps, nodeset="", saves="", tail=()):
+    def solve(env, name, code, steps, nodeset="", saves="", tail=(), tight=None):
         calls.append((name, bool(nodeset)))
         fell_back = name == "tc" or name == "tc_step1"
         return [{"vref_v": 0.9}] * len(steps), fell_back

@@ -2,7 +2,7 @@
 """Whole-circuit deck at a crossing that the locked corners do not hold, run by signoff as a command bench.
 
 The deck is one of benches/ with its own model header for the crossing, written from the kit
-like the design-time headers. The cells come from signoff's netlist. Every figure the deck
+like the design-time headers, and the configuration's KLU solver. The cells come from signoff's netlist. Every figure the deck
 prints as "name = number" is passed on, and the figures named with --figures must be there.
 """
 import argparse
@@ -26,6 +26,7 @@ def deck(netlist, crossing, body_path):
     return "\n".join([
         f"* maycurv {os.path.basename(body_path)} at crossing {crossing}",
         header.rstrip("\n"),
+        ".option klu",
         f".include {netlist}",
         f".include {ROOT}/spice/maycurv.spice",
         f".include {ROOT}/build/trimdec/maycurv_trimdec.spice",

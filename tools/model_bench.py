@@ -461,6 +461,8 @@ def amplifier_deck(env, operating, bank_points):
         "vtap tb 0 0.55", "vgp gp 0 0.58", "eservo ta tb gpo gp 1", "eoffset ota_vos 0 ta tb 1",
         "vhold_start start_a 0 0.6",
         bias_guess(vdd), f".nodeset v(gpo)={vdd - 1.22:.4f} v(coreok)={vdd:.4f}", "",
+        "* Under KLU every point of this servo deck fails gmin and source stepping; Sparse 1.3 solves it.",
+        ".options sparse", "",
         control("amplifier", vectors, steps)]), vectors
 
 

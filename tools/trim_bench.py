@@ -9,9 +9,10 @@ the same way, then takes VREF from 0 to 100 C in 10 C steps at the chosen code a
 box-method TC. Every point is a whole-circuit operating point built from signoff's header and
 netlist, and the runs of one sample share its mismatch draws.
 
-The code-16 point is solved from nothing (ngspice's gmin stepping). Its bias, OTA, start-up and
-bank nets then seed every other point of the sample as a .nodeset, solved to a tolerance of
-1e-6; a point that does not converge from that guess falls back to gmin stepping by itself.
+The code-16 point is solved from a guess of its main nets at their design values, or from nothing
+(ngspice's gmin stepping) when that guess fails. Its bias, OTA, start-up and bank nets then seed
+every other point of the sample as a .nodeset, solved to a tolerance of 1e-6; a point that does not
+converge from that guess falls back to gmin stepping by itself.
 """
 import argparse
 import os
@@ -127,13 +128,18 @@ def read_points(path, count):
             for row in rows]
 
 
-def solve(env, name, code, steps, nodeset="", saves="", tail=()):
-    """Operating points in one ngspice run, and whether any of them fell back to a transient."""
+def solve(env, name, code, steps, nodeset="", saves="", tail=(), tight=None):
+    """Operating points in one ngspice run, and whether any of them fell back to a transient.
+
+    Points from a guess are solved to the tight tolerance unless tight is False.
+    """
     table = name + ".txt"
     path = os.path.join(env["SIGNOFF_DIR"], table)
     if os.path.exists(path):
         os.remove(path)
-    lines = ["set appendwrite"] + ([TIGHT] if nodeset else [])
+    if tight is None:
+        tight = bool(nodeset)
+    lines = ["set appendwrite"] + ([TIGHT] if tight else [])
     currents = [f"let probe_{name} = {expression}" for name, (_, expression) in probe_terms(env).items()]
     for step in steps:
         lines += [*step, "op", *currents, f"wrdata {table} v(vref) {' '.join('probe_' + name for name in PROBES)}"]
@@ -149,14 +155,14 @@ def solve(env, name, code, steps, nodeset="", saves="", tail=()):
 TRANSIENT_OP = "Transient op started"
 
 
-def session(env, name, code, steps, nodeset="", saves="", tail=()):
+def session(env, name, code, steps, nodeset="", saves="", tail=(), tight=None):
     """Operating points in one ngspice run, one for each step's control lines, in order."""
-    points, fell_back = solve(env, name, code, steps, nodeset, saves, tail)
+    points, fell_back = solve(env, name, code, steps, nodeset, saves, tail, tight)
     if not fell_back:
         return points
     points = []
     for index, step in enumerate(steps):
-        point, fell_back = solve(env, f"{name}_step{index}", code, [step], nodeset, saves, tail)
+        point, fell_back = solve(env, f"{name}_step{index}", code, [step], nodeset, saves, tail, tight)
         if fell_back and nodeset:
             point, fell_back = solve(env, f"{name}_step{index}_fresh", code, [step], "", saves, tail)
         if fell_back:
@@ -169,12 +175,34 @@ def code_steps(env, code):
     return [f"alter vtrim{bit} dc={level}" for bit, level in enumerate(levels(env, code))]
 
 
+# DESIGN-VALUE GUESS
+# The main nets of the working point as designed, in volts, the p-side ones below the supply.
+GUESS = {"vref": 0.90, "xdut.xinner.a": 0.63, "xdut.xinner.b": 0.63, "xdut.xinner.c": 0.66,
+         "xdut.xinner.ta": 0.57, "xdut.xinner.tb": 0.57, "xdut.xinner.vbn": 0.73, "xdut.xinner.vcn": 0.96}
+GUESS_BELOW_SUPPLY = {"xdut.gp": 1.21, "xdut.xinner.vbp": 1.23, "xdut.xinner.vbpo": 1.23,
+                      "xdut.xinner.vcp": 1.55}
+
+
+def design_guess(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    values = {**GUESS, **{net: vdd - drop for net, drop in GUESS_BELOW_SUPPLY.items()}}
+    return "\n".join(f".nodeset v({net})={value:.4f}" for net, value in values.items())
+
+
 def start_point(env):
-    """Code 16 at 27 C solved from nothing, and the .nodeset lines that its nets give."""
+    """Code 16 at 27 C and the .nodeset lines that its nets give.
+
+    The point is solved from the design-value guess at ngspice's own tolerance, as a point from
+    nothing is, because Newton from so rough a guess does not reach the tight tolerance and falls
+    back to gmin stepping. A point that fell back or sits in a wrong state is solved from nothing.
+    """
     name = "op_code16"
     dump = os.path.join(env["SIGNOFF_DIR"], name + "_nets.txt")
-    point = session(env, name, measure.TRIM_MID, [["option temp=27"]], saves="all",
-                    tail=[f"print all > {name}_nets.txt"])[0]
+    steps, tail = [["option temp=27"]], [f"print all > {name}_nets.txt"]
+    point = session(env, name, measure.TRIM_MID, steps, design_guess(env), saves="all", tail=tail,
+                    tight=False)[0]
+    if measure.operating_faults(point):
+        point = session(env, name + "_fresh", measure.TRIM_MID, steps, saves="all", tail=tail)[0]
     guesses = []
     try:
         with open(dump) as handle:
