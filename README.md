@@ -34,9 +34,9 @@ Four blocks are drawn by short Magic scripts in `layout/`, each placing the kit'
 | maycurv_ladder | `layout/maycurv_ladder.tcl` | 199.4 x 321.4 um | fixed part of R_OUT and the 31 steps in rows with dummies, tap switches beside their taps, PD inverters and pin defaults in their own wells | trim step either side of mid-code |
 | maycurv_ota | `layout/maycurv_ota.tcl` | 266.2 x 447.2 um | input pair as a cross-quad with dummies in its own well and ring, fold mirror and its strips interleaved, Miller capacitor in nine parts, filter strips | open-loop gain |
 
-The whole-circuit rows simulate the extracted core (capacitance only) and the schematics of the other leaves. The extracted bank, ladder and OTA are not in those rows yet: with them the seeded operating points of the trim and TC benches fail and fall back, and the whole run would take far more than 30 minutes. In a run of the tt benches with all four blocks extracted every row was met, but the start-up release point rose from 60% to 91.3% against its 95% bound, so the start-up must be checked at the corners with the extracted OTA before it goes in. The item stands in `signoff/pending` (note on the extracted bank, ladder and OTA).
+The whole-circuit rows simulate the extracted netlists (capacitance only) of the four drawn blocks and the netlists of the bias generator, the start-up cell and the decoder's cells. The extraction numbers every finger of a device, so the benches read the branch current as the sum of stack A's mirror devices that `tools/branch_probe.py` finds in the netlist of each run (note on the extracted bank, ladder and OTA).
 
-The extraction holds capacitance only, and the kit draws its mismatch per instance, so an extracted row cannot tell a good placement from a bad one. Placement is judged by the gradient rows: the `gradient` bench tilts every drawn unit by its position in its block's layout, along x and along y, and holds the TC shift to 1 ppm/C. The core's resistor strips and pnp units take 0.1% per 100 um of sheet resistance and IS, one by one. The bank's, ladder's and OTA's devices take 0.1 mV per 100 um of threshold and their strips 0.1% per 100 um, each device and each series run by the mean of its drawn units, about the block's own centre, because no top level places the blocks. Sign-off's table calls every row of the whole circuit "on the schematic", because five of the six analog leaves are simulated as schematics there; the core in those rows is its extracted layout.
+The extraction holds capacitance only, and the kit draws its mismatch per instance, so an extracted row cannot tell a good placement from a bad one. Placement is judged by the gradient rows: the `gradient` bench tilts every drawn unit by its position in its block's layout, along x and along y, and holds the TC shift to 1 ppm/C. The core's resistor strips and pnp units take 0.1% per 100 um of sheet resistance and IS, one by one. The bank's, ladder's and OTA's devices take 0.1 mV per 100 um of threshold and their strips 0.1% per 100 um, each device and each series run by the mean of its drawn units, about the block's own centre, because no top level places the blocks. Sign-off's table calls every row of the whole circuit "on the schematic", because the bias generator and the start-up cell are simulated as schematics there; the core, the bank, the ladder and the OTA in those rows are their extracted layouts.
 
 ![maycurv_core layout](doc/img/maycurv_core_layout.png)
 

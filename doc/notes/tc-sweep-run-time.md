@@ -17,7 +17,7 @@ Read from the tt run folder of the clean-clone `.ci/run` (extracted core, 5424 c
 
 - One operating point takes 2782 Newton iterations and 10.8 s on an idle core: direct Newton fails, dynamic gmin stepping fails, true gmin stepping succeeds. About half of the time per iteration is the 50 standard cells of the decoder.
 - Continuation does not help: a `dc temp` sweep with tolerance 1e-6 and an iteration limit of 400, a 5 C step and a `dc vdd` sweep in 50 mV steps all fall back to gmin stepping at every point, with sign-off's start-up file and without it. Taking out the rail detector's hold devices, the OTA slew devices, the pin pulls or the decoder, one at a time and all together, does not change that, so no single net was found to blame.
-- ngspice's KLU solver halves the factor time but raises the load time, with no gain overall. Source stepping alone takes 1761 iterations; it was not used, because a bandgap brought up by stepping its sources may land in the zero-current state.
+- ngspice's KLU solver halves the factor time but raises the load time, with no gain overall on this circuit. With the drawn bank, ladder and OTA extracted it takes about a third off, and the configuration now selects it (note on the run time with the drawn blocks). Source stepping alone takes 1761 iterations; it was not used, because a bandgap brought up by stepping its sources may land in the zero-current state.
 - A `.nodeset` from the 27 C solution does help. With the default tolerance its answer is up to 0.5 mV off (0.899206 V against 0.899721 V at 100 C), because Newton stops while VREF still creeps; with tolerance 1e-6 it agrees with the full solution to 5 nV. A nodeset of all 1599 nets costs 12.8 s of matrix loading in 35 iterations; one of the 105 nets of the bias, OTA, start-up, bank and top level costs 2.9 s in all. From that guess 16 of 21 temperatures converged directly; the others (0, 10, 85, 90 and 95 C) fell back to gmin stepping by themselves.
 
 ## What was changed

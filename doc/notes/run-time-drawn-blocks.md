@@ -1,0 +1,38 @@
+# Run time with the drawn blocks
+
+With the extracted bank, ladder and OTA in every row, every whole-circuit run took about twice as long as with their schematics. The extraction splits each multi-finger device into its fingers and adds the dummies, so the three blocks went from 344 to 768 instances, most of them MOS devices, and gained 1358 wire capacitors.
+
+| Block | Schematic instances | Extracted instances | Extracted wire capacitors |
+|---|---|---|---|
+| maycurv_bank | 62 | 174 (10 dummies) | 368 |
+| maycurv_ladder | 235 | 349 | 646 |
+| maycurv_ota | 47 | 245 (28 dummies) | 344 |
+
+## Runs
+
+One run of each bench at tt, all benches side by side on 8 cores (`signoff sim signoff/maycurv.toml BENCHES --corner tt --samples 0 -j 8`), in seconds:
+
+| Bench | Schematic blocks (CI run G) | Extracted, Sparse 1.3 | Extracted, KLU and guess |
+|---|---|---|---|
+| trim | 22 | 47 | 29 |
+| tc | 69 | 141 | 95 |
+| codes | 71 | 141 | 86 |
+| tc_ends | 117 (slow) | 171 | 109 |
+| startup | 24 (slow sample) | 50 | 32 |
+| startup_1ms | 308 | 298 | 249 |
+| loop | 47 | 86 | 46 |
+| gradient | 264 | 605 | 363 |
+
+The middle column is commit b16184e, the right one the tree of commit 315c88d. The whole `signoff run signoff/maycurv.toml` of b16184e took 43.5 minutes (spec 1914 s, faults 694 s), against 21 minutes for the same configuration in CI run G, and every row but noise_rms was met.
+
+## What was tried
+
+Each trial ran a deck copied from the run folder of a tc sample at tt (11 temperatures from the sample's 27 C guess, three of which fall back to gmin stepping) or of the start-up bench at slow, by hand with sign-off's start-up file, four at a time.
+
+- **Gmin stepping with 10 fixed steps** (`gminsteps=10`) in place of ngspice's dynamic stepping. Four times slower, and three of the 11 points landed 20 to 32 mV low. Dropped.
+- **An iteration limit of 400** (`itl1=400`). The same three points fell back, in the same time. Dropped.
+- **Looser tolerances** (`reltol=1e-5 vntol=1e-9 abstol=1e-12` and two steps between). The same three points fell back, in the same time, so the fallbacks are not a tolerance effect. Dropped.
+- **KLU** (`.option klu`). The start-up deck at slow took 24.9 s against 39.9 s, with the same release point (67.2987%) and settling time (21.1416 us). An operating point from nothing took 13.7 s against 21.3 s, and VREF moved by 6 nV. Kept, as `[spice] options` of the configuration and in the crossing benches' own header.
+- **A design-value guess for each sample's first point.** Twelve nets at their design values (VREF 0.90 V, A and B 0.63 V, C 0.66 V, TA and TB 0.57 V, VBN 0.73 V, VCN 0.96 V, GP 1.21 V below the supply, VBP and VBPO 1.23 V below it, VCP 1.55 V below it) brought code 16 at 27 C up in 6.7 s against 23.9 s by gmin stepping from nothing, at ngspice's own tolerance, 5 nV from the point from nothing. Solved to the tight tolerance of the seeded points, the same guess fell back to gmin stepping and took 30 s, so the first point keeps ngspice's own tolerance as before. A first point that falls back or fails the current checks is solved from nothing. Kept.
+
+Under KLU the model bench's amplifier deck, which closes the OTA around an ideal servo, failed every operating point (gmin and source stepping both failed). It selects Sparse 1.3 itself and then gives the same model error as before (0.0164 mV at tt). The noise bench already selects Sparse 1.3, because ngspice has no noise analysis under KLU.
