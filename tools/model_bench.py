@@ -363,8 +363,8 @@ def run_model(env, parameters, points, name="model"):
 # the model's branch current, and one tap switch carrying the output current. Which stack feeds
 # which node is the model's. Amplifier: maycurv_ota with maycurv_bias and maycurv_startup,
 # inputs at the model's tap voltage, servoed so that its output sits on the bank's GP; the
-# start-up cell's A pin is held at VA. The two run apart, because one deck with both servos
-# does not converge.
+# start-up cell's A pin is held at VA, and a copy of the bank's sense copy feeds its DET pin. The
+# two run apart, because one deck with both servos does not converge.
 BIAS_PROBE = "m.xbias.xm3.msky130_fd_pr__pfet_01v8"
 STACKS = ("a", "b", "c", "out")
 BANK_NAMES = ("id_a", "id_b", "id_c", "id_out", "v_switch", "gp", "ibias_bank")
@@ -395,12 +395,16 @@ def bank_sizes(path=BANK_NETLIST):
         except (KeyError, ValueError):
             fail(f"no W, L and nf on {name} in {path}")
 
-    strips = [fields for fields in lines if re.match(r"XRA\[\d+\]$", fields[0])]
-    models = {fields[4] for fields in strips}
-    lengths = {fields[5] for fields in strips}
-    if not strips or models != {f"sky130_fd_pr__{gen_out.UNIT_MODEL}"} or lengths != {f"L={gen_out.UNIT_L}"}:
-        fail(f"the strips of stack A in {path} are not the core's unit")
-    return {"mirror": device("XMA"), "cascode": device("XMCA"), "strips": len(strips)}
+    def strips(prefix):
+        found = [fields for fields in lines if re.match(prefix + r"\[\d+\]$", fields[0])]
+        models = {fields[4] for fields in found}
+        lengths = {fields[5] for fields in found}
+        if not found or models != {f"sky130_fd_pr__{gen_out.UNIT_MODEL}"} or lengths != {f"L={gen_out.UNIT_L}"}:
+            fail(f"the strips {prefix} in {path} are not the core's unit")
+        return len(found)
+
+    return {"mirror": device("XMA"), "cascode": device("XMCA"), "strips": strips("XRA"),
+            "sense": device("XMSENSE"), "sense_strips": strips("XRSENSE")}
 
 
 def mos(name, drain, gate, source, body, kind, width, length, fingers):
@@ -445,6 +449,15 @@ def bank_deck(env, operating):
         control("bank", vectors, steps)]), vectors
 
 
+def sense_copy(sizes):
+    """The start-up's sense copy as the bank's schematic has it, on the OTA's output, drain on DET."""
+    count = sizes["sense_strips"]
+    nets = ["vdd"] + [f"sense_strip{unit}" for unit in range(1, count)] + ["sense_source"]
+    devices = [f"xsense_strip{unit + 1} {nets[unit + 1]} {nets[unit]} 0 sky130_fd_pr__{gen_out.UNIT_MODEL} "
+               f"L={gen_out.UNIT_L} mult=1" for unit in range(count)]
+    return devices + [mos("sense", "det", "gpo", "sense_source", "vdd", "pfet", *sizes["sense"])]
+
+
 def amplifier_deck(env, operating, bank_points):
     vdd = float(env["SIGNOFF_VDD"])
     vectors = ["v(ota_vos)", "i(vhold_start)", "v(coreok)", f"@{BIAS_PROBE}[id]"]
@@ -457,7 +470,8 @@ def amplifier_deck(env, operating, bank_points):
         f"vdd vdd 0 {vdd}", "vpdi pdi 0 0", "epdb pdb 0 vdd 0 1", "",
         "xbias vdd 0 vbp vbn vcp vcn pdi pdb vbpo maycurv_bias",
         "xota vdd 0 tb ta gpo vbpo vbn vcp vcn pdi pdb coreok maycurv_ota",
-        "xstart vdd 0 gpo vbp vbn pdi pdb start_a vbpo coreok maycurv_startup",
+        "xstart vdd 0 gpo vbp vbn pdi pdb start_a vbpo coreok det maycurv_startup",
+        *sense_copy(bank_sizes()),
         "vtap tb 0 0.55", "vgp gp 0 0.58", "eservo ta tb gpo gp 1", "eoffset ota_vos 0 ta tb 1",
         "vhold_start start_a 0 0.6",
         bias_guess(vdd), f".nodeset v(gpo)={vdd - 1.22:.4f} v(coreok)={vdd:.4f}", "",

@@ -37,6 +37,7 @@ GROUPS = (
     ("maycurv_ladder", r"^XR(FIX|STEP)", "ladder"),
     ("maycurv_ladder", r"", "out_other"),
     ("maycurv_bank", r"^X\w*CLAMP", "out_other"),
+    ("maycurv_bank", r"^X[MR]SENSE", "startup"),
     ("maycurv_bank", r"^X\w*?OUT", "bank_out"),
     ("maycurv_bank", r"^X\w*?C[12]", "bank_c"),
     ("maycurv_bank", r"^X\w*?[MR]C?A(_|\d|\[|$)", "bank_a"),

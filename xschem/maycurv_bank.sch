@@ -14,6 +14,7 @@ C {iopin.sym} -400 -370 0 0 {name=p6 lab=A}
 C {iopin.sym} -400 -340 0 0 {name=p7 lab=B}
 C {iopin.sym} -400 -310 0 0 {name=p8 lab=C}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=VREF}
+C {iopin.sym} -400 -250 0 0 {name=p10 lab=SENSE}
 C {sky130_fd_pr/res_high_po_2p85.sym} 0 -360 0 0 {name=RA[9:0] L=18.2 model=res_high_po_2p85 spiceprefix=X mult=1}
 N 0 -390 0 -420 {lab=VDD,ra[8:0]}
 C {lab_pin.sym} 0 -420 0 0 {name=l1 lab=VDD,ra[8:0]}
@@ -206,3 +207,29 @@ undegenerated stacks, because more area costs phase
 margin at fast} 1240 -200 0 0 0.2 0.2 {}
 T {16/1 cascodes keep the output
 stack in saturation at 1.62 V} 1240 20 0 0 0.2 0.2 {}
+T {START-UP SENSE COPY} 2200 -560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2200 -360 0 0 {name=RSENSE[49:0] L=18.2 model=res_high_po_2p85 spiceprefix=X mult=1}
+N 2200 -390 2200 -420 {lab=VDD,rsense[48:0]}
+C {lab_pin.sym} 2200 -420 0 0 {name=l64 lab=VDD,rsense[48:0]}
+N 2200 -330 2200 -300 {lab=rsense[48:0],src_sense}
+C {lab_pin.sym} 2200 -300 0 0 {name=l65 lab=rsense[48:0],src_sense}
+N 2180 -360 2150 -360 {lab=VSS}
+C {lab_pin.sym} 2150 -360 0 0 {name=l66 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2180 -160 0 0 {name=MSENSE L=12.2 W=31.2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 2200 -130 2200 -100 {lab=SENSE}
+C {lab_pin.sym} 2200 -100 0 0 {name=l67 lab=SENSE}
+N 2160 -160 2130 -160 {lab=GP}
+C {lab_pin.sym} 2130 -160 0 0 {name=l68 lab=GP}
+N 2200 -190 2200 -220 {lab=src_sense}
+C {lab_pin.sym} 2200 -220 0 0 {name=l69 lab=src_sense}
+N 2200 -160 2230 -160 {lab=VDD}
+C {lab_pin.sym} 2230 -160 0 0 {name=l70 lab=VDD}
+T {Four bank fingers, 1/5 of a stack (0.75 uA at 3.75 uA),
+over 50 core units, five times a stack's ten, so the copy
+keeps a stack's ratio along GP through start-up. Its drain
+is the start-up detector's node DET, which is charged by the
+copy's surplus over M13, so it has no cascode and a short
+drain route: wiring there delays the release} 2240 -200 0 0 0.2 0.2 {}

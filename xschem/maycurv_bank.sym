@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 180 60 180 {}
-L 4 -60 -20 -60 180 {}
-L 4 60 -20 60 180 {}
+L 4 -60 200 60 200 {}
+L 4 -60 -20 -60 200 {}
+L 4 60 -20 60 200 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=VDD dir=inout}
 T {VDD} -55 -5 0 0 0.15 0.15 {}
 B 5 -62.5 17.5 -57.5 22.5 {name=VSS dir=inout}
@@ -29,5 +29,7 @@ B 5 -62.5 137.5 -57.5 142.5 {name=C dir=inout}
 T {C} -55 135 0 0 0.15 0.15 {}
 B 5 -62.5 157.5 -57.5 162.5 {name=VREF dir=inout}
 T {VREF} -55 155 0 0 0.15 0.15 {}
+B 5 -62.5 177.5 -57.5 182.5 {name=SENSE dir=inout}
+T {SENSE} -55 175 0 0 0.15 0.15 {}
 T {@symname} -50 -40 0 0 0.2 0.2 {}
 T {@name} 65 -40 0 0 0.2 0.2 {}

@@ -207,15 +207,6 @@ C {lab_pin.sym} 1480 680 0 0 {name=l1089 lab=RAILBAD}
 C {lab_pin.sym} 1520 680 0 0 {name=l1090 lab=VSS}
 T {rail pull-down switch} 1540 670 0 0 0.2 0.2 {}
 T {CORE PATH} 600 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -420 0 0 {name=M12 L=12.2 W=28.9 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 -390 0 0 {name=l1091 lab=DET}
-C {lab_pin.sym} 620 -450 0 0 {name=l1092 lab=CORESRC}
-C {lab_pin.sym} 580 -420 0 0 {name=l1093 lab=GP}
-C {lab_pin.sym} 620 -420 0 0 {name=l1094 lab=VDD}
-T {1/5.4 of a bank stack, 0.65 uA. Strong enough that the release stays under 95% at ss, 1.98 V, 100 C with the faster OTA, and weak enough that it stays over 50% at ff, 1.62 V, 0 C} 640 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -220 0 0 {name=M13 L=20 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -224,7 +215,7 @@ C {lab_pin.sym} 620 -250 0 0 {name=l1095 lab=DET}
 C {lab_pin.sym} 620 -190 0 0 {name=l1096 lab=VSS}
 C {lab_pin.sym} 580 -220 0 0 {name=l1097 lab=VBN}
 C {lab_pin.sym} 620 -220 0 0 {name=l1098 lab=VSS}
-T {trips at about 45% of the copy, the release lands near 75% of the working current} 640 -230 0 0 0.2 0.2 {}
+T {reference sink against the bank's sense copy on DET (four bank fingers, 1/5 of a stack). Trips at about 45% of the copy} 640 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -420 0 0 {name=M18 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -298,6 +289,7 @@ C {iopin.sym} -300 -440 0 0 {name=p7 lab=PDB}
 C {iopin.sym} -300 -420 0 0 {name=p8 lab=A}
 C {iopin.sym} -300 -400 0 0 {name=p9 lab=VBPO}
 C {iopin.sym} -300 -380 0 0 {name=p10 lab=COREOK}
+C {iopin.sym} -300 -360 0 0 {name=p11 lab=DET}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -260 0 0 {name=M36 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -316,23 +308,6 @@ C {lab_pin.sym} 2220 -110 0 0 {name=l1145 lab=VSS}
 C {lab_pin.sym} 2180 -140 0 0 {name=l1146 lab=VBN}
 C {lab_pin.sym} 2220 -140 0 0 {name=l1147 lab=VSS}
 T {four units. The OTA's second-stage sink alone slews the 53 pF of GP too slowly when the bias current is low.} 2240 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 -900 0 0 {name=R1 L=29.28 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 600 -930 0 0 {name=l1150 lab=VDD}
-C {lab_pin.sym} 600 -870 0 0 {name=l1151 lab=CORESRC1}
-C {lab_pin.sym} 580 -900 0 0 {name=l1152 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 680 -900 0 0 {name=R2 L=29.28 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 680 -930 0 0 {name=l1153 lab=CORESRC1}
-C {lab_pin.sym} 680 -870 0 0 {name=l1154 lab=CORESRC2}
-C {lab_pin.sym} 660 -900 0 0 {name=l1155 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 760 -900 0 0 {name=R3 L=29.28 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 760 -930 0 0 {name=l1156 lab=CORESRC2}
-C {lab_pin.sym} 760 -870 0 0 {name=l1157 lab=CORESRC3}
-C {lab_pin.sym} 740 -900 0 0 {name=l1158 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 840 -900 0 0 {name=R4 L=29.28 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 840 -930 0 0 {name=l1159 lab=CORESRC3}
-C {lab_pin.sym} 840 -870 0 0 {name=l1160 lab=CORESRC}
-C {lab_pin.sym} 820 -900 0 0 {name=l1161 lab=VSS}
-T {Source resistor of the sense copy, 5.4 times a bank stack's 10 core units (about 120 kOhm), so the copy follows the degenerated branch during start-up. Narrow strips save area: the copy's TC is not in VREF, and its threshold only has to land inside the release window.} 600 -1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -260 0 0 {name=M38 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

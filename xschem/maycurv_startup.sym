@@ -31,9 +31,9 @@ T {PDI} -55 94 0 0 0.15 0.15 {}
 L 4 -80 120 -60 120 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=PDB dir=inout}
 T {PDB} -55 114 0 0 0.15 0.15 {}
-L 4 -60 140 -60 200 {}
-L 4 60 140 60 200 {}
-L 4 -60 200 60 200 {}
+L 4 -60 140 -60 220 {}
+L 4 60 140 60 220 {}
+L 4 -60 220 60 220 {}
 L 4 -80 140 -60 140 {}
 B 5 -82.5 137.5 -77.5 142.5 {name=A dir=inout}
 T {A} -55 134 0 0 0.15 0.15 {}
@@ -43,5 +43,8 @@ T {VBPO} -55 154 0 0 0.15 0.15 {}
 L 4 -80 180 -60 180 {}
 B 5 -82.5 177.5 -77.5 182.5 {name=COREOK dir=inout}
 T {COREOK} -55 174 0 0 0.15 0.15 {}
-T {@symname} -40 205 0 0 0.2 0.2 {}
+L 4 -80 200 -60 200 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=DET dir=inout}
+T {DET} -55 194 0 0 0.15 0.15 {}
+T {@symname} -40 225 0 0 0.2 0.2 {}
 T {@name} -40 -40 0 0 0.2 0.2 {}

@@ -13,7 +13,7 @@ epdb pdb_src 0 vdd pdi 1
 rpdb pdb_src pdb 1k
 
 xbias vdd_bias 0 vbp vbn vcp vcn pdi pdb vbpo maycurv_bias
-xstart vdd_start 0 gp vbp vbn pdi pdb a vbpo coreok maycurv_startup
+xstart vdd_start 0 gp vbp vbn pdi pdb a vbpo coreok det maycurv_startup
 
 * BANK STAND-IN ON GP
 xbank gp gp vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=8 nf=8 ad=2.32 as=2.32 pd=20 ps=20

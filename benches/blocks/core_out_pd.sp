@@ -10,7 +10,8 @@ XCORE COREA COREB COREC TA TB 0 maycurv_core
 VIA A COREA 0
 VIB B COREB 0
 VIC C COREC 0
-XBANK VDD 0 GP VCP PDB A B C VREF maycurv_bank
+* The start-up's sense copy has its drain on VDD and carries no current.
+XBANK VDD 0 GP VCP PDB A B C VREF VDD maycurv_bank
 XLADDER VDD 0 VREF PD PDI PDB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SEL25 SEL26 SEL27 SEL28 SEL29 SEL30 SEL31 maycurv_ladder
 CLOAD VREF 0 10p
 

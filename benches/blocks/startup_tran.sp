@@ -12,7 +12,7 @@ vpdi pdi 0 0
 epdb pdb 0 vdd 0 1
 
 xbias vdd_bias 0 vbp vbn vcp vcn pdi pdb vbpo maycurv_bias
-xstart vdd_start 0 gp_start vbp vbn pdi pdb a vbpo coreok maycurv_startup
+xstart vdd_start 0 gp_start vbp vbn pdi pdb a vbpo coreok det maycurv_startup
 
 * Opened by alter to show that the stand-in core holds its zero state without the core path.
 rgp_join gp_start gp 1
@@ -85,7 +85,7 @@ dclamp_lo 0 gp dclamp
 
 .control
 set num_threads=1
-save vref gp a b ta tb vbn i(vprobe_copy) i(vprobe_ref) i(vbias) i(vstart) @m.xstart.xm16.msky130_fd_pr__nfet_01v8[id] xstart.det xstart.biasok
+save vref gp a b ta tb vbn i(vprobe_copy) i(vprobe_ref) i(vbias) i(vstart) @m.xstart.xm16.msky130_fd_pr__nfet_01v8[id] det xstart.biasok
 let run = 0
 foreach mode enabled disabled
   if run > 0
