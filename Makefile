@@ -86,7 +86,7 @@ $(BUILD)/layout/maycurv_ladder.gds: xschem/maycurv_ladder.sch
 # UNIT COUNTS, LAYOUT AGAINST SCHEMATIC
 # LVS merges series units and allows 1% on the merged length, so one unit of a long string can
 # go missing unseen. The count of every string must agree exactly, in the core, the bank and the ladder.
-BANK_NAMED := VDD,VSS,src_a,src_b,src_c1,src_c2,src_out
+BANK_NAMED := VDD,VSS,src_a,src_b,src_c1,src_c2,src_out,src_sense
 
 counts: netlist layout
 	signoff extract signoff/maycurv_core.toml

@@ -6,11 +6,14 @@ set strips 10                                 ;# degeneration units a stack
 set finger_w 7.8
 set finger_l 12.2
 set unit_length 18.2
+set sense_rows {1 3}                          ;# finger rows that hold the start-up's sense copy
+set sense_row_fingers 2                       ;# sense fingers in each of those rows
+set sense_strips 50                           ;# degeneration units of the sense copy
 
 # FLOORPLAN
 set finger_rows 5
 set finger_pitch 13.6
-set row_pitch 20.5
+set row_pitch 22.5      ;# twelve tracks under the rows with sense fingers
 set device_pitch 5.0     ;# cascodes and clamps
 
 # KIT GENCELL GEOMETRY
@@ -34,6 +37,7 @@ set ports {VDD VSS GP VCP PDB A B C VREF}
 set lanes $ports
 foreach stack $stacks {lappend lanes src_[string tolower $stack]}
 foreach stack $stacks {lappend lanes mid_[string tolower $stack]}
+lappend lanes src_sense
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
@@ -44,12 +48,23 @@ proc place {x y cell name args} {
 }
 
 # Half a row interleaved by count, then the same half mirrored, so every stack in the row keeps
-# its centroid at the row's centre. Rows start the interleave at a different stack.
-proc mirrored_row {per_stack shift} {
+# its centroid at the row's centre. Rows start the interleave at a different stack. Sense fingers
+# go at the inner end of the half, so the pair sits at the row's centre with a short drain route.
+proc mirrored_row {per_stack shift {sense 0}} {
     global stacks
     set order [concat [lrange $stacks $shift end] [lrange $stacks 0 [expr {$shift - 1}]]]
     set counts {}
     foreach stack $order {lappend counts $stack [expr {$per_stack / 2}]}
+    set half [concat [interleave $counts] [lrepeat [expr {$sense / 2}] SENSE]]
+    return [concat $half [lreverse $half]]
+}
+
+# The strip row mirrored the same way, the sense strips interleaved with the stacks' strips
+proc mirrored_strips {per_stack sense} {
+    global stacks
+    set counts {}
+    foreach stack $stacks {lappend counts $stack [expr {$per_stack / 2}]}
+    lappend counts SENSE [expr {$sense / 2}]
     set half [interleave $counts]
     return [concat $half [lreverse $half]]
 }
@@ -62,9 +77,12 @@ load maycurv_bank
 set row_fingers [expr {[llength $stacks] * $fingers / $finger_rows}]
 set finger_order {}
 for {set row 0} {$row < $finger_rows} {incr row} {
-    lappend finger_order [mirrored_row [expr {$row_fingers / [llength $stacks]}] [expr {$row % [llength $stacks]}]]
+    set sense [expr {$row in $sense_rows ? $sense_row_fingers : 0}]
+    lappend finger_order [mirrored_row [expr {$row_fingers / [llength $stacks]}] [expr {$row % [llength $stacks]}] $sense]
 }
-set strip_order [mirrored_row $strips 0]
+set strip_order [mirrored_strips $strips $sense_strips]
+set strip_counts [dict create SENSE $sense_strips]
+foreach stack $stacks {dict set strip_counts $stack $strips}
 
 # TRACK REQUESTS
 # A request is a via from a device column onto a metal2 track in the channel below its row,
@@ -136,8 +154,10 @@ foreach name $bottom_devices {
 
 # FINGER ROWS
 # Every finger is its own gencell. Source and drain columns drop to the channel below the row, and
-# the gate strip takes a via onto the GP track along the top of the row. A dummy at each end has
-# gate, source and drain tied to the well ring.
+# the gate strip takes a via onto the GP track along the top of the row. Rows without sense
+# fingers take two dummies at each end, so every row has the same length. Dummies have gate, source
+# and drain tied to their neighbour dummy or to the well ring.
+set row_length [tcl::mathfunc::max {*}[lmap order $finger_order {llength $order}]]
 set finger_x1 [expr {$ring_x1 + 2.0}]
 set first_row_y [expr {$device_y + $cascode_gate_y + 0.6 + 2.0 + 0.5 + 10 * $track_pitch}]
 set finger_boxes {}
@@ -145,7 +165,8 @@ set finger_units {}
 set finger_count [dict create]
 for {set row 0} {$row < $finger_rows} {incr row} {
     set y [expr {$first_row_y + $row * $row_pitch}]
-    set labels [concat dummy [lindex $finger_order $row] dummy]
+    set ends [lrepeat [expr {($row_length - [llength [lindex $finger_order $row]]) / 2 + 1}] dummy]
+    set labels [concat $ends [lindex $finger_order $row] $ends]
     set boxes {}
     for {set position 0} {$position < [llength $labels]} {incr position} {
         set x [expr {$finger_x1 + $position * $finger_pitch}]
@@ -159,13 +180,22 @@ for {set row 0} {$row < $finger_rows} {incr row} {
             rect metal1 [expr {$x2 - 1.0}] [expr {$y1 + 7.8}] [expr {$x2 - 0.21}] [expr {$y1 + 8.545}]
             if {$position == 0} {
                 rect metal1 [expr {$ring_x1 + 0.5}] [expr {$y1 + 2.0}] [expr {$x1 + 0.44}] [expr {$y1 + 3.0}]
+            } elseif {[lindex $labels $position-1] eq "dummy"} {
+                set left [lindex $boxes end-1 2]
+                rect metal1 [expr {$left - 0.44}] [expr {$y1 + 2.0}] [expr {$x1 + 0.44}] [expr {$y1 + 3.0}]
             }
             continue
         }
         set source src_[lower $label]
-        set drain mid_[lower $label]
+        if {$label eq "SENSE"} {
+            set drain SENSE
+            set drain_key [list riser SENSE]
+        } else {
+            set drain mid_[lower $label]
+            set drain_key [list net $drain]
+        }
         request row$row [list net $source] [expr {$x1 + $column_inset}]
-        request row$row [list net $drain] [expr {$x2 - $column_inset}]
+        request row$row $drain_key [expr {$x2 - $column_inset}]
         set gate_x [expr {($x1 + $x2) / 2}]
         via via1 $gate_x [expr {$y1 + $finger_gate_y}] 0.25
         set index [expr {[dict exists $finger_count $label] ? [dict get $finger_count $label] : 0}]
@@ -268,16 +298,17 @@ set heads {}
 set strip_units {}
 dict for {label positions} $chains {
     set suffix [lower $label]
+    set count [dict get $strip_counts $label]
     set nets [list VDD]
-    for {set node [expr {$strips - 2}]} {$node >= 0} {incr node -1} {lappend nets r$suffix\[$node\]}
+    for {set node [expr {$count - 2}]} {$node >= 0} {incr node -1} {lappend nets r$suffix\[$node\]}
     lappend nets src_$suffix
     set side upper
-    for {set unit 0} {$unit < $strips} {incr unit} {
+    for {set unit 0} {$unit < $count} {incr unit} {
         set position [lindex $positions $unit]
         set other [expr {$side eq "upper" ? "lower" : "upper"}]
         lappend heads [list $position $side [lindex $nets $unit]]
         lappend heads [list $position $other [lindex $nets [expr {$unit + 1}]]]
-        lappend strip_units [list R$label [expr {$strips - 1 - $unit}] [lindex $nets $unit] \
+        lappend strip_units [list R$label [expr {$count - 1 - $unit}] [lindex $nets $unit] \
             [lindex $nets [expr {$unit + 1}]] $position]
         set side $other
     }
@@ -360,7 +391,10 @@ via via2 [dict get $lane_x VSS] $strip_row_y 0.3
 span VSS $strip_row_y
 
 # CHANNELS
-# Named nets run on metal2 to their lanes at the left.
+# Named nets run on metal2 to their lanes at the left. The sense drains of a row are joined on a
+# short track of their own and rise on metal3 at the array's centre, because every femtofarad on
+# the detector node delays the start-up's release.
+set riser_ys {}
 set channels [dict create bottom [expr {$device_y - 1.5}]]
 for {set row 0} {$row < $finger_rows} {incr row} {
     dict set channels row$row [expr {[lindex $finger_boxes $row 0 1] - 1.0}]
@@ -368,6 +402,7 @@ for {set row 0} {$row < $finger_rows} {incr row} {
 dict for {channel top_track} $channels {
     set keys [channel_tracks $channel]
     set column_low [expr {$channel eq "bottom" ? $device_y + $column_bottom : [lindex $finger_boxes [string range $channel 3 end] 0 1] + $column_bottom}]
+    set first [dict create]
     set last [dict create]
     foreach item [dict get $requests $channel] {
         lassign $item key x
@@ -381,10 +416,19 @@ dict for {channel top_track} $channels {
         rect metal1 [expr {$x - 0.115}] [expr {$track_y - 0.25}] [expr {$x + 0.115}] $stub_top
         via via1 $x $track_y 0.25
         if {![dict exists $last $key] || [dict get $last $key] < $x} {dict set last $key $x}
+        if {![dict exists $first $key] || [dict get $first $key] > $x} {dict set first $key $x}
     }
     dict for {key x} $last {
         lassign $key kind net
         set track_y [expr {$top_track - [lsearch -exact $keys $key] * $track_pitch}]
+        if {$kind eq "riser"} {
+            set start [dict get $first $key]
+            rect metal2 $start [expr {$track_y - 0.25}] $x [expr {$track_y + 0.25}]
+            set riser_x [expr {($start + $x) / 2}]
+            via via2 $riser_x $track_y 0.3
+            lappend riser_ys $track_y
+            continue
+        }
         set lane [dict get $lane_x $net]
         rect metal2 $lane [expr {$track_y - 0.25}] $x [expr {$track_y + 0.25}]
         via via2 $lane $track_y 0.3
@@ -410,13 +454,22 @@ foreach lane $lanes {
         incr index
     }
 }
+# The sense riser stops at its highest row and is labelled there, for the level above to reach
+# on metal4. Running it to the top edge with the lanes would add about 20 fF to the detector node.
+set riser_top [expr {[tcl::mathfunc::max {*}$riser_ys] + 0.3}]
+rect metal3 [expr {$riser_x - 0.3}] [expr {[tcl::mathfunc::min {*}$riser_ys] - 0.3}] [expr {$riser_x + 0.3}] $riser_top
+box [format %.3fum [expr {$riser_x - 0.3}]] [format %.3fum [expr {$riser_top - 0.6}]] \
+    [format %.3fum [expr {$riser_x + 0.3}]] [format %.3fum $riser_top]
+label SENSE center metal3
+port make $index
 
 # OUTPUT
 select top cell
 puts "maycurv_bank: [lmap value [box values] {format %.2f [magic::i2u $value]}] um"
-set codes {A a B b C1 c C2 k OUT o dummy d}
+set codes {A a B b C1 c C2 k OUT o SENSE s dummy d}
 for {set row [expr {$finger_rows - 1}]} {$row >= 0} {incr row -1} {
-    puts "finger row $row: d[join [lmap label [lindex $finger_order $row] {dict get $codes $label}] {}]d"
+    set ends [string repeat d [expr {($row_length - [llength [lindex $finger_order $row]]) / 2 + 1}]]
+    puts "finger row $row: $ends[join [lmap label [lindex $finger_order $row] {dict get $codes $label}] {}]$ends"
 }
 puts "strip row: [join [lmap label $strip_labels {dict get $codes $label}] {}]"
 puts "strip tracks: $upper_tracks upper, $lower_tracks lower"
