@@ -229,7 +229,9 @@ N 2200 -160 2230 -160 {lab=VDD}
 C {lab_pin.sym} 2230 -160 0 0 {name=l70 lab=VDD}
 T {Four bank fingers, 1/5 of a stack (0.75 uA at 3.75 uA),
 over 50 core units, five times a stack's ten, so the copy
-keeps a stack's ratio along GP through start-up. Its drain
-is the start-up detector's node DET, which is charged by the
-copy's surplus over M13, so it has no cascode and a short
-drain route: wiring there delays the release} 2240 -200 0 0 0.2 0.2 {}
+keeps a stack's ratio along GP through start-up. With M13
+unchanged the release lands within 3 points of the former
+1/5.4 copy at every corner and crossing. The drain is the
+start-up detector's node DET, which the copy's surplus over
+M13 charges, so wiring on it delays the release. It has no
+cascode and a short drain route for that reason} 2240 -200 0 0 0.2 0.2 {}

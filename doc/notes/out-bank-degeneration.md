@@ -51,6 +51,8 @@ A copy of 1/8, as before, released later than the former one. The degenerated ba
 
 With the final OTA (note on OTA drift and noise) the loop approaches faster after release, and `make crossings` found the release at ss, 1.98 V, 100 C, resistors low at 98.1% with the 1/6.4 copy, outside the 50 to 95% window (at ff, 1.62 V, 0 C, resistors high it was 61.4%). The copy is now 1/5.4 of a bank stack (28.9/12.2 over four 0.35 x 29.28 strips, about 120 kOhm), which centres the two ends on the window. On copies of the whole run's start-up decks with the new copy (sign-off's ngspice start-up file): 86.5% at ss_hot, 55.3% at ff_cold, 65.7% at ss_res_low, 79.8% at ff_res_high, and 71.7%, 62.2% and 76.8% at tt, slow and fast, with start-up times 18.0 to 23.5 us; wake 24.3 us at slow and 23.7 us at ff_cold. The planted fault on the detector's reference (startup_reference_width) then releases at 45.2% at slow and is still caught there.
 
+The copy has since moved into the bank as four bank fingers over 50 core units (note on the sense copy in the bank).
+
 ## Attempts
 
 | Attempt | Design | Run | Figure |
