@@ -159,7 +159,8 @@ foreach name $bottom_devices {
 # and drain tied to their neighbour dummy or to the well ring.
 set row_length [tcl::mathfunc::max {*}[lmap order $finger_order {llength $order}]]
 set finger_x1 [expr {$ring_x1 + 2.0}]
-set first_row_y [expr {$device_y + $cascode_gate_y + 0.6 + 2.0 + 0.5 + 10 * $track_pitch}]
+set first_tracks [expr {0 in $sense_rows ? 12 : 10}]
+set first_row_y [expr {$device_y + $cascode_gate_y + 0.6 + 2.0 + 0.5 + $first_tracks * $track_pitch}]
 set finger_boxes {}
 set finger_units {}
 set finger_count [dict create]
@@ -455,7 +456,7 @@ foreach lane $lanes {
     }
 }
 # The sense riser stops at its highest row and is labelled there, for the level above to reach
-# on metal4. Running it to the top edge with the lanes would add about 20 fF to the detector node.
+# on metal4. Running it to the top edge with the lanes added 12 fF to the detector node.
 set riser_top [expr {[tcl::mathfunc::max {*}$riser_ys] + 0.3}]
 rect metal3 [expr {$riser_x - 0.3}] [expr {[tcl::mathfunc::min {*}$riser_ys] - 0.3}] [expr {$riser_x + 0.3}] $riser_top
 box [format %.3fum [expr {$riser_x - 0.3}]] [format %.3fum [expr {$riser_top - 0.6}]] \
