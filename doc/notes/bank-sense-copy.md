@@ -36,9 +36,11 @@ All figures are from the extracted core, bank, ladder and OTA and the schematics
 
 - `signoff sim signoff/maycurv.toml startup --corner tt,slow,fast --samples 0 -j 3 --out build/sense_startup`
 - `signoff sim signoff/maycurv.toml startup_cross startup_ff_cold --corner tt --samples 0 -j 2 --out build/sense_cross`
-- `signoff sim signoff/maycurv.toml func --corner tt --samples 0 --out build/sense_func`
+- `signoff sim signoff/maycurv.toml func --corner tt --samples 0 --out build/sense_func`, and the same at `--corner slow,fast -j 2 --out build/sense_func_corners`
+- `signoff sim signoff/maycurv.toml startup_1us startup_1ms func_ff_cold --corner tt --samples 0 -j 3 --out build/sense_more`
+- `signoff sim signoff/maycurv.toml startup --corner slow --samples 10 -j 3 --out build/sense_startup_seeds`
 
-The former figures are those of the same benches with the copy in the start-up cell (the last commit before the move, extracted leaves).
+The former figures come from the same commands on commit b16184e, the last one with the copy in the start-up cell (extracted leaves), with `--out build/base_*`.
 
 | Case | release_pct former | release_pct now | settle_us former | settle_us now |
 |---|---|---|---|---|
@@ -46,9 +48,21 @@ The former figures are those of the same benches with the copy in the start-up c
 | slow | 67.3 | 67.6 | 21.1 | 21.0 |
 | fast | 72.7 | 73.7 | 18.7 | 18.9 |
 | ss, 1.98 V, 100 C, resistors low (startup_cross) | 86.5 | 89.4 | 18.5 | 18.7 |
-| ff, 1.62 V, 0 C, resistors high (startup_ff_cold) | 55.1 | 53.5 | | 22.4 |
+| ff, 1.62 V, 0 C, resistors high (startup_ff_cold) | 55.1 | 53.5 | 22.4 | 22.4 |
 
-Every case is inside the 50 to 95% release window and the 30 us start-up limit. At tt the supply current is 36.2 uA (limit 40 uA) and wake takes 18.2 us.
+Every case is inside the 50 to 95% release window and the 30 us start-up limit. Over ten mismatch seeds at slow the start-up takes 20.8 to 22.2 us and releases at 60.2 to 70.3%.
+
+| Figure | Former | Now |
+|---|---|---|
+| supply current iq_ua, tt | 36.2 uA | 36.2 uA (limit 40 uA) |
+| wake_us, tt, slow, fast | 16.9, 22.4, 13.5 us | 18.2, 24.4, 15.4 us |
+| wake at ff, 1.62 V, 0 C, resistors high (func_ff_cold) | 23.7 us | 26.0 us |
+| start-up after a 1 us ramp, tt | 15.1 us, release 117.6% | 13.8 us, release 100.3% |
+| start-up after a 1 ms ramp, tt | | no injection above 0.5 uA, settled by the end of the ramp |
+
+Wake is 1.3 to 2.3 us slower at every corner, and at ff_cold 4 us are left to the 30 us limit. We have not traced the cause. Loop, supply rejection and trim at tt are unchanged (phase margin 75.0 degrees, 68.6 at 100 C; PSRR 66.5 dB at 1 kHz and 41.4 dB at 100 kHz; trimmed error 0.0012%), from `signoff sim signoff/maycurv.toml loop psrr --corner tt` and `trim --corner tt`.
+
+The gradient bench tilts the sense fingers and strips with the rest of the bank (216 lines of the bank). `signoff sim signoff/maycurv.toml gradient --corner tt --samples 0 --out build/sense_gradient` gives a TC shift of 0.0003 ppm/C in x and 0.0083 ppm/C in y (limit 1 ppm/C).
 
 At the schematic level (`--schematic`, no wiring) the new copy released at 61.2% at tt against 66.4% for the former one, which is the effect of the stronger copy alone.
 
