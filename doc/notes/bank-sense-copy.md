@@ -60,7 +60,18 @@ Every case is inside the 50 to 95% release window and the 30 us start-up limit. 
 | start-up after a 1 us ramp, tt | 15.1 us, release 117.6% | 13.8 us, release 100.3% |
 | start-up after a 1 ms ramp, tt | | no injection above 0.5 uA, settled by the end of the ramp |
 
-Wake is 1.3 to 2.3 us slower at every corner, and at ff_cold 4 us are left to the 30 us limit. We have not traced the cause. Loop, supply rejection and trim at tt are unchanged (phase margin 75.0 degrees, 68.6 at 100 C; PSRR 66.5 dB at 1 kHz and 41.4 dB at 100 kHz; trimmed error 0.0012%), from `signoff sim signoff/maycurv.toml loop psrr --corner tt` and `trim --corner tt`.
+Wake is 1.3 to 2.3 us slower at every corner, and at ff_cold 4 us are left to the 30 us limit. In power-down M18 holds DET at VDD, and on wake M13 must discharge it while the bias kick is still up. With the larger capacitance on DET the discharge is slower, the injection starts later and weaker, and the bias falls back before the core has started. Copies of the two tt func decks, with DET, VBN and the injection saved and run by hand with `ngspice -b` (no sign-off start-up file, so the wake times read 14.9 and 17.1 us), show it:
+
+| At tt, after the release of power-down at 30 us | Former | Now |
+|---|---|---|
+| injection above 0.5 uA from | 30.68 us | 30.81 us |
+| injection peak | 2.73 uA | 2.23 uA |
+| DET at 31 us | 0.0 V | 0.37 V |
+| VBN at 32 us, 33 us | 0.51 V, 0.65 V | 0.39 V, 0.42 V |
+| mean injection, 31 to 34 us | 0.94 uA | 0.15 uA |
+| branch current at 25% of its final value | 35.9 us | 38.0 us |
+
+Holding DET low in power-down instead of high would remove the discharge. That is a change of the start-up cell and its power-down current, which was not tried here. Loop, supply rejection and trim at tt are unchanged (phase margin 75.0 degrees, 68.6 at 100 C; PSRR 66.5 dB at 1 kHz and 41.4 dB at 100 kHz; trimmed error 0.0012%), from `signoff sim signoff/maycurv.toml loop psrr --corner tt` and `trim --corner tt`.
 
 The gradient bench tilts the sense fingers and strips with the rest of the bank (216 lines of the bank). `signoff sim signoff/maycurv.toml gradient --corner tt --samples 0 --out build/sense_gradient` gives a TC shift of 0.0003 ppm/C in x and 0.0083 ppm/C in y (limit 1 ppm/C).
 
