@@ -67,7 +67,7 @@ def levels(env, code):
     return [vdd if (code >> bit) & 1 else 0.0 for bit in range(5)]
 
 
-def deck(env, code, analysis, saves, nodeset=""):
+def deck(env, code, analysis, saves, nodeset="", solver=""):
     vdd = float(env["SIGNOFF_VDD"])
     pins = []
     for bit, level in enumerate(levels(env, code)):
@@ -87,6 +87,7 @@ rpd pd_source pd 1k
 cload vref 0 10p
 xdut vdd 0 vref pd trim4 trim3 trim2 trim1 trim0 maycurv
 {nodeset}
+{solver}
 .control
 set num_threads=1
 save v(vref) {probes} {saves}
@@ -109,6 +110,9 @@ def run(env, name, text):
 GUESS_NETS = re.compile(r"^(?!.*(trim|\.sel|_source|#|@|\[|^probe_))([^.]+|xdut\.[^.]+|xdut\.xinner\.[^.]+|"
                         r"xdut\.xinner\.x(bias|ota|start)\.[^.]+|xdut\.xinner\.xbank\.mid_[^.]+)$")
 TIGHT = "option reltol=1e-6 vntol=1e-10 abstol=1e-15"
+# Points from a guess at the tight tolerance converge from it under Sparse 1.3. Under the
+# configuration's KLU they fell back to gmin stepping twice as often, and up to 0.45 uV away.
+SEEDED_SOLVER = ".options sparse"
 
 
 def read_points(path, count):
@@ -140,10 +144,11 @@ def solve(env, name, code, steps, nodeset="", saves="", tail=(), tight=None):
     if tight is None:
         tight = bool(nodeset)
     lines = ["set appendwrite"] + ([TIGHT] if tight else [])
+    solver = SEEDED_SOLVER if tight else ""
     currents = [f"let probe_{name} = {expression}" for name, (_, expression) in probe_terms(env).items()]
     for step in steps:
         lines += [*step, "op", *currents, f"wrdata {table} v(vref) {' '.join('probe_' + name for name in PROBES)}"]
-    run(env, name, deck(env, code, "\n".join([*lines, *tail]), saves, nodeset))
+    run(env, name, deck(env, code, "\n".join([*lines, *tail]), saves, nodeset, solver))
     with open(os.path.join(env["SIGNOFF_DIR"], name + ".log")) as handle:
         fell_back = TRANSIENT_OP in handle.read()
     return read_points(path, len(steps)), fell_back

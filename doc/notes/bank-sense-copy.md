@@ -92,4 +92,4 @@ Attempts 1, 2 and 4 were run with the commands above at `-j 1` on their own layo
 
 ## Open item
 
-The planted fault `startup_reference_width` (M13 at W = 0.5) is no longer caught by the row startup_release. With the copy in the bank the fault releases at 59.6, 54.3 and 60.2% at tt, slow and fast, all inside the window, against 47.7% at slow with the former copy on the same extracted leaves. The release now moves less with the reference, because more of it is the delay of charging DET. The patch was rewritten only for its new context. A fault that the row sees, or a detector whose release follows its threshold more closely, is still to be chosen.
+The planted fault `startup_reference_width` (M13 at W = 0.5) is no longer caught by the row startup_release. With the copy in the bank the fault releases at 59.6, 54.3 and 60.2% at tt, slow and fast, all inside the window, against 47.7% at slow with the former copy on the same extracted leaves. The release now moves less with the reference, because more of it is the delay of charging DET. The patch was rewritten only for its new context, and the fault stays in the configuration as a listed miss in `signoff/pending`. A detector whose release follows its threshold more closely would catch it again; none was tried.
