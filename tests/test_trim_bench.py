@@ -52,7 +52,7 @@ def test_read_points_stops_on_a_short_or_bad_table(tmp_path):
 def test_a_point_that_fell_back_to_a_transient_is_solved_again(monkeypatch):
     calls = []
 
-    def solve(env, name, code, steps, nodeset="", saves="", tail=(), tight=None):
+    def solve(env, name, code, steps, nodeset="", saves="", tail=(), tight=None, dumps=None):
         calls.append((name, bool(nodeset)))
         fell_back = name == "tc" or name == "tc_step1"
         return [{"vref_v": 0.9}] * len(steps), fell_back
@@ -67,3 +67,25 @@ def test_a_point_that_never_converges_stops_the_bench(monkeypatch):
     monkeypatch.setattr(trim_bench, "solve", lambda *args, **kwargs: ([{"vref_v": 0.9}], True))
     with pytest.raises(SystemExit):
         trim_bench.session({}, "tc", 16, [["a"]], nodeset=".nodeset v(x)=1")
+
+
+def test_the_sweep_seeds_each_outer_point_with_its_neighbour(monkeypatch):
+    calls = []
+
+    def session(env, name, code, steps, nodeset="", saves="", tail=(), tight=None, dumps=None):
+        temperatures = [int(step[0].split("=")[1]) for step in steps]
+        calls.append((name, temperatures, nodeset, dict(dumps or {})))
+        return [{"vref_v": 0.9 + t * 1e-6, "ibranch_ua": 3.7, "ibias_ua": 0.9, "istart_ua": 0.0}
+                for t in temperatures]
+
+    monkeypatch.setattr(trim_bench, "session", session)
+    monkeypatch.setattr(trim_bench, "seed", lambda env, dump: f"seed from {dump}")
+    env = {"SIGNOFF_VDD": "1.8"}
+    voltages, healthy = trim_bench.sweep(env, "tc", 16, "seed from 27 C")
+    assert healthy
+    assert voltages == [pytest.approx(0.9 + t * 1e-6) for t in trim_bench.TEMPERATURES]
+    assert calls[0][1] == [20, 30, 40, 50, 60, 70, 80] and calls[0][2] == "seed from 27 C"
+    assert calls[0][3] == {0: "tc_nets_20c.txt", 6: "tc_nets_80c.txt"}
+    outer = {temperatures[0]: nodeset for _, temperatures, nodeset, _ in calls[1:]}
+    assert outer == {10: "seed from tc_nets_20c.txt", 0: "seed from tc_nets_10c.txt",
+                     90: "seed from tc_nets_80c.txt", 100: "seed from tc_nets_90c.txt"}

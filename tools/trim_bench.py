@@ -110,8 +110,8 @@ def run(env, name, text):
 GUESS_NETS = re.compile(r"^(?!.*(trim|\.sel|_source|#|@|\[|^probe_))([^.]+|xdut\.[^.]+|xdut\.xinner\.[^.]+|"
                         r"xdut\.xinner\.x(bias|ota|start)\.[^.]+|xdut\.xinner\.xbank\.mid_[^.]+)$")
 TIGHT = "option reltol=1e-6 vntol=1e-10 abstol=1e-15"
-# Points from a guess at the tight tolerance converge from it under Sparse 1.3. Under the
-# configuration's KLU they fell back to gmin stepping twice as often, and up to 0.45 uV away.
+# Points from a guess converge from it under Sparse 1.3. Under the configuration's KLU they fell
+# back to gmin stepping twice as often, and up to 0.45 uV away at the tight tolerance.
 SEEDED_SOLVER = ".options sparse"
 
 
@@ -132,10 +132,11 @@ def read_points(path, count):
             for row in rows]
 
 
-def solve(env, name, code, steps, nodeset="", saves="", tail=(), tight=None):
+def solve(env, name, code, steps, nodeset="", saves="", tail=(), tight=None, dumps=None):
     """Operating points in one ngspice run, and whether any of them fell back to a transient.
 
-    Points from a guess are solved to the tight tolerance unless tight is False.
+    Points from a guess are solved to the tight tolerance unless tight is False. dumps maps a
+    step's index to a file that gets every saved net after that step's point.
     """
     table = name + ".txt"
     path = os.path.join(env["SIGNOFF_DIR"], table)
@@ -144,10 +145,12 @@ def solve(env, name, code, steps, nodeset="", saves="", tail=(), tight=None):
     if tight is None:
         tight = bool(nodeset)
     lines = ["set appendwrite"] + ([TIGHT] if tight else [])
-    solver = SEEDED_SOLVER if tight else ""
+    solver = SEEDED_SOLVER if nodeset else ""
     currents = [f"let probe_{name} = {expression}" for name, (_, expression) in probe_terms(env).items()]
-    for step in steps:
+    for index, step in enumerate(steps):
         lines += [*step, "op", *currents, f"wrdata {table} v(vref) {' '.join('probe_' + name for name in PROBES)}"]
+        if dumps and index in dumps:
+            lines.append(f"print all > {dumps[index]}")
     run(env, name, deck(env, code, "\n".join([*lines, *tail]), saves, nodeset, solver))
     with open(os.path.join(env["SIGNOFF_DIR"], name + ".log")) as handle:
         fell_back = TRANSIENT_OP in handle.read()
@@ -160,16 +163,18 @@ def solve(env, name, code, steps, nodeset="", saves="", tail=(), tight=None):
 TRANSIENT_OP = "Transient op started"
 
 
-def session(env, name, code, steps, nodeset="", saves="", tail=(), tight=None):
+def session(env, name, code, steps, nodeset="", saves="", tail=(), tight=None, dumps=None):
     """Operating points in one ngspice run, one for each step's control lines, in order."""
-    points, fell_back = solve(env, name, code, steps, nodeset, saves, tail, tight)
+    points, fell_back = solve(env, name, code, steps, nodeset, saves, tail, tight, dumps)
     if not fell_back:
         return points
     points = []
     for index, step in enumerate(steps):
-        point, fell_back = solve(env, f"{name}_step{index}", code, [step], nodeset, saves, tail, tight)
+        dump = {0: dumps[index]} if dumps and index in dumps else None
+        point, fell_back = solve(env, f"{name}_step{index}", code, [step], nodeset, saves, tail, tight, dump)
         if fell_back and nodeset:
-            point, fell_back = solve(env, f"{name}_step{index}_fresh", code, [step], "", saves, tail)
+            point, fell_back = solve(env, f"{name}_step{index}_fresh", code, [step], "", saves, tail,
+                                     dumps=dump)
         if fell_back:
             sys.exit(f"trim_bench: no operating point at step {index} of {name}; see its logs")
         points += point
@@ -202,24 +207,29 @@ def start_point(env):
     back to gmin stepping. A point that fell back or sits in a wrong state is solved from nothing.
     """
     name = "op_code16"
-    dump = os.path.join(env["SIGNOFF_DIR"], name + "_nets.txt")
     steps, tail = [["option temp=27"]], [f"print all > {name}_nets.txt"]
     point = session(env, name, measure.TRIM_MID, steps, design_guess(env), saves="all", tail=tail,
                     tight=False)[0]
     if measure.operating_faults(point):
         point = session(env, name + "_fresh", measure.TRIM_MID, steps, saves="all", tail=tail)[0]
+    return point, seed(env, name + "_nets.txt")
+
+
+def seed(env, dump):
+    """.nodeset lines for the guess nets of a point that print all wrote."""
+    path = os.path.join(env["SIGNOFF_DIR"], dump)
     guesses = []
     try:
-        with open(dump) as handle:
+        with open(path) as handle:
             for line in handle:
                 net, _, value = line.partition(" = ")
                 if GUESS_NETS.match(net.strip()):
                     guesses.append(f".nodeset v({net.strip()})={float(value):.10g}")
     except (OSError, ValueError) as error:
-        sys.exit(f"trim_bench: cannot read {dump}: {error}")
+        sys.exit(f"trim_bench: cannot read {path}: {error}")
     if len(guesses) < 20:
-        sys.exit(f"trim_bench: only {len(guesses)} nets of {dump} can seed the other points")
-    return point, "\n".join(guesses)
+        sys.exit(f"trim_bench: only {len(guesses)} nets of {path} can seed the other points")
+    return "\n".join(guesses)
 
 
 def operating_points(env, codes, nodeset):
@@ -260,10 +270,31 @@ def trim(env):
 TEMPERATURES = list(range(0, 101, 10))
 
 
+# A guess from 27 C brings 20 to 80 C straight up, but 0, 10 and 100 C fell back to gmin stepping
+# from it, which took as long as the other eight points together. The middle of the sweep is
+# therefore solved from that guess, and each point beyond it from its solved neighbour.
+MIDDLE = (20, 80)
+
+
 def sweep(env, name, code, nodeset):
     """VREF at one code at 0 to 100 C; True if every point is healthy."""
-    steps = [[f"option temp={temperature}", *code_steps(env, code)] for temperature in TEMPERATURES]
-    points = session(env, name, code, steps, nodeset)
+    def step(temperature):
+        return [f"option temp={temperature}", *code_steps(env, code)]
+
+    middle = [t for t in TEMPERATURES if MIDDLE[0] <= t <= MIDDLE[1]]
+    dumps = {middle.index(t): f"{name}_nets_{t}c.txt" for t in MIDDLE}
+    found = dict(zip(middle, session(env, name, code, [step(t) for t in middle], nodeset, saves="all",
+                                     dumps=dumps)))
+    for edge, outer in ((MIDDLE[0], [t for t in reversed(TEMPERATURES) if t < MIDDLE[0]]),
+                        (MIDDLE[1], [t for t in TEMPERATURES if t > MIDDLE[1]])):
+        neighbour = edge
+        for temperature in outer:
+            dump = f"{name}_nets_{temperature}c.txt"
+            found[temperature] = session(env, f"{name}_{temperature}c", code, [step(temperature)],
+                                         seed(env, f"{name}_nets_{neighbour}c.txt"), saves="all",
+                                         dumps={0: dump})[0]
+            neighbour = temperature
+    points = [found[t] for t in TEMPERATURES]
     healthy = all([check_currents(point, f"code {code}, {temperature} C")
                    for temperature, point in zip(TEMPERATURES, points)])
     return [point["vref_v"] for point in points], healthy

@@ -15,7 +15,8 @@ The [datasheet](doc/datasheet.md) gives the electrical characteristics over corn
                     drawn)              detector, boosts)      |
                       ^    |  GP                |         maycurv_bank
                  TA,TB|    +----------------)------------> cascoded PMOS stacks,
-                      |                     v  A           degenerated (drawn)
+                      |                     v  A ^ DET     degenerated, and the
+                      |                          +-------- start-up's sense copy (drawn)
                   maycurv_core <--- A, B, C (branch currents)  |
                   Q1 12 units, Q2 288 units,                   +---> VREF
                   Q3 12 units with R3, R4                maycurv_ladder
@@ -30,7 +31,7 @@ Four blocks are drawn by short Magic scripts in `layout/`, each placing the kit'
 | Block | Layout | Size | Contents | Row of its own |
 |---|---|---|---|---|
 | maycurv_core | `layout/maycurv_core.tcl` | 311.0 x 596.7 um | pnp array of 312 units in a ring of 88 dummies, resistor rows mirrored above and below it, every string centred on the array | VBE1 - VBE2 at 27 C |
-| maycurv_bank | `layout/maycurv_bank.tcl` | 334.8 x 169.7 um | 100 fingers of the five stacks in one common-centroid arrangement with dummies, the 50 degeneration strips interleaved in the same order, cascodes and clamps | worst stack ratio against A at 27 C |
+| maycurv_bank | `layout/maycurv_bank.tcl` | 368.7 x 179.7 um | 100 fingers of the five stacks and the 4 of the start-up's sense copy in one common-centroid arrangement with dummies, the 100 degeneration strips interleaved in the same order, cascodes and clamps | worst stack ratio against A at 27 C |
 | maycurv_ladder | `layout/maycurv_ladder.tcl` | 199.4 x 321.4 um | fixed part of R_OUT and the 31 steps in rows with dummies, tap switches beside their taps, PD inverters and pin defaults in their own wells | trim step either side of mid-code |
 | maycurv_ota | `layout/maycurv_ota.tcl` | 266.2 x 447.2 um | input pair as a cross-quad with dummies in its own well and ring, fold mirror and its strips interleaved, Miller capacitor in nine parts, filter strips | open-loop gain |
 
