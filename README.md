@@ -49,51 +49,52 @@ The extraction holds capacitance only, and the kit draws its mismatch per instan
 
 ## Results
 
-Every figure below is on transistors: every analog block as its schematic, the decoder as its routed netlist of sky130_fd_sc_hd cells, and the core as its extracted layout (capacitance only) wherever the run lists it. The drawn bank, ladder and OTA are extracted in their own configurations only. The runs are named in the last column.
+Every figure below is on transistors: the core, the bank, the ladder and the OTA as their extracted layouts (capacitance only), the bias generator and the start-up cell as their schematics, and the decoder as its routed netlist of sky130_fd_sc_hd cells. The runs are named in the last column.
 
 | Row | Limit | Worst figure | Status | Run |
 |---|---|---|---|---|
-| TC after trim, box method, 0 to 100 C, every corner | at most 25 ppm/C | 2.42 ppm/C (slow); tt 1.34, fast 1.77 | met | G, extracted core |
-| TC after trim, typical (stretch) | at most 10 ppm/C | 1.34 ppm/C | met | G, extracted core |
-| TC after trim at the four crossings | at most 25 ppm/C | 2.10 ppm/C (ff, 1.98 V, 100 C, resistors high); 0.97 to 2.10 | met | C, extracted core |
-| TC after trim, 10 mismatch seeds at each of tt, slow and fast | at most 25 ppm/C | 14.7 ppm/C (fast, seed 1); the 30 samples 1.1 to 14.7, median 3.6 | met | G, extracted core |
-| TC shift under a gradient along x and along y: 0.1% per 100 um of sheet resistance and pnp IS in the core, 0.1 mV per 100 um of threshold and 0.1% per 100 um of sheet resistance in the bank, ladder and OTA (project rows) | at most 1 ppm/C | 0.0006 ppm/C along x, 0.008 ppm/C along y | met | G, drawn placement |
-| TC at codes 0 and 31, slow and fast | at most 25 ppm/C | 3.31 ppm/C (code 31, slow) | met | G, extracted core |
-| VREF at code 16 against 0.900 V, typical | within 0.15% | +0.0012% | met | G, extracted core |
-| Untrimmed spread, 40 seeds, slow, 1.62 V, 27 C | mean and 3 sigma within 3.85% | mean +0.10%, 3 sigma 1.14%, so at most 1.24% | met | G, extracted core |
-| Trimmed error, every seed and corner, 27 C | at most 0.15% | 0.148% (fast), 0.145% over the 40 seeds | met | G, extracted core |
-| Trim step and range, every code and corner | 0.27% to 0.31%, beyond -4.5% and +4.5% | 0.2975% to 0.2985%, -4.64% and +4.56% | met | G, extracted core |
-| Start-up, 40 seeds, slow, 0 C, 10 us ramp | at most 30 us | 22.7 us (20.7 to 22.7) | met | G, extracted core |
-| Start-up, every corner and crossing | at most 30 us | 23.5 us (ff, 1.98 V, 100 C, resistors high); 21.7 us on the corners | met | G and C, extracted core |
-| Release point of the core start-up path, every corner and crossing | 50% to 95% | 54.7% (ff, 1.62 V, 0 C, resistors high) to 86.7% (ss, 1.98 V, 100 C, resistors low); 61.9% to 75.6% on the corners | met | G and C, extracted core |
-| Start-up after a 1 us and a 1 ms ramp, from the end of the ramp | at most 20 us | 17.1 us (1 us ramp, tt) | met | G, extracted core |
-| Start-up on release of power-down, every corner and crossing | at most 30 us | 24.4 us (slow); 23.9 us at ff, 1.62 V, 0 C, resistors high | met | G and C, extracted core |
-| Supply current, tt, 1.8 V | at most 40 uA | 36.2 uA | met | G, extracted core |
-| Supply current at the other corners and crossings (no limit there) | none | 43.3 uA at fast; 51.0 uA at ss, 1.98 V, 100 C, resistors low, the largest; 27.9 to 51.0 uA over the crossings | recorded | G and C, extracted core |
-| Power-down current, fast, 1.98 V, 100 C | at most 1 uA | 0.25 uA | met | G, extracted core |
-| Power-down current with every pin open through 1 GOhm, fast | at most 1 uA | 0.26 uA | met | G, extracted core |
-| Code of open TRIM pins with PD low | 16 | 16 at every corner and crossing | met | G and C, extracted core |
-| PSRR at 1 kHz, 1.62 V, every corner | at least 50 dB | 61.5 dB (fast); 56.8 dB at the crossing ss, 1.98 V, 100 C, resistors and capacitors low | met | G and C, extracted core |
-| PSRR at 100 kHz, 1.62 V (stretch) | at least 35 dB | 40.0 dB (tt); 38.6 dB at the crossing ss, 1.62 V, 0 C, resistors and capacitors low | met | G and C, extracted core |
-| Phase margin of the OTA loop, every corner, 0 C and 100 C, and the two ss crossings | at least 50 degrees | 65.2 degrees (fast, 100 C) on the corners, 55.0 degrees (ss, 1.98 V, 100 C, resistors low) | met | G, extracted core |
-| Output noise, 10 Hz to 1 MHz, code 16, every corner (project row) | at most 200 uV rms | 289 uV (fast); tt 262, slow 247 | missed after three recorded attempts, pending | G, extracted core |
-| Verilog-A model against the transistors, VREF over 0 to 100 C at the trimmed code, every corner | at most 0.5 mV | 0.0188 mV (slow); tt 0.0154, fast 0.0144 | met | G, model against the extracted core |
-| Trim decoder self-checking bench, every code in both orders with PD on and off, RTL and gate netlist | no failed check | 0 of 767 checks failed on each view | met | G |
-| Trim decoder reset test in Icarus behind the pin defaults, RTL and gate netlist | no unknown output | 0 | met | G |
-| Trim decoder through the OpenROAD flow, 5% derate | no route violation, no negative slack at slow and fast | 0 violations; worst slack 1.045 ns (slow, hold) and 0.352 ns (fast, hold) | met | G, routed netlist |
-| Planted faults of the whole circuit: open curvature stack, start-up reference width, reversed decoder ladder, R0 of the core drawn in one row | each caught | model 68.8 mV, release point 44.9%, 766 failed checks, TC shift in y 4.98 ppm/C | met | G |
-| Drawn core: DRC, LVS, VBE1 - VBE2 at 27 C, one Q2 unit on Q1 (planted) | no error, match, 74.9 to 89.4 mV, caught | clean, match, 79.2 to 84.5 mV, caught by LVS | met | G (maycurv_core configuration), extracted core |
-| Drawn bank: DRC, LVS, worst stack ratio against A (OUT/A, B/A, C/2A) at 27 C, one OUT finger wired as B (planted) | no error, match, at most 0.5%, caught | clean, match, 0.0050% (slow), caught by LVS | met | G (maycurv_bank configuration), extracted bank |
-| Drawn ladder: DRC, LVS, trim step either side of code 16 at 27 C with 3.75 uA into VREF, step 16 shorted (planted) | no error, match, 0.27% to 0.31%, caught | clean, match, 0.2976% to 0.2986%, caught by LVS | met | G (maycurv_ladder configuration), extracted ladder |
-| Drawn OTA: DRC, LVS, open-loop gain with ideal bias and the inputs at the tap voltage, two pair gates swapped (planted) | no error, match, at least 110 dB, caught | clean, match, 125.2 dB (slow), caught by LVS | met | G (maycurv_ota configuration), extracted OTA |
+| TC after trim, box method, 0 to 100 C, every corner | at most 25 ppm/C | 2.42 ppm/C (slow); tt 1.34, fast 1.77 | met | H |
+| TC after trim, typical (stretch) | at most 10 ppm/C | 1.34 ppm/C | met | H |
+| TC after trim at the four crossings | at most 25 ppm/C | 2.11 ppm/C (ff, 1.98 V, 100 C, resistors high); 0.97 to 2.11 | met | K |
+| TC after trim, 10 mismatch seeds at each of tt, slow and fast | at most 25 ppm/C | 12.8 ppm/C (slow, seed 6); the 30 samples 1.2 to 12.8, median 4.4 | met | H |
+| TC shift under a gradient along x and along y: 0.1% per 100 um of sheet resistance and pnp IS in the core, 0.1 mV per 100 um of threshold and 0.1% per 100 um of sheet resistance in the bank, ladder and OTA (project rows) | at most 1 ppm/C | 0.0004 ppm/C along x, 0.0082 ppm/C along y | met | H, drawn placement |
+| TC at codes 0 and 31, slow and fast | at most 25 ppm/C | 3.31 ppm/C (code 31, slow) | met | H |
+| VREF at code 16 against 0.900 V, typical | within 0.15% | -0.0012% | met | H |
+| Untrimmed spread, 40 seeds, slow, 1.62 V, 27 C | mean and 3 sigma within 3.85% | mean +0.11%, 3 sigma 1.22%, so at most 1.32% | met | H |
+| Trimmed error, every seed and corner, 27 C | at most 0.15% | 0.147% (seed 1, slow), 0.145% at fast | met | H |
+| Trim step and range, every code and corner | 0.27% to 0.31%, beyond -4.5% and +4.5% | 0.2975% to 0.2985%, -4.64% and +4.56% | met | H |
+| Start-up, 40 seeds, slow, 0 C, 10 us ramp | at most 30 us | 22.4 us (20.3 to 22.4) | met | H |
+| Start-up, every corner and crossing | at most 30 us | 24.7 us (ff, 1.98 V, 100 C, resistors high); 21.0 us on the corners | met | H and K |
+| Release point of the core start-up path, every corner and crossing | 50% to 95% | 53.7% (ff, 1.62 V, 0 C, resistors high) to 89.4% (ss, 1.98 V, 100 C, resistors low); 67.6% to 75.9% on the corners | met | H and K |
+| Start-up after a 1 us and a 1 ms ramp, from the end of the ramp | at most 20 us | 14.1 us (1 us ramp, fast) | met | H |
+| Start-up on release of power-down, every corner and crossing | at most 30 us | 26.0 us (ff, 1.62 V, 0 C, resistors high); 24.4 us at slow | met | H and K |
+| Supply current, tt, 1.8 V | at most 40 uA | 36.2 uA | met | H |
+| Supply current at the other corners and crossings (no limit there) | none | 43.3 uA at fast; 50.9 uA at ss, 1.98 V, 100 C, resistors low, the largest; 27.9 to 50.9 uA over the crossings | recorded | H and K |
+| Power-down current, fast, 1.98 V, 100 C | at most 1 uA | 0.25 uA | met | H |
+| Power-down current with every pin open through 1 GOhm, fast | at most 1 uA | 0.26 uA | met | H |
+| Code of open TRIM pins with PD low | 16 | 16 at every corner and crossing | met | H and K |
+| PSRR at 1 kHz, 1.62 V, every corner | at least 50 dB | 61.9 dB (fast); 56.6 dB at the crossing ss, 1.98 V, 100 C, resistors and capacitors low | met | H and K |
+| PSRR at 100 kHz, 1.62 V (stretch) | at least 35 dB | 39.7 dB (fast); 31.6 dB at the crossing ss, 1.62 V, 0 C, resistors and capacitors low, and 33.4 dB at ss, 1.98 V, 100 C | met on the corners, under the stretch bar at two crossings | H and K |
+| Phase margin of the OTA loop, every corner, 0 C and 100 C, and the two ss crossings | at least 50 degrees | 64.0 degrees (fast, 100 C) on the corners, 52.9 degrees (ss, 1.98 V, 100 C, resistors low) | met | H |
+| Output noise, 10 Hz to 1 MHz, code 16, every corner (project row) | at most 200 uV rms | 292 uV (fast); tt 264, slow 248 | missed after three recorded attempts, pending | H |
+| Verilog-A model against the transistors, VREF over 0 to 100 C at the trimmed code, every corner | at most 0.5 mV | 0.0251 mV (fast); tt 0.0164, slow 0.0099 | met | H, model against the extracted blocks |
+| Trim decoder self-checking bench, every code in both orders with PD on and off, RTL and gate netlist | no failed check | 0 of 767 checks failed on each view | met | H |
+| Trim decoder reset test in Icarus behind the pin defaults, RTL and gate netlist | no unknown output | 0 | met | H |
+| Trim decoder through the OpenROAD flow, 5% derate | no route violation, no negative slack at slow and fast | 0 violations; worst slack 1.045 ns (slow, hold) and 0.352 ns (fast, hold) | met | H, routed netlist |
+| Planted faults of the whole circuit: open curvature stack in the drawn bank, reversed decoder ladder, R0 of the core drawn in one row | each caught | model 68.8 mV, 766 failed checks, TC shift in y 4.98 ppm/C | met | H |
+| Planted fault: start-up reference sink at half width | caught | release 59.6, 54.1 and 60.0% at tt, slow and fast, inside the window | not caught, a listed miss in `signoff/pending` | H |
+| Drawn core: DRC, LVS, VBE1 - VBE2 at 27 C, one Q2 unit on Q1 (planted) | no error, match, 74.9 to 89.4 mV, caught | clean, match, 79.2 to 84.5 mV, caught by LVS | met | H (maycurv_core configuration) |
+| Drawn bank: DRC, LVS, worst stack ratio against A (OUT/A, B/A, C/2A) at 27 C, one OUT finger wired as B (planted) | no error, match, at most 0.5%, caught | clean, match, 0.0050% (slow), caught by LVS | met | H (maycurv_bank configuration) |
+| Drawn ladder: DRC, LVS, trim step either side of code 16 at 27 C with 3.75 uA into VREF, step 16 shorted (planted) | no error, match, 0.27% to 0.31%, caught | clean, match, 0.2976% to 0.2986%, caught by LVS | met | H (maycurv_ladder configuration) |
+| Drawn OTA: DRC, LVS, open-loop gain with ideal bias and the inputs at the tap voltage, two pair gates swapped (planted) | no error, match, at least 110 dB, caught | clean, match, 125.2 dB (slow), caught by LVS | met | H (maycurv_ota configuration) |
 
 | Run | What was run |
 |---|---|
-| G | `.ci/run` on a clean clone of commit 1f1e0ca with an empty HOME and the locked limits beside it: exit 0 in 1455 s; SIGNOFF OPEN on maycurv (open: noise_rms only), SIGNOFF PASS on maycurv_core, maycurv_bank, maycurv_ladder and maycurv_ota, every planted fault caught |
-| C | `make crossings` (`signoff sim benches/crossings.toml loop psrr startup func pins tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0`) on the design of commit 41ffc27, the design of run G, in the crossings note |
-| D | `make split-slopes` (20 seeds at tt, code 16) on the design of commit 038acd7, before the bank and ladder became leaves of their own and the OTA's fold mirror went to two fingers, in the note on TC of mismatch samples |
+| H | `signoff run` of every configuration on commit 8cdb86e, one after the other, on 8 cores: SIGNOFF OPEN on maycurv (open: noise_rms and the planted fault startup_reference_width, both listed), SIGNOFF PASS on maycurv_core, maycurv_bank, maycurv_ladder and maycurv_ota |
+| K | `make crossings` (`signoff sim benches/crossings.toml loop psrr startup func pins tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0`) on commit 800a73e, the design of run H, in the crossings note |
+| D | `make split-slopes` (20 seeds at tt, code 16) on the design of commit 038acd7, before the bank and ladder became leaves of their own and were extracted into the rows, in the note on TC of mismatch samples |
 
-The whole `signoff run` of every configuration took 23.7 minutes on 8 cores in run G (maycurv: spec 1031 s, faults 250 s; maycurv_core 66 s, maycurv_bank 18 s, maycurv_ladder 23 s, maycurv_ota 34 s). It took about 35 minutes before the gradient bench's tilt sources were changed so that its tilted netlists converge from the seeded guess (note on the core's placement under a linear gradient). The main job, `bash scripts/setup.sh && make` on a clean clone with an empty HOME (commit 1f1e0ca), took 7.2 minutes and printed the typical figure of every row, with noise_rms as its one missed row. The trim, TC and code benches solve code 16 from nothing and seed every other point of the same sample from it, with a 10 C temperature grid; the note on the TC sweep run time shows that this changes no figure. Rows that are not met are listed with their reasons in `signoff/pending`. The design notes in `doc/notes/` record each failure and the attempts made on it, and `doc/design_review.rst` keeps the review findings with the run that covers each. The whole-circuit split of the TC slope over 20 seeds (run D) gives 6.5 ppm/C sigma against the 7.5 ppm/C budget: core pnp units 4.0, OTA 4.0, core resistors 2.9, mirror bank 2.0 ppm/C.
+In run H the maycurv configuration took 40 minutes (spec 1653 s, faults 768 s) while a crossing run shared the machine for its last 7 minutes, and the four block configurations about 2 minutes together. Commit 800a73e then seeds the ends of each TC sweep from their solved neighbours and every guessed operating point uses Sparse 1.3, which took the tc bench at tt from 157 s (the mean in run H) to about 110 s with no gmin stepping left (note on the run time with the drawn blocks). With the schematics of the bank, ladder and OTA the whole run took 23.7 minutes (CI run of commit 1f1e0ca); the extraction splits their multi-finger devices into about 770 instances, and every run of the whole circuit became about twice as slow. The tt benches of the main job took 7.4 minutes side by side on 8 cores on the tree of commit 315c88d. Rows that are not met are listed with their reasons in `signoff/pending`. The design notes in `doc/notes/` record each failure and the attempts made on it, and `doc/design_review.rst` keeps the review findings with the run that covers each. The whole-circuit split of the TC slope over 20 seeds (run D) gives 6.5 ppm/C sigma against the 7.5 ppm/C budget: core pnp units 4.0, OTA 4.0, core resistors 2.9, mirror bank 2.0 ppm/C.
 
 ## Pins
 

@@ -34,43 +34,44 @@ A temperature sweep covers 0 to 100 C at the corner's transistors, resistors and
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| VREF at code 16, untrimmed | tt, 27 C | | 0.9000 | | V | G |
-| Untrimmed spread, mean shift and 3 sigma | slow, 27 C, 40 seeds | | mean +0.10, 3 sigma 1.14 | 1.24 | % | G |
-| Trimmed VREF error against 0.900 V | 27 C, every corner | | | 0.148 | % | G |
-| Trimmed VREF error against 0.900 V | slow, 27 C, 40 seeds | | | 0.145 | % | G |
-| TC after trim, box method, 0 to 100 C | every corner, no mismatch | 1.34 | 1.34 | 2.42 | ppm/C | G |
-| TC after trim, box method, 0 to 100 C | 10 seeds at each corner | 1.1 | 3.6 (median) | 14.7 | ppm/C | G |
-| TC after trim, box method, 0 to 100 C | the four crossings, no mismatch | 0.97 | | 2.10 | ppm/C | C |
-| TC shift under a gradient of 0.1% per 100 um in sheet resistance and pnp IS (core) and 0.1 mV per 100 um of threshold (bank, ladder and OTA) | tt, along x and along y | | | 0.008 | ppm/C | G |
-| TC at codes 0 and 31, untrimmed | slow and fast | | | 3.31 | ppm/C | G |
-| Trim step between adjacent codes | 27 C, every code and corner | 0.2975 | 0.2980 | 0.2985 | % | G |
-| VREF at code 0 against code 16 | 27 C, every corner | | -4.65 | -4.64 | % | G |
-| VREF at code 31 against code 16 | 27 C, every corner | 4.56 | 4.56 | | % | G |
-| Supply current | tt | | 36.2 | | uA | G |
-| Supply current | every corner and crossing | 27.9 | | 51.0 | uA | G, C |
-| Power-down current | fast | | | 0.25 | uA | G |
-| Power-down current, every pin open | fast | | | 0.26 | uA | G |
-| VREF in power-down, every pin open | every corner and crossing | | | 0.0011 | mV | G, C |
-| PSRR at 1 kHz | 1.62 V, every corner | 61.5 | 64.5 | 64.5 | dB | G |
-| PSRR at 1 kHz | 1.62 V, the four crossings | 56.8 | | | dB | C |
-| PSRR at 100 kHz | 1.62 V, every corner and crossing | 38.6 | 40.0 | | dB | G, C |
-| Phase margin of the OTA loop | every corner, and each at 0 and 100 C | 65.2 | 76.6 | | deg | G |
-| Phase margin of the OTA loop | ss, R and C low, at 1.98 V and 100 C and at 1.62 V and 0 C | 55.0 | | | deg | G |
-| Loop crossover frequency | tt | | 180 | | kHz | P |
-| Output noise density | code 16, 10 pF, at 10 Hz, 1 kHz and 100 kHz | | 8606, 1221 and 398 | | nV/sqrt(Hz) | G |
-| Output noise, rms | code 16, 10 pF, 10 Hz to 1 MHz, every corner | 247 | 262 | 289 | uV | G |
-| Output noise, peak to peak (6.6 sigma) | code 16, 10 pF, 0.1 to 10 Hz, every corner | 346 | 377 | 377 | uV | G |
-| Start-up from a 10 us ramp, settled within 1% | slow, 40 seeds | 20.7 | 21.7 | 22.7 | us | G |
-| Start-up from a 10 us ramp, settled within 1% | every corner and crossing | | | 23.5 | us | G, C |
-| Start-up after a 1 us or 1 ms ramp, from the end of the ramp | every corner | | | 17.1 | us | G |
-| Release point of the core start-up path, against the working branch current | every corner and crossing | 54.7 | 71.6 (tt) | 86.7 | % | G, C |
-| Start-up on release of power-down | every corner and crossing | | | 24.4 | us | G, C |
-| Code of open TRIM pins, PD low | every corner and crossing | 16 | 16 | 16 | | G, C |
-| Verilog-A model against the transistors, VREF over 0 to 100 C at the trimmed code | every corner | 0.0144 | 0.0154 | 0.0188 | mV | G (model against the extracted core) |
+| VREF at code 16, untrimmed | tt, 27 C | | 0.9000 | | V | H |
+| Untrimmed spread, mean shift and 3 sigma | slow, 27 C, 40 seeds | | mean +0.11, 3 sigma 1.22 | 1.32 | % | H |
+| Trimmed VREF error against 0.900 V | 27 C, every corner | | | 0.145 | % | H |
+| Trimmed VREF error against 0.900 V | slow, 27 C, 40 seeds | | | 0.147 | % | H |
+| TC after trim, box method, 0 to 100 C | every corner, no mismatch | 1.34 | 1.34 | 2.42 | ppm/C | H |
+| TC after trim, box method, 0 to 100 C | 10 seeds at each corner | 1.2 | 4.4 (median) | 12.8 | ppm/C | H |
+| TC after trim, box method, 0 to 100 C | the four crossings, no mismatch | 0.97 | | 2.11 | ppm/C | K |
+| TC shift under a gradient of 0.1% per 100 um in sheet resistance and pnp IS (core) and 0.1 mV per 100 um of threshold (bank, ladder and OTA) | tt, along x and along y | | | 0.0082 | ppm/C | H |
+| TC at codes 0 and 31, untrimmed | slow and fast | | | 3.31 | ppm/C | H |
+| Trim step between adjacent codes | 27 C, every code and corner | 0.2975 | 0.2980 | 0.2985 | % | H |
+| VREF at code 0 against code 16 | 27 C, every corner | | -4.65 | -4.64 | % | H |
+| VREF at code 31 against code 16 | 27 C, every corner | 4.56 | 4.56 | | % | H |
+| Supply current | tt | | 36.2 | | uA | H |
+| Supply current | every corner and crossing | 27.9 | | 50.9 | uA | H, K |
+| Power-down current | fast | | | 0.25 | uA | H |
+| Power-down current, every pin open | fast | | | 0.26 | uA | H |
+| VREF in power-down, every pin open | every corner and crossing | | | 0.0019 | mV | H, K |
+| PSRR at 1 kHz | 1.62 V, every corner | 61.9 | 66.5 | 66.5 | dB | H |
+| PSRR at 1 kHz | 1.62 V, the four crossings | 56.6 | | | dB | K |
+| PSRR at 100 kHz | 1.62 V, every corner | 39.7 | 41.4 | | dB | H |
+| PSRR at 100 kHz | 1.62 V, the four crossings | 31.6 | | | dB | K |
+| Phase margin of the OTA loop | every corner, and each at 0 and 100 C | 64.0 | 75.0 | | deg | H |
+| Phase margin of the OTA loop | ss, R and C low, at 1.98 V and 100 C and at 1.62 V and 0 C | 52.9 | | | deg | H |
+| Loop crossover frequency | tt | | 172 | | kHz | H |
+| Output noise density | code 16, 10 pF, at 10 Hz, 1 kHz and 100 kHz | | 8605, 1220 and 397 | | nV/sqrt(Hz) | H |
+| Output noise, rms | code 16, 10 pF, 10 Hz to 1 MHz, every corner | 248 | 264 | 292 | uV | H |
+| Output noise, peak to peak (6.6 sigma) | code 16, 10 pF, 0.1 to 10 Hz, every corner | 346 | 377 | 377 | uV | H |
+| Start-up from a 10 us ramp, settled within 1% | slow, 40 seeds | 20.3 | 21.6 (median) | 22.4 | us | H |
+| Start-up from a 10 us ramp, settled within 1% | every corner and crossing | | | 24.7 | us | H, K |
+| Start-up after a 1 us or 1 ms ramp, from the end of the ramp | every corner | | | 14.1 | us | H |
+| Release point of the core start-up path, against the working branch current | every corner and crossing | 53.7 | 72.0 (tt) | 89.4 | % | H, K |
+| Start-up on release of power-down | every corner and crossing | | | 26.0 | us | H, K |
+| Code of open TRIM pins, PD low | every corner and crossing | 16 | 16 | 16 | | H, K |
+| Verilog-A model against the transistors, VREF over 0 to 100 C at the trimmed code | every corner | 0.0099 | 0.0164 | 0.0251 | mV | H (model against the extracted blocks) |
 | VREF change from 1.62 to 1.98 V at the trimmed code | every corner, 0, 27 and 100 C | 0.14 | 0.14 | 0.27 | mV | M (model) |
 | Largest distance of any code from the ladder law, 0 to 100 C | every corner | | 0.022 | 0.040 | LSB | M (model) |
-| Trim decoder, failed checks of the self-checking bench (767 checks), and unknown outputs of the reset test | RTL and gate netlist in Icarus | | 0 and 0 | | | G |
-| Trim decoder, route violations, and worst slack at slow and fast with a 5% derate | routed netlist, 10 ns virtual clock | | 0, 1.045 and 0.352 | | ns | G |
+| Trim decoder, failed checks of the self-checking bench (767 checks), and unknown outputs of the reset test | RTL and gate netlist in Icarus | | 0 and 0 | | | H |
+| Trim decoder, route violations, and worst slack at slow and fast with a 5% derate | routed netlist, 10 ns virtual clock | | 0, 1.045 and 0.352 | | ns | H |
 
 Output noise from 10 Hz to 1 MHz is the one figure that misses its project row of 200 uV rms. Its bandwidth is the pole of R_OUT with the 10 pF load, and the note on output noise records three attempts and why halving it needs about twice the current.
 

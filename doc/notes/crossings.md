@@ -138,4 +138,32 @@ The same command on the design of commit 41ffc27, in which the bank and the ladd
 | Open TRIM pins, code | 16 | 16 | 16 | 16 | 16 |
 | TC after trim | 0.97 ppm/C | 1.38 ppm/C | 1.07 ppm/C | 2.10 ppm/C | at most 25 |
 
-Every row is met at every crossing, within a few tenths of the run before, and the release point at ff_cold (54.7%) keeps 4.7 points from its bound. The supply current over 40 uA at the two ss crossings is recorded and gates nothing. The extracted bank, ladder and OTA were not run at the crossings (note on the extracted bank, ladder and OTA).
+Every row is met at every crossing, within a few tenths of the run before, and the release point at ff_cold (54.7%) keeps 4.7 points from its bound. The supply current over 40 uA at the two ss crossings is recorded and gates nothing. The extracted bank, ladder and OTA were not in that run.
+
+## Run with the extracted bank, ladder and OTA
+
+The same command on commit 800a73e, in which the core, the bank, the ladder and the OTA are their extracted layouts in every row, the start-up's sense copy is drawn in the bank and the start-up cell buffers the OTA's boost line (run K of the README; 7.3 minutes on 8 cores):
+
+| Figure | ss_hot | ff_cold | ss_res_low | ff_res_high | Row |
+|---|---|---|---|---|---|
+| Phase margin, at the crossing's temperature | 52.9 deg | 87.8 deg | 63.3 deg | 79.6 deg | at least 50 |
+| Phase margin, at the other end of 0 to 100 C | 60.9 deg | 80.6 deg | 55.0 deg | 87.3 deg | at least 50 |
+| Start-up, 10 us ramp | 18.7 us | 23.1 us | 15.7 us | 24.7 us | at most 30 |
+| Release point of the core start-up path | 89.4% | 53.7% | 72.1% | 78.5% | 50 to 95% |
+| Wake from power-down | 16.5 us | 26.0 us | 20.8 us | 21.8 us | at most 30 |
+| Supply current | 50.9 uA | 27.9 uA | 46.2 uA | 30.7 uA | at most 40 at tt only |
+| Power-down current | 0.059 uA | 0.033 uA | 0.026 uA | 0.248 uA | at most 1 |
+| PSRR at 1 kHz, 1.62 V | 56.6 dB | 65.5 dB | 57.9 dB | 62.8 dB | at least 50 |
+| PSRR at 100 kHz, 1.62 V | 33.4 dB | 37.7 dB | 31.6 dB | 36.8 dB | stretch, at least 35 |
+| Open pins, power-down current | 0.061 uA | 0.034 uA | 0.027 uA | 0.264 uA | at most 1 |
+| Open TRIM pins, code | 16 | 16 | 16 | 16 | 16 |
+| TC after trim | 0.97 ppm/C | 1.38 ppm/C | 1.07 ppm/C | 2.11 ppm/C | at most 25 |
+
+Every row is met at every crossing. Against the run with the schematics of the three blocks:
+
+- The phase margin at ss_hot fell from 55.0 to 52.9 degrees with the extracted OTA and bank.
+- The release point moved to 89.4% at ss_hot (86.7% before) and 53.7% at ff_cold (54.7%), 5.6 and 3.7 points from its bounds.
+- Wake at ff_cold rose from 23.9 to 26.0 us, because the detector node now carries the sense copy's drain wiring (note on the start-up sense copy in the bank).
+- PSRR at 100 kHz fell by 7 dB at the two ss crossings, to 33.4 and 31.6 dB, under the stretch bar of 35 dB, which gates nothing. On the three locked corners it stays at 39.7 dB or more.
+- TC, supply current and the power-down figures are within a few hundredths of the run before.
+
