@@ -186,11 +186,15 @@ def code_steps(env, code):
 
 
 # DESIGN-VALUE GUESS
-# The main nets of the working point as designed, in volts, the p-side ones below the supply.
+# The main nets of the working point as designed, in volts, the p-side ones below the supply, and
+# the start-up's logic in its released state. Without the logic nets most mismatch samples fell
+# back to gmin stepping from the guess.
 GUESS = {"vref": 0.90, "xdut.xinner.a": 0.63, "xdut.xinner.b": 0.63, "xdut.xinner.c": 0.66,
-         "xdut.xinner.ta": 0.57, "xdut.xinner.tb": 0.57, "xdut.xinner.vbn": 0.73, "xdut.xinner.vcn": 0.96}
+         "xdut.xinner.ta": 0.57, "xdut.xinner.tb": 0.57, "xdut.xinner.vbn": 0.73, "xdut.xinner.vcn": 0.96,
+         "xdut.xinner.xstart.boost": 0.0, "xdut.xinner.xstart.railbad": 0.0, "xdut.xinner.xstart.biasok": 0.0}
 GUESS_BELOW_SUPPLY = {"xdut.gp": 1.21, "xdut.xinner.vbp": 1.23, "xdut.xinner.vbpo": 1.23,
-                      "xdut.xinner.vcp": 1.55}
+                      "xdut.xinner.vcp": 1.55, "xdut.xinner.det": 0.0, "xdut.xinner.coreok": 0.0,
+                      "xdut.xinner.xstart.railok": 0.0}
 
 
 def design_guess(env):

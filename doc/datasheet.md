@@ -114,9 +114,9 @@ The ladder rises monotonically with the code, so the walk ends on the nearest co
 
 ## Power-down and start-up
 
-With PD high, or PD left open, the bias, OTA, start-up and output blocks are off and the decoder turns on every tap switch, so VREF is held at VSS through R_OUT. Only the weak pin defaults and leakage then draw current (at most 0.26 uA at fast, run G).
+With PD high, or PD left open, the bias, OTA, start-up and output blocks are off and the decoder turns on every tap switch, so VREF is held at VSS through R_OUT. Only the weak pin defaults and leakage then draw current (at most 0.26 uA at fast, run H).
 
-The start-up cell needs no external signal. During the supply ramp a capacitor from VDD kicks the bias loop, and a second one from the inverted PD signal does the same when power-down is released. The core path injects into the summing node while a scaled copy of the branch current (four bank fingers over 50 bank strips, 1/5 of a stack, drawn in the bank's common-centroid arrangement) is low, and lets go when the branch current has reached 54.7 to 86.7% of its working value over the corners and crossings (runs G and C). VREF then settles with the output pole of R_OUT and the 10 pF load. From a 10 us ramp at slow, VREF is within 1% of its final value 21.7 us after the ramp starts (runs G and P), and within 22.7 us for every one of the 40 seeds (run G). On release of power-down it settles within 24.4 us at every corner and crossing.
+The start-up cell needs no external signal. During the supply ramp a capacitor from VDD kicks the bias loop, and a second one from the inverted PD signal does the same when power-down is released. The core path injects into the summing node while a scaled copy of the branch current (four bank fingers over 50 bank strips, 1/5 of a stack, drawn in the bank's common-centroid arrangement) is low, and lets go when the branch current has reached 53.7 to 89.4% of its working value over the corners and crossings (runs H and K). VREF then settles with the output pole of R_OUT and the 10 pF load. From a 10 us ramp at slow, VREF is within 1% of its final value 21.0 us after the ramp starts (runs H and P), and within 22.4 us for every one of the 40 seeds (run H). On release of power-down it settles within 26.0 us at every corner and crossing (runs H and K).
 
 ## Behavioural model
 
@@ -140,7 +140,7 @@ The model computes VREF from the core's equations at the simulator's temperature
 
 ## Plots
 
-Each plot is remade by `make plots` from the run folders of run P. Every curve comes from transistors with the extracted core.
+Each plot is remade by `make plots` from the run folders of run P. Every curve comes from transistors with the extracted core, bank, ladder and OTA.
 
 ![VREF against temperature after trim at tt, slow and fast, nominal and 10 mismatch seeds](img/maycurv_vref_temperature.png)
 
@@ -186,9 +186,9 @@ Each plot is remade by `make plots` from the run folders of run P. Every curve c
 
 | Run | What was run | Netlist |
 |---|---|---|
-| G | `.ci/run` on a clean clone of commit 1f1e0ca with an empty HOME, the run of the results table of the README | schematics, extracted core, routed decoder; the model against them |
-| C | `make crossings` on the design of run G (commit 41ffc27), in the crossings note | schematics, extracted core, routed decoder |
+| H | `signoff run` of every configuration on commit 8cdb86e, the run of the results table of the README | extracted core, bank, ladder and OTA, schematics of the bias and start-up cells, routed decoder; the model against them |
+| K | `make crossings` on commit 800a73e, the design of run H, in the crossings note | as run H |
 | M | `make model-records` on the design of commit 038acd7, before the bank and ladder became leaves of their own and the OTA's fold mirror went to two fingers, in the note on the model records | model fitted at each corner to the leaves' schematics and the extracted core, routed decoder |
-| P | `make plots JOBS=8` on the design of run G (commit 1f1e0ca): `signoff sim signoff/maycurv.toml BENCH --corner C --samples N -j 8` for tc (tt, slow and fast, 10 seeds), codes (tt), psrr (tt, slow and fast), startup (slow), loop (tt) and noise (tt, slow and fast), then `tools/plots.py` | schematics, extracted core, routed decoder |
+| P | `make plots JOBS=8` on commit e8cd980, the design of run H: `signoff sim signoff/maycurv.toml BENCH --corner C --samples N -j 8` for tc (tt, slow and fast, 10 seeds), codes (tt), psrr (tt, slow and fast), startup (slow), loop (tt) and noise (tt, slow and fast), then `tools/plots.py` | as run H |
 
-Where runs G and P give the same figure, they agree to the digits shown.
+Where runs H and P give the same figure, they agree to the digits shown.

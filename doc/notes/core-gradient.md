@@ -45,4 +45,6 @@ The bench also tilts the drawn bank, ladder and OTA by the unit tables that thei
 
 The whole-circuit rows simulate the schematics of these three blocks (note on the extracted bank, ladder and OTA), so the bench tilts 62 lines of the bank (the five mirror devices, the cascodes, the clamps and the 50 strips), 134 of the ladder (103 fixed units and 31 steps) and 12 of the OTA (the pair, the fold mirror and its eight strips). On the extracted netlists of a tt run with all four blocks extracted it matched 162, 134 and 132 lines, one a finger or strip, but no TC was run on them.
 
-In the clean-clone CI run of commit 1f1e0ca (run G of the README) the shifts are 0.0006 ppm/C along x and 0.008 ppm/C along y, against 0.0002 ppm/C for the core alone. The planted R0 fault still gives 4.98 ppm/C along y.
+In the clean-clone CI run of commit 1f1e0ca the shifts are 0.0006 ppm/C along x and 0.008 ppm/C along y, against 0.0002 ppm/C for the core alone. The planted R0 fault still gives 4.98 ppm/C along y.
+
+With the core, the bank, the ladder and the OTA extracted into every row and the sense copy drawn in the bank, the whole sign-off run of commit 8cdb86e gives 0.0004 ppm/C along x and 0.0082 ppm/C along y, and the planted R0 fault 4.975 ppm/C along y. The tilt then goes onto the extracted devices and strips of each block.

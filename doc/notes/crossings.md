@@ -100,7 +100,7 @@ Every crossing trims to code 16 and meets the row, and the stretch bar of 10 ppm
 
 The release point at ss_hot, 98.1%, is outside the window. The OTA of the final design brings GP in faster after the core path lets go, so the branch is further along when the detector trips. The sense copy went to 1/5.4 of a bank stack (note on the degenerated bank), which centres the two ends of the window. Every other figure is met, and PSRR at 100 kHz now meets the stretch bar at every crossing: the degenerated bank passes less of the ripple on GP into the branch. The supply current at ss_hot and ss_res_low is over 40 uA, which the specification sets at tt and 1.8 V only; it is recorded and gates nothing.
 
-The same command on the design of commit 038acd7, with the copy at 1/5.4 (run C of the README):
+The same command on the design of commit 038acd7, with the copy at 1/5.4:
 
 | Figure | ss_hot | ff_cold | ss_res_low | ff_res_high | Row |
 |---|---|---|---|---|---|
@@ -121,7 +121,7 @@ Every row is met at every crossing. The supply current over 40 uA at the two ss 
 
 ## Run with the bank and the ladder as leaves of their own
 
-The same command on the design of commit 41ffc27, in which the bank and the ladder are leaves of their own, the OTA's fold mirror devices are drawn in two fingers each and the schematics of the drawn bank, ladder and OTA hold no estimated wire loads (run C of the README). As before, the core is its extracted layout and every other leaf its schematic:
+The same command on the design of commit 41ffc27, in which the bank and the ladder are leaves of their own, the OTA's fold mirror devices are drawn in two fingers each and the schematics of the drawn bank, ladder and OTA hold no estimated wire loads. As before, the core is its extracted layout and every other leaf its schematic:
 
 | Figure | ss_hot | ff_cold | ss_res_low | ff_res_high | Row |
 |---|---|---|---|---|---|

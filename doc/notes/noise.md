@@ -51,7 +51,7 @@ The clean-clone CI run of commit 038acd7, extracted core:
 | slow (ss, 1.62 V, 0 C) | 8635 nV/sqrt(Hz) | 1234 nV/sqrt(Hz) | 352 nV/sqrt(Hz) | 247 uV | 378 uV |
 | fast (ff, 1.98 V, 100 C) | 7912 nV/sqrt(Hz) | 1169 nV/sqrt(Hz) | 467 nV/sqrt(Hz) | 289 uV | 346 uV |
 
-The clean-clone CI run of commit 1f1e0ca (run G of the README), with the OTA's fold mirror in two fingers and no estimated wire loads in the drawn blocks' schematics, gives 262.0, 246.6 and 289.4 uV at tt, slow and fast, the same to 0.3 uV.
+The clean-clone CI run of commit 1f1e0ca, with the OTA's fold mirror in two fingers and no estimated wire loads in the drawn blocks' schematics, gives 262.0, 246.6 and 289.4 uV at tt, slow and fast, the same to 0.3 uV.
 
 The row `noise_rms` (200 uV at every corner) is missed at all three corners and stands in `signoff/pending`.
 
@@ -103,3 +103,5 @@ The beta multiplier's noise reached VREF mostly through the second-stage sink M1
 | 1 MOhm and 5 pF on the M13 gate | 85 uV | 412 uV |
 
 Caps on VBN or VBP sit inside the beta loop and slow its start. The gate of M13 now takes VBN through ten 0.35 x 700 um strips (about 7 MOhm) with an nfet MOS capacitor of 20/20 (about 3.4 pF) to VSS, a corner near 7 kHz; the bias share is 32 uV at tt. While the core detector is active, an nfet across the strips shorts the filter, so the slow time constant stays out of start-up, and in power-down the filter node is pulled to VSS. The first cut had 2 MOhm and 13 pF; that capacitor pulled VBN down when the short closed at wake (note on OTA drift and noise).
+
+With the core, the bank, the ladder and the OTA extracted into every row, the whole sign-off run of commit 8cdb86e gives 263.7, 248.1 and 291.7 uV at tt, slow and fast. The row stays pending with its three attempts.

@@ -47,4 +47,6 @@ Meeting 35 dB at 100 kHz needs about 25% more loop gain there without a lower ph
 
 ## Met with the degenerated bank
 
-With the bank degenerated (note on the degenerated bank) the ripple on GP reaches the branch through a lower transconductance, and the clean-clone CI run of commit 038acd7 gives 41.1 dB at tt, 41.2 dB at slow and 43.6 dB at fast, and `make crossings` on that design 37.7 to 46.9 dB at the four crossings. The clean-clone CI run of commit 1f1e0ca (run G of the README) gives 40.0, 40.1 and 42.0 dB, and the crossings of that design 38.6 to 45.1 dB. The stretch row is met everywhere, and it has left `signoff/pending`.
+With the bank degenerated (note on the degenerated bank) the ripple on GP reaches the branch through a lower transconductance, and the clean-clone CI run of commit 038acd7 gives 41.1 dB at tt, 41.2 dB at slow and 43.6 dB at fast, and `make crossings` on that design 37.7 to 46.9 dB at the four crossings. The clean-clone CI run of commit 1f1e0ca gives 40.0, 40.1 and 42.0 dB, and the crossings of that design 38.6 to 45.1 dB. The stretch row is met everywhere, and it has left `signoff/pending`.
+
+With the core, the bank, the ladder and the OTA extracted into every row, the whole sign-off run of commit 8cdb86e gives 41.4, 43.1 and 39.7 dB at tt, slow and fast, so the stretch row is still met on the locked corners. `make crossings` on commit 800a73e gives 33.4 dB at ss, 1.98 V, 100 C and 31.6 dB at ss, 1.62 V, 0 C, resistors and capacitors low, under the stretch bar, and 36.8 and 37.7 dB at the two ff crossings. The crossings are outside sign-off and the row gates nothing, so this is recorded in the crossings note and not worked on.
