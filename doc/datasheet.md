@@ -191,4 +191,4 @@ Each plot is remade by `make plots` from the run folders of run P. Every curve c
 | M | `make model-records` on the design of commit 038acd7, before the bank and ladder became leaves of their own and the OTA's fold mirror went to two fingers, in the note on the model records | model fitted at each corner to the leaves' schematics and the extracted core, routed decoder |
 | P | `make plots JOBS=8` on commit e8cd980, the design of run H: `signoff sim signoff/maycurv.toml BENCH --corner C --samples N -j 8` for tc (tt, slow and fast, 10 seeds), codes (tt), psrr (tt, slow and fast), startup (slow), loop (tt) and noise (tt, slow and fast), then `tools/plots.py` | as run H |
 
-Where runs H and P give the same figure, they agree to the digits shown.
+Where runs H and P give the same figure, they agree to the digits shown, except the TC figures. Run P solves the ends of each temperature sweep from their solved neighbours and run H from the 27 C point or by gmin stepping, and the two differ by up to 0.017 ppm/C (TC at slow: 2.415 in run H, 2.431 in run P).

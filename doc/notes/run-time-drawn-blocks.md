@@ -34,6 +34,6 @@ Each trial ran a deck copied from the run folder of a tc sample at tt (11 temper
 - **Looser tolerances** (`reltol=1e-5 vntol=1e-9 abstol=1e-12` and two steps between). The same three points fell back, in the same time, so the fallbacks are not a tolerance effect. Dropped.
 - **KLU** (`.option klu`). The start-up deck at slow took 24.9 s against 39.9 s, with the same release point (67.2987%) and settling time (21.1416 us). An operating point from nothing took 13.7 s against 21.3 s, and VREF moved by 6 nV. Points from a guess fare worse under KLU: the 31 seeded codes at slow took more than ten minutes against 306 s (the whole run of commit 315c88d ran out of time there), with six points falling back to gmin stepping where Sparse 1.3 had none, and the 11 points of a tc sample fell back six times against three, up to 0.45 uV away from the Sparse answer. Kept for the transient, AC and unseeded runs, as `[spice] options` of the configuration and in the crossing benches' own header. Every operating point from a guess selects Sparse 1.3.
 - **A design-value guess for each sample's first point.** Twelve nets at their design values (VREF 0.90 V, A and B 0.63 V, C 0.66 V, TA and TB 0.57 V, VBN 0.73 V, VCN 0.96 V, GP 1.21 V below the supply, VBP and VBPO 1.23 V below it, VCP 1.55 V below it) brought code 16 at 27 C up in 6.7 s under Sparse 1.3 against 23.9 s by gmin stepping from nothing, at ngspice's own tolerance, 5 nV from the point from nothing. Solved to the tight tolerance of the seeded points, the same guess fell back to gmin stepping and took 30 s, so the first point keeps ngspice's own tolerance as before. A first point that falls back or fails the current checks is solved from nothing. In the tc runs of `make plots` on commit e8cd980 the guess still fell back at 31 of the 33 points, because it left the start-up's logic free; with DET, COREOK and RAILOK at the supply and BOOST, RAILBAD and BIASOK at ground as well, tt sample 1 came up in 8.2 s against 18.8 s. Slow sample 7 still fell back, even from all 105 guess nets of the slow corner's own solution, so at slow the guess mostly saves nothing. Kept.
-- **Seeding the ends of the TC sweep from their neighbours.** From the 27 C guess, the points at 0, 10 and 100 C fell back to gmin stepping (tc sample 3 at tt, run by hand with the log in order), and those three took about as long as the other eight. The sweep now solves 20 to 80 C from the 27 C guess in one run, then 10 C from the nets at 20 C, 0 C from those at 10 C, 90 C from 80 C and 100 C from 90 C, each in a run of its own. At tt the tc bench then needed no gmin stepping at all and gave the same VREF at every temperature to the printed microvolt and the same TC (1.338 ppm/C). The start point took 9 s, the middle 39 s and each end point 9 s. Kept.
+- **Seeding the ends of the TC sweep from their neighbours.** From the 27 C guess, the points at 0, 10 and 100 C fell back to gmin stepping (tc sample 3 at tt, run by hand with the log in order), and those three took about as long as the other eight. The sweep now solves 20 to 80 C from the 27 C guess in one run, then 10 C from the nets at 20 C, 0 C from those at 10 C, 90 C from 80 C and 100 C from 90 C, each in a run of its own. At tt the tc bench then needed no gmin stepping at all and gave the same VREF at every temperature to the printed microvolt and the same TC (1.338 ppm/C). The start point took 9 s, the middle 39 s and each end point 9 s. Over the 33 tc runs of `make plots` on commit e8cd980 the TC moved by up to 0.017 ppm/C against the whole run of commit 8cdb86e (slow: 2.431 against 2.415 ppm/C), about 1.5 uV over the sweep, which is the spread of the tight tolerance between a point from a guess and one from gmin stepping. Kept.
 
 Under KLU the model bench's amplifier deck, which closes the OTA around an ideal servo, failed every operating point (gmin and source stepping both failed). It selects Sparse 1.3 itself and then gives the same model error as before (0.0164 mV at tt). The noise bench already selects Sparse 1.3, because ngspice has no noise analysis under KLU.
