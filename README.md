@@ -91,10 +91,11 @@ Every figure below is on transistors: the core, the bank, the ladder and the OTA
 | Run | What was run |
 |---|---|
 | H | `signoff run` of every configuration on commit 8cdb86e, one after the other, on 8 cores: SIGNOFF OPEN on maycurv (open: noise_rms and the planted fault startup_reference_width, both listed), SIGNOFF PASS on maycurv_core, maycurv_bank, maycurv_ladder and maycurv_ota |
+| I | `.ci/run` on a clean clone of commit e5eb884 with an empty HOME and the locked limits beside it: exit 0 in 2305 s; SIGNOFF OPEN on maycurv (open: noise_rms and the planted fault startup_reference_width, both listed), SIGNOFF PASS on the four block configurations; the figures of run H again, to the digits of the table above, except the TC figures (within 0.017 ppm/C, 2.431 ppm/C at slow and 3.31 ppm/C at code 31), the model's error (0.0258 mV at fast) and the gradient shifts (0.0028 and 0.0114 ppm/C), which move with the points that the new sweep solves from a guess |
 | K | `make crossings` (`signoff sim benches/crossings.toml loop psrr startup func pins tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0`) on commit 800a73e, the design of run H, in the crossings note |
 | D | `make split-slopes` (20 seeds at tt, code 16) on the design of commit 038acd7, before the bank and ladder became leaves of their own and were extracted into the rows, in the note on TC of mismatch samples |
 
-In run H the maycurv configuration took 40 minutes (spec 1653 s, faults 768 s) while a crossing run shared the machine for its last 7 minutes, and the four block configurations about 2 minutes together. Commit 800a73e then seeds the ends of each TC sweep from their solved neighbours and every guessed operating point uses Sparse 1.3, which took the tc bench at tt from 157 s (the mean in run H) to about 110 s with no gmin stepping left (note on the run time with the drawn blocks). With the schematics of the bank, ladder and OTA the whole run took 23.7 minutes (CI run of commit 1f1e0ca); the extraction splits their multi-finger devices into about 770 instances, and every run of the whole circuit became about twice as slow. The tt benches of the main job took 7.4 minutes side by side on 8 cores on the tree of commit 315c88d. Rows that are not met are listed with their reasons in `signoff/pending`. The design notes in `doc/notes/` record each failure and the attempts made on it, and `doc/design_review.rst` keeps the review findings with the run that covers each. The whole-circuit split of the TC slope over 20 seeds (run D) gives 6.5 ppm/C sigma against the 7.5 ppm/C budget: core pnp units 4.0, OTA 4.0, core resistors 2.9, mirror bank 2.0 ppm/C.
+The whole `signoff run` of every configuration took 36.5 minutes on 8 cores in run I (maycurv: spec 1590 s, faults 518 s), over the 30 minutes asked of it, and the item stands in `signoff/pending`. With the schematics of the bank, ladder and OTA it took 23.7 minutes (CI run of commit 1f1e0ca); the extraction turns their 344 instances into 768, mostly MOS fingers and dummies, and every run of the whole circuit became about twice as slow. KLU for the transient and unseeded runs, a design-value guess for each sample's first point and sweeps that seed their ends from their neighbours took a third of that back (note on the run time with the drawn blocks). The tt benches of the main job took 7.4 minutes side by side on 8 cores on the tree of commit 315c88d. Rows that are not met are listed with their reasons in `signoff/pending`. The design notes in `doc/notes/` record each failure and the attempts made on it, and `doc/design_review.rst` keeps the review findings with the run that covers each. The whole-circuit split of the TC slope over 20 seeds (run D) gives 6.5 ppm/C sigma against the 7.5 ppm/C budget: core pnp units 4.0, OTA 4.0, core resistors 2.9, mirror bank 2.0 ppm/C.
 
 ## Pins
 

@@ -37,3 +37,21 @@ Each trial ran a deck copied from the run folder of a tc sample at tt (11 temper
 - **Seeding the ends of the TC sweep from their neighbours.** From the 27 C guess, the points at 0, 10 and 100 C fell back to gmin stepping (tc sample 3 at tt, run by hand with the log in order), and those three took about as long as the other eight. The sweep now solves 20 to 80 C from the 27 C guess in one run, then 10 C from the nets at 20 C, 0 C from those at 10 C, 90 C from 80 C and 100 C from 90 C, each in a run of its own. At tt the tc bench then needed no gmin stepping at all and gave the same VREF at every temperature to the printed microvolt and the same TC (1.338 ppm/C). The start point took 9 s, the middle 39 s and each end point 9 s. Over the 33 tc runs of `make plots` on commit e8cd980 the TC moved by up to 0.017 ppm/C against the whole run of commit 8cdb86e (slow: 2.431 against 2.415 ppm/C), about 1.5 uV over the sweep, which is the spread of the tight tolerance between a point from a guess and one from gmin stepping. Kept.
 
 Under KLU the model bench's amplifier deck, which closes the OTA around an ideal servo, failed every operating point (gmin and source stepping both failed). It selects Sparse 1.3 itself and then gives the same model error as before (0.0164 mV at tt). The noise bench already selects Sparse 1.3, because ngspice has no noise analysis under KLU.
+
+## Result
+
+The clean-clone `.ci/run` of commit e5eb884, with an empty HOME, exited 0 in 2305 s. The sign-off run of the five configurations in it took 36.5 minutes on 8 cores: maycurv 35.1 minutes (spec 1590 s, faults 518 s) and the four block configurations 1.4 minutes together. That is over the 30 minutes asked of a whole run, and the item stays in `signoff/pending` with the three attempts above.
+
+| Bench | Runs | Mean in that CI run |
+|---|---|---|
+| tc | 33 | 126 s |
+| trim | 43 | 49 s |
+| startup | 43 | 40 s |
+| codes | 3 | 198 s |
+| startup_1ms | 3 | 211 s |
+| model | 3 | 177 s |
+| tc_ends | 2 | 176 s |
+| gradient | 1 | 501 s |
+
+The spec benches add up to about 12,400 core-seconds, and the 8 cores were busy for all but the last two minutes of the spec step, so the order of the runs matters little. The next steps would cut work, not waiting: fewer extracted devices (wider fingers in the bank and the OTA, at the cost of the common-centroid grain), or a first point at slow that converges without gmin stepping, which costs about 25 s in each of the 40 trim samples.
+
