@@ -86,6 +86,8 @@ def test_the_sweep_seeds_each_outer_point_with_its_neighbour(monkeypatch):
     assert voltages == [pytest.approx(0.9 + t * 1e-6) for t in trim_bench.TEMPERATURES]
     assert calls[0][1] == [20, 30, 40, 50, 60, 70, 80] and calls[0][2] == "seed from 27 C"
     assert calls[0][3] == {0: "tc_nets_20c.txt", 6: "tc_nets_80c.txt"}
+    dumped = {temperatures[0]: dumps for _, temperatures, _, dumps in calls[1:]}
+    assert dumped[10] == {0: "tc_nets_10c.txt"} and dumped[0] == {} and dumped[100] == {}
     outer = {temperatures[0]: nodeset for _, temperatures, nodeset, _ in calls[1:]}
     assert outer == {10: "seed from tc_nets_20c.txt", 0: "seed from tc_nets_10c.txt",
                      90: "seed from tc_nets_80c.txt", 100: "seed from tc_nets_90c.txt"}

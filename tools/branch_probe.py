@@ -73,17 +73,23 @@ def vectors(devices, prefix):
     return [f"@m.{prefix}.{instance}.{DEVICE}[id]" for instance, _ in devices]
 
 
+def expression(devices, prefix):
+    """The signed sum of the devices' drain currents, in parentheses."""
+    terms = "".join(("+" if sign > 0 else "-") + name
+                    for name, (_, sign) in zip(vectors(devices, prefix), devices))
+    return f"({terms.lstrip('+')})"
+
+
 def script(devices, prefix, netlist):
     """An ngspice control script that sets $branch_saves and $branch_current."""
     names = vectors(devices, prefix)
-    terms = "".join(("+" if sign > 0 else "-") + name for name, (_, sign) in zip(names, devices))
     return "\n".join([
         "*ng_script",
         f"* written by tools/branch_probe.py from {netlist}: stack A's mirror device, "
         f"{len(devices)} device(s)",
         ".control",
         f"set branch_saves = ( {' '.join(names)} )",
-        f"set branch_current = \"({terms.lstrip('+')})\"",
+        f"set branch_current = \"{expression(devices, prefix)}\"",
         ".endc",
     ]) + "\n"
 

@@ -2,8 +2,9 @@
 """Whole-circuit deck at a crossing that the locked corners do not hold, run by signoff as a command bench.
 
 The deck is one of benches/ with its own model header for the crossing, written from the kit
-like the design-time headers, and the configuration's KLU solver. The cells come from signoff's netlist. Every figure the deck
-prints as "name = number" is passed on, and the figures named with --figures must be there.
+like the design-time headers, and the configuration's KLU solver. The cells come from signoff's
+netlist. Every figure the deck prints as "name = number" is passed on, and the figures named with
+--figures must be there.
 """
 import argparse
 import os

@@ -15,6 +15,7 @@ every other point of the sample as a .nodeset, solved to a tolerance of 1e-6; a 
 converge from that guess falls back to gmin stepping by itself.
 """
 import argparse
+import functools
 import os
 import re
 import sys
@@ -37,17 +38,20 @@ PROBES = {
 BANK = "xdut.xinner.xbank"
 
 
-def probe_terms(env):
-    """(vectors to save, expression) of each probe current in the netlist that env names."""
+@functools.lru_cache(maxsize=None)
+def mirror_devices(netlist):
     try:
-        with open(env["SIGNOFF_NETLIST"]) as handle:
-            devices = branch_probe.mirror_devices(handle.read())
+        with open(netlist) as handle:
+            return tuple(branch_probe.mirror_devices(handle.read()))
     except (OSError, branch_probe.ProbeError) as error:
         sys.exit(f"trim_bench: {error}")
-    branch = branch_probe.vectors(devices, BANK)
+
+
+def probe_terms(env):
+    """(vectors to save, expression) of each probe current in the netlist that env names."""
+    devices = mirror_devices(env["SIGNOFF_NETLIST"])
     terms = {name: ([vector], vector) for name, vector in PROBES.items() if vector}
-    signed = "".join(("+" if sign > 0 else "-") + vector for vector, (_, sign) in zip(branch, devices))
-    terms["ibranch_ua"] = (branch, f"({signed.lstrip('+')})")
+    terms["ibranch_ua"] = (branch_probe.vectors(devices, BANK), branch_probe.expression(devices, BANK))
     return {name: terms[name] for name in PROBES}
 
 
@@ -147,8 +151,9 @@ def solve(env, name, code, steps, nodeset="", saves="", tail=(), tight=None, dum
     lines = ["set appendwrite"] + ([TIGHT] if tight else [])
     solver = SEEDED_SOLVER if nodeset else ""
     currents = [f"let probe_{name} = {expression}" for name, (_, expression) in probe_terms(env).items()]
+    table_vectors = " ".join("probe_" + name for name in PROBES)
     for index, step in enumerate(steps):
-        lines += [*step, "op", *currents, f"wrdata {table} v(vref) {' '.join('probe_' + name for name in PROBES)}"]
+        lines += [*step, "op", *currents, f"wrdata {table} v(vref) {table_vectors}"]
         if dumps and index in dumps:
             lines.append(f"print all > {dumps[index]}")
     run(env, name, deck(env, code, "\n".join([*lines, *tail]), saves, nodeset, solver))
@@ -190,8 +195,9 @@ def code_steps(env, code):
 # the start-up's logic in its released state. Without the logic nets most mismatch samples fell
 # back to gmin stepping from the guess.
 GUESS = {"vref": 0.90, "xdut.xinner.a": 0.63, "xdut.xinner.b": 0.63, "xdut.xinner.c": 0.66,
-         "xdut.xinner.ta": 0.57, "xdut.xinner.tb": 0.57, "xdut.xinner.vbn": 0.73, "xdut.xinner.vcn": 0.96,
-         "xdut.xinner.xstart.boost": 0.0, "xdut.xinner.xstart.railbad": 0.0, "xdut.xinner.xstart.biasok": 0.0}
+         "xdut.xinner.ta": 0.57, "xdut.xinner.tb": 0.57, "xdut.xinner.vbn": 0.73,
+         "xdut.xinner.vcn": 0.96, "xdut.xinner.xstart.boost": 0.0, "xdut.xinner.xstart.railbad": 0.0,
+         "xdut.xinner.xstart.biasok": 0.0}
 GUESS_BELOW_SUPPLY = {"xdut.gp": 1.21, "xdut.xinner.vbp": 1.23, "xdut.xinner.vbpo": 1.23,
                       "xdut.xinner.vcp": 1.55, "xdut.xinner.det": 0.0, "xdut.xinner.coreok": 0.0,
                       "xdut.xinner.xstart.railok": 0.0}
@@ -293,10 +299,11 @@ def sweep(env, name, code, nodeset):
                         (MIDDLE[1], [t for t in TEMPERATURES if t > MIDDLE[1]])):
         neighbour = edge
         for temperature in outer:
-            dump = f"{name}_nets_{temperature}c.txt"
+            onward = temperature != outer[-1]
+            dumps = {0: f"{name}_nets_{temperature}c.txt"} if onward else None
             found[temperature] = session(env, f"{name}_{temperature}c", code, [step(temperature)],
-                                         seed(env, f"{name}_nets_{neighbour}c.txt"), saves="all",
-                                         dumps={0: dump})[0]
+                                         seed(env, f"{name}_nets_{neighbour}c.txt"),
+                                         saves="all" if onward else "", dumps=dumps)[0]
             neighbour = temperature
     points = [found[t] for t in TEMPERATURES]
     healthy = all([check_currents(point, f"code {code}, {temperature} C")
