@@ -134,7 +134,7 @@ The model computes VREF from the core's equations at the simulator's temperature
 
 - **Noise.** The output noise is 247 to 289 uV rms from 10 Hz to 1 MHz over the corners, set by the pole of R_OUT with the 10 pF load (about 66 kHz). Its peak to peak (6.6 sigma, up to 1.9 mV) is more than half a trim step, so a single reading at test can land one code off. Average at least 16 readings taken at least 0.1 ms apart (6.6 sigma then about 0.5 mV), or filter VREF below 1 kHz, in each step of the trim search. The 0.1 to 10 Hz part (about 380 uV peak to peak) stays in any average.
 - **Load.** VREF is the output current into R_OUT and the ladder, about 250 kOhm at code 16, so it must see no DC load. A 25 MOhm load already pulls VREF down by 1%. Buffer VREF before any resistive load or switched-capacitor input. The loop and the start-up are shown with 10 pF only. A larger capacitor slows the output pole (R_OUT times the load) in proportion.
-- **Supply.** VDD must stay within 1.62 to 1.98 V. Rejection is at least 56 dB at 1 kHz at every corner and crossing and at least 38 dB at 100 kHz, so ripple between 100 kHz and 1 MHz should still be kept off VDD.
+- **Supply.** VDD must stay within 1.62 to 1.98 V. Rejection at 1.62 V is at least 56 dB at 1 kHz at every corner and crossing. At 100 kHz it is at least 39.7 dB on the corners but falls to 31.6 dB at the crossing ss, 1.62 V, 0 C with resistors and capacitors low (runs H and K), so ripple between 100 kHz and 1 MHz should still be kept off VDD.
 - **Pin defaults.** An open PD powers the block down, and open TRIM pins select code 16. The defaults are weak (about 44 nA at tt), so a pin that is meant to stay at its default can be left open, while every other pin must be driven to a static level.
 - **Layout of the pins.** VREF is a high-impedance node, so it should be routed short, away from switching nets and with a VSS shield on both sides. VSS of the block should join the quiet ground of the analog section. PD and TRIM carry no current in operation and can be routed on minimum width. Keep the 10 pF load close to the block.
 
