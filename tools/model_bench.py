@@ -595,15 +595,21 @@ def main():
                    "code": code, "parameters": parameters}, handle, indent=1)
     model = run_model(env, parameters, [(t, vdd, code) for t in TEMPERATURES])
 
+    # THE MODEL AS SHIPPED
+    # A user instantiates the model with nothing on its .model line, so its defaults are run too.
+    shipped = run_model(env, {}, [(t, vdd, code) for t in TEMPERATURES], "model_shipped")
+
     # WHOLE CIRCUIT AT THE SAME CODE
     circuit, swept = trim_bench.sweep(env, f"circuit_code{code:02d}", code, nodeset)
     try:
         error_mv, error_temperature = largest_error(TEMPERATURES, [p["vref"] for p in model], circuit)
+        shipped_mv, _ = largest_error(TEMPERATURES, [p["vref"] for p in shipped], circuit)
     except FitError as error:
         fail(str(error))
 
-    for t, point, vref in zip(TEMPERATURES, model, circuit):
+    for t, point, default, vref in zip(TEMPERATURES, model, shipped, circuit):
         print(f"vref_{t}c_model_v = {point['vref']:.7f}")
+        print(f"vref_{t}c_shipped_v = {default['vref']:.7f}")
         print(f"vref_{t}c_circuit_v = {vref:.7f}")
     unit, step = fitted["unit"], fitted["step"]
     figures = {
@@ -626,6 +632,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"err_mv = {error_mv if swept else 1000.0:.4f}")
+    print(f"shipped_err_mv = {shipped_mv if swept else 1000.0:.4f}")
     if not swept:
         sys.exit(1)
 
