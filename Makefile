@@ -16,7 +16,7 @@ CONFIGS := signoff/maycurv.toml signoff/maycurv_core.toml signoff/maycurv_bank.t
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all views netlist decoder headers split model model-records typical test offset split-slopes crossings layout layout-png counts \
+.PHONY: all views netlist decoder headers split model model-defaults model-records typical test offset split-slopes crossings layout layout-png counts \
     logic reset flow plots clean
 all: typical
 
@@ -48,12 +48,26 @@ $(BUILD)/trimdec/maycurv_trimdec.spice: rtl/maycurv_trimdec.sv flow/config.mk fl
 	cp $(BUILD)/flow/maycurv_trimdec_routed.spice $@
 
 # VERILOG-A MODEL
-model: $(BUILD)/model/maycurv.osdi
+model: $(BUILD)/model/maycurv.osdi $(BUILD)/model/maycurv.va
 
 $(BUILD)/model/maycurv.osdi: model/maycurv.va
 	mkdir -p $(BUILD)/model
 	openvaf $< -o $@
 	test -s $@
+
+# The model's ladder defaults are written again from the ladder's generator. Sign-off compares
+# this copy with the committed model, so a ladder change that leaves the model behind fails.
+$(BUILD)/model/maycurv.va: model/maycurv.va tools/model_defaults.py tools/gen_out.py
+	mkdir -p $(BUILD)/model
+	$(PYTHON) tools/model_defaults.py model/maycurv.va --out $@
+
+# Every default again: the model bench at tt, then its fit written into the committed model.
+# signoff exits 1 when a row misses, which the shipped model's own row does until this is run.
+model-defaults: views
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out $(BUILD)/model/defaults \
+	    2>&1 | tee $(BUILD)/model/defaults.log; test $${PIPESTATUS[0]} -le 1
+	$(PYTHON) tools/model_defaults.py model/maycurv.va --fit $(BUILD)/model/defaults/spec/model/tt/model_parameters.json
+	$(MAKE) model
 
 # DESIGN-TIME CORNER HEADERS
 headers: $(BUILD)/sim/tt.spice $(BUILD)/sim/slow.spice $(BUILD)/sim/fast.spice

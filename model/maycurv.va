@@ -5,20 +5,22 @@ module maycurv(VDD, VSS, VREF, PD, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
 inout VDD, VSS, VREF, PD, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
 electrical VDD, VSS, VREF, PD, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
 
-// Defaults are the model bench's fit at tt, 1.8 V.
+// Defaults are written by tools/model_defaults.py (make model-defaults): the model bench's fit
+// at tt, 1.8 V, with the ladder as tools/gen_out.py draws it. Only the core's unit counts,
+// c_stacks and vlogic are set here by hand.
 
 // PNP UNIT, GUMMEL-POON (pnp_05v5_W3p40L3p40, base and collector at VSS)
-parameter real is = 7.152e-18 from (0:inf);     // saturation current at tnom
-parameter real bf = 18.74 from (0:inf);
-parameter real ise = 7.68e-16 from [0:inf);
+parameter real is = 7.151976e-18 from (0:inf);     // saturation current at tnom
+parameter real bf = 18.7405 from (0:inf);
+parameter real ise = 7.68095e-16 from [0:inf);
 parameter real ne = 1.64 from (0:inf);
 parameter real nf = 1.0009 from (0:inf);
 parameter real tnf1 = 5.972e-6;
-parameter real tnf2 = -3.0e-8;
+parameter real tnf2 = -3e-8;
 parameter real var = 4.3 from (0:inf);          // reverse Early voltage, the emitter junction
-parameter real ikf = 3.8589e-4 from (0:inf);
-parameter real tikf1 = -2.456e-3;
-parameter real xti = 5.0;
+parameter real ikf = 0.00038589 from (0:inf);
+parameter real tikf1 = -0.002456;
+parameter real xti = 5;
 parameter real xtb = 1.692;
 parameter real eg = 1.125 from (0:inf);
 parameter real tnom = 30;                       // C
@@ -36,20 +38,20 @@ parameter real r3_units = 28 from (0:inf);      // also R4
 // A strip is its heads, which have no TC, and a body that scales with its length and with
 // 1 + tc1 dt + tc2 dt^2 about tref.
 parameter real unit_l = 18.2 from (0:inf);      // um
-parameter real unit_head = 115.09 from [0:inf); // ohm, both heads
-parameter real unit_body0 = 28.13;              // ohm, body at zero drawn length
-parameter real unit_body_um = 113.90 from (0:inf);  // ohm/um
-parameter real step_head = 58.77 from [0:inf);
-parameter real step_body0 = 13.99;
-parameter real step_body_um = 56.642 from (0:inf);
-parameter real tc1 = 5.075e-4;
-parameter real tc2 = 1.222e-6;
+parameter real unit_head = 115.0929 from [0:inf); // ohm, both heads
+parameter real unit_body0 = 28.13341;              // ohm, body at zero drawn length
+parameter real unit_body_um = 113.9005 from (0:inf);  // ohm/um
+parameter real step_head = 58.76686 from [0:inf);
+parameter real step_body0 = 13.99059;
+parameter real step_body_um = 56.64207 from (0:inf);
+parameter real tc1 = 0.0005074569;
+parameter real tc2 = 1.221871e-6;
 parameter real tref = 27;                       // C
 
 // OUTPUT LADDER (design values at which the step lengths were drawn)
-parameter real fixed_units = 105 from [0:inf);
-parameter real tail_l = 14.35 from [0:inf);     // um, last strip of the fixed part
-parameter real ladder_base = 234511 from (0:inf);   // ohm from VREF to VSS at code 0
+parameter real fixed_units = 102 from [0:inf);
+parameter real tail_l = 24.56 from [0:inf);     // um, last strip of the fixed part
+parameter real ladder_base = 229025.5 from (0:inf);   // ohm from VREF to VSS at code 0
 parameter real ladder_ratio = 1.00298 from (1:inf);
 parameter real ladder_head = 72.757 from [0:inf);
 parameter real ladder_body_um = 56.642 from (0:inf);
@@ -58,19 +60,19 @@ parameter real ladder_body_um = 56.642 from (0:inf);
 // Bank ratios are the current of one stack at the drain voltage of B, C or VREF against one at
 // VA; the offset is V(TA) - V(TB) at balance; the start-up current flows into A.
 parameter real c_stacks = 2 from (0:inf);      // bank stacks that feed Q3
-parameter real bank_b0 = 1, bank_b1 = 0, bank_b2 = 0, bank_b3 = 0;
-parameter real bank_c0 = 1, bank_c1 = 0, bank_c2 = 0, bank_c3 = 0;
-parameter real bank_out0 = 0.999975, bank_out1 = -1.7e-8, bank_out2 = -7.6e-10, bank_out3 = 2.0e-12;
-parameter real vos0 = -1.60e-6, vos1 = 3.96e-8, vos2 = 1.07e-10, vos3 = -2.1e-12;
-parameter real istart0 = 0, istart1 = 0, istart2 = 0, istart3 = 0;
-parameter real switch0 = 37.29, switch1 = 0.098, switch2 = -9.2e-5, switch3 = 5.8e-8;
+parameter real bank_b0 = 1, bank_b1 = 2.473979e-12, bank_b2 = -8.293767e-15, bank_b3 = 1.305097e-16;
+parameter real bank_c0 = 0.9999982, bank_c1 = 1.339132e-9, bank_c2 = -2.914854e-11, bank_c3 = 2.008441e-13;
+parameter real bank_out0 = 0.9999823, bank_out1 = -1.326145e-7, bank_out2 = -4.511082e-10, bank_out3 = -1.460188e-13;
+parameter real vos0 = -1.564382e-6, vos1 = 3.766084e-8, vos2 = 2.647337e-11, vos3 = -7.778372e-13;
+parameter real istart0 = 1.216878e-12, istart1 = -2.901456e-15, istart2 = -1.593195e-16, istart3 = 6.820609e-18;
+parameter real switch0 = 37.29346, switch1 = 0.09799925, switch2 = -9.24331e-5, switch3 = 5.84225e-8;
 
 // SUPPLY SLOPES OF THE LEAF FIGURES, PER VOLT ABOUT vdd_fit, CUBIC IN T - tref
 parameter real vdd_fit = 1.8 from (0:inf);
-parameter real bank_b_vdd0 = 0, bank_b_vdd1 = 0, bank_b_vdd2 = 0, bank_b_vdd3 = 0;
-parameter real bank_c_vdd0 = 2.3e-6, bank_c_vdd1 = -2.6e-8, bank_c_vdd2 = 2.8e-10, bank_c_vdd3 = -1.5e-12;
-parameter real bank_out_vdd0 = 2.75e-5, bank_out_vdd1 = -1.6e-8, bank_out_vdd2 = 1.3e-9, bank_out_vdd3 = -2.3e-12;
-parameter real vos_vdd0 = 3.12e-5, vos_vdd1 = 7.0e-8, vos_vdd2 = 3.5e-10, vos_vdd3 = 6.2e-12;
+parameter real bank_b_vdd0 = -6.632217e-11, bank_b_vdd1 = -1.878588e-14, bank_b_vdd2 = 3.564951e-13, bank_b_vdd3 = -5.297274e-15;
+parameter real bank_c_vdd0 = 1.56042e-6, bank_c_vdd1 = -6.629502e-9, bank_c_vdd2 = 2.460798e-11, bank_c_vdd3 = -1.727043e-13;
+parameter real bank_out_vdd0 = 1.988089e-5, bank_out_vdd1 = 1.369615e-7, bank_out_vdd2 = 4.374311e-10, bank_out_vdd3 = 2.630904e-12;
+parameter real vos_vdd0 = 2.908785e-5, vos_vdd1 = 2.822005e-8, vos_vdd2 = 2.717095e-10, vos_vdd3 = 1.49675e-11;
 
 // PINS
 parameter real vlogic = 0.02 from (0:inf);      // width of the smooth pin thresholds

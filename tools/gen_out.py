@@ -114,6 +114,15 @@ def tail_ohm():
     return 0 if FIXED_TAIL_L is None else UNIT_OHM_AT_ZERO_L + UNIT_OHM_PER_UM * FIXED_TAIL_L
 
 
+def model_ladder():
+    """The ladder as the Verilog-A model's parameters name it, R_OUT at code 0 with its switch."""
+    if FIXED_TAIL_L is None:
+        raise ValueError("the model's R_OUT needs the fixed part's last strip")
+    return {"unit_l": UNIT_L, "fixed_units": FIXED_UNITS, "tail_l": FIXED_TAIL_L,
+            "ladder_base": FIXED_UNITS * UNIT_OHM + tail_ohm() + SWITCH_OHM, "ladder_ratio": STEP_RATIO,
+            "ladder_head": STEP_HEAD_OHM, "ladder_body_um": STEP_OHM_PER_UM}
+
+
 def step_lengths():
     base = FIXED_UNITS * UNIT_OHM + tail_ohm() + SWITCH_OHM
     lengths = []

@@ -312,13 +312,10 @@ def model_parameters(card, fitted, vdd, leaves=None):
         "tnf1": card["tnf1"], "tnf2": card["tnf2"], "var": card["var"], "ikf": card["ikf"],
         "tikf1": card["tikf1"], "xti": card["xti"], "xtb": card["xtb"], "eg": card["eg"],
         "tnom": card["tref"],
-        "unit_l": gen_out.UNIT_L, "unit_head": unit["head"], "unit_body0": unit["body0"],
+        "unit_head": unit["head"], "unit_body0": unit["body0"],
         "unit_body_um": unit["body_um"], "step_head": step["head"], "step_body0": step["body0"],
         "step_body_um": step["body_um"], "tc1": unit["tc1"], "tc2": unit["tc2"], "tref": TREF,
-        "fixed_units": gen_out.FIXED_UNITS, "tail_l": gen_out.FIXED_TAIL_L,
-        "ladder_base": gen_out.FIXED_UNITS * gen_out.UNIT_OHM + gen_out.tail_ohm() + gen_out.SWITCH_OHM,
-        "ladder_ratio": gen_out.STEP_RATIO, "ladder_head": gen_out.STEP_HEAD_OHM,
-        "ladder_body_um": gen_out.STEP_OHM_PER_UM, "vdd_fit": vdd,
+        **gen_out.model_ladder(), "vdd_fit": vdd,
     }
     if leaves:
         values.update(leaves)
