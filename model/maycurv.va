@@ -60,19 +60,19 @@ parameter real ladder_body_um = 56.642 from (0:inf);
 // Bank ratios are the current of one stack at the drain voltage of B, C or VREF against one at
 // VA; the offset is V(TA) - V(TB) at balance; the start-up current flows into A.
 parameter real c_stacks = 2 from (0:inf);      // bank stacks that feed Q3
-parameter real bank_b0 = 1, bank_b1 = 2.473979e-12, bank_b2 = -8.293767e-15, bank_b3 = 1.305097e-16;
-parameter real bank_c0 = 0.9999982, bank_c1 = 1.339132e-9, bank_c2 = -2.914854e-11, bank_c3 = 2.008441e-13;
-parameter real bank_out0 = 0.9999823, bank_out1 = -1.326145e-7, bank_out2 = -4.511082e-10, bank_out3 = -1.460188e-13;
-parameter real vos0 = -1.564382e-6, vos1 = 3.766084e-8, vos2 = 2.647337e-11, vos3 = -7.778372e-13;
-parameter real istart0 = 1.216878e-12, istart1 = -2.901456e-15, istart2 = -1.593195e-16, istart3 = 6.820609e-18;
-parameter real switch0 = 37.29346, switch1 = 0.09799925, switch2 = -9.24331e-5, switch3 = 5.84225e-8;
+parameter real bank_b0 = 1, bank_b1 = -2.875212e-13, bank_b2 = 6.940353e-15, bank_b3 = 4.252507e-17;
+parameter real bank_c0 = 0.9999982, bank_c1 = 1.339494e-9, bank_c2 = -2.91009e-11, bank_c3 = 2.0038e-13;
+parameter real bank_out0 = 0.9999823, bank_out1 = -1.326293e-7, bank_out2 = -4.511297e-10, bank_out3 = -1.450883e-13;
+parameter real vos0 = -1.564397e-6, vos1 = 3.766057e-8, vos2 = 2.647066e-11, vos3 = -7.776206e-13;
+parameter real istart0 = 1.216879e-12, istart1 = -2.901483e-15, istart2 = -1.593194e-16, istart3 = 6.820609e-18;
+parameter real switch0 = 37.29346, switch1 = 0.09799925, switch2 = -9.243315e-5, switch3 = 5.842342e-8;
 
 // SUPPLY SLOPES OF THE LEAF FIGURES, PER VOLT ABOUT vdd_fit, CUBIC IN T - tref
 parameter real vdd_fit = 1.8 from (0:inf);
-parameter real bank_b_vdd0 = -6.632217e-11, bank_b_vdd1 = -1.878588e-14, bank_b_vdd2 = 3.564951e-13, bank_b_vdd3 = -5.297274e-15;
-parameter real bank_c_vdd0 = 1.56042e-6, bank_c_vdd1 = -6.629502e-9, bank_c_vdd2 = 2.460798e-11, bank_c_vdd3 = -1.727043e-13;
-parameter real bank_out_vdd0 = 1.988089e-5, bank_out_vdd1 = 1.369615e-7, bank_out_vdd2 = 4.374311e-10, bank_out_vdd3 = 2.630904e-12;
-parameter real vos_vdd0 = 2.908785e-5, vos_vdd1 = 2.822005e-8, vos_vdd2 = 2.717095e-10, vos_vdd3 = 1.49675e-11;
+parameter real bank_b_vdd0 = -4.285601e-11, bank_b_vdd1 = 5.911193e-13, bank_b_vdd2 = 3.63291e-14, bank_b_vdd3 = -6.367392e-18;
+parameter real bank_c_vdd0 = 1.560555e-6, bank_c_vdd1 = -6.641523e-9, bank_c_vdd2 = 2.440579e-11, bank_c_vdd3 = -1.672205e-13;
+parameter real bank_out_vdd0 = 1.987821e-5, bank_out_vdd1 = 1.369881e-7, bank_out_vdd2 = 4.376753e-10, bank_out_vdd3 = 2.626699e-12;
+parameter real vos_vdd0 = 2.908846e-5, vos_vdd1 = 2.820231e-8, vos_vdd2 = 2.724336e-10, vos_vdd3 = 1.496065e-11;
 
 // PINS
 parameter real vlogic = 0.02 from (0:inf);      // width of the smooth pin thresholds

@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import measure  # noqa: E402
 import model_bench  # noqa: E402
+import model_defaults  # noqa: E402
 import model_records  # noqa: E402
 
 CASE = os.path.join(ROOT, "tests", "cases", "model_pnp_card.spice")
@@ -142,6 +143,23 @@ def test_leaf_parameters_ratios_offset_and_supply_slope():
     assert parameters["vos_vdd1"] == pytest.approx(2e-7 / step)
     assert parameters["bank_out_vdd0"] == pytest.approx(0.9999 * 2e-5 / step)
     assert residuals["vos"] < 1e-12
+
+
+def test_first_model_run_gives_every_leaf_figure_that_the_fit_gives():
+    points = [leaf_point(t) for t in model_bench.TEMPERATURES for _ in range(3)]
+    parameters, _, _ = model_bench.leaf_parameters(points)
+    ideal = model_bench.ideal_leaves()
+    assert set(ideal) == set(parameters)
+    assert (ideal["bank_b0"], ideal["bank_out0"], ideal["vos0"], ideal["vos_vdd1"]) == (1.0, 1.0, 0.0, 0.0)
+
+
+def test_bench_sets_every_parameter_but_the_hand_set_ones():
+    strip = {"head": 100.0, "body0": 20.0, "body_um": 110.0, "tc1": 5e-4, "tc2": 1e-6}
+    fitted = {"is": 7.1e-18, "bf": 18.7, "unit": strip, "step": strip}
+    given = model_bench.model_parameters(CARD, fitted, 1.8, model_bench.ideal_leaves())
+    with open(os.path.join(ROOT, "model", "maycurv.va")) as handle:
+        declared = model_defaults.current(handle.read())
+    assert set(given) | set(model_defaults.HAND_SET) == set(declared)
 
 
 def test_leaf_parameters_refuse_a_short_table():

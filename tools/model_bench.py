@@ -322,6 +322,17 @@ def model_parameters(card, fitted, vdd, leaves=None):
     return values
 
 
+def ideal_leaves():
+    """Leaf figures of the first model run, which biases the leaf benches: ideal stacks, no offset
+    or start-up current and the switch at its design value. Every one is given, so that the fit
+    does not depend on the model's defaults, which are written from it."""
+    values = {f"{name}{order}": 0.0 for name in ("bank_b", "bank_c", "bank_out", "vos", "istart", "switch")
+              for order in range(4)}
+    values.update({f"{name}_vdd{order}": 0.0 for name in SUPPLY_FIGURES for order in range(4)})
+    values.update(bank_b0=1.0, bank_c0=1.0, bank_out0=1.0, switch0=gen_out.SWITCH_OHM)
+    return values
+
+
 # Operating figures of the model that the leaf benches are biased from.
 MODEL_VECTORS = ("v(vref)", "@nmodel[va]", "@nmodel[vb]", "@nmodel[vc]", "@nmodel[vtap]",
                  "@nmodel[i_bank]", "@nmodel[ie1]", "@nmodel[ie3]", "@nmodel[i_nl]", "@nmodel[r_out]")
@@ -443,6 +454,9 @@ def bank_deck(env, operating):
         mos("switch", "tap", "vdd", "0", "0", "nfet", gen_out.SWITCH_W, SWITCH_L, gen_out.SWITCH_NF),
         "iswitch 0 tap 3.5e-6", "",
         bias_guess(vdd), f".nodeset v(gp)={vdd - 1.22:.4f}", "",
+        "* Under KLU the servo's operating point fails gmin and source stepping at fast, 100 C and",
+        "* 2.03 V; Sparse 1.3 solves every point.",
+        ".options sparse", "",
         control("bank", vectors, steps)]), vectors
 
 
@@ -576,8 +590,8 @@ def main():
     # DEVICES, THEN THE MODEL'S OPERATING POINT FOR THE LEAVES
     fitted = devices(env, card)
     vdd = float(env["SIGNOFF_VDD"])
-    first = run_model(env, model_parameters(card, fitted, vdd), [(t, vdd, code) for t in TEMPERATURES],
-                      "model_devices")
+    first = run_model(env, model_parameters(card, fitted, vdd, ideal_leaves()),
+                      [(t, vdd, code) for t in TEMPERATURES], "model_devices")
     operating = dict(zip(TEMPERATURES, first))
 
     # LEAVES, THEN THE WHOLE MODEL

@@ -4,14 +4,14 @@ The model `model/maycurv.va` has the pins of the IP in the order of the subcircu
 
 ## Model
 
-- **pnp units.** Each of Q1 (12 units), Q2 (96) and Q3 (12) is a sum of units with base and collector at VSS, and a unit follows the Gummel-Poon law of ngspice's BJT: IS over temperature with the kit's XTI and EG, BF with XTB, the base leakage ISE and NE, the emission coefficient NF with its coefficients TNF1 and TNF2, the high-level knee IKF and the reverse Early voltage VAR. These come from the card of `pnp_05v5_W3p40L3p40` in the kit (reference temperature 30 C). IS and BF follow the corners, so the bench fits them.
-- **Core.** KCL at A, B, Q2's emitter and C is solved exactly, by bisection on Q1's emitter current. With equal branches and balanced taps this is the architecture's VREF = R_OUT (VBE1/R1 + VT ln N / R0 + I_NL) with N = 8 and I_NL = (VBE1 - VBE3)/R3. The OTA holds TA - TB at its offset, and the taps (122 of 136 units) scale it to VA - VB. Q3's emitter current is what two bank stacks, R3 and R4 bring to C.
-- **Resistors.** Every resistor is a count of res_high_po strips. A strip is its heads, which have no TC, and a body that scales with the drawn length and with 1 + tc1 dT + tc2 dT^2. R_OUT is 105 units, the last strip of L = 14.35, the ladder steps up to the code and the tap switch. The steps were drawn so that R_OUT(c) = R_OUT(0) x 1.00298^c at the design point, so their summed length follows from that ratio, which gives VREF(c) = VREF16 x 1.00298^(c - 16) with the steps' own head share and TC.
+- **pnp units.** Each of Q1 (12 units), Q2 (288) and Q3 (12) is a sum of units with base and collector at VSS, and a unit follows the Gummel-Poon law of ngspice's BJT: IS over temperature with the kit's XTI and EG, BF with XTB, the base leakage ISE and NE, the emission coefficient NF with its coefficients TNF1 and TNF2, the high-level knee IKF and the reverse Early voltage VAR. These come from the card of `pnp_05v5_W3p40L3p40` in the kit (reference temperature 30 C). IS and BF follow the corners, so the bench fits them.
+- **Core.** KCL at A, B, Q2's emitter and C is solved exactly, by bisection on Q1's emitter current. With equal branches and balanced taps this is the architecture's VREF = R_OUT (VBE1/R1 + VT ln N / R0 + I_NL) with N = 24 and I_NL = (VBE1 - VBE3)/R3. The OTA holds TA - TB at its offset, and the taps (120 of 134 units) scale it to VA - VB. Q3's emitter current is what two bank stacks, R3 and R4 bring to C.
+- **Resistors.** Every resistor is a count of res_high_po strips. A strip is its heads, which have no TC, and a body that scales with the drawn length and with 1 + tc1 dT + tc2 dT^2. R_OUT is the fixed units and last strip that `tools/gen_out.py` draws, the ladder steps up to the code and the tap switch. The steps were drawn so that R_OUT(c) = R_OUT(0) x 1.00298^c at the design point, so their summed length follows from that ratio, which gives VREF(c) = VREF16 x 1.00298^(c - 16) with the steps' own head share and TC.
 - **Bank, start-up and switch.** The bank ratios are the currents of one stack at the drain voltage of B, C and VREF against one at VA. The model holds the wiring: one stack into A, B and VREF each, and two into C. The start-up cell's current into A and the switch resistance enter as they are measured.
 - **Output and pins.** VREF is a current source of the output branch's current into R_OUT, so the 10 pF load sees R_OUT. PD high turns the source off and puts the fixed part of R_OUT and one switch between VREF and VSS. TRIM4..TRIM0 and PD switch at half of VDD over 20 mV.
 - **Supply.** The bank ratios and the offset change with VDD by slopes that the bench measures at every temperature, about the corner's supply.
 
-Every leaf figure is a cubic in T - 27 C. The model's defaults are the fit at tt. It does not model the start-up, the supply current of the OTA, bias and start-up cells, the weak pin pulls, or any small-signal supply gain, because the bisection carries no derivative. VREF against supply is therefore a DC record.
+Every leaf figure is a cubic in T - 27 C. The defaults are written into the model file by `make model-defaults` (note on the model's defaults). It does not model the start-up, the supply current of the OTA, bias and start-up cells, the weak pin pulls, or any small-signal supply gain, because the bisection carries no derivative. VREF against supply is therefore a DC record.
 
 ## Bench
 
@@ -21,13 +21,14 @@ Every leaf figure is a cubic in T - 27 C. The model's defaults are the fit at tt
 |---|---|---|
 | Trim | whole circuit at 27 C, through `trim_bench.trim` | trimmed code |
 | Devices | one pnp unit at seven emitter currents (10 nA to 1 uA) with base and collector current; res_high_po 2.85 um at L = 18.2 and 14.35 um and 5.73 um at L = 5 and 20 um; 0 to 100 C in 10 C steps | IS, BF, heads, body per um, tc1, tc2 |
-| Model | the compiled model with the device fit and ideal leaves | VA, VB, VC, tap, branch current and VREF at each temperature |
+| Model | the compiled model with the device fit and ideal leaves, every parameter on its `.model` line | VA, VB, VC, tap, branch current and VREF at each temperature |
 | Bank | four copies of a bank stack at those drain voltages, VCP from maycurv_bias, GP servoed to the branch current at VA; one tap switch at the branch current; each temperature at the corner's supply and 50 mV either side | stack ratios, switch resistance, GP |
 | Amplifier | maycurv_ota with maycurv_bias and maycurv_startup, TB at the tap voltage and TA servoed until the output sits on the bank's GP; the start-up cell's A pin held at VA; same points | offset, start-up current, supply slopes |
 | Model | the compiled model with every fitted parameter, at the trimmed code | VREF(T) |
+| Model as shipped | the compiled model with nothing on its `.model` line, at the trimmed code | VREF(T) |
 | Circuit | whole circuit at the trimmed code, 0 to 100 C, through `trim_bench.sweep`, the sweep of the tc bench | VREF(T) |
 
-It prints `err_mv`, the largest difference of the two curves, the fitted parameters and block figures, and writes the parameters to `model_parameters.json` in its run folder. The whole circuit gives the trimmed code and nothing else, so the comparison tests the model's wiring. The bias current, the start-up release, the offset range and the servoed branch current of every leaf point are checked, and the bench stops on any failed simulation or missing input.
+It prints `err_mv`, the largest difference of the fitted model's curve from the circuit's, `shipped_err_mv`, the same for the model as shipped (row `model_shipped`, judged at tt), the fitted parameters and block figures, and writes the parameters to `model_parameters.json` in its run folder. The whole circuit gives the trimmed code and nothing else, so the comparison tests the model's wiring. The bias current, the start-up release, the offset range and the servoed branch current of every leaf point are checked, and the bench stops on any failed simulation or missing input.
 
 ## Results
 
