@@ -249,3 +249,8 @@ Findings
        and why the table says schematic. Drawing the bank and the OTA stays open.
      - Rows ``tc_gradient_x`` and ``tc_gradient_y``; fault ``core_r0_one_row``; the
        ``maycurv_core`` configuration (DRC, LVS, ``core_dvbe``) and ``make counts``.
+   * - F1
+     - Shipped model defaults kept the ladder from before N = 24, 21.6 mV high at tt.
+     - serious
+     - Defaults written by ``tools/model_defaults.py`` from the tt fit and the ladder's generator.
+     - Row ``model_shipped``; the ``rebuilt`` check of the model file.

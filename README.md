@@ -77,7 +77,8 @@ Every figure below is on transistors: the core, the bank, the ladder and the OTA
 | PSRR at 100 kHz, 1.62 V (stretch) | at least 35 dB | 39.7 dB (fast); 31.6 dB at the crossing ss, 1.62 V, 0 C, resistors and capacitors low, and 33.4 dB at ss, 1.98 V, 100 C | met on the corners, under the stretch bar at two crossings | H and K |
 | Phase margin of the OTA loop, every corner, 0 C and 100 C, and the two ss crossings | at least 50 degrees | 64.0 degrees (fast, 100 C) on the corners, 52.9 degrees (ss, 1.98 V, 100 C, resistors low) | met | H |
 | Output noise, 10 Hz to 1 MHz, code 16, every corner (project row) | at most 200 uV rms | 292 uV (fast); tt 264, slow 248 | missed after three recorded attempts, pending | H |
-| Verilog-A model against the transistors, VREF over 0 to 100 C at the trimmed code, every corner | at most 0.5 mV | 0.0251 mV (fast); tt 0.0164, slow 0.0099 | met | H, model against the extracted blocks |
+| Verilog-A model against the transistors, VREF over 0 to 100 C at the trimmed code, every corner, each corner's fit | at most 0.5 mV | 0.0258 mV (fast); tt 0.0163, slow 0.0107 | met | Q, model against the extracted blocks |
+| Verilog-A model as shipped, nothing on its `.model` line, against the transistors, tt (project row) | at most 0.5 mV | 0.0163 mV | met | Q, model against the extracted blocks |
 | Trim decoder self-checking bench, every code in both orders with PD on and off, RTL and gate netlist | no failed check | 0 of 767 checks failed on each view | met | H |
 | Trim decoder reset test in Icarus behind the pin defaults, RTL and gate netlist | no unknown output | 0 | met | H |
 | Trim decoder through the OpenROAD flow, 5% derate | no route violation, no negative slack at slow and fast | 0 violations; worst slack 1.045 ns (slow, hold) and 0.352 ns (fast, hold) | met | H, routed netlist |
@@ -94,6 +95,7 @@ Every figure below is on transistors: the core, the bank, the ladder and the OTA
 | I | `.ci/run` on a clean clone of commit e5eb884 with an empty HOME and the locked limits beside it: exit 0 in 2305 s; SIGNOFF OPEN on maycurv (open: noise_rms and the planted fault startup_reference_width, both listed), SIGNOFF PASS on the four block configurations; the figures of run H again, to the digits of the table above, except the TC figures (within 0.017 ppm/C, 2.431 ppm/C at slow and 3.31 ppm/C at code 31), the model's error (0.0258 mV at fast) and the gradient shifts (0.0028 and 0.0114 ppm/C), which move with the points that the new sweep solves from a guess |
 | K | `make crossings` (`signoff sim benches/crossings.toml loop psrr startup func pins tc --corner ss_hot,ff_cold,ss_res_low,ff_res_high --samples 0`) on commit 800a73e, the design of run H, in the crossings note |
 | D | `make split-slopes` (20 seeds at tt, code 16) on the design of commit 038acd7, before the bank and ladder became leaves of their own and were extracted into the rows, in the note on TC of mismatch samples |
+| Q | `signoff sim signoff/maycurv.toml model --corner C --samples 0 -j 1` for C = tt, slow and fast, one run each, on commit 941593d, the design of run H, in the note on the model's defaults |
 
 The whole `signoff run` of every configuration took 36.5 minutes on 8 cores in run I (maycurv: spec 1590 s, faults 518 s), over the 30 minutes asked of it, and the item stands in `signoff/pending`. With the schematics of the bank, ladder and OTA it took 23.7 minutes (CI run of commit 1f1e0ca); the extraction turns their 344 instances into 768, mostly MOS fingers and dummies, and every run of the whole circuit became about twice as slow. KLU for the transient and unseeded runs, a design-value guess for each sample's first point and sweeps that seed their ends from their neighbours took a third of that back (note on the run time with the drawn blocks). The tt benches of the main job took 7.4 minutes side by side on 8 cores on the tree of commit 315c88d. Rows that are not met are listed with their reasons in `signoff/pending`. The design notes in `doc/notes/` record each failure and the attempts made on it, and `doc/design_review.rst` keeps the review findings with the run that covers each. The whole-circuit split of the TC slope over 20 seeds (run D) gives 6.5 ppm/C sigma against the 7.5 ppm/C budget: core pnp units 4.0, OTA 4.0, core resistors 2.9, mirror bank 2.0 ppm/C.
 
@@ -133,6 +135,7 @@ Other targets:
 | `make split-slopes` | the whole-circuit split of the VREF slope by mismatch group: 20 seeds at tt and code 16, every group's draws alone and all together (`SPLIT_SAMPLES`, `JOBS`), with the sigma table printed at the end |
 | `make offset` | the offset sensitivity case (1 mV in series with the OTA input at tt) |
 | `make model` | compiles the Verilog-A model `model/maycurv.va` with OpenVAF (`build/model/maycurv.osdi`) |
+| `make model-defaults` | runs the model bench at tt and writes its fit into the defaults of `model/maycurv.va`, with the ladder's values from `tools/gen_out.py`; the build writes the ladder's values into a copy, and sign-off fails when the committed model differs from it |
 | `make model-records` | runs the model bench at tt, slow and fast, then the fitted model over every code, temperature and supply (results in the note on the model records) |
 | `make decoder` | synthesises the trim decoder for the Icarus benches and runs it through the OpenROAD flow for the whole-circuit benches, which simulate the routed netlist |
 | `make logic`, `make reset`, `make flow` | the decoder's self-checking bench, its reset test and its flow with timing at slow and fast |
@@ -147,9 +150,9 @@ Other targets:
 | `layout/` | Magic scripts of the drawn core, bank, ladder and OTA |
 | `rtl/`, `scripts/` | trim decoder, its synthesis script and the flow script |
 | `flow/` | the decoder's flow configuration, constraints and timing script |
-| `model/` | Verilog-A model of the whole reference |
+| `model/` | Verilog-A model of the whole reference, its defaults written by `tools/model_defaults.py` |
 | `benches/` | whole-circuit testbenches; `benches/logic/` holds the decoder's Icarus benches and the pin-default model, `benches/blocks/` the block testbenches used during design |
-| `tools/` | measurements (box-method TC, PSRR, trim search), command benches (trim, TC, model, logic), corner headers, netlist conversion, the ladder's generator, the unit counts of the core, the bank and the ladder, and the plots |
+| `tools/` | measurements (box-method TC, PSRR, trim search), command benches (trim, TC, model, logic), corner headers, netlist conversion, the ladder's generator, the writer of the model's defaults, the unit counts of the core, the bank and the ladder, and the plots |
 | `signoff/` | configurations (whole circuit and each drawn block), the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes, plots and the layout pictures |

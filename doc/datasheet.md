@@ -67,7 +67,8 @@ A temperature sweep covers 0 to 100 C at the corner's transistors, resistors and
 | Release point of the core start-up path, against the working branch current | every corner and crossing | 53.7 | 72.0 (tt) | 89.4 | % | H, K |
 | Start-up on release of power-down | every corner and crossing | | | 26.0 | us | H, K |
 | Code of open TRIM pins, PD low | every corner and crossing | 16 | 16 | 16 | | H, K |
-| Verilog-A model against the transistors, VREF over 0 to 100 C at the trimmed code | every corner | 0.0099 | 0.0164 | 0.0251 | mV | H (model against the extracted blocks) |
+| Verilog-A model against the transistors, VREF over 0 to 100 C at the trimmed code, each corner's fit | every corner | 0.0107 | 0.0163 | 0.0258 | mV | Q (model against the extracted blocks) |
+| Verilog-A model as shipped, no parameters, against the transistors, VREF over 0 to 100 C at the trimmed code | tt | | 0.0163 | | mV | Q (model against the extracted blocks) |
 | VREF change from 1.62 to 1.98 V at the trimmed code | every corner, 0, 27 and 100 C | 0.14 | 0.14 | 0.27 | mV | M (model) |
 | Largest distance of any code from the ladder law, 0 to 100 C | every corner | | 0.022 | 0.040 | LSB | M (model) |
 | Trim decoder, failed checks of the self-checking bench (767 checks), and unknown outputs of the reset test | RTL and gate netlist in Icarus | | 0 and 0 | | | H |
@@ -128,7 +129,7 @@ The start-up cell needs no external signal. During the supply ramp a capacitor f
     pre_osdi build/model/maycurv.osdi
     .endc
 
-The model computes VREF from the core's equations at the simulator's temperature: each pnp unit by the Gummel-Poon law with the kit's XTI and EG, the PTAT term of Q1 and Q2, the curvature current through R3 and R4 with Q3's real emitter current, res_high_po strips whose heads have no TC, the bank ratios, the OTA offset, the ladder and its tap switch. Its defaults are the fit at tt. The `model` bench fits every parameter from block benches at each corner and writes them to `model_parameters.json` in its run folder. VREF is a current source into R_OUT, so the output sees the source resistance of the real block with its 10 pF load, and PD high holds VREF at VSS. The model holds no start-up, no small-signal supply gain and no supply current of the OTA, bias and start-up cells.
+The model computes VREF from the core's equations at the simulator's temperature: each pnp unit by the Gummel-Poon law with the kit's XTI and EG, the PTAT term of Q1 and Q2, the curvature current through R3 and R4 with Q3's real emitter current, res_high_po strips whose heads have no TC, the bank ratios, the OTA offset, the ladder and its tap switch. Its defaults are the fit at tt, written into the file by `make model-defaults` from the `model` bench at tt, with the ladder's values taken from the ladder's generator. The electrical table gives its error at tt with nothing on its `.model` line. The bench fits every parameter from block benches at each corner and writes them to `model_parameters.json` in its run folder. For a simulation at slow or fast, those values go on the `.model` line, because the tt defaults lie 1.40 mV from the transistors at slow and 1.37 mV at fast (run Q). VREF is a current source into R_OUT, so the output sees the source resistance of the real block with its 10 pF load, and PD high holds VREF at VSS. The model holds no start-up, no small-signal supply gain and no supply current of the OTA, bias and start-up cells.
 
 ## Application notes
 
@@ -188,6 +189,7 @@ Each plot is remade by `make plots` from the run folders of run P. Every curve c
 |---|---|---|
 | H | `signoff run` of every configuration on commit 8cdb86e, the run of the results table of the README | extracted core, bank, ladder and OTA, schematics of the bias and start-up cells, routed decoder; the model against them |
 | K | `make crossings` on commit 800a73e, the design of run H, in the crossings note | as run H |
+| Q | `signoff sim signoff/maycurv.toml model --corner C --samples 0 -j 1` for C = tt, slow and fast, one run each, on commit 941593d, the design of run H, in the note on the model's defaults | as run H; the model fitted at each corner and the model as shipped |
 | M | `make model-records` on the design of commit 038acd7, before the bank and ladder became leaves of their own and the OTA's fold mirror went to two fingers, in the note on the model records | model fitted at each corner to the leaves' schematics and the extracted core, routed decoder |
 | P | `make plots JOBS=8` on commit e8cd980, the design of run H: `signoff sim signoff/maycurv.toml BENCH --corner C --samples N -j 8` for tc (tt, slow and fast, 10 seeds), codes (tt), psrr (tt, slow and fast), startup (slow), loop (tt) and noise (tt, slow and fast), then `tools/plots.py` | as run H |
 
