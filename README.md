@@ -97,7 +97,7 @@ Every figure below is on transistors: the core, the bank, the ladder and the OTA
 | D | `make split-slopes` (20 seeds at tt, code 16) on the design of commit 038acd7, before the bank and ladder became leaves of their own and were extracted into the rows, in the note on TC of mismatch samples |
 | Q | `signoff sim signoff/maycurv.toml model --corner C --samples 0 -j 1` for C = tt, slow and fast, one run each, on commit 941593d, the design of run H, in the note on the model's defaults |
 
-The whole `signoff run` of every configuration took 36.5 minutes on 8 cores in run I (maycurv: spec 1590 s, faults 518 s), over the 30 minutes asked of it, and the item stands in `signoff/pending`. With the schematics of the bank, ladder and OTA it took 23.7 minutes (CI run of commit 1f1e0ca); the extraction turns their 344 instances into 768, mostly MOS fingers and dummies, and every run of the whole circuit became about twice as slow. KLU for the transient and unseeded runs, a design-value guess for each sample's first point and sweeps that seed their ends from their neighbours took a third of that back (note on the run time with the drawn blocks). The tt benches of the main job took 7.4 minutes side by side on 8 cores on the tree of commit 315c88d. Rows that are not met are listed with their reasons in `signoff/pending`. The design notes in `doc/notes/` record each failure and the attempts made on it, and `doc/design_review.rst` keeps the review findings with the run that covers each. The whole-circuit split of the TC slope over 20 seeds (run D) gives 6.5 ppm/C sigma against the 7.5 ppm/C budget: core pnp units 4.0, OTA 4.0, core resistors 2.9, mirror bank 2.0 ppm/C.
+The whole `signoff run` of every configuration took 36.5 minutes on 8 cores in run I (maycurv: spec 1590 s, faults 518 s), over the 30 minutes asked of it, and the item stands in `signoff/pending`. With the schematics of the bank, ladder and OTA it took 23.7 minutes (CI run of commit 1f1e0ca); the extraction turns their 344 instances into 768, mostly MOS fingers and dummies, and every run of the whole circuit became about twice as slow. KLU for the transient and unseeded runs, a design-value guess for each sample's first point and sweeps that seed their ends from their neighbours took a third of that back (note on the run time with the drawn blocks). On a host about 2.5 times slower, the maycurv configuration alone took 81 minutes in the clean-clone CI run of commit da8b8ac, on the same netlists, so the configuration doubles sign-off's time-outs (note on the run time with the drawn blocks). The tt benches of the main job took 7.4 minutes side by side on 8 cores on the tree of commit 315c88d. Rows that are not met are listed with their reasons in `signoff/pending`. The design notes in `doc/notes/` record each failure and the attempts made on it, and `doc/design_review.rst` keeps the review findings with the run that covers each. The whole-circuit split of the TC slope over 20 seeds (run D) gives 6.5 ppm/C sigma against the 7.5 ppm/C budget: core pnp units 4.0, OTA 4.0, core resistors 2.9, mirror bank 2.0 ppm/C.
 
 ## Pins
 

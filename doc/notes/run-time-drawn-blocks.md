@@ -55,3 +55,9 @@ The clean-clone `.ci/run` of commit e5eb884, with an empty HOME, exited 0 in 230
 
 The spec benches add up to about 12,400 core-seconds, and the 8 cores were busy for all but the last two minutes of the spec step, so the order of the runs matters little. The next steps would cut work, not waiting: fewer extracted devices (wider fingers in the bank and the OTA, at the cost of the common-centroid grain), or a first point at slow that converges without gmin stepping, which costs about 25 s in each of the 40 trim samples.
 
+
+## Time-outs on a slower host
+
+The clean-clone `.ci/run` of commit da8b8ac, whose netlists are those of e5eb884, ran on a host that was about 2.5 times slower. The maycurv configuration took 81 minutes (spec 3498 s, faults 1368 s), and the codes bench at slow passed its own 10 minutes with 25 of its 32 codes solved, so the trim step rows could not be judged and sign-off failed. The codes runs at tt and fast took 578 and 518 s, and the gradient bench 1419 s against its 25 minutes. On the same host `signoff sim signoff/maycurv.toml codes --corner tt --samples 0 -j 1` alone took 514 s, with the same single fall-back to gmin stepping at code 16 as before, against the mean of 198 s in the table above.
+
+The configuration now sets `patience = 2`, which doubles every time-out of sign-off. No bench, point or tolerance was changed for it, and the run time itself stays in `signoff/pending`.
