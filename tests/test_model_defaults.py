@@ -96,13 +96,13 @@ def test_a_fit_at_another_corner_or_garbled_fails(tmp_path):
     assert model_defaults.read_fit(fit_file(tmp_path))["is"] == 7.0e-18
     broken = tmp_path / "broken.json"
     broken.write_text('{"corner": "tt", "parameters": ')
-    with pytest.raises(model_defaults.DefaultsError):
+    with pytest.raises(SystemExit, match="not JSON"):
         model_defaults.read_fit(str(broken))
     empty = tmp_path / "empty.json"
-    empty.write_text('{"corner": "tt"}')
-    with pytest.raises(model_defaults.DefaultsError, match="no parameters"):
+    empty.write_text('{"corner": "tt", "vdd": 1.8, "code": 16}')
+    with pytest.raises(SystemExit, match="no finite parameters"):
         model_defaults.read_fit(str(empty))
-    with pytest.raises(model_defaults.DefaultsError):
+    with pytest.raises(SystemExit, match="cannot read"):
         model_defaults.read_fit(str(tmp_path / "missing.json"))
 
 

@@ -114,17 +114,21 @@ def tail_ohm():
     return 0 if FIXED_TAIL_L is None else UNIT_OHM_AT_ZERO_L + UNIT_OHM_PER_UM * FIXED_TAIL_L
 
 
+def base_ohm():
+    """R_OUT at code 0 with its tap switch."""
+    return FIXED_UNITS * UNIT_OHM + tail_ohm() + SWITCH_OHM
+
+
 def model_ladder():
-    """The ladder as the Verilog-A model's parameters name it, R_OUT at code 0 with its switch."""
+    """The ladder as the Verilog-A model's parameters name it."""
     if FIXED_TAIL_L is None:
         raise ValueError("the model's R_OUT needs the fixed part's last strip")
-    return {"unit_l": UNIT_L, "fixed_units": FIXED_UNITS, "tail_l": FIXED_TAIL_L,
-            "ladder_base": FIXED_UNITS * UNIT_OHM + tail_ohm() + SWITCH_OHM, "ladder_ratio": STEP_RATIO,
-            "ladder_head": STEP_HEAD_OHM, "ladder_body_um": STEP_OHM_PER_UM}
+    return {"unit_l": UNIT_L, "fixed_units": FIXED_UNITS, "tail_l": FIXED_TAIL_L, "ladder_base": base_ohm(),
+            "ladder_ratio": STEP_RATIO, "ladder_head": STEP_HEAD_OHM, "ladder_body_um": STEP_OHM_PER_UM}
 
 
 def step_lengths():
-    base = FIXED_UNITS * UNIT_OHM + tail_ohm() + SWITCH_OHM
+    base = base_ohm()
     lengths = []
     for step in range(1, LADDER_STEPS + 1):
         ohms = base * (STEP_RATIO ** step - STEP_RATIO ** (step - 1))

@@ -454,8 +454,8 @@ def bank_deck(env, operating):
         mos("switch", "tap", "vdd", "0", "0", "nfet", gen_out.SWITCH_W, SWITCH_L, gen_out.SWITCH_NF),
         "iswitch 0 tap 3.5e-6", "",
         bias_guess(vdd), f".nodeset v(gp)={vdd - 1.22:.4f}", "",
-        "* Under KLU the servo's operating point fails gmin and source stepping at fast, 100 C and",
-        "* 2.03 V; Sparse 1.3 solves every point.",
+        "* Under KLU the servo's operating point once failed gmin and source stepping at fast, 100 C",
+        "* and 2.03 V, where Sparse 1.3 solved every point.",
         ".options sparse", "",
         control("bank", vectors, steps)]), vectors
 

@@ -2,7 +2,6 @@
 """Write the parameter defaults of the Verilog-A model from the model bench's fit at tt and the
 ladder that tools/gen_out.py draws."""
 import argparse
-import json
 import math
 import os
 import re
@@ -10,6 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gen_out  # noqa: E402
+import model_records  # noqa: E402
 
 FIT_CORNER = "tt"
 
@@ -82,15 +82,7 @@ def rewrite(source, values):
 
 def read_fit(path):
     """The parameters of a model bench run at FIT_CORNER."""
-    try:
-        with open(path) as handle:
-            found = json.load(handle)
-    except OSError as error:
-        raise DefaultsError(f"cannot read {path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise DefaultsError(f"{path} is not JSON: {error}") from None
-    if not isinstance(found, dict) or not isinstance(found.get("parameters"), dict):
-        raise DefaultsError(f"{path} holds no parameters")
+    found = model_records.read_parameters(path)
     if found.get("corner") != FIT_CORNER:
         raise DefaultsError(f"{path} is the fit at {found.get('corner')!r}, not at {FIT_CORNER}")
     return found["parameters"]
